@@ -1,0 +1,266 @@
+# Design procedure of the common-mode error amplifier
+#
+# An NMOS pair with a PMOS mirror load and an NMOS tail, followed by a series rppd and
+# cap_cmim from the output to vss (the lag network that gives the PI response).
+
+namespace import ::secda::record::record ::secda::spec::item ::secda::spec::number
+
+set corner [item $spec corner]
+set temperatures [item $spec temperatures]
+set vdd [number $spec supply nominal]
+set vcm [number $spec input_cm nominal]
+set input_cms [list [number $spec input_cm low] $vcm [number $spec input_cm high]]
+set supplies [list [number $spec supply low] $vdd [number $spec supply high]]
+set finger_max [number $spec finger_max]
+set finger_step [number $spec finger_step]
+set headroom [number $spec tail_headroom]
+set gain_target [number $spec targets dc_gain min]
+set offset_target [number $spec targets offset max]
+
+set pair_model [item $spec pair model]
+set load_model [item $spec load model]
+set tail_model [item $spec tail model]
+
+proc tables {temp} {
+    variable corner
+    variable pair_model
+    variable load_model
+    return [list [::secda::table::get $pair_model $corner $temp] [::secda::table::get $load_model $corner $temp]]
+}
+
+# node voltages and device operating points at one condition, found from the tables
+proc solve {sizes temp vdd vcm} {
+    lassign [tables $temp] nmos pmos
+    dict with sizes {}
+    set vbn [::secda::mos::diode_vgs $nmos $w5 $itail $l5 0]
+    set vtail 0.6
+    for {set step 0} {$step < 60} {incr step} {
+        set i5 [dict get [::secda::mos::op $nmos $w5 $l5 $vbn $vtail 0] id]
+        set i1 [expr {$i5 / 2.0}]
+        set vsg3 [::secda::mos::diode_vgs $pmos $w3 $i1 $l3 0]
+        set vnd [expr {$vdd - $vsg3}]
+        set vgs1 [::secda::mos::vgs_for_current $nmos $w1 $i1 $l1 $vtail [expr {$vnd - $vtail}]]
+        set next [expr {$vcm - $vgs1}]
+        if {abs($next - $vtail) < 1e-6} {
+            break
+        }
+        set vtail [expr {0.5 * ($vtail + $next)}]
+    }
+    if {$step == 60} {
+        error "operating point at $temp C, vdd $vdd V, input $vcm V does not settle"
+    }
+    set pair [::secda::mos::op $nmos $w1 $l1 $vgs1 [expr {$vnd - $vtail}] $vtail]
+    set load [::secda::mos::op $pmos $w3 $l3 $vsg3 $vsg3 0]
+    return [dict create vbn $vbn tail $vtail nd $vnd out $vnd \
+        M1 $pair M2 $pair M3 $load M4 $load \
+        M5 [::secda::mos::op $nmos $w5 $l5 $vbn $vtail 0] \
+        Mbias [::secda::mos::op $nmos $w5 $l5 $vbn $vbn 0]]
+}
+
+proc gain_db {point} {
+    set gm [dict get $point M2 gm]
+    set gds [expr {[dict get $point M2 gds] + [dict get $point M4 gds]}]
+    return [expr {20.0 * log10($gm / $gds)}]
+}
+
+# input-referred offset sigma from the Pelgrom constants of the pair and the loads
+proc offset_sigma {sizes point} {
+    variable spec
+    variable pair_model
+    variable load_model
+    dict with sizes {}
+    set vt_n [number $spec mismatch $pair_model vt]
+    set beta_n [number $spec mismatch $pair_model beta]
+    set vt_p [number $spec mismatch $load_model vt]
+    set beta_p [number $spec mismatch $load_model beta]
+    set gmid1 [dict get $point M1 gmid]
+    set ratio [expr {[dict get $point M3 gm] / [dict get $point M1 gm]}]
+    set area_pair [expr {$w1 * $l1}]
+    set area_load [expr {$w3 * $l3}]
+    return [expr {sqrt(2.0 * $vt_n**2 / $area_pair + 2.0 * ($beta_n / $gmid1)**2 / $area_pair
+        + $ratio**2 * 2.0 * $vt_p**2 / $area_load + 2.0 * ($beta_p / $gmid1)**2 / $area_load)}]
+}
+
+# first widths of one candidate, from the gm/ID targets at the nominal point
+proc candidate {l1 l3} {
+    variable spec
+    variable corner
+    variable finger_max
+    variable finger_step
+    lassign [tables 27] nmos pmos
+    set itail [number $spec tail_current]
+    set l5 [number $spec tail length]
+    set w1 [::secda::mos::width_for_gmid $nmos [number $spec pair gmid] [expr {$itail / 2}] $l1 0.6 1.5]
+    set w3 [::secda::mos::width_for_gmid $pmos [number $spec load gmid] [expr {$itail / 2}] $l3 0 1.1]
+    set w5 [::secda::mos::width_for_gmid $nmos [number $spec tail gmid] $itail $l5 0 0.6]
+    set sizes [dict create itail $itail l1 $l1 l3 $l3 l5 $l5]
+    foreach {name width} [list 1 $w1 3 $w3 5 $w5] {
+        lassign [::secda::mos::fingers $width $finger_max $finger_step 2] count rounded
+        dict set sizes ng$name $count
+        dict set sizes w$name $rounded
+    }
+    return $sizes
+}
+
+# widen the pair until the offset budget holds; gain and headroom over temperature and input
+proc evaluate {l1 l3} {
+    variable spec
+    variable temperatures
+    variable vdd
+    variable vcm
+    variable input_cms
+    variable supplies
+    variable finger_max
+    variable finger_step
+    variable headroom
+    variable offset_target
+    set sizes [candidate $l1 $l3]
+    for {set step 0} {$step < 20} {incr step} {
+        set point [solve $sizes 27 $vdd $vcm]
+        set sigma [offset_sigma $sizes $point]
+        if {3.0 * $sigma * 1e3 <= $offset_target} {
+            break
+        }
+        lassign [::secda::mos::fingers [expr {[dict get $sizes w1] * 1.25}] $finger_max $finger_step 2] count rounded
+        dict set sizes ng1 $count
+        dict set sizes w1 $rounded
+    }
+    set gain_min Inf
+    set margin_min Inf
+    foreach temp $temperatures {
+        foreach supply $supplies {
+            foreach input $input_cms {
+                set here [solve $sizes $temp $supply $input]
+                set gain_min [expr {min($gain_min, [gain_db $here])}]
+                set margin [expr {[dict get $here M5 vds] - [dict get $here M5 vdsat] - $headroom}]
+                set margin_min [expr {min($margin_min, $margin)}]
+            }
+        }
+    }
+    set area [expr {2 * [dict get $sizes w1] * $l1 + 2 * [dict get $sizes w3] * $l3}]
+    return [dict create sizes $sizes point $point sigma $sigma gain_min $gain_min \
+        headroom_margin $margin_min area $area]
+}
+
+# candidate search: the smallest gate area that meets gain, offset and headroom
+set chosen {}
+set tried {}
+foreach l1 [item $spec pair lengths] {
+    foreach l3 [item $spec load lengths] {
+        set result [evaluate $l1 $l3]
+        set ok [expr {[dict get $result gain_min] >= $gain_target
+            && 3e3 * [dict get $result sigma] <= $offset_target
+            && [dict get $result headroom_margin] >= 0}]
+        lappend tried [list $l1 $l3 [dict get $result gain_min] [expr {3e3 * [dict get $result sigma]}] \
+            [dict get $result headroom_margin] [dict get $result area] $ok]
+        if {$ok && ($chosen eq "" || [dict get $result area] < [dict get $chosen area])} {
+            set chosen $result
+        }
+    }
+}
+if {$chosen eq ""} {
+    error "[dict get $spec _file]: no candidate meets dc_gain >= $gain_target dB, offset <= $offset_target mV and the tail headroom"
+}
+set sizes [dict get $chosen sizes]
+set point [dict get $chosen point]
+dict with sizes {}
+
+# record of the chosen design
+lassign [tables 27] nmos pmos
+record I_tail {I_tail = tail_current} [list tail_current $itail] $itail A
+record L_pair {L_pair = least gate area among candidates meeting gain, offset, headroom} \
+    [list dc_gain_min [dict get $chosen gain_min] offset_3sigma_mV [expr {3e3 * [dict get $chosen sigma]}]] $l1 um
+record L_load {L_load = chosen with L_pair} [list dc_gain_min [dict get $chosen gain_min]] $l3 um
+record L_tail {L_tail = tail length} {} $l5 um
+record W_pair {W_pair = I_tail/2 / (ID/W at gm/ID_pair), widened for offset, ng even} \
+    [list I_tail $itail gmid_target [number $spec pair gmid] ng $ng1] $w1 um
+record W_load {W_load = I_tail/2 / (ID/W at gm/ID_load), ng even} \
+    [list I_tail $itail gmid_target [number $spec load gmid] ng $ng3] $w3 um
+record W_tail {W_tail = I_tail / (ID/W at gm/ID_tail), ng even} \
+    [list I_tail $itail gmid_target [number $spec tail gmid] ng $ng5] $w5 um
+
+record V_bn {V_bn = VGS of the bias diode (copy of the tail) at I_tail} [list I_tail $itail] [dict get $point vbn] V
+record V_tail {V_tail = vcm - VGS_pair(I_D, VSB = V_tail)} [list vcm $vcm VGS_pair [dict get $point M1 vgs]] [dict get $point tail] V
+record V_nd {V_nd = vdd - VSG_load(I_D)} [list vdd $vdd VSG_load [dict get $point M3 vgs]] [dict get $point nd] V
+record V_out {V_out = V_nd (matched pair and loads)} [list V_nd [dict get $point nd]] [dict get $point out] V
+foreach name {M1 M3 M5} {
+    set device [dict get $point $name]
+    record gmid_$name {gm/ID from the table at the bias} \
+        [list VGS [dict get $device vgs] VDS [dict get $device vds] VSB [dict get $device vsb]] [dict get $device gmid] 1/V
+}
+set gm2 [dict get $point M2 gm]
+set gds_out [expr {[dict get $point M2 gds] + [dict get $point M4 gds]}]
+record gm_pair {gm = gm/ID * I_D} [list gmid [dict get $point M2 gmid] I_D [dict get $point M2 id]] $gm2 S
+record g_out {g_out = gds_M2 + gds_M4} [list gds_M2 [dict get $point M2 gds] gds_M4 [dict get $point M4 gds]] $gds_out S
+record A0_tt27 {A0 = 20 log10(gm_pair / g_out)} [list gm_pair $gm2 g_out $gds_out] [gain_db $point] dB
+record A0_min {A0_min = least A0 over temperatures, supplies and input common mode} \
+    [list target $gain_target] [dict get $chosen gain_min] dB
+record headroom_min {VDS_tail - VDSAT_tail - margin, least over the same conditions} \
+    [list margin $headroom] [dict get $chosen headroom_margin] V
+record sigma_offset {sigma^2 = 2 Avt_n^2/(W L)_pair + 2 (Ab_n/gmid_pair)^2/(W L)_pair + (gm_load/gm_pair)^2 2 Avt_p^2/(W L)_load + 2 (Ab_p/gmid_pair)^2/(W L)_load} \
+    [list area_pair [expr {$w1 * $l1}] area_load [expr {$w3 * $l3}]] [expr {1e3 * [dict get $chosen sigma]}] mV
+record offset_3sigma {3 sigma} [list sigma [expr {1e3 * [dict get $chosen sigma]}] target $offset_target] \
+    [expr {3e3 * [dict get $chosen sigma]}] mV
+set idd [expr {[dict get $point M5 id] + [dict get $point Mbias id]}]
+record I_dd {I_dd = I_D(tail) + I_ref (the bench's bias diode draws from vdd too)} \
+    [list I_tail [dict get $point M5 id] I_ref [dict get $point Mbias id]] [expr {$idd * 1e6}] uA
+
+# lag network
+set segments [number $spec lag segments]
+set units [number $spec lag units]
+set rwidth [number $spec lag width]
+set gain_p [number $spec lag proportional_gain]
+set zero [number $spec lag zero_hz]
+set r_total [record R_lag {R = K_p / gm_pair} [list K_p $gain_p gm_pair $gm2] [expr {$gain_p / $gm2}] ohm]
+set r_segment [expr {$r_total / $segments}]
+set sheet [number $spec lag sheet]
+set end [number $spec lag end_resistance]
+set bias [number $spec lag width_bias]
+set r_length [expr {0.01 * round(100.0 * ($r_segment - $end / $rwidth) * ($rwidth + $bias) / $sheet)}]
+record l_segment {l = (R/segments - R_end/w) (w + dw) / R_sheet} \
+    [list R $r_total segments $segments w $rwidth R_sheet $sheet] $r_length um
+set c_total [record C_lag {C = 1 / (2 pi f_zero R)} [list f_zero $zero R $r_total] \
+    [expr {1.0 / (2.0 * acos(-1) * $zero * $r_total)}] F]
+set c_unit [expr {$c_total / $units * 1e15}]
+set area_cap [number $spec lag cap_area]
+set perimeter [number $spec lag cap_perimeter]
+set side [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter**2 + 4.0 * $area_cap * $c_unit)) / (2.0 * $area_cap)}]
+set side [expr {0.05 * round($side / 0.05)}]
+record cap_side {C/units = C_area s^2 + 4 C_perimeter s} \
+    [list C_unit_fF $c_unit C_area $area_cap C_perimeter $perimeter] $side um
+set load [number $spec load_cap]
+set pole [expr {$gds_out / (2.0 * acos(-1) * ($c_total + $load))}]
+record f_pole {f = g_out / (2 pi (C_lag + C_load)), the PI integrator corner} \
+    [list g_out $gds_out C_lag $c_total C_load $load] $pole Hz \
+    "the bandwidth stretch row of 20 MHz cannot hold with a lag network"
+
+# candidates tried, for the record
+set intro [list "The error amplifier is an NMOS pair (M1, M2) with a PMOS mirror load (M3, M4) and an NMOS tail (M5) mirrored from the bias diode outside the block. Its output drives the gates of the steered loads and a series rppd and cap_cmim to vss, which give the PI response of the common-mode loop. Figures are at $corner, 27 C, $vdd V and $vcm V unless a row says otherwise."]
+set lines {}
+foreach row $tried {
+    lassign $row a b gain offset margin area ok
+    lappend lines [format "L_pair %s um, L_load %s um: A0_min %.1f dB, offset %.2f mV (3 sigma), headroom %+.3f V, area %.0f um2%s" \
+        $a $b $gain $offset $margin $area [expr {$ok ? "" : ", rejected"}]]
+}
+lappend intro "Candidates tried:\n\n[join [lmap line $lines {string cat "- " $line}] \n]"
+
+set devices [dict create]
+foreach {name model w l ng} [list M1 $pair_model $w1 $l1 $ng1 M2 $pair_model $w1 $l1 $ng1 \
+        M3 $load_model $w3 $l3 $ng3 M4 $load_model $w3 $l3 $ng3 M5 $tail_model $w5 $l5 $ng5] {
+    dict set devices $name [dict create model $model w $w l $l ng $ng]
+}
+for {set index 1} {$index <= $segments} {incr index} {
+    dict set devices R$index [dict create model rppd w $rwidth l $r_length b 0]
+}
+for {set index 1} {$index <= $units} {incr index} {
+    dict set devices C$index [dict create model cap_cmim w $side l $side]
+}
+set bench [dict create Mbias [dict create model $tail_model w $w5 l $l5 ng $ng5] iref $itail cload $load]
+set predicted [dict create]
+foreach name {M1 M2 M3 M4 M5} {
+    set device [dict get $point $name]
+    dict set predicted $name [dict create id [dict get $device id] gm [dict get $device gm] gds [dict get $device gds]]
+}
+set nodes [dict create vbn [dict get $point vbn] tail [dict get $point tail] nd [dict get $point nd] out [dict get $point out]]
+set result [dict create devices $devices bench $bench predicted $predicted nodes $nodes intro $intro \
+    condition [dict create corner $corner temp 27 vdd $vdd vcm $vcm iref $itail]]

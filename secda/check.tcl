@@ -1,0 +1,126 @@
+# Prediction check: SECDA's operating point against ngspice on the schematic netlist
+
+namespace eval ::secda::check {
+    variable tolerance 0.15
+    variable quantities {id gm gds}
+    variable instance {@n.xdut.x%s.n%s[%s]}
+}
+
+# devices on one side only
+proc ::secda::check::presence {sized netlisted} {
+    set problems {}
+    foreach name [lsort [dict keys $sized]] {
+        if {![dict exists $netlisted $name]} {
+            lappend problems "$name: sized by SECDA but not in the netlist"
+        } elseif {[dict get $sized $name model] ne [dict get $netlisted $name model]} {
+            lappend problems "$name: sized as [dict get $sized $name model], netlisted as [dict get $netlisted $name model]"
+        }
+    }
+    foreach name [lsort [dict keys $netlisted]] {
+        if {![dict exists $sized $name]} {
+            lappend problems "$name: in the netlist but not sized by SECDA"
+        }
+    }
+    return $problems
+}
+
+# rows of device quantity predicted simulated error, and the problems past the tolerance
+proc ::secda::check::compare {predicted simulated} {
+    variable tolerance
+    variable quantities
+    set rows {}
+    set problems {}
+    foreach name [lsort [dict keys $predicted]] {
+        if {![dict exists $simulated $name]} {
+            lappend problems "$name: predicted but not simulated"
+            continue
+        }
+        foreach quantity $quantities {
+            if {![dict exists $predicted $name $quantity] || ![dict exists $simulated $name $quantity]} {
+                lappend problems "$name: $quantity missing"
+                continue
+            }
+            set want [expr {abs([dict get $predicted $name $quantity])}]
+            set got [expr {abs([dict get $simulated $name $quantity])}]
+            if {$got == 0.0} {
+                lappend problems "$name: simulated $quantity is zero"
+                continue
+            }
+            set error [expr {($want - $got) / $got}]
+            lappend rows [list $name $quantity $want $got $error]
+            if {abs($error) > $tolerance} {
+                lappend problems [format "%s: %s predicted %.4g, simulated %.4g, %+.1f %% off" $name $quantity $want $got [expr {100 * $error}]]
+            }
+        }
+    }
+    foreach name [lsort [dict keys $simulated]] {
+        if {![dict exists $predicted $name]} {
+            lappend problems "$name: simulated but not predicted"
+        }
+    }
+    return [list $rows $problems]
+}
+
+# ngspice operating point of the netlist in the block's harness
+proc ::secda::check::simulate {block sizes netlist folder} {
+    variable quantities
+    variable instance
+    source [file join blocks $block harness.tcl]
+    set condition [dict get $sizes condition]
+    set corner [dict get $condition corner]
+    set lines [list "* prediction check of $block, written by secda check" \
+        ".lib cornerMOShv.lib mos_$corner" ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" \
+        ".include [file normalize $netlist]" ".temp [dict get $condition temp]"]
+    lappend lines {*}[harness $sizes]
+    lappend lines ".control" "set num_threads=1" "op" "echo SECDA-BEGIN"
+    set names {}
+    dict for {name device} [dict get $sizes devices] {
+        set model [dict get $device model]
+        if {![string match sg13_* $model]} {
+            continue
+        }
+        lappend names $name
+        foreach quantity $quantities {
+            set vector [format $instance [string tolower $name] $model [expr {$quantity eq "id" ? "ids" : $quantity}]]
+            lappend lines "print $vector"
+        }
+    }
+    lappend lines "echo SECDA-END" ".endc" ".end"
+    set results [::secda::ngspice::run $folder ${block}_op [join $lines \n]\n]
+    set simulated [dict create]
+    foreach name $names {
+        set model [dict get $sizes devices $name model]
+        foreach quantity $quantities {
+            set vector [format $instance [string tolower $name] $model [expr {$quantity eq "id" ? "ids" : $quantity}]]
+            if {![dict exists $results $vector]} {
+                error "prediction check: ngspice printed no $vector"
+            }
+            dict set simulated $name $quantity [dict get $results $vector]
+        }
+    }
+    return $simulated
+}
+
+proc ::secda::check::run {block} {
+    set sizes [::secda::read_sizes $block]
+    set netlist [file join build xschem $block.spice]
+    set problems [presence [dict get $sizes devices] [::secda::netlist::devices $netlist $block]]
+    set simulated [simulate $block $sizes $netlist [file join build check $block]]
+    lassign [compare [dict get $sizes predicted] $simulated] rows more
+    lappend problems {*}$more
+
+    puts [format "%-6s %-4s %12s %12s %8s" device qty predicted simulated error]
+    foreach row $rows {
+        lassign $row name quantity want got error
+        puts [format "%-6s %-4s %12.4g %12.4g %+7.1f%%" $name $quantity $want $got [expr {100 * $error}]]
+    }
+    foreach problem $problems {
+        puts "FAIL $problem"
+    }
+    if {[llength $problems]} {
+        puts "prediction check of $block: FAIL, [llength $problems] problems"
+        return 1
+    }
+    puts "prediction check of $block: PASS, [llength $rows] values within 15 %"
+    return 0
+}

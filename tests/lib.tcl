@@ -1,0 +1,61 @@
+# Shared set-up of the tcltest files
+
+package require tcltest
+namespace import ::tcltest::*
+
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $::root secda]
+package require secda
+
+file mkdir [file join $::root build tests]
+configure -tmpdir [file join $::root build tests]
+
+proc scratch {name} {
+    set folder [file join [temporaryDirectory] secda-tests [pid] $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# A synthetic table whose columns are multilinear in the axes, so interpolation is exact.
+# gm/ID falls linearly with vgs (id is flat along vgs), which makes the inversions exact too.
+proc synthetic_table {path args} {
+    set options [dict merge {
+        device sg13_hv_nmos corner tt temp 27 polarity n
+        l {4.5e-07 1e-06 2e-06} vsb {0 0.6} vds {0.1 1 2} vgs {0 0.5 1 1.5 2}
+        drop_rows 0 drop_header ""
+    } $args]
+    dict with options {}
+    set lines [list "# secda device table" "# device $device" "# corner $corner" "# temp $temp" \
+        "# library cornerMOShv.lib mos_$corner" "# width 5e-06" "# deck synthetic" "# polarity $polarity"]
+    foreach axis {l vsb vds vgs} {
+        lappend lines "# axis $axis [set $axis]"
+    }
+    lappend lines "# columns l vsb vds vgs id gm gds gmb cgg cgs cgd vth vdsat" \
+        "# units m V V V A S S S F F F V V"
+    if {$drop_header ne ""} {
+        set lines [lsearch -all -inline -not -glob $lines "# $drop_header *"]
+    }
+    set rows {}
+    foreach a $l {
+        foreach b $vsb {
+            foreach c $vds {
+                foreach d $vgs {
+                    set id [expr {1e-5 * (1 + 1e6 * $a) * (1 + $b) * (1 + $c)}]
+                    set gmid [expr {20.0 - 5.0 * $d}]
+                    lappend rows [format "%.6g %.6g %.6g %.6g %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" \
+                        $a $b $c $d $id [expr {$gmid * $id}] [expr {1e-7 * (1 + $c) * (1 + $d)}] \
+                        [expr {0.2 * $gmid * $id}] [expr {1e-14 * (1 + $d)}] 8e-15 -1e-16 \
+                        [expr {0.6 + 0.1 * $b}] [expr {0.1 + 0.1 * $d}]]
+                }
+            }
+        }
+    }
+    if {$drop_rows} {
+        set rows [lrange $rows 0 end-$drop_rows]
+    }
+    set channel [open $path w]
+    puts $channel [join [concat $lines $rows] \n]
+    close $channel
+    return $path
+}
