@@ -8,6 +8,7 @@ namespace eval ::char {
     variable columns {l vsb vds vgs id gm gds gmb cgg cgs cgd vth vdsat}
     variable units {m V V V A S S S F F F V V}
     variable width 5e-06
+    variable script [file normalize [info script]]
     variable faults {
         error fatal warning {could not} {not found} failed {is not available}
         {singular matrix} {timestep too small} {iteration limit} unknown
@@ -51,7 +52,7 @@ proc ::char::check_axis {name values} {
         }
         lappend clean $text
     }
-    if {$name in {l}} {
+    if {$name eq "l"} {
         foreach value $clean {
             if {$value <= 0} {
                 error "axis l: $value is not a positive length"
@@ -205,28 +206,20 @@ proc ::char::parse_output {text header axes} {
                 }
                 set line [lindex $lines $number]
                 incr number
-                set fields [regexp -all -inline {\S+} $line]
-                if {[lindex $fields 0] eq "v-sweep"} {
-                    error "line $number: sweep at vsb $vsb, vds $vds has $point points where the grid needs $points"
+                # NaN and Inf pass string is double, and both hold an n
+                if {[string match -nocase *n* $line] || [catch {llength $line} size] || $size != $width} {
+                    data_line_fault $line $number $width $vsb $vds $point $points
                 }
-                if {[llength $fields] != $width} {
-                    error "line $number: [llength $fields] fields where $width vectors are named"
-                }
-                foreach field $fields {
-                    if {[regexp -nocase {^[-+]?(nan|inf)} $field]} {
-                        error "line $number: $field in the output"
-                    }
-                    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
-                        error "line $number: cannot read '$field' as a number"
+                foreach field $line {
+                    if {![string is double -strict $field]} {
+                        data_line_fault $line $number $width $vsb $vds $point $points
                     }
                 }
-                lassign $fields gate drain bulk
-                foreach name {vgs vds vsb} expected [list $vgs $vds $vsb] actual [list $gate $drain $bulk] {
-                    if {abs($actual - $expected) > 1e-6} {
-                        error "line $number: $name is $actual where the grid needs $expected"
-                    }
+                lassign $line gate drain bulk
+                if {abs($gate - $vgs) > 1e-6 || abs($drain - $vds) > 1e-6 || abs($bulk - $vsb) > 1e-6} {
+                    error "line $number: bias $gate, $drain, $bulk where the grid needs vgs $vgs, vds $vds, vsb $vsb"
                 }
-                lappend rows [lrange $fields 3 end]
+                lappend rows [lrange $line 3 end]
                 incr point
             }
             incr sweep
@@ -238,22 +231,49 @@ proc ::char::parse_output {text header axes} {
     return $rows
 }
 
+# Reason a data line cannot be read
+proc ::char::data_line_fault {line number width vsb vds point points} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[lindex $fields 0] eq "v-sweep"} {
+        error "line $number: sweep at vsb $vsb, vds $vds has $point points where the grid needs $points"
+    }
+    foreach field $fields {
+        if {[regexp -nocase {^[-+]?(nan|inf)} $field]} {
+            error "line $number: $field in the output"
+        }
+    }
+    if {[llength $fields] != $width} {
+        error "line $number: [llength $fields] fields where $width vectors are named"
+    }
+    foreach field $fields {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+            error "line $number: cannot read '$field' as a number"
+        }
+    }
+    error "line $number: cannot read '[string range $line 0 120]'"
+}
+
 # Table rows of one L, with the PMOS current and voltages as magnitudes
 proc ::char::table_rows {rows polarity l axes} {
-    set length [expr {$l * 1e-6}]
+    set data [string repeat "%.6e " 8]%.6e\n
+    set vgs_texts {}
+    foreach vgs [dict get $axes vgs] {
+        lappend vgs_texts [format %.6e $vgs]
+    }
+    set length [format %.6e [expr {$l * 1e-6}]]
     set text ""
     set index 0
     foreach vsb [dict get $axes vsb] {
         foreach vds [dict get $axes vds] {
-            foreach vgs [dict get $axes vgs] {
-                lassign [lindex $rows $index] id gm gds gmb cgg cgs cgd vth vdsat
+            set prefix "$length [format %.6e $vsb] [format %.6e $vds]"
+            foreach vgs $vgs_texts {
+                set values [lindex $rows $index]
                 if {$polarity eq "p"} {
-                    set id [expr {abs($id)}]
-                    set vth [expr {abs($vth)}]
-                    set vdsat [expr {abs($vdsat)}]
+                    lassign $values id gm gds gmb cgg cgs cgd vth vdsat
+                    set values [list [expr {abs($id)}] $gm $gds $gmb $cgg $cgs $cgd \
+                        [expr {abs($vth)}] [expr {abs($vdsat)}]]
                 }
-                append text [format "%.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e\n" \
-                    $length $vsb $vds $vgs $id $gm $gds $gmb $cgg $cgs $cgd $vth $vdsat]
+                append text "$prefix $vgs " [format $data {*}$values]
                 incr index
             }
         }
@@ -309,15 +329,29 @@ proc ::char::read_file {path} {
 }
 
 # Job pool
+#
+# Each deck passes through two jobs that share the pool: the ngspice run, then
+# a parse in a child tclsh that checks the output and writes the table rows of
+# that L. Parsing in children keeps the single event loop from becoming the
+# bottleneck when many ngspice runs finish at once.
 
 proc ::char::launch {job} {
     variable state
-    set here [pwd]
-    cd [dict get $job folder]
-    try {
-        set channel [open |[list ngspice -b [file tail [dict get $job deck]] 2>@1] r]
-    } finally {
-        cd $here
+    variable script
+    if {[dict get $job kind] eq "run"} {
+        set here [pwd]
+        cd [dict get $job folder]
+        try {
+            set channel [open |[list ngspice -b [file tail [dict get $job deck]] 2>@1] r]
+        } finally {
+            cd $here
+        }
+    } else {
+        set command [list [info nameofexecutable] $script --parse \
+            [dict get $job device] [dict get $job output] [dict get $job rows] \
+            [dict get $job l] [dict get $state(axes) vsb] [dict get $state(axes) vds] \
+            [dict get $state(axes) vgs]]
+        set channel [open |[concat $command [list 2>@1]] r]
     }
     fconfigure $channel -blocking 0 -translation lf
     set state(log,$channel) ""
@@ -327,10 +361,17 @@ proc ::char::launch {job} {
     incr state(running)
 }
 
+# The job is closed at once instead of waiting for end of file, because a
+# grandchild of a killed process could hold the pipe open.
 proc ::char::expire {channel} {
     variable state
-    set state(expired,$channel) 1
     catch {exec kill {*}[pid $channel]}
+    fileevent $channel readable {}
+    catch {append state(log,$channel) [read $channel]}
+    catch {close $channel}
+    set job $state(job,$channel)
+    set program [expr {[dict get $job kind] eq "run" ? "ngspice" : "parser"}]
+    complete $channel "$program ran past the time limit of $state(timeout) s"
 }
 
 proc ::char::collect {channel} {
@@ -342,60 +383,80 @@ proc ::char::collect {channel} {
     fileevent $channel readable {}
     after cancel $state(timer,$channel)
     fconfigure $channel -blocking 1
-    set problems {}
+    set job $state(job,$channel)
+    set program [expr {[dict get $job kind] eq "run" ? "ngspice" : "parser"}]
+    set status ""
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
         switch -- [lindex $code 0] {
-            CHILDSTATUS {lappend problems "ngspice exited with status [lindex $code 2]"}
-            CHILDKILLED {lappend problems "ngspice killed by [lindex $code 2]"}
-            default {lappend problems "ngspice: [string trim $message]"}
+            CHILDSTATUS {set status "$program exited with status [lindex $code 2]"}
+            CHILDKILLED {set status "$program killed by [lindex $code 2]"}
+            default {set status "$program: [string trim $message]"}
         }
     }
-    if {[info exists state(expired,$channel)]} {
-        lappend problems "ngspice ran past the time limit of $state(timeout) s"
-        unset state(expired,$channel)
-    }
+    complete $channel $status
+}
+
+proc ::char::complete {channel status} {
+    variable state
     set job $state(job,$channel)
     set log $state(log,$channel)
     unset state(job,$channel) state(log,$channel) state(timer,$channel)
     incr state(running) -1
-    finish $job $log $problems
+    if {[dict get $job kind] eq "run"} {
+        finish_run $job $log $status
+    } else {
+        finish_parse $job $log $status
+    }
     schedule
 }
 
-proc ::char::finish {job log problems} {
+proc ::char::fail {job problems} {
     variable state
-    set key [dict get $job table]
-    set deck [dict get $job deck]
-    write_file [dict get $job log] $log
-    lappend problems {*}[log_problems $log]
-
-    if {![llength $problems]} {
-        set output [dict get $job output]
-        if {![file exists $output]} {
-            lappend problems "no output file [dict get $job output]"
-        } else {
-            try {
-                set rows [parse_output [read_file $output] [dict get $job header] $state(axes)]
-                dict set state(tables) $key rows [dict get $job l] \
-                    [table_rows $rows [dict get $job polarity] [dict get $job l] $state(axes)]
-            } on error message {
-                lappend problems "[file tail $output] $message"
-            }
-        }
+    foreach problem $problems {
+        lappend state(failures) "[dict get $job deck]: $problem"
     }
+    dict set state(tables) [dict get $job table] failed 1
+}
 
+proc ::char::finish_run {job log status} {
+    variable state
+    write_file [dict get $job log] $log
+    set problems [log_problems $log]
+    if {$status ne ""} {
+        set problems [linsert $problems 0 $status]
+    }
+    if {![llength $problems] && ![file exists [dict get $job output]]} {
+        lappend problems "no output file [dict get $job output]"
+    }
     if {[llength $problems]} {
-        foreach problem $problems {
-            lappend state(failures) "$deck: $problem"
-        }
-        dict set state(tables) $key failed 1
-        dict set state(tables) $key rows {}
+        fail $job $problems
         return
     }
+    # parse jobs go first, so finished tables are written early
+    dict set job kind parse
+    set state(queue) [linsert $state(queue) 0 $job]
+}
 
-    dict incr state(tables) $key pending -1
-    if {[dict get $state(tables) $key pending] == 0 && ![dict get $state(tables) $key failed]} {
+proc ::char::finish_parse {job log status} {
+    variable state
+    set key [dict get $job table]
+    if {$status ne "" || ![file exists [dict get $job rows]]} {
+        set problems {}
+        foreach line [split [string trim $log] \n] {
+            lappend problems "[file tail [dict get $job output]] $line"
+        }
+        if {$status ne ""} {
+            lappend problems $status
+        } else {
+            lappend problems "no rows file [dict get $job rows]"
+        }
+        fail $job $problems
+        return
+    }
+    set pending [expr {[dict get $state(tables) $key pending] - 1}]
+    dict set state(tables) $key pending $pending
+    if {$pending == 0 && ![dict get $state(tables) $key failed]} {
         assemble $key
     }
 }
@@ -411,7 +472,7 @@ proc ::char::assemble {key} {
         fconfigure $channel -translation lf
         puts -nonewline $channel [table_header $table $state(axes)]
         foreach l [dict get $state(axes) l] {
-            puts -nonewline $channel [dict get $table rows $l]
+            puts -nonewline $channel [read_file [dict get $table rows $l]]
         }
         close $channel
         file rename -force $temporary $path
@@ -422,11 +483,13 @@ proc ::char::assemble {key} {
         dict set state(tables) $key failed 1
         return
     }
-    dict unset state(tables) $key rows
+    # raw outputs take about 4 MB per deck and are kept only for a failed table
+    foreach l [dict get $state(axes) l] {
+        file delete [dict get $table rows $l] [dict get $table outputs $l]
+    }
     set count [expr {[llength [dict get $state(axes) l]] * [llength [dict get $state(axes) vsb]] \
         * [llength [dict get $state(axes) vds]] * [llength [dict get $state(axes) vgs]]}]
-    puts "char: wrote [dict get $table name] ($count rows)"
-    lappend state(written) $path
+    puts "char: wrote $path ($count rows)"
 }
 
 proc ::char::schedule {} {
@@ -440,13 +503,37 @@ proc ::char::schedule {} {
         try {
             launch $job
         } on error message {
-            lappend state(failures) "[dict get $job deck]: cannot start ngspice: $message"
-            dict set state(tables) [dict get $job table] failed 1
+            fail $job [list "cannot start [dict get $job kind] job: $message"]
         }
     }
     if {$state(running) == 0 && ![llength $state(queue)]} {
         set state(done) 1
     }
+}
+
+# A script error inside the event loop would otherwise leave vwait waiting
+# for ever, so it ends the run as a failure and stops the running jobs.
+proc ::char::crash {message options} {
+    variable state
+    lappend state(failures) "internal error: $message"
+    foreach key [array names state job,*] {
+        catch {exec kill {*}[pid [string range $key 4 end]]}
+    }
+    dict for {name table} $state(tables) {
+        dict set state(tables) $name failed 1
+    }
+    set state(queue) {}
+    set state(done) 1
+}
+
+# Child side of a parse job
+proc ::char::parse_deck {device output rows l vsb vds vgs} {
+    variable devices
+    set polarity [dict get $devices $device]
+    set axes [dict create vsb $vsb vds $vds vgs $vgs]
+    set data [parse_output [read_file $output] [output_header $device $polarity] $axes]
+    write_file $rows.tmp [table_rows $data $polarity $l $axes]
+    file rename -force $rows.tmp $rows
 }
 
 # Command line
@@ -458,7 +545,7 @@ proc ::char::usage {} {
 }
 
 proc ::char::processors {} {
-    foreach command {{nproc} {getconf _NPROCESSORS_ONLN}} {
+    foreach command {nproc {getconf _NPROCESSORS_ONLN}} {
         if {![catch {exec {*}$command} count] && [string is integer -strict [string trim $count]]} {
             return [string trim $count]
         }
@@ -577,7 +664,6 @@ proc ::char::main {arguments} {
     set state(queue) {}
     set state(running) 0
     set state(failures) {}
-    set state(written) {}
     set state(tables) [dict create]
     set state(done) 0
 
@@ -602,23 +688,26 @@ proc ::char::main {arguments} {
                 file copy -force $spiceinit [file join $folder .spiceinit]
                 set table [dict create name $name path $path device $device corner $corner \
                     temp $temp polarity $polarity failed 0 \
-                    pending [llength [dict get $axes l]] decks {} rows {}]
+                    pending [llength [dict get $axes l]] decks {} rows {} outputs {}]
                 foreach l [dict get $axes l] {
                     set deck [file join $folder l_$l.sp]
                     set output [file join $folder l_$l.out]
-                    file delete -force $output
+                    set rows [file join $folder l_$l.rows]
+                    file delete -force $output $rows
                     write_file $deck [deck_text $device $polarity $corner $temp $l $axes [file tail $output]]
                     dict set table decks $l $deck
-                    lappend state(queue) [dict create table $name deck $deck l $l \
-                        folder [file normalize $folder] output $output \
-                        log [file join $folder l_$l.log] polarity $polarity \
-                        header [output_header $device $polarity]]
+                    dict set table rows $l $rows
+                    dict set table outputs $l $output
+                    lappend state(queue) [dict create kind run table $name deck $deck l $l \
+                        device $device folder [file normalize $folder] output $output \
+                        rows $rows log [file join $folder l_$l.log]]
                 }
                 dict set state(tables) $name $table
             }
         }
     }
 
+    interp bgerror {} [list ::char::crash]
     schedule
     if {!$state(done)} {
         vwait ::char::state(done)
@@ -641,5 +730,12 @@ proc ::char::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[lindex $::argv 0] eq "--parse"} {
+        if {[catch {::char::parse_deck {*}[lrange $::argv 1 end]} message]} {
+            puts $message
+            exit 1
+        }
+        exit 0
+    }
     exit [::char::main $::argv]
 }

@@ -1,6 +1,7 @@
 # Design record
 
 namespace eval ::secda::record {
+    namespace export record
     variable steps {}
     variable values [dict create]
 }

@@ -88,19 +88,22 @@ proc ::secda::read_sizes {block} {
 # sizes into the xschem schematics, by xschem's own setprop
 proc ::secda::schematic {block} {
     read_sizes $block
-    set sizes [file normalize [file join build secda $block sizes.tcl]]
-    set rc [file join [ngspice::kit_root] libs.tech xschem xschemrc]
-    set script [file join $::secda::root xschem setsizes.tcl]
-    set targets [list [file join xschem $block.sch] block]
-    foreach bench [glob -nocomplain [file join xschem tb ${block}_*.sch]] {
+    set sizes [file join build secda $block sizes.tcl]
+    set targets [list [file join xschem $block.sch] devices]
+    foreach bench [lsort [glob -nocomplain [file join xschem tb ${block}_*.sch]]] {
         lappend targets $bench bench
     }
     file mkdir [file join $::env(HOME) .xschem]
-    foreach {schematic mode} $targets {
-        set command [list xschem -x -q --rcfile $rc \
-            --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize xschem]; set sizes_file $sizes; set sizes_mode $mode; set out_file [file normalize $schematic]" \
-            --script $script [file normalize $schematic]]
-        if {[catch {exec {*}$command 2>@1} message]} {
+    foreach {schematic part} $targets {
+        # xschem drops its messages unless stdin is a pipe
+        lassign [chan pipe] reader writer
+        close $writer
+        set command [list xschem -x -q --rcfile [file join xschem xschemrc] \
+            --tcl "set undo_type memory; set sizes_file $sizes; set sizes_part $part" \
+            --script [file join xschem setsizes.tcl] $schematic]
+        set failed [catch {exec {*}$command <@ $reader 2>@1} message]
+        close $reader
+        if {$failed} {
             error "xschem setsizes on $schematic failed: $message"
         }
     }

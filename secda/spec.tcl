@@ -2,7 +2,9 @@
 
 package require json
 
-namespace eval ::secda::spec {}
+namespace eval ::secda::spec {
+    namespace export item number
+}
 
 # A .spec file is a Tcl dict with # comment lines. Bracketed commands in it run in a safe interpreter, so a value
 # may be written as an expression, but the file can reach no file, channel or process.

@@ -8,20 +8,20 @@ proc case {name} {
 }
 
 test ngspice-parse-1 {results between the markers} -body {
-    set results [::secda::ngspice::parse [case ngspice_op.log] op]
+    set results [::secda::ngspice::parse [case ngspice_op.out] op]
     list [dict size $results] [dict get $results {@n.xdut.xm1.nsg13_hv_nmos[gm]}]
 } -result {3 1.501123e-04}
 
 test ngspice-parse-2 {a garbled result line fails} -body {
-    ::secda::ngspice::parse [case ngspice_garbled.log] op
+    ::secda::ngspice::parse [case ngspice_garbled.out] op
 } -returnCodes error -match glob -result {*unparsed result line '@n.xdut.xm1.nsg13_hv_nmos*extra'}
 
 test ngspice-parse-3 {output cut before the end marker fails} -body {
-    ::secda::ngspice::parse [case ngspice_cut.log] op
+    ::secda::ngspice::parse [case ngspice_cut.out] op
 } -returnCodes error -match glob -result {*results incomplete*}
 
 test ngspice-parse-4 {an ngspice error line fails} -body {
-    ::secda::ngspice::parse [case ngspice_error.log] op
+    ::secda::ngspice::parse [case ngspice_error.out] op
 } -returnCodes error -match glob -result {*Error: no such vector*}
 
 test ngspice-require-1 {a missing measurement fails} -body {

@@ -1,0 +1,74 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+JOBS ?= $(shell nproc)
+
+BLOCKS := cmfb_amp
+SECDA := tclsh bin/secda
+SECDA_SOURCES := $(wildcard secda/*.tcl)
+KIT_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+DEVICES := sg13_hv_nmos sg13_hv_pmos
+TEMPS := -40 27 125 175
+TT_TABLES := $(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_tt_$(t).tbl))
+OTHER_TABLES := $(foreach c,ss ff sf fs,$(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_$(c)_$(t).tbl)))
+
+.PHONY: all tables tables-all size schematic netlist benches layout check-prediction test clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: tables size schematic netlist layout
+
+# device tables
+tables: build/tables/tt.stamp
+tables-all: build/tables/tt.stamp build/tables/others.stamp
+
+build/tables/tt.stamp: char/sweep.tcl
+	tclsh char/sweep.tcl --device "$(DEVICES)" --corner tt --temp "$(TEMPS)" --out build/tables --jobs $(JOBS)
+	touch $@
+
+build/tables/others.stamp: char/sweep.tcl
+	tclsh char/sweep.tcl --device "$(DEVICES)" --corner "ss ff sf fs" --temp "$(TEMPS)" --out build/tables --jobs $(JOBS)
+	touch $@
+
+# sizing
+size: $(foreach b,$(BLOCKS),build/secda/$(b)/sizes.tcl)
+
+build/secda/%/sizes.tcl: blocks/$$*/$$*.spec blocks/$$*/size.tcl signoff/$$*.limits.toml $(SECDA_SOURCES) build/tables/tt.stamp
+	$(SECDA) size $*
+
+# schematics, written in place by xschem's setprop
+schematic: $(foreach b,$(BLOCKS),build/secda/$(b)/schematic.stamp)
+
+build/secda/%/schematic.stamp: build/secda/%/sizes.tcl xschem/setsizes.tcl
+	$(SECDA) schematic $*
+	touch $@
+
+# netlists
+netlist: $(foreach b,$(BLOCKS),build/xschem/$(b).spice)
+
+build/xschem/%.spice: build/secda/%/schematic.stamp benches/netlist.sh
+	bash benches/netlist.sh block $*
+
+benches: $(foreach b,$(BLOCKS),build/secda/$(b)/schematic.stamp)
+	bash benches/netlist.sh benches $(BLOCKS)
+
+# layouts
+layout: $(foreach b,$(BLOCKS),build/layout/$(b).gds)
+
+build/layout/%.gds: build/secda/%/sizes.tcl layout/%.tcl $(wildcard layout/lib/*.tcl) layout/fix_gds.py
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1 < /dev/null || (cat $*.magic.log; exit 1)
+	$(PYTHON_EXE) layout/fix_gds.py build/layout/$*.gds
+
+# prediction check
+check-prediction: build/xschem/cmfb_amp.spice
+	$(SECDA) check cmfb_amp
+
+test: all
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+# Project xschemrc: the kit's own file at its own path, then our symbols
+set env(PDK) ihp-sg13g2
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

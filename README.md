@@ -1,0 +1,34 @@
+# SECDA
+
+SECDA sizes analog blocks on IHP SG13G2 from a written specification. It builds gm/ID lookup tables from ngspice sweeps of the kit's `sg13_hv_nmos` and `sg13_hv_pmos`, runs each block's design procedure on them, records every design equation beside its result, writes the sizes into the block's xschem schematic with xschem's own `setprop`, and drives the Magic layout script of the block. It is a Tcl 8.6 package with a `secda` command (`bin/secda`).
+
+The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The pad buffer itself is not built yet.
+
+## Commands
+
+```
+make          # tables (tt at -40, 27, 125, 175 C), sizes, schematics, netlists and layouts
+make test     # builds as make does, then runs the tests; the last line reads "N passed, N failed"
+```
+
+Other targets: `make tables-all` adds the ss, ff, sf and fs tables, `make check-prediction` compares SECDA's operating point of `cmfb_amp` with ngspice on its schematic netlist, and `make benches` netlists the testbenches in `xschem/tb/` into the committed decks in `benches/`.
+
+## Tools
+
+The build needs tclsh with tcllib, python3, ngspice, xschem, Magic, KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages and checks that the other tools are there.
+
+The project is signed off with `signoff`, the sign-off tool that it needs besides these. `signoff run signoff/cmfb_amp.toml` and `signoff run signoff/padbuf.toml` judge the blocks on their extracted layouts at the seven locked corners. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `secda/`, `bin/secda` | the Tcl package and its command |
+| `char/` | the characterisation deck writer |
+| `blocks/BLOCK/` | the block's `.spec`, design procedure and prediction-check harness |
+| `xschem/` | block schematics and symbols, testbenches in `tb/` |
+| `layout/` | Magic Tcl layout scripts and `lib/` |
+| `benches/` | bench decks netlisted from `xschem/tb/`, with their generator |
+| `signoff/` | sign-off configurations, the locked limits copies and `pending` |
+| `tests/` | tcltest files, `cases/`, `faults/` |
+| `doc/` | design review table and the generated sizing records |
