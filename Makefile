@@ -19,7 +19,7 @@ OTHER_TABLES := $(foreach c,ss ff sf fs,$(foreach d,$(DEVICES),$(foreach t,$(TEM
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: tables size schematic netlist layout
+all: tables size schematic netlist benches layout
 
 # device tables
 tables: build/tables/tt.stamp
@@ -52,8 +52,11 @@ netlist: $(foreach b,$(BLOCKS),build/xschem/$(b).spice)
 build/xschem/%.spice: build/secda/%/schematic.stamp benches/netlist.sh
 	bash benches/netlist.sh block $*
 
-benches: $(foreach b,$(BLOCKS),build/secda/$(b)/schematic.stamp)
-	bash benches/netlist.sh benches $(BLOCKS)
+benches: $(foreach b,$(BLOCKS),build/secda/$(b)/benches.stamp)
+
+build/secda/%/benches.stamp: build/secda/%/schematic.stamp benches/netlist.sh
+	bash benches/netlist.sh benches $*
+	touch $@
 
 # layouts
 layout: $(foreach b,$(BLOCKS),build/layout/$(b).gds)
@@ -63,11 +66,15 @@ build/layout/%.gds: build/secda/%/sizes.tcl layout/%.tcl $(wildcard layout/lib/*
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1 < /dev/null || (cat $*.magic.log; exit 1)
 	$(PYTHON_EXE) layout/fix_gds.py build/layout/$*.gds
 
-# prediction check
-check-prediction: build/xschem/cmfb_amp.spice
+# The prediction check runs on what make built and remakes nothing, so a patched lookup is
+# judged against the sizes and netlist of the clean build.
+check-prediction:
 	$(SECDA) check cmfb_amp
 
+# the committed schematics, decks and sizing records must be the ones just built
 test: all
+	git diff --exit-code --stat -- xschem benches doc/sizing
+	$(SECDA) check cmfb_amp
 	tclsh tests/all.tcl
 
 clean:

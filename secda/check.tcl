@@ -101,12 +101,26 @@ proc ::secda::check::simulate {block sizes netlist folder} {
     return $simulated
 }
 
+# SECDA's operating point of every sized MOS, looked up again at the bias the sizing found
+proc ::secda::check::predict {sizes} {
+    set condition [dict get $sizes condition]
+    set predicted [dict create]
+    dict for {name bias} [dict get $sizes predicted] {
+        set device [dict get $sizes devices $name]
+        set table [::secda::table::get [dict get $device model] [dict get $condition corner] [dict get $condition temp]]
+        set point [::secda::mos::op $table [dict get $device w] [dict get $device l] \
+            [dict get $bias vgs] [dict get $bias vds] [dict get $bias vsb]]
+        dict set predicted $name [dict filter $point key id gm gds]
+    }
+    return $predicted
+}
+
 proc ::secda::check::run {block} {
     set sizes [::secda::read_sizes $block]
     set netlist [file join build xschem $block.spice]
     set problems [presence [dict get $sizes devices] [::secda::netlist::devices $netlist $block]]
     set simulated [simulate $block $sizes $netlist [file join build check $block]]
-    lassign [compare [dict get $sizes predicted] $simulated] rows more
+    lassign [compare [predict $sizes] $simulated] rows more
     lappend problems {*}$more
 
     puts [format "%-6s %-4s %12s %12s %8s" device qty predicted simulated error]

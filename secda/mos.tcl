@@ -20,7 +20,7 @@ proc ::secda::mos::fingers {width finger_max step multiple} {
     if {$finger < $step} {
         set finger $step
     }
-    return [list $count [expr {$finger * $count}]]
+    return [list $count [format %.6g [expr {$finger * $count}]]]
 }
 
 # vgs at which width w carries id

@@ -117,19 +117,24 @@ proc ::secda::table::load {file} {
         error "table $file: truncated or padded, $count rows where the grid needs $expected"
     }
     set width [llength $columns]
-    foreach column $columns {
-        set data($column) {}
-    }
+    set flat {}
     foreach {number line} $rows {
         if {[llength $line] != $width} {
             error "table $file line $number: [llength $line] values where $width columns are named"
         }
-        foreach column $columns value $line {
-            if {![string is double -strict $value]} {
-                error "table $file line $number: '$value' in column $column is not a number"
+        # one sum a row rejects any word that is no number
+        if {[catch {::tcl::mathop::+ {*}$line} sum] || $sum != $sum} {
+            foreach column $columns value $line {
+                if {![string is double -strict $value] || $value != $value} {
+                    error "table $file line $number: '$value' in column $column is not a number"
+                }
             }
-            lappend data($column) $value
         }
+        lappend flat {*}$line
+    }
+    set names [lmap column $columns {string cat v_ $column}]
+    foreach column $columns {
+        set data($column) [lmap $names $flat [list set v_$column]]
     }
     set stride 1
     foreach axis [lreverse $axes] {
@@ -277,12 +282,35 @@ proc ::secda::table::vgs_for_density {table density l vsb vds} {
     return [invert $table ID/W $density $points]
 }
 
-# gm and id from the stored columns at every vgs of the grid
+# gm and id from the stored columns at every vgs of the grid, from the eight vgs rows around (l, vsb, vds)
 proc ::secda::table::along_vgs {table l vsb vds} {
+    set nvsb [llength [dict get $table axis vsb]]
+    set nvds [llength [dict get $table axis vds]]
+    set nvgs [llength [dict get $table axis vgs]]
+    set pl [bracket $table l [expr {$l * 1e-6}]]
+    set pvsb [bracket $table vsb $vsb]
+    set pvds [bracket $table vds $vds]
+    set gm_data [dict get $table data gm]
+    set id_data [dict get $table data id]
+    set gm [lrepeat $nvgs 0.0]
+    set id [lrepeat $nvgs 0.0]
+    foreach {il wl} [corners $pl] {
+        foreach {ivsb wvsb} [corners $pvsb] {
+            foreach {ivds wvds} [corners $pvds] {
+                set weight [expr {$wl * $wvsb * $wvds}]
+                if {$weight == 0.0} {
+                    continue
+                }
+                set first [expr {(($il * $nvsb + $ivsb) * $nvds + $ivds) * $nvgs}]
+                set last [expr {$first + $nvgs - 1}]
+                set gm [lmap sum $gm value [lrange $gm_data $first $last] {expr {$sum + $weight * $value}}]
+                set id [lmap sum $id value [lrange $id_data $first $last] {expr {$sum + $weight * $value}}]
+            }
+        }
+    }
     set curve {}
-    set metres [expr {$l * 1e-6}]
-    foreach vgs [dict get $table axis vgs] {
-        lappend curve $vgs [raw $table gm $metres $vsb $vds $vgs] [raw $table id $metres $vsb $vds $vgs]
+    foreach vgs [dict get $table axis vgs] a $gm b $id {
+        lappend curve $vgs $a $b
     }
     return $curve
 }

@@ -44,7 +44,7 @@ proc solve {sizes temp vdd vcm} {
         if {abs($next - $vtail) < 1e-6} {
             break
         }
-        set vtail [expr {0.5 * ($vtail + $next)}]
+        set vtail $next
     }
     if {$step == 60} {
         error "operating point at $temp C, vdd $vdd V, input $vcm V does not settle"
@@ -216,7 +216,7 @@ set r_segment [expr {$r_total / $segments}]
 set sheet [number $spec lag sheet]
 set end [number $spec lag end_resistance]
 set bias [number $spec lag width_bias]
-set r_length [expr {0.01 * round(100.0 * ($r_segment - $end / $rwidth) * ($rwidth + $bias) / $sheet)}]
+set r_length [format %.2f [expr {($r_segment - $end / $rwidth) * ($rwidth + $bias) / $sheet}]]
 record l_segment {l = (R/segments - R_end/w) (w + dw) / R_sheet} \
     [list R $r_total segments $segments w $rwidth R_sheet $sheet] $r_length um
 set c_total [record C_lag {C = 1 / (2 pi f_zero R)} [list f_zero $zero R $r_total] \
@@ -225,7 +225,7 @@ set c_unit [expr {$c_total / $units * 1e15}]
 set area_cap [number $spec lag cap_area]
 set perimeter [number $spec lag cap_perimeter]
 set side [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter**2 + 4.0 * $area_cap * $c_unit)) / (2.0 * $area_cap)}]
-set side [expr {0.05 * round($side / 0.05)}]
+set side [format %.2f [expr {0.05 * round($side / 0.05)}]]
 record cap_side {C/units = C_area s^2 + 4 C_perimeter s} \
     [list C_unit_fF $c_unit C_area $area_cap C_perimeter $perimeter] $side um
 set load [number $spec load_cap]
@@ -259,7 +259,7 @@ set bench [dict create Mbias [dict create model $tail_model w $w5 l $l5 ng $ng5]
 set predicted [dict create]
 foreach name {M1 M2 M3 M4 M5} {
     set device [dict get $point $name]
-    dict set predicted $name [dict create id [dict get $device id] gm [dict get $device gm] gds [dict get $device gds]]
+    dict set predicted $name [dict filter $device key vgs vds vsb id gm gds]
 }
 set nodes [dict create vbn [dict get $point vbn] tail [dict get $point tail] nd [dict get $point nd] out [dict get $point out]]
 set result [dict create devices $devices bench $bench predicted $predicted nodes $nodes intro $intro \

@@ -41,8 +41,8 @@ C {vsource.sym} 80 100 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
 C {isource.sym} 220 80 0 0 {name=iref value=2e-05}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 170 0 0 {name=Mbias
 l=4u
-w=10u
-ng=2
+w=35.6u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
