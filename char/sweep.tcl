@@ -4,9 +4,9 @@ package require Tcl 8.6
 
 namespace eval ::char {
     variable devices {sg13_hv_nmos n sg13_hv_pmos p}
-    variable quantities {ids gm gds gmb cgg cgs cgd vth vdss}
-    variable columns {l vsb vds vgs id gm gds gmb cgg cgs cgd vth vdsat}
-    variable units {m V V V A S S S F F F V V}
+    variable quantities {ids gm gds gmb cgg cgs cgd vth vdss cgsol cgdol}
+    variable columns {l vsb vds vgs id gm gds gmb cgg cgs cgd vth vdsat cgsol cgdol}
+    variable units {m V V V A S S S F F F V V F F}
     variable width 5e-06
     variable script [file normalize [info script]]
     variable faults {
@@ -173,7 +173,7 @@ proc ::char::log_problems {text} {
     return $problems
 }
 
-# Read the wrdata output of one deck. Returns the nine device quantities for
+# Read the wrdata output of one deck. Returns the eleven device quantities for
 # every point in vsb, vds, vgs order, or raises an error naming the first
 # line that does not fit the grid.
 proc ::char::parse_output {text header axes} {
@@ -255,7 +255,7 @@ proc ::char::data_line_fault {line number width vsb vds point points} {
 
 # Table rows of one L, with the PMOS current and voltages as magnitudes
 proc ::char::table_rows {rows polarity l axes} {
-    set data [string repeat "%.6e " 8]%.6e\n
+    set data [string repeat "%.6e " 10]%.6e\n
     set vgs_texts {}
     foreach vgs [dict get $axes vgs] {
         lappend vgs_texts [format %.6e $vgs]
@@ -269,9 +269,9 @@ proc ::char::table_rows {rows polarity l axes} {
             foreach vgs $vgs_texts {
                 set values [lindex $rows $index]
                 if {$polarity eq "p"} {
-                    lassign $values id gm gds gmb cgg cgs cgd vth vdsat
+                    lassign $values id gm gds gmb cgg cgs cgd vth vdsat cgsol cgdol
                     set values [list [expr {abs($id)}] $gm $gds $gmb $cgg $cgs $cgd \
-                        [expr {abs($vth)}] [expr {abs($vdsat)}]]
+                        [expr {abs($vth)}] [expr {abs($vdsat)}] $cgsol $cgdol]
                 }
                 append text "$prefix $vgs " [format $data {*}$values]
                 incr index

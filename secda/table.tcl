@@ -6,7 +6,8 @@ namespace eval ::secda::table {
     variable cache [dict create]
     variable axes {l vsb vds vgs}
     variable stored {id gm gds gmb cgg cgs cgd vth vdsat}
-    variable derived {gmid gm_gds ft id_w}
+    variable overlap {cgsol cgdol}
+    variable derived {gmid gm_gds ft id_w cgg_total}
     variable header_keys {device corner temp library width polarity axis columns units}
 }
 
@@ -223,9 +224,10 @@ proc ::secda::table::corners {place} {
     return [list $index [expr {1.0 - $weight}] [expr {$index + 1}] $weight]
 }
 
-# one quantity of the table device at a bias; gmid, gm_gds, ft and id_w are derived
+# one quantity of the table device at a bias; gmid, gm_gds, ft, id_w and cgg_total are derived
 proc ::secda::table::value {table quantity l vsb vds vgs} {
     variable stored
+    variable overlap
     set l [expr {$l * 1e-6}]
     switch -- $quantity {
         gmid {
@@ -238,17 +240,47 @@ proc ::secda::table::value {table quantity l vsb vds vgs} {
         }
         ft {
             set gm [raw $table gm $l $vsb $vds $vgs]
-            return [expr {$gm / (2.0 * acos(-1) * [raw $table cgg $l $vsb $vds $vgs])}]
+            set cgg [raw $table cgg $l $vsb $vds $vgs]
+            # a table with only one overlap column fails here rather than fall back to cgg
+            foreach column $overlap {
+                if {[dict exists $table data $column]} {
+                    set cgg [total_gate $table $l $vsb $vds $vgs]
+                    break
+                }
+            }
+            return [expr {$gm / (2.0 * acos(-1) * $cgg)}]
         }
         id_w {
             return [expr {[raw $table id $l $vsb $vds $vgs] / [dict get $table width]}]
         }
+        cgg_total {
+            return [total_gate $table $l $vsb $vds $vgs]
+        }
         default {
-            if {$quantity ni $stored} {
+            if {$quantity in $overlap} {
+                need_column $table $quantity $quantity
+            } elseif {$quantity ni $stored} {
                 error "lookup in [dict get $table file]: no quantity '$quantity'"
             }
             return [raw $table $quantity $l $vsb $vds $vgs]
         }
+    }
+}
+
+# cgg with the gate overlap capacitances, which the PSP model reports apart from cgg
+proc ::secda::table::total_gate {table l vsb vds vgs} {
+    variable overlap
+    set total [raw $table cgg $l $vsb $vds $vgs]
+    foreach column $overlap {
+        need_column $table $column cgg_total
+        set total [expr {$total + [raw $table $column $l $vsb $vds $vgs]}]
+    }
+    return $total
+}
+
+proc ::secda::table::need_column {table column quantity} {
+    if {![dict exists $table data $column]} {
+        error "lookup in [dict get $table file]: $quantity needs the column '$column', which the table does not have (written before the overlap columns; rebuild it)"
     }
 }
 

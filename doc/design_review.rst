@@ -1,0 +1,80 @@
+Design review findings
+======================
+
+The plan of SECDA and its two blocks was reviewed once before any design work. The table below keeps each finding with the part of the project that answers it. A finding marked "not yet covered" names the part that will cover it, and the item stands in ``signoff/pending`` until then.
+
+The figures quoted for ``cmfb_amp`` come from ``signoff run signoff/cmfb_amp.toml`` on the extracted layout, at the seven locked corners, in the run of 2026-12-24 with signoff 1.6c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - THD of the buffer is -57 dB at tt and -52 dB at ss_hot with the first cells, against -60 dB. An even gm curve gives no third harmonic of ``gm0/gm(v)``, so the first objective could not rank candidates.
+     - high
+     - The pair solver minimises the THD of ``cos(wt) gm0/gm(A sin(wt))`` over harmonics 2 to 9 at every locked corner. The study tries source degeneration, a shorter L and more loop gain at 3 MHz, and the row takes the out-of-reach route after three recorded attempts.
+     - Not yet covered. The pair solver with its closed-form test and the transconductor study will cover it, then the ``thd`` bench of ``padbuf``.
+   * - DR2
+     - The noise budget left out the tails, of which (k - 1)/(k + 1) is differential in an unbalanced pair. Two cells and the loads reach 306 to 346 uVrms at ss_hot.
+     - high
+     - The noise budget weights the tails by (k - 1)/(k + 1). Tails and loads run at low gm where headroom allows, and the noise bench runs at ss_hot before the cells are frozen.
+     - Not yet covered. The pair solver's noise budget and the cell's ``.noise`` bench will cover it.
+   * - DR3
+     - The PMOS driver's gate capacitance (0.74 to 1.15 pF) puts the output pole at 28 to 39 MHz, below the 55 MHz loop crossover.
+     - medium
+     - The driver is sized from the tables' fT and gate capacitance, Rz cancels the output pole, and the crossover follows from the phase margin at ff_cold.
+     - Partly. The tables hold the gate capacitance of the PSP instance, and ``tests/char.test`` compares table points with direct operating points. The driver sizing and the ``loop`` bench are not built yet.
+   * - DR4
+     - Halving the output stage fails neither bandwidth nor THD, so the planted fault would not be caught.
+     - high
+     - SECDA predicts the halved design and the ``ac`` and ``thd`` benches run on it. If no binding row fails, the fault stays as a listed miss with this analysis. The design is not weakened to catch it.
+     - Not yet covered. The fault of ``padbuf`` stands in ``signoff/pending``.
+   * - DR5
+     - Sense resistors of 0.5 MOhm or more into the error amplifier's gate put a pole near 3 MHz into the CM loop.
+     - high
+     - A cap_cmim of about 0.3 pF bridges each sense resistor, and the sense network is part of SECDA's CM loop model.
+     - Not yet covered. The ``cmloop`` bench of ``padbuf`` will cover it.
+   * - DR6
+     - With both outputs at vss the feedback cell is off and the fixed loads can hold ``xp`` and ``xn`` at vdd, a second stable state.
+     - high
+     - A start-up guard pulls ``xp`` and ``xn`` down while ``vcm`` is low. The ``startup`` bench also runs with inputs and reference late, and the ``op`` bench solves from both outputs at vss.
+     - Not yet covered. The ``startup`` and ``op`` benches of ``padbuf`` will cover it.
+   * - DR7
+     - Near crossover the CM path has about 110 uS, so tail-to-load imbalance (1.7 uA sigma) and supply shift of the loads move ``vcm`` by 23 mV and 12 mV.
+     - high
+     - The error amplifier has high DC gain and a lag network, the PMOS bias leg is cascoded, and the CM budget carries the imbalance term.
+     - Partly. ``cmfb_amp`` meets its 40 dB DC gain row at every corner and input common mode (45.4 dB worst, ss_cold at 1.85 V), and its sizing record holds the lag network. The cascoded leg and the CM budget belong to ``padbuf`` and are not built yet.
+   * - DR8
+     - The plan's benches and mismatch samples would take about 80 minutes on a 2-core machine, past CI's 60.
+     - high
+     - Short bench forms for sign-off, one row for each fault, and a whole ``signoff run -j 2`` timed with every issue.
+     - Partly. The error amplifier's sign-off is timed on 2 and 8 cores with each issue. The buffer's benches are not built yet.
+   * - DR9
+     - The tail node falls to 0.17 V at 1 V differential input, just above VDSAT, and the NMOS tails mirror about 4 % low.
+     - medium
+     - The solver checks tail headroom at the signal peaks at every corner, and the steered load fraction covers the mirror error.
+     - Partly. The sizing of ``cmfb_amp`` checks its own tail headroom over temperature, supply and input common mode (``headroom_min`` in its sizing record). The pair solver and the ``dc`` bench are not built yet.
+
+Cases of the second review
+--------------------------
+
+Both cases were read against the plan's text and hold for it. Neither was simulated, because the pad buffer is not built yet. Their rules are part of the pad buffer's description in ``doc/padbuf.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Case
+     - What holds
+     - Rule and where it stands
+   * - SR1
+     - THD is designed and checked only with matched cells. A tail current off by a fraction d makes that unbalanced pair's current curve lopsided, and its second harmonic is not cancelled by the input cell. About 0.5 % of tail error alone gives -60 dB, and a 40 um2 tail has a sigma near 0.8 %.
+     - The solver's THD and 3 MHz gain include tail and pair mismatch, and both benches run over fixed-seed mismatch samples before the cells are frozen. Listed under ``padbuf:spec:thd``.
+   * - SR2
+     - The crossing study runs only each block's shortest bench, the operating point, which cannot see Rz and Cc. Slow transistors with best-case passives move the compensation zero away from the output pole and cost about 8 degrees of CM phase margin.
+     - The crossing study runs ``cmloop``, ``ac`` and ``startup`` of ``padbuf`` at every crossed case. Listed under ``padbuf:spec:cm_phase_margin``.
