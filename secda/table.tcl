@@ -46,34 +46,39 @@ proc ::secda::table::load {file} {
     close $channel
 
     set table [dict create file $file]
-    set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
+    # header lines come first; the rest is read as one list of numbers
+    if {[regexp -indices -line {^[ \t]*[^#\s]} $text found]} {
+        set start [lindex $found 0]
+    } else {
+        set start [string length $text]
+    }
+    set head [string range $text 0 $start-1]
+    set body [string range $text $start end]
+    set offset [regexp -all {\n} $head]
+    foreach line [split $head \n] {
         set line [string trim $line]
         if {$line eq ""} {
             continue
         }
-        if {[string index $line 0] eq "#"} {
-            set words [string trim [string range $line 1 end]]
-            set key [lindex $words 0]
-            set rest [lrange $words 1 end]
-            switch -- $key {
-                axis {
-                    dict set table axis [lindex $rest 0] [lrange $rest 1 end]
-                }
-                deck {
-                    dict lappend table deck [lindex $rest 0]
-                }
-                default {
-                    if {$key in $header_keys} {
-                        dict set table $key $rest
-                    }
+        if {[string index $line 0] ne "#"} {
+            error "table $file: unexpected line '$line' in the header"
+        }
+        set words [string trim [string range $line 1 end]]
+        set key [lindex $words 0]
+        set rest [lrange $words 1 end]
+        switch -- $key {
+            axis {
+                dict set table axis [lindex $rest 0] [lrange $rest 1 end]
+            }
+            deck {
+                dict lappend table deck [lindex $rest 0]
+            }
+            default {
+                if {$key in $header_keys} {
+                    dict set table $key $rest
                 }
             }
-            continue
         }
-        lappend rows $number $line
     }
 
     foreach key $header_keys {
@@ -113,41 +118,50 @@ proc ::secda::table::load {file} {
     foreach axis $axes {
         set expected [expr {$expected * [llength [dict get $table axis $axis]]}]
     }
-    set count [expr {[llength $rows] / 2}]
+    set lines [split [string trimright $body] \n]
+    set count [llength $lines]
     if {$count != $expected} {
         error "table $file: truncated or padded, $count rows where the grid needs $expected"
     }
     set width [llength $columns]
-    set flat {}
-    foreach {number line} $rows {
-        if {[llength $line] != $width} {
-            error "table $file line $number: [llength $line] values where $width columns are named"
-        }
-        # one sum a row rejects any word that is no number
-        if {[catch {::tcl::mathop::+ {*}$line} sum] || $sum != $sum} {
+    if {[catch {llength $body} size] || $size != $count * $width
+            || [catch {::tcl::mathop::+ {*}$body} sum] || $sum != $sum} {
+        # find the line at fault
+        set number $offset
+        foreach line $lines {
+            incr number
+            if {[catch {llength $line} length] || $length != $width} {
+                error "table $file line $number: row does not hold $width values"
+            }
             foreach column $columns value $line {
                 if {![string is double -strict $value] || $value != $value} {
                     error "table $file line $number: '$value' in column $column is not a number"
                 }
             }
         }
-        lappend flat {*}$line
+        error "table $file: the rows do not add up to $count rows of $width numbers"
     }
-    set names [lmap column $columns {string cat v_ $column}]
-    foreach column $columns {
-        set data($column) [lmap $names $flat [list set v_$column]]
+    foreach column $columns values [columns_of $width $body] {
+        set data($column) $values
     }
+    # grid order: the axis columns as the header's axis lines repeat them, else a numeric scan
     set stride 1
     foreach axis [lreverse $axes] {
         set values [dict get $table axis $axis]
         set size [llength $values]
-        set index 0
-        foreach value $data($axis) {
-            set expect [lindex $values [expr {($index / $stride) % $size}]]
-            if {abs($value - $expect) > 1e-9 * max(1.0, abs($expect))} {
-                error "table $file: row [expr {$index + 1}] has $axis = $value where the grid order needs $expect"
+        set pattern {}
+        foreach value $values {
+            lappend pattern {*}[lrepeat $stride $value]
+        }
+        set want [lrepeat [expr {$count / ($stride * $size)}] {*}$pattern]
+        if {$data($axis) ne $want} {
+            set index 0
+            foreach value $data($axis) expect $want {
+                if {abs($value - $expect) > 1e-9 * max(1.0, abs($expect))} {
+                    error "table $file: row [expr {$index + 1}] has $axis = $value where the grid order needs $expect"
+                }
+                incr index
             }
-            incr index
         }
         set stride [expr {$stride * $size}]
     }
@@ -156,6 +170,25 @@ proc ::secda::table::load {file} {
         dict set table data $column $data($column)
     }
     return $table
+}
+
+# Rows into columns. The loop is made a proc of its own for each width, because a foreach
+# body built at run time is compiled again on every pass, which made loading ten times slower.
+proc ::secda::table::columns_of {width body} {
+    set name ::secda::table::columns_$width
+    if {[info commands $name] eq ""} {
+        set names {}
+        set append {}
+        set results {}
+        for {set index 0} {$index < $width} {incr index} {
+            lappend names value$index
+            append append "lappend column$index \$value$index\n"
+            append results " \$column$index"
+        }
+        set setup [join [lmap index [lsort -integer [lmap n $names {string range $n 5 end}]] {string cat "set column$index {}"}] \n]
+        proc $name {body} "$setup\nforeach [list $names] \$body {\n$append}\nreturn \[list$results\]"
+    }
+    return [$name $body]
 }
 
 # axis position: lower index and weight of the upper neighbour
@@ -240,13 +273,11 @@ proc ::secda::table::value {table quantity l vsb vds vgs} {
         }
         ft {
             set gm [raw $table gm $l $vsb $vds $vgs]
-            set cgg [raw $table cgg $l $vsb $vds $vgs]
-            # a table with only one overlap column fails here rather than fall back to cgg
-            foreach column $overlap {
-                if {[dict exists $table data $column]} {
-                    set cgg [total_gate $table $l $vsb $vds $vgs]
-                    break
-                }
+            # one overlap column without the other fails in total_gate, never falls back to cgg
+            if {[dict exists $table data cgsol] || [dict exists $table data cgdol]} {
+                set cgg [total_gate $table $l $vsb $vds $vgs]
+            } else {
+                set cgg [raw $table cgg $l $vsb $vds $vgs]
             }
             return [expr {$gm / (2.0 * acos(-1) * $cgg)}]
         }
@@ -257,9 +288,10 @@ proc ::secda::table::value {table quantity l vsb vds vgs} {
             return [total_gate $table $l $vsb $vds $vgs]
         }
         default {
-            if {$quantity in $overlap} {
-                need_column $table $quantity $quantity
-            } elseif {$quantity ni $stored} {
+            if {$quantity in $overlap && ![dict exists $table data $quantity]} {
+                error "lookup in [dict get $table file]: the table has no column '$quantity' (rebuild it with char/sweep.tcl)"
+            }
+            if {$quantity ni $stored && $quantity ni $overlap} {
                 error "lookup in [dict get $table file]: no quantity '$quantity'"
             }
             return [raw $table $quantity $l $vsb $vds $vgs]
@@ -272,16 +304,12 @@ proc ::secda::table::total_gate {table l vsb vds vgs} {
     variable overlap
     set total [raw $table cgg $l $vsb $vds $vgs]
     foreach column $overlap {
-        need_column $table $column cgg_total
+        if {![dict exists $table data $column]} {
+            error "lookup in [dict get $table file]: cgg_total needs the column '$column', which the table lacks (rebuild it with char/sweep.tcl)"
+        }
         set total [expr {$total + [raw $table $column $l $vsb $vds $vgs]}]
     }
     return $total
-}
-
-proc ::secda::table::need_column {table column quantity} {
-    if {![dict exists $table data $column]} {
-        error "lookup in [dict get $table file]: $quantity needs the column '$column', which the table does not have (written before the overlap columns; rebuild it)"
-    }
 }
 
 # vgs that gives a gm/ID, on the falling side of the gm/ID curve

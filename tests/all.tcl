@@ -13,7 +13,8 @@ if {[file exists [file join $here misses]]} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        dict set misses [lindex $line 0] [lrange $line 1 end]
+        regexp {^(\S+)\s+(.*)$} $line -> test reason
+        dict set misses $test $reason
     }
     close $channel
 }
@@ -38,20 +39,26 @@ foreach file $files {
         continue
     }
     incr passed $file_passed
+    set shown 0
+    set listed 0
     foreach {line test} $failures {
         if {[dict exists $misses $test]} {
-            lappend missed "$test ([dict get $misses $test])"
-        } else {
-            puts $output
-            incr failed
+            lappend missed "$test: [dict get $misses $test]"
+            incr listed
+            continue
         }
+        if {!$shown} {
+            puts $output
+            set shown 1
+        }
+        incr failed
     }
     if {$status && $file_failed == 0} {
         puts $output
         puts "$name: FAILED, tclsh exited with an error"
         incr failed
     }
-    puts [format "%-16s %3d passed, %d failed" $name $file_passed $file_failed]
+    puts [format "%-16s %3d passed, %d failed, %d listed misses" $name $file_passed [expr {$file_failed - $listed}] $listed]
 }
 foreach miss $missed {
     puts "listed miss: $miss"

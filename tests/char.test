@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set sweep [file join $root char sweep.tcl]
 set cases [file join $root tests cases]
 source $sweep
+source [file join $root secda table.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] secda-char-[pid]]
 file delete -force $scratch
@@ -79,13 +80,25 @@ proc char_ngspice {folder deck} {
     }
 }
 
-# Direct operating point of a deck from tests/cases, as name value pairs
+# Direct operating point of a deck from tests/cases, as name value pairs.
+# The case decks print the first nine quantities only, so the copy gets one
+# more print line for the gate overlap capacitances.
 proc char_direct_op {name} {
     global scratch cases env
     set folder [file join $scratch op]
     file mkdir $folder
     file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    file copy -force [file join $cases $name] $folder
+    set text [join [char_read_lines [file join $cases $name]] \n]
+    if {![regexp {@n\.xm1\.n(\w+)\[} $text -> device]} {
+        error "no device vector in $name"
+    }
+    set print "print @n.xm1.n$device\[cgsol\] @n.xm1.n$device\[cgdol\]"
+    if {![regsub {\n\.endc\n} $text "\n$print\n.endc\n" text]} {
+        error "no .endc line in $name"
+    }
+    set channel [open [file join $folder $name] w]
+    puts $channel $text
+    close $channel
     set log [char_ngspice $folder $name]
     set values [dict create]
     foreach line [split $log \n] {
@@ -100,7 +113,7 @@ proc char_compare_point {table deck polarity} {
     set row [char_table_point $table 1e-6 0.3 1.65 1.0]
     set direct [char_direct_op $deck]
     set report {}
-    foreach quantity {ids gm gds gmb cgg cgs cgd vth vdss} value $row {
+    foreach quantity {ids gm gds gmb cgg cgs cgd vth vdss cgsol cgdol} value $row {
         if {![dict exists $direct $quantity]} {
             lappend report "$quantity missing from the op"
             continue
@@ -168,8 +181,8 @@ test char-1.2 {NMOS header has every key, the decks and the columns} -body {
     {# axis vsb 0 0.3}
     {# axis vds 0.05 1.65}
     {# axis vgs 0 0.5 1 1.5}
-    {# columns l vsb vds vgs id gm gds gmb cgg cgs cgd vth vdsat}
-    {# units m V V V A S S S F F F V V}
+    {# columns l vsb vds vgs id gm gds gmb cgg cgs cgd vth vdsat cgsol cgdol}
+    {# units m V V V A S S S F F F V V F F}
 } \n]
 
 test char-1.3 {PMOS header names the device, library and polarity} -body {
@@ -198,7 +211,7 @@ test char-2.1 {rows follow l, vsb, vds, vgs order and fill the grid} -body {
         set rows [char_table_rows $table]
         lappend report [llength $rows]
         foreach row $rows want $expected {
-            if {[join [lrange $row 0 3]] ne $want || [llength $row] != 13} {
+            if {[join [lrange $row 0 3]] ne $want || [llength $row] != 15} {
                 lappend report "[file tail $table]: row '$row' where '$want' belongs"
                 break
             }
@@ -221,6 +234,42 @@ test char-3.2 {PMOS table point equals a direct ngspice op, as magnitudes} -body
     char_compare_point $pmos char_op_pmos.sp p
 } -result {}
 
+# The gate current of an AC run holds every gate capacitance at once, so a
+# missing overlap term or a doubled one shows here
+test char-3.3 {NMOS cgg_total equals the gate capacitance of an AC run within 5 %} -body {
+    set folder [file join $scratch ac]
+    file mkdir $folder
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join $folder gate.sp] w]
+    puts $channel [join {
+        "gate capacitance of sg13_hv_nmos from an ac run"
+        ".lib cornerMOShv.lib mos_tt" ".temp 27"
+        "Vd d 0 1.65" "Vg g 0 1.0 ac 1" "Vs s 0 0" "Vb b 0 -0.3"
+        "XM1 d g s b sg13_hv_nmos w=5u l=1u ng=1"
+        ".control" "set num_threads=1" "ac dec 1 1k 100k"
+        "let gate = -imag(i(vg)) / (2 * pi * frequency)" "print gate"
+        ".endc" ".end"
+    } \n]
+    close $channel
+    set log [char_ngspice $folder gate.sp]
+    set table [::secda::table::load $nmos]
+    set total [::secda::table::value $table cgg_total 1 0.3 1.65 1.0]
+    set report {}
+    set count 0
+    foreach line [split $log \n] {
+        if {[regexp {^\d+\s+(\S+)\s+(\S+),} [string trim $line] -> frequency gate]} {
+            incr count
+            if {abs($total - $gate) > 0.05 * abs($gate)} {
+                lappend report "at $frequency Hz: ac $gate, table cgg_total $total"
+            }
+        }
+    }
+    if {$count != 3} {
+        lappend report "$count frequency points in the ac output where 3 belong"
+    }
+    set report
+} -result {}
+
 test char-4.1 {library without the corner fails and leaves no table} -body {
     set tables [file join $scratch build tables]
     set stale [file join $tables sg13_hv_nmos_nokit_27.tbl]
@@ -241,7 +290,7 @@ test char-4.2 {unevenly spaced vgs axis is refused before any run} -body {
 test char-5.1 {parser reads the writer's own output} -body {
     set rows [char_parse_text [char_good_output]]
     list [llength $rows] [llength [lindex $rows 0]]
-} -result {16 9}
+} -result {16 11}
 
 test char-5.2 {output cut inside a sweep fails} -body {
     set lines [split [string trimright [char_good_output] \n] \n]

@@ -74,19 +74,18 @@ test check-number-1 {SPICE numbers with scale suffixes} -body {
     lmap text {20u 0.5e-6 1meg 3k 2.5p 7} {format %.4g [::secda::netlist::number $text]}
 } -result {2e-05 5e-07 1e+06 3000 2.5e-12 7}
 
-# one point of the built table against a direct operating point of a single device
-test check-table-1 {table lookup between grid points against ngspice at the same bias} -body {
+# SECDA's lookup of a 10 um by 2 um NMOS against a direct operating point of the same device;
+# the worst relative error of id, gm and gds
+proc single_device {vgs vds vsb} {
     set table [::secda::table::get sg13_hv_nmos tt 27]
-    set lookup [::secda::mos::op $table 10 2 1.025 1.45 0.45]
-    set deck [join {
-        "single device"
-        ".lib cornerMOShv.lib mos_tt"
-        "Vd d 0 1.9" "Vg g 0 1.475" "Vs s 0 0.45" "Vb b 0 0"
-        "XM1 d g s b sg13_hv_nmos w=10u l=2u ng=2 m=1"
-        ".control" "set num_threads=1" "op" "echo SECDA-BEGIN"
-        "print @n.xm1.nsg13_hv_nmos[ids]" "print @n.xm1.nsg13_hv_nmos[gm]" "print @n.xm1.nsg13_hv_nmos[gds]"
-        "echo SECDA-END" ".endc" ".end"
-    } \n]
+    set lookup [::secda::mos::op $table 10 2 $vgs $vds $vsb]
+    set deck [join [list \
+        "single device" ".lib cornerMOShv.lib mos_tt" \
+        "Vd d 0 [expr {$vds + $vsb}]" "Vg g 0 [expr {$vgs + $vsb}]" "Vs s 0 $vsb" "Vb b 0 0" \
+        "XM1 d g s b sg13_hv_nmos w=10u l=2u ng=2 m=1" \
+        ".control" "set num_threads=1" "op" "echo SECDA-BEGIN" \
+        "print @n.xm1.nsg13_hv_nmos\[ids\]" "print @n.xm1.nsg13_hv_nmos\[gm\]" "print @n.xm1.nsg13_hv_nmos\[gds\]" \
+        "echo SECDA-END" ".endc" ".end"] \n]
     set results [::secda::ngspice::run [scratch single] single $deck\n]
     set simulated [dict create M1 [dict create \
         id [dict get $results {@n.xm1.nsg13_hv_nmos[ids]}] \
@@ -97,7 +96,15 @@ test check-table-1 {table lookup between grid points against ngspice at the same
     foreach row $rows {
         set worst [expr {max($worst, abs([lindex $row 4]))}]
     }
-    list $problems [expr {$worst < 0.03}]
-} -result {{} 1}
+    return $worst
+}
+
+test check-table-1 {table lookup between grid points within 3 % of ngspice at the same bias} -body {
+    expr {[single_device 1.025 1.45 0.45] < 0.03}
+} -result 1
+
+test check-table-2 {table lookup on a grid point within 0.1 % of ngspice (two fingers of the table's width)} -body {
+    expr {[single_device 1.0 1.5 0.6] < 0.001}
+} -result 1
 
 cleanupTests

@@ -19,11 +19,12 @@ proc scratch {name} {
 
 # A synthetic table whose columns are multilinear in the axes, so interpolation is exact.
 # gm/ID falls linearly with vgs (id is flat along vgs), which makes the inversions exact too.
+# overlap lists the gate overlap columns to write (cgsol, cgdol or both).
 proc synthetic_table {path args} {
     set options [dict merge {
         device sg13_hv_nmos corner tt temp 27 polarity n
         l {4.5e-07 1e-06 2e-06} vsb {0 0.6} vds {0.1 1 2} vgs {0 0.5 1 1.5 2}
-        drop_rows 0 drop_header ""
+        drop_rows 0 drop_header "" overlap {}
     } $args]
     dict with options {}
     set lines [list "# secda device table" "# device $device" "# corner $corner" "# temp $temp" \
@@ -31,8 +32,8 @@ proc synthetic_table {path args} {
     foreach axis {l vsb vds vgs} {
         lappend lines "# axis $axis [set $axis]"
     }
-    lappend lines "# columns l vsb vds vgs id gm gds gmb cgg cgs cgd vth vdsat" \
-        "# units m V V V A S S S F F F V V"
+    lappend lines "# columns [concat {l vsb vds vgs id gm gds gmb cgg cgs cgd vth vdsat} $overlap]" \
+        "# units m V V V A S S S F F F V V[string repeat { F} [llength $overlap]]"
     if {$drop_header ne ""} {
         set lines [lsearch -all -inline -not -glob $lines "# $drop_header *"]
     }
@@ -43,10 +44,15 @@ proc synthetic_table {path args} {
                 foreach d $vgs {
                     set id [expr {1e-5 * (1 + 1e6 * $a) * (1 + $b) * (1 + $c)}]
                     set gmid [expr {20.0 - 5.0 * $d}]
-                    lappend rows [format "%.6g %.6g %.6g %.6g %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" \
+                    set row [format "%.6g %.6g %.6g %.6g %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" \
                         $a $b $c $d $id [expr {$gmid * $id}] [expr {1e-7 * (1 + $c) * (1 + $d)}] \
                         [expr {0.2 * $gmid * $id}] [expr {1e-14 * (1 + $d)}] 8e-15 -1e-16 \
                         [expr {0.6 + 0.1 * $b}] [expr {0.1 + 0.1 * $d}]]
+                    set capacitances [dict create cgsol 2e-15 cgdol [expr {1e-15 * (1 + 0.5 * $c)}]]
+                    foreach column $overlap {
+                        append row [format " %.9e" [dict get $capacitances $column]]
+                    }
+                    lappend rows $row
                 }
             }
         }

@@ -23,6 +23,40 @@ test table-value-2 {derived gm/ID, gm/gds and fT} -body {
         [format %.4f [::secda::table::value $table id_w 1 0 1 1]]
 } -result [list 15.0000 1.0000e+00 [format %.4f [expr {1e-5 * 2 * 2 / 5e-6}]]]
 
+test table-overlap-1 {the overlap columns interpolate and add to cgg in cgg_total} -body {
+    set table [::secda::table::load [synthetic_table [file join $folder overlap.tbl] overlap {cgsol cgdol}]]
+    lmap quantity {cgg cgsol cgdol cgg_total} {
+        format %.4e [::secda::table::value $table $quantity 1 0 1.5 1]
+    }
+} -result {2.0000e-14 2.0000e-15 1.7500e-15 2.3750e-14}
+
+test table-overlap-2 {fT uses cgg_total on a table with the overlap columns and cgg on one without} -body {
+    set with [::secda::table::load [synthetic_table [file join $folder overlap.tbl] overlap {cgsol cgdol}]]
+    set without [::secda::table::load $good]
+    set report {}
+    foreach table [list $with $without] capacitance {2.35e-14 2e-14} {
+        set gm [::secda::table::value $table gm 1 0 1 1]
+        set ft [::secda::table::value $table ft 1 0 1 1]
+        lappend report [format %.6f [expr {$ft * 2 * acos(-1) * $capacitance / $gm}]]
+    }
+    set report
+} -result {1.000000 1.000000}
+
+test table-overlap-3 {a table without the overlap columns loads, and cgg_total on it names the column} -body {
+    set table [::secda::table::load $good]
+    ::secda::table::value $table cgg_total 1 0 1 1
+} -returnCodes error -match glob -result {*good.tbl: cgg_total needs the column 'cgsol', which the table lacks*}
+
+test table-overlap-4 {an overlap column looked up on a table without it is an error} -body {
+    set table [::secda::table::load $good]
+    ::secda::table::value $table cgdol 1 0 1 1
+} -returnCodes error -match glob -result {*good.tbl: the table has no column 'cgdol'*}
+
+test table-overlap-5 {fT on a table with only one overlap column fails rather than use cgg} -body {
+    set table [::secda::table::load [synthetic_table [file join $folder half.tbl] overlap cgsol]]
+    ::secda::table::value $table ft 1 0 1 1
+} -returnCodes error -match glob -result {*half.tbl: cgg_total needs the column 'cgdol', which the table lacks*}
+
 test table-range-1 {a lookup past the top of an axis names the axis and the value} -body {
     set table [::secda::table::load $good]
     ::secda::table::value $table id 1 0 2.5 1
