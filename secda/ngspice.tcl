@@ -44,7 +44,8 @@ proc ::secda::ngspice::run {folder name deck} {
     set log [read $channel]
     close $channel
     if {$failed} {
-        error "ngspice $path: exit with error ([string trim $message]); log [file join $folder $name.log]"
+        set first [lsearch -inline -regexp [split $log \n] {(?i)error|undefined|not found|could not}]
+        error "ngspice $path: exit with error ([string trim $first]); log [file join $folder $name.log]"
     }
     return [parse $log $path]
 }

@@ -86,7 +86,13 @@ test check-bad-1 {an ngspice run that errors fails the prediction check} -body {
     file mkdir [file join $folder build secda cmfb_amp] [file join $folder build xschem]
     file copy [file join $::root build secda cmfb_amp sizes.tcl] [file join $folder build secda cmfb_amp]
     file copy [file join $::root build xschem cmfb_amp.spice] [file join $folder build xschem]
-    edit [file join $folder build xschem cmfb_amp.spice] "XM5 tail vbn vss vss sg13_hv_nmos" "XM5 tail vbn vss vss sg13_hv_nmos w={nokit}"
+    set path [file join $folder build xschem cmfb_amp.spice]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {(\nXM5 [^\n]*) w=\S+} $text {\1 w={nokit}}]
+    close $channel
     secda_in $folder $tables check cmfb_amp
 } -match glob -result {1 {*ngspice*Undefined parameter \[nokit\]*}}
 

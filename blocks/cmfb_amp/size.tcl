@@ -262,5 +262,7 @@ foreach name {M1 M2 M3 M4 M5} {
     dict set predicted $name [dict filter $device key vgs vds vsb id gm gds]
 }
 set nodes [dict create vbn [dict get $point vbn] tail [dict get $point tail] nd [dict get $point nd] out [dict get $point out]]
-set result [dict create devices $devices bench $bench predicted $predicted nodes $nodes intro $intro \
+set figures [dict create R_lag $r_total C_lag $c_total A0_min [dict get $chosen gain_min] \
+    offset_3sigma_mv [expr {3e3 * [dict get $chosen sigma]}] idd_ua [expr {$idd * 1e6}] f_pole $pole]
+set result [dict create devices $devices bench $bench predicted $predicted nodes $nodes figures $figures intro $intro \
     condition [dict create corner $corner temp 27 vdd $vdd vcm $vcm iref $itail]]
