@@ -3,7 +3,7 @@ Design review findings
 
 The plan of SECDA and its two blocks was reviewed once before any design work. The table below keeps each finding with the part of the project that answers it. A finding marked "not yet covered" names the part that will cover it, and the item stands in ``signoff/pending`` until then.
 
-The figures quoted for ``cmfb_amp`` come from ``signoff run signoff/cmfb_amp.toml`` on the extracted layout, at the seven locked corners, in the run of 2026-12-24 with signoff 1.6c.
+The failing cases and their figures are the review's own, worked by hand and with short ngspice runs on the kit's hv models. The figures quoted for ``cmfb_amp`` come from ``signoff run signoff/cmfb_amp.toml`` on the extracted layout, at the seven locked corners, in the run of 2026-12-24 with signoff 1.6c.
 
 .. list-table::
    :header-rows: 1

@@ -8,5 +8,5 @@ Rules for the parts not built yet
 
 These rules come from the second review of the plan and bind the buffer's design procedure and benches once they are written.
 
-- The pair solver evaluates THD and the gain at 3 MHz with tail and pair mismatch included, not only with matched cells. A 0.5 % error in one feedback-cell tail alone gives about -60 dB. The ``thd`` and ``ac`` benches run over fixed-seed mismatch samples as a project check before the cells are frozen.
+- The pair solver evaluates THD and the gain at 3 MHz with tail and pair mismatch included, not only with matched cells. By the second review's hand estimate, a 0.5 % error in one feedback-cell tail alone gives about -60 dB. The ``thd`` and ``ac`` benches run over fixed-seed mismatch samples as a project check before the cells are frozen.
 - The crossing study (slow transistors with best-case passives, fast ones with worst-case) runs the ``cmloop``, ``ac`` and ``startup`` benches of ``padbuf`` at every crossed case. The operating point alone cannot show a compensation zero that has moved away from the output pole.
