@@ -41,7 +41,7 @@ proc ::secda::mos::diode_vgs {table w id l vsb} {
     error "diode of [dict get $table device] (w $w um, l $l um, $id A) does not settle"
 }
 
-# operating point of a device of width w: current from the table, gm from gm/ID
+# operating point of a device of width w: current from the table, gm from gm/ID, cgg with the overlaps
 proc ::secda::mos::op {table w l vgs vds vsb} {
     set scale [expr {$w * 1e-6 / [dict get $table width]}]
     set id [expr {[::secda::table::value $table id_w $l $vsb $vds $vgs] * $w * 1e-6}]
@@ -51,5 +51,5 @@ proc ::secda::mos::op {table w l vgs vds vsb} {
         gds [expr {[::secda::table::value $table gds $l $vsb $vds $vgs] * $scale}] \
         vth [::secda::table::value $table vth $l $vsb $vds $vgs] \
         vdsat [::secda::table::value $table vdsat $l $vsb $vds $vgs] \
-        cgg [expr {[::secda::table::value $table cgg $l $vsb $vds $vgs] * $scale}]]
+        cgg [expr {[::secda::table::value $table cgg_total $l $vsb $vds $vgs] * $scale}]]
 }
