@@ -96,6 +96,16 @@ test check-bad-1 {an ngspice run that errors fails the prediction check} -body {
     secda_in $folder $tables check cmfb_amp
 } -match glob -result {1 {*ngspice*Undefined parameter \[nokit\]*}}
 
+# ngspice takes an unknown parameter on a subcircuit call without a word, so this case is a listed miss
+test check-bad-3 {a misspelt instance parameter in the netlist fails the prediction check} -body {
+    set folder [project_copy check-unknown]
+    file mkdir [file join $folder build secda cmfb_amp] [file join $folder build xschem]
+    file copy [file join $::root build secda cmfb_amp sizes.tcl] [file join $folder build secda cmfb_amp]
+    file copy [file join $::root build xschem cmfb_amp.spice] [file join $folder build xschem]
+    edit [file join $folder build xschem cmfb_amp.spice] "XM5 tail vbn vss vss sg13_hv_nmos" "XM5 tail vbn vss vss sg13_hv_nmos nokit=1"
+    lindex [secda_in $folder $tables check cmfb_amp] 0
+} -result 1
+
 test check-bad-2 {a device missing from the netlist fails the prediction check} -body {
     set folder [project_copy check-missing]
     file mkdir [file join $folder build secda cmfb_amp] [file join $folder build xschem]
