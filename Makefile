@@ -71,9 +71,18 @@ build/layout/%.gds: build/secda/%/sizes.tcl layout/%.tcl $(wildcard layout/lib/*
 check-prediction:
 	$(SECDA) check cmfb_amp
 
-# the committed schematics, decks and sizing records must be the ones just built
+# The committed schematics, decks and sizing records must be the ones just built. After a
+# retarget they differ, and the new ones are committed with the .spec that made them.
+GENERATED := xschem benches doc/sizing
+
 test: all
-	git diff --exit-code --stat -- xschem benches doc/sizing
+	@changed=$$(git status --porcelain -- $(GENERATED)); \
+	if [ -n "$$changed" ]; then \
+		echo "make test: these generated files differ from the committed ones:"; \
+		echo "$$changed"; \
+		echo "make test: a retarget rewrites them; commit them together with the .spec that made them"; \
+		exit 1; \
+	fi
 	$(SECDA) check cmfb_amp
 	tclsh tests/all.tcl
 

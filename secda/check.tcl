@@ -135,6 +135,7 @@ proc ::secda::check::run {block} {
         puts "prediction check of $block: FAIL, [llength $problems] problems"
         return 1
     }
-    puts "prediction check of $block: PASS, [llength $rows] values within 15 %"
+    variable tolerance
+    puts "prediction check of $block: PASS, [llength $rows] values within [format %g [expr {100 * $tolerance}]] %"
     return 0
 }

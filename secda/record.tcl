@@ -1,7 +1,7 @@
 # Design record
 
 namespace eval ::secda::record {
-    namespace export record
+    namespace export record formula
     variable steps {}
     variable values [dict create]
 }
@@ -32,6 +32,59 @@ proc ::secda::record::record {quantity equation inputs result unit {note ""}} {
     lappend steps [dict create quantity $quantity equation $equation inputs $inputs \
         result $result unit $unit note $note]
     dict set values $quantity $result
+    return $result
+}
+
+# formula quantity expression inputs unit ?note?
+# The result is the expression evaluated on the inputs, so the text in the record is the one that ran.
+# Names in the expression are the inputs and pi; a name followed by ( is a math function; ^ is a power.
+proc ::secda::record::formula {quantity expression inputs unit {note ""}} {
+    set result [evaluate $quantity $expression $inputs]
+    return [record $quantity "$quantity = $expression" $inputs $result $unit $note]
+}
+
+proc ::secda::record::evaluate {quantity expression inputs} {
+    if {[llength $inputs] % 2} {
+        error "record $quantity: inputs must be name value pairs"
+    }
+    set names [dict create pi [expr {acos(-1)}]]
+    foreach {name value} $inputs {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            error "record $quantity: input name '$name' is not a plain name"
+        }
+        if {![string is double -strict $value]} {
+            error "record $quantity: input $name = '$value' is not a number"
+        }
+        dict set names $name $value
+    }
+    set functions [lmap function [info functions] {namespace tail $function}]
+    set code {}
+    set position 0
+    foreach match [regexp -all -inline -indices {[A-Za-z_][A-Za-z0-9_]*} $expression] {
+        lassign $match first last
+        set word [string range $expression $first $last]
+        set before [string index $expression $first-1]
+        append code [string range $expression $position $first-1]
+        set position [expr {$last + 1}]
+        # exponents and digits of a number, as in 2.5e-3
+        if {[string is digit -strict $before] || $before eq "."} {
+            append code $word
+        } elseif {[regexp {^\s*\(} [string range $expression $position end]]} {
+            if {$word ni $functions} {
+                error "record $quantity: '$word' in '$expression' is no math function"
+            }
+            append code $word
+        } elseif {[dict exists $names $word]} {
+            append code "\$$word"
+        } else {
+            error "record $quantity: '$word' in '$expression' is not an input"
+        }
+    }
+    append code [string range $expression $position end]
+    set code [string map {^ **} $code]
+    if {[catch {apply [list [dict keys $names] [list expr $code]] {*}[dict values $names]} result]} {
+        error "record $quantity: '$expression' does not evaluate: $result"
+    }
     return $result
 }
 

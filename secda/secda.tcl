@@ -4,7 +4,7 @@ namespace eval ::secda {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {table record spec mos ngspice netlist check} {
+foreach part {table record spec search mos ngspice netlist check} {
     source [file join $::secda::root secda $part.tcl]
 }
 
@@ -22,14 +22,40 @@ proc ::secda::spec_path {block} {
     return [file join blocks $block $block.spec]
 }
 
-# run a block's design procedure; nothing is written unless every step succeeds
+# files made from a block's sizes, which a new sizing run removes before it starts
+proc ::secda::built_from_sizes {block} {
+    return [list \
+        [file join build secda $block sizes.tcl] \
+        [file join build secda $block schematic.stamp] \
+        [file join build secda $block benches.stamp] \
+        [file join build secda $block candidates.csv] \
+        [file join doc sizing $block.rst] \
+        [file join build xschem $block.spice] \
+        [file join build layout $block.gds] \
+        [file join build check $block]]
+}
+
+# Run a block's design procedure. What an earlier run made from the sizes is removed first, so a
+# failed run leaves nothing that check, the netlists or the layout could take for its result.
 proc ::secda::size {block} {
+    foreach path [built_from_sizes $block] {
+        file delete -force $path
+    }
     set file [spec_path $block]
     set spec [spec::read $file]
+    set named [spec::item $spec block]
+    if {$named ne $block} {
+        error "$file: block '$named' where $block was asked for"
+    }
     set limits [spec::limits [spec::item $spec limits]]
     set problems [spec::compare $spec $limits]
     if {[llength $problems]} {
         error [join $problems \n]
+    }
+    foreach row [dict get $limits spec] {
+        if {[dict exists $row unit]} {
+            dict set spec _units [dict get $row name] [dict get $row unit]
+        }
     }
 
     record::clear
@@ -38,11 +64,17 @@ proc ::secda::size {block} {
     foreach old [namespace children ::secda::block] {
         namespace delete $old
     }
-    namespace eval $space [list variable spec $spec]
+    set candidates [file join build secda $block candidates.csv]
+    namespace eval $space [list variable spec $spec candidates_file $candidates]
     try {
         namespace eval $space [list source [file join blocks $block size.tcl]]
     } on error {message options} {
         error "$file: sizing failed: $message"
+    }
+    set problems [spec::unused $spec]
+    if {[llength $problems]} {
+        file delete -force $candidates
+        error [join $problems \n]
     }
     set result [set ${space}::result]
 

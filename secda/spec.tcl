@@ -3,7 +3,11 @@
 package require json
 
 namespace eval ::secda::spec {
-    namespace export item number
+    namespace export item number judge
+    # key paths read and target bounds judged, for each spec file
+    variable reads [dict create]
+    variable judged [dict create]
+    variable target_keys {min max margin}
 }
 
 # A .spec file is a Tcl dict with # comment lines. Bracketed commands in it run in a safe interpreter, so a value
@@ -33,14 +37,24 @@ proc ::secda::spec::read {file} {
         error "$file: not a Tcl dict of keys and values"
     }
     dict set spec _file $file
+    forget $file
     return $spec
+}
+
+proc ::secda::spec::forget {file} {
+    variable reads
+    variable judged
+    dict set reads $file {}
+    dict set judged $file {}
 }
 
 # value at a key path, or an error naming the file and the item
 proc ::secda::spec::item {spec args} {
+    variable reads
     if {![dict exists $spec {*}$args]} {
         error "[dict get $spec _file]: missing item [join $args /]"
     }
+    dict lappend reads [dict get $spec _file] $args
     return [dict get $spec {*}$args]
 }
 
@@ -107,6 +121,107 @@ proc ::secda::spec::compare {spec limits} {
         if {!$stretch && ![dict exists [item $spec targets] $name]} {
             lappend problems "$file: binding row $name has no target"
         }
+    }
+    return $problems
+}
+
+# A predicted figure against its target: the least margin over the values and the target's bounds,
+# where it is least, and the margin relative to that bound. Only a target judged here counts as used.
+proc ::secda::spec::judge {spec name values} {
+    variable judged
+    set file [dict get $spec _file]
+    if {![dict exists $spec targets $name]} {
+        error "$file: no target $name"
+    }
+    set target [dict get $spec targets $name]
+    if {![llength $values]} {
+        error "$file: target $name judged on no value"
+    }
+    set unit ""
+    if {[dict exists $spec _units $name]} {
+        set unit [dict get $spec _units $name]
+    }
+    set verdict {}
+    foreach bound {min max} {
+        if {![dict exists $target $bound]} {
+            continue
+        }
+        set limit [dict get $target $bound]
+        if {![string is double -strict $limit]} {
+            error "$file: target $name $bound = '$limit' is not a number"
+        }
+        dict lappend judged $file [list $name $bound]
+        foreach value $values {
+            if {![string is double -strict $value] || $value != $value} {
+                error "$file: target $name judged on '$value', which is not a number"
+            }
+        }
+        set here [::secda::search::bound $name $values $bound $limit $unit]
+        if {$verdict eq "" || [dict get $here relative] < [dict get $verdict relative]} {
+            set verdict $here
+        }
+    }
+    if {$verdict eq ""} {
+        error "$file: target $name has neither min nor max"
+    }
+    return $verdict
+}
+
+# Keys that the procedure never read, and targets or bounds that it never judged. A key counts as
+# read when it or a key below it was read; a target's margin is a note and needs no use.
+proc ::secda::spec::unused {spec} {
+    variable reads
+    variable judged
+    variable target_keys
+    set file [dict get $spec _file]
+    set read [expr {[dict exists $reads $file] ? [dict get $reads $file] : {}}]
+    set used [expr {[dict exists $judged $file] ? [dict get $judged $file] : {}}]
+    set problems {}
+    dict for {key value} $spec {
+        if {[string index $key 0] eq "_" || $key eq "targets"} {
+            continue
+        }
+        lappend problems {*}[unread $file $read [list $key] $value]
+    }
+    if {![dict exists $spec targets]} {
+        return $problems
+    }
+    dict for {name target} [dict get $spec targets] {
+        if {[catch {dict keys $target} keys]} {
+            lappend problems "$file: target $name is not a dict of bounds"
+            continue
+        }
+        foreach key $keys {
+            if {$key ni $target_keys} {
+                lappend problems "$file: unknown key targets/$name/$key (a target has min, max and margin)"
+            }
+        }
+        foreach bound {min max} {
+            if {[dict exists $target $bound] && [list $name $bound] ni $used} {
+                lappend problems "$file: target $name $bound = [dict get $target $bound] is not used by the procedure; remove it or size for it"
+            }
+        }
+    }
+    return $problems
+}
+
+proc ::secda::spec::unread {file read path value} {
+    if {$path in $read} {
+        return {}
+    }
+    set below 0
+    foreach other $read {
+        if {[llength $other] > [llength $path] && [lrange $other 0 [llength $path]-1] eq $path} {
+            set below 1
+            break
+        }
+    }
+    if {!$below || [catch {dict keys $value} keys] || [llength $value] % 2} {
+        return [list "$file: unknown key [join $path /] (the procedure never reads it)"]
+    }
+    set problems {}
+    foreach key $keys {
+        lappend problems {*}[unread $file $read [concat $path [list $key]] [dict get $value $key]]
     }
     return $problems
 }

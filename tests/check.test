@@ -107,4 +107,16 @@ test check-table-2 {table lookup on a grid point within 0.1 % of ngspice (two fi
     expr {[single_device 1.0 1.5 0.6] < 0.001}
 } -result 1
 
+test check-run-1 {the verdict line states the tolerance in force} -body {
+    set script [file join [scratch check-run] run.tcl]
+    set channel [open $script w]
+    puts $channel [list lappend auto_path [file join $::root secda]]
+    puts $channel "package require secda"
+    puts $channel [list cd $::root]
+    puts $channel "set ::secda::check::tolerance 0.5"
+    puts $channel "exit \[::secda::check::run cmfb_amp\]"
+    close $channel
+    lindex [split [string trim [exec tclsh $script]] \n] end
+} -result {prediction check of cmfb_amp: PASS, 15 values within 50 %}
+
 cleanupTests

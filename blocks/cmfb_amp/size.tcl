@@ -3,7 +3,8 @@
 # An NMOS pair with a PMOS mirror load and an NMOS tail, followed by a series rppd and
 # cap_cmim from the output to vss (the lag network that gives the PI response).
 
-namespace import ::secda::record::record ::secda::spec::item ::secda::spec::number
+namespace import ::secda::record::record ::secda::record::formula ::secda::spec::item ::secda::spec::number \
+    ::secda::spec::judge
 
 set corner [item $spec corner]
 set temperatures [item $spec temperatures]
@@ -14,8 +15,6 @@ set supplies [list [number $spec supply low] $vdd [number $spec supply high]]
 set finger_max [number $spec finger_max]
 set finger_step [number $spec finger_step]
 set headroom [number $spec tail_headroom]
-set gain_target [number $spec targets dc_gain min]
-set offset_target [number $spec targets offset max]
 
 set pair_model [item $spec pair model]
 set load_model [item $spec load model]
@@ -102,7 +101,8 @@ proc candidate {l1 l3} {
     return $sizes
 }
 
-# widen the pair until the offset budget holds; gain and headroom over temperature and input
+# widen the pair until the offset target holds; gain, current and headroom over temperature,
+# supply and input common mode
 proc evaluate {l1 l3} {
     variable spec
     variable temperatures
@@ -113,64 +113,64 @@ proc evaluate {l1 l3} {
     variable finger_max
     variable finger_step
     variable headroom
-    variable offset_target
     set sizes [candidate $l1 $l3]
     for {set step 0} {$step < 20} {incr step} {
         set point [solve $sizes 27 $vdd $vcm]
         set sigma [offset_sigma $sizes $point]
-        if {3.0 * $sigma * 1e3 <= $offset_target} {
+        set offset [expr {3e3 * $sigma}]
+        if {[dict get [judge $spec offset [list [expr {-$offset}] $offset]] margin] >= 0} {
             break
         }
         lassign [::secda::mos::fingers [expr {[dict get $sizes w1] * 1.25}] $finger_max $finger_step 2] count rounded
         dict set sizes ng1 $count
         dict set sizes w1 $rounded
     }
-    set gain_min Inf
-    set margin_min Inf
+    set gains {}
+    set currents {}
+    set spans {}
     foreach temp $temperatures {
         foreach supply $supplies {
             foreach input $input_cms {
                 set here [solve $sizes $temp $supply $input]
-                set gain_min [expr {min($gain_min, [gain_db $here])}]
-                set margin [expr {[dict get $here M5 vds] - [dict get $here M5 vdsat] - $headroom}]
-                set margin_min [expr {min($margin_min, $margin)}]
+                lappend gains [gain_db $here]
+                lappend currents [expr {1e6 * ([dict get $here M5 id] + [dict get $here Mbias id])}]
+                lappend spans [expr {[dict get $here M5 vds] - [dict get $here M5 vdsat]}]
             }
         }
     }
     set area [expr {2 * [dict get $sizes w1] * $l1 + 2 * [dict get $sizes w3] * $l3}]
-    return [dict create sizes $sizes point $point sigma $sigma gain_min $gain_min \
-        headroom_margin $margin_min area $area]
+    set rows [dict create \
+        dc_gain [judge $spec dc_gain $gains] \
+        offset [judge $spec offset [list [expr {-$offset}] $offset]] \
+        supply_current [judge $spec supply_current $currents] \
+        tail_headroom [::secda::search::bound tail_headroom $spans min $headroom V]]
+    return [dict create parameters [list L_pair $l1 L_load $l3] units {L_pair um L_load um} rows $rows cost $area \
+        data [dict create sizes $sizes point $point sigma $sigma]]
 }
 
-# candidate search: the smallest gate area that meets gain, offset and headroom
-set chosen {}
+# candidate search: the least gate area that meets every target and the tail headroom
 set tried {}
 foreach l1 [item $spec pair lengths] {
     foreach l3 [item $spec load lengths] {
-        set result [evaluate $l1 $l3]
-        set ok [expr {[dict get $result gain_min] >= $gain_target
-            && 3e3 * [dict get $result sigma] <= $offset_target
-            && [dict get $result headroom_margin] >= 0}]
-        lappend tried [list $l1 $l3 [dict get $result gain_min] [expr {3e3 * [dict get $result sigma]}] \
-            [dict get $result headroom_margin] [dict get $result area] $ok]
-        if {$ok && ($chosen eq "" || [dict get $result area] < [dict get $chosen area])} {
-            set chosen $result
-        }
+        lappend tried [::secda::search::try_candidate [list L_pair $l1 L_load $l3] {L_pair um L_load um} \
+            [list evaluate $l1 $l3]]
     }
 }
-if {$chosen eq ""} {
-    error "[dict get $spec _file]: no candidate meets dc_gain >= $gain_target dB, offset <= $offset_target mV and the tail headroom"
-}
-set sizes [dict get $chosen sizes]
-set point [dict get $chosen point]
+set chosen [::secda::search::choose $tried $candidates_file]
+set sizes [dict get $chosen data sizes]
+set point [dict get $chosen data point]
+set sigma [dict get $chosen data sigma]
+set gain_min [dict get $chosen rows dc_gain value]
+set idd_max [dict get $chosen rows supply_current value]
+set span_min [dict get $chosen rows tail_headroom value]
 dict with sizes {}
 
 # record of the chosen design
 lassign [tables 27] nmos pmos
 record I_tail {I_tail = tail_current} [list tail_current $itail] $itail A
-record L_pair {L_pair = least gate area among candidates meeting gain, offset, headroom} \
-    [list dc_gain_min [dict get $chosen gain_min] offset_3sigma_mV [expr {3e3 * [dict get $chosen sigma]}]] $l1 um
-record L_load {L_load = chosen with L_pair} [list dc_gain_min [dict get $chosen gain_min]] $l3 um
+record L_pair {L_pair = least gate area among the candidates that meet every target and the tail headroom} \
+    [list A0_min $gain_min offset_3sigma [expr {3e3 * $sigma}] I_dd_max $idd_max] $l1 um
+record L_load {L_load = chosen with L_pair} [list A0_min $gain_min] $l3 um
 record L_tail {L_tail = tail length} {} $l5 um
 record W_pair {W_pair = I_tail/2 / (ID/W at gm/ID_pair), widened for offset, ng even} \
     [list I_tail $itail gmid_target [number $spec pair gmid] ng $ng1] $w1 um
@@ -178,32 +178,44 @@ record W_load {W_load = I_tail/2 / (ID/W at gm/ID_load), ng even} \
     [list I_tail $itail gmid_target [number $spec load gmid] ng $ng3] $w3 um
 record W_tail {W_tail = I_tail / (ID/W at gm/ID_tail), ng even} \
     [list I_tail $itail gmid_target [number $spec tail gmid] ng $ng5] $w5 um
+set gate_area [formula gate_area {2 * W_pair * L_pair + 2 * W_load * L_load} [list W_pair $w1 L_pair $l1 W_load $w3 L_load $l3] um2 \
+    "gate area of the pair and the loads, the cost of the search"]
+if {abs($gate_area - [dict get $chosen cost]) > 1e-9 * $gate_area} {
+    error "gate_area: the record gives $gate_area um2, the search [dict get $chosen cost] um2"
+}
 
 record V_bn {V_bn = VGS of the bias diode (copy of the tail) at I_tail} [list I_tail $itail] [dict get $point vbn] V
 record V_tail {V_tail = vcm - VGS_pair(I_D, VSB = V_tail)} [list vcm $vcm VGS_pair [dict get $point M1 vgs]] [dict get $point tail] V
-record V_nd {V_nd = vdd - VSG_load(I_D)} [list vdd $vdd VSG_load [dict get $point M3 vgs]] [dict get $point nd] V
-record V_out {V_out = V_nd (matched pair and loads)} [list V_nd [dict get $point nd]] [dict get $point out] V
+formula V_nd {vdd - VSG_load} [list vdd $vdd VSG_load [dict get $point M3 vgs]] V
+formula V_out {V_nd} [list V_nd [dict get $point nd]] V "matched pair and loads"
 foreach name {M1 M3 M5} {
     set device [dict get $point $name]
     record gmid_$name {gm/ID from the table at the bias} \
         [list VGS [dict get $device vgs] VDS [dict get $device vds] VSB [dict get $device vsb]] [dict get $device gmid] 1/V
 }
-set gm2 [dict get $point M2 gm]
-set gds_out [expr {[dict get $point M2 gds] + [dict get $point M4 gds]}]
-record gm_pair {gm = gm/ID * I_D} [list gmid [dict get $point M2 gmid] I_D [dict get $point M2 id]] $gm2 S
-record g_out {g_out = gds_M2 + gds_M4} [list gds_M2 [dict get $point M2 gds] gds_M4 [dict get $point M4 gds]] $gds_out S
-record A0_tt27 {A0 = 20 log10(gm_pair / g_out)} [list gm_pair $gm2 g_out $gds_out] [gain_db $point] dB
+set gm2 [formula gm_pair {gmid * I_D} [list gmid [dict get $point M2 gmid] I_D [dict get $point M2 id]] S]
+set gds_out [formula g_out {gds_M2 + gds_M4} [list gds_M2 [dict get $point M2 gds] gds_M4 [dict get $point M4 gds]] S]
+formula A0_tt27 {20 * log10(gm_pair / g_out)} [list gm_pair $gm2 g_out $gds_out] dB
 record A0_min {A0_min = least A0 over temperatures, supplies and input common mode} \
-    [list target $gain_target] [dict get $chosen gain_min] dB
-record headroom_min {VDS_tail - VDSAT_tail - margin, least over the same conditions} \
-    [list margin $headroom] [dict get $chosen headroom_margin] V
-record sigma_offset {sigma^2 = 2 Avt_n^2/(W L)_pair + 2 (Ab_n/gmid_pair)^2/(W L)_pair + (gm_load/gm_pair)^2 2 Avt_p^2/(W L)_load + 2 (Ab_p/gmid_pair)^2/(W L)_load} \
-    [list area_pair [expr {$w1 * $l1}] area_load [expr {$w3 * $l3}]] [expr {1e3 * [dict get $chosen sigma]}] mV
-record offset_3sigma {3 sigma} [list sigma [expr {1e3 * [dict get $chosen sigma]}] target $offset_target] \
-    [expr {3e3 * [dict get $chosen sigma]}] mV
-set idd [expr {[dict get $point M5 id] + [dict get $point Mbias id]}]
-record I_dd {I_dd = I_D(tail) + I_ref (the bench's bias diode draws from vdd too)} \
-    [list I_tail [dict get $point M5 id] I_ref [dict get $point Mbias id]] [expr {$idd * 1e6}] uA
+    [list target [dict get $chosen rows dc_gain limit]] $gain_min dB
+record span_min {least VDS_tail - VDSAT_tail over the same conditions} \
+    [list tail_headroom $headroom] $span_min V
+set mismatch_inputs [list \
+    Avt_n [number $spec mismatch $pair_model vt] Ab_n [number $spec mismatch $pair_model beta] \
+    Avt_p [number $spec mismatch $load_model vt] Ab_p [number $spec mismatch $load_model beta] \
+    gmid_pair [dict get $point M1 gmid] gm_ratio [expr {[dict get $point M3 gm] / [dict get $point M1 gm]}] \
+    A_pair [expr {$w1 * $l1}] A_load [expr {$w3 * $l3}]]
+set sigma_mv [formula sigma_offset \
+    {1e3 * sqrt(2 * Avt_n^2 / A_pair + 2 * (Ab_n / gmid_pair)^2 / A_pair + gm_ratio^2 * 2 * Avt_p^2 / A_load + 2 * (Ab_p / gmid_pair)^2 / A_load)} \
+    $mismatch_inputs mV "gm_ratio is gm_load / gm_pair"]
+if {abs($sigma_mv - 1e3 * $sigma) > 1e-9 * $sigma_mv} {
+    error "sigma_offset: the record gives $sigma_mv mV, the search [expr {1e3 * $sigma}] mV"
+}
+formula offset_3sigma {3 * sigma_offset} [list sigma_offset $sigma_mv] mV
+set idd [formula I_dd {1e6 * (I_tail + I_ref)} [list I_tail [dict get $point M5 id] I_ref [dict get $point Mbias id]] uA \
+    "the bench's bias diode draws from vdd too"]
+record I_dd_max {greatest I_dd over temperatures, supplies and input common mode} \
+    [list target [dict get $chosen rows supply_current limit]] $idd_max uA
 
 # lag network
 set segments [number $spec lag segments]
@@ -211,36 +223,44 @@ set units [number $spec lag units]
 set rwidth [number $spec lag width]
 set gain_p [number $spec lag proportional_gain]
 set zero [number $spec lag zero_hz]
-set r_total [record R_lag {R = K_p / gm_pair} [list K_p $gain_p gm_pair $gm2] [expr {$gain_p / $gm2}] ohm]
-set r_segment [expr {$r_total / $segments}]
+set r_total [formula R_lag {K_p / gm_pair} [list K_p $gain_p gm_pair $gm2] ohm]
 set sheet [number $spec lag sheet]
 set end [number $spec lag end_resistance]
 set bias [number $spec lag width_bias]
-set r_length [format %.2f [expr {($r_segment - $end / $rwidth) * ($rwidth + $bias) / $sheet}]]
-record l_segment {l = (R/segments - R_end/w) (w + dw) / R_sheet} \
-    [list R $r_total segments $segments w $rwidth R_sheet $sheet] $r_length um
-set c_total [record C_lag {C = 1 / (2 pi f_zero R)} [list f_zero $zero R $r_total] \
-    [expr {1.0 / (2.0 * acos(-1) * $zero * $r_total)}] F]
-set c_unit [expr {$c_total / $units * 1e15}]
+set r_exact [formula l_segment {(R_lag / segments - R_end / w) * (w + dw) / R_sheet} \
+    [list R_lag $r_total segments $segments R_end $end w $rwidth dw $bias R_sheet $sheet] um]
+set r_length [format %.2f [formula l_drawn {0.01 * round(l_segment / 0.01)} [list l_segment $r_exact] um]]
+set c_total [formula C_lag {1 / (2 * pi * f_zero * R_lag)} [list f_zero $zero R_lag $r_total] F]
+set c_unit [formula C_unit {1e15 * C_lag / units} [list C_lag $c_total units $units] fF]
 set area_cap [number $spec lag cap_area]
 set perimeter [number $spec lag cap_perimeter]
-set side [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter**2 + 4.0 * $area_cap * $c_unit)) / (2.0 * $area_cap)}]
-set side [format %.2f [expr {0.05 * round($side / 0.05)}]]
-record cap_side {C/units = C_area s^2 + 4 C_perimeter s} \
-    [list C_unit_fF $c_unit C_area $area_cap C_perimeter $perimeter] $side um
+set cap_inputs [list C_unit $c_unit C_area $area_cap C_perimeter $perimeter]
+set side [formula cap_side {(-4 * C_perimeter + sqrt(16 * C_perimeter^2 + 4 * C_area * C_unit)) / (2 * C_area)} \
+    $cap_inputs um "the side s of a square unit with C_area s^2 + 4 C_perimeter s = C_unit"]
+set side [format %.2f [formula cap_drawn {0.05 * round(cap_side / 0.05)} [list cap_side $side] um]]
+set c_drawn [formula C_drawn {C_area * s^2 + 4 * C_perimeter * s} [list C_area $area_cap C_perimeter $perimeter s $side] fF]
+if {abs($c_drawn / $c_unit - 1) > 0.01} {
+    error [format "cap_cmim unit of %s um gives %.4g fF where C_lag / units is %.4g fF" $side $c_drawn $c_unit]
+}
 set load [number $spec load_cap]
-set pole [expr {$gds_out / (2.0 * acos(-1) * ($c_total + $load))}]
-record f_pole {f = g_out / (2 pi (C_lag + C_load)), the PI integrator corner} \
-    [list g_out $gds_out C_lag $c_total C_load $load] $pole Hz \
-    "the bandwidth stretch row of 20 MHz cannot hold with a lag network"
+set pole [formula f_pole {g_out / (2 * pi * (C_lag + C_load))} [list g_out $gds_out C_lag $c_total C_load $load] Hz \
+    "the PI integrator corner; the bandwidth stretch row of 20 MHz cannot hold with a lag network"]
 
 # candidates tried, for the record
 set intro [list "The error amplifier is an NMOS pair (M1, M2) with a PMOS mirror load (M3, M4) and an NMOS tail (M5) mirrored from the bias diode outside the block. Its output drives the gates of the steered loads and a series rppd and cap_cmim to vss, which give the PI response of the common-mode loop. Figures are at $corner, 27 C, $vdd V and $vcm V unless a row says otherwise."]
 set lines {}
-foreach row $tried {
-    lassign $row a b gain offset margin area ok
-    lappend lines [format "L_pair %s um, L_load %s um: A0_min %.1f dB, offset %.2f mV (3 sigma), headroom %+.3f V, area %.0f um2%s" \
-        $a $b $gain $offset $margin $area [expr {$ok ? "" : ", rejected"}]]
+foreach candidate $tried {
+    set label [::secda::search::label $candidate]
+    if {[dict exists $candidate failure]} {
+        lappend lines "$label: [dict get $candidate failure], rejected"
+        continue
+    }
+    set rows [dict get $candidate rows]
+    set met [expr {[::secda::search::least $candidate] >= 0}]
+    lappend lines [format "%s: A0_min %.1f dB, offset %.2f mV (3 sigma), I_dd %.2f uA, tail span %.3f V, gate area %.0f um2%s" \
+        $label [dict get $rows dc_gain value] [expr {abs([dict get $rows offset value])}] \
+        [dict get $rows supply_current value] [dict get $rows tail_headroom value] [dict get $candidate cost] \
+        [expr {$met ? "" : ", rejected"}]]
 }
 lappend intro "Candidates tried:\n\n[join [lmap line $lines {string cat "- " $line}] \n]"
 
@@ -262,7 +282,7 @@ foreach name {M1 M2 M3 M4 M5} {
     dict set predicted $name [dict filter $device key vgs vds vsb id gm gds]
 }
 set nodes [dict create vbn [dict get $point vbn] tail [dict get $point tail] nd [dict get $point nd] out [dict get $point out]]
-set figures [dict create R_lag $r_total C_lag $c_total A0_min [dict get $chosen gain_min] \
-    offset_3sigma_mv [expr {3e3 * [dict get $chosen sigma]}] idd_ua [expr {$idd * 1e6}] f_pole $pole]
+set figures [dict create R_lag $r_total C_lag $c_total A0_min $gain_min \
+    offset_3sigma_mv [expr {3e3 * $sigma}] idd_ua $idd idd_max_ua $idd_max f_pole $pole]
 set result [dict create devices $devices bench $bench predicted $predicted nodes $nodes figures $figures intro $intro \
     condition [dict create corner $corner temp 27 vdd $vdd vcm $vcm iref $itail]]

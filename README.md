@@ -11,6 +11,8 @@ make          # tables (tt at -40, 27, 125, 175 C), sizes, schematics, netlists 
 make test     # builds as make does, then runs the tests; the last line reads "N passed, N failed"
 ```
 
+A block is retargeted by editing its `.spec` alone. SECDA refuses a key that the block's procedure never reads and a target that it does not size for, and when no candidate meets the targets it names the best one with its figures and writes every candidate to `build/secda/BLOCK/candidates.csv`. A failed sizing leaves no sizes, stamps, netlist, layout or sizing record of an earlier run behind. A retarget rewrites the block's schematics, bench decks and sizing record, and `make test` fails, naming them, until they are committed together with the `.spec`.
+
 Other targets: `make tables-all` adds the ss, ff, sf and fs tables, `make check-prediction` compares SECDA's operating point of `cmfb_amp` with ngspice on its schematic netlist, and `make benches` netlists the testbenches in `xschem/tb/` into the committed decks in `benches/`.
 
 ## Tools
