@@ -1,0 +1,380 @@
+# Transconductor of two unbalanced NMOS pairs with crossed outputs
+#
+# Pair A has its wide device on the positive input and pair B on the negative one, so the cell's
+# differential current is I(vd) = IA(vd) - IA(-vd) for identical pairs. Each pair is solved for its
+# common source node from the tables, and every small change (an input step, a threshold or beta
+# error of one device, a tail error) is mapped through the linearised pair at that point.
+
+namespace eval ::secda::pair {
+    variable span 1.2
+    variable step 0.01
+    variable harmonics 9
+    variable samples 64
+    variable parameters {vt_w vt_n beta_w beta_n tail}
+}
+
+# cell keys: model l ratio narrow (um), tail_model tail_w tail_l (um), rdeg (ohm on the narrow
+# device, rdeg / ratio on the wide one), mismatch {vt A_VT beta A_beta} in V um and um
+# condition keys: corner temp vdd vcm drain itail
+proc ::secda::pair::tables {cell condition} {
+    set corner [dict get $condition corner]
+    set temp [dict get $condition temp]
+    set model [dict get $cell model]
+    set tail_model [expr {[dict exists $cell tail_model] ? [dict get $cell tail_model] : $model}]
+    return [list [::secda::table::get $model $corner $temp] [::secda::table::get $tail_model $corner $temp]]
+}
+
+# drain current and conductances of width w (um), with a series source resistor r
+proc ::secda::pair::device {table w l vg vd vs r} {
+    set scale [expr {$w * 1e-6 / [dict get $table width]}]
+    set current 0.0
+    for {set step 0} {$step < 40} {incr step} {
+        set source [expr {$vs + $current * $r}]
+        set vgs [expr {$vg - $source}]
+        set vds [expr {$vd - $source}]
+        set id [expr {[::secda::table::value $table id $l $source $vds $vgs] * $scale}]
+        set gm [expr {[::secda::table::value $table gm $l $source $vds $vgs] * $scale}]
+        set gmb [expr {[::secda::table::value $table gmb $l $source $vds $vgs] * $scale}]
+        set gds [expr {[::secda::table::value $table gds $l $source $vds $vgs] * $scale}]
+        set gs [expr {$gm + $gmb + $gds}]
+        if {$r == 0} {
+            set current $id
+            break
+        }
+        set next [expr {$current - ($id - $current) / (-$gs * $r - 1.0)}]
+        if {abs($next - $current) <= 1e-12 * max(abs($next), 1e-9)} {
+            set current $next
+            break
+        }
+        set current $next
+    }
+    if {$step == 40} {
+        error "degenerated device (w $w um, $r ohm) does not settle at vg $vg V"
+    }
+    return [dict create id $current gm $gm gs $gs gds $gds vgs $vgs vds $vds vsb $source \
+        a [expr {1.0 / (1.0 + $gs * $r)}]]
+}
+
+proc ::secda::pair::widths {cell} {
+    set narrow [dict get $cell narrow]
+    set ratio [dict get $cell ratio]
+    set rdeg [expr {[dict exists $cell rdeg] ? [dict get $cell rdeg] : 0.0}]
+    return [list [expr {$narrow * $ratio}] $narrow [expr {$rdeg / $ratio}] $rdeg]
+}
+
+# tail gate voltage: a diode of the tail's size carrying the reference current
+proc ::secda::pair::bias {cell condition} {
+    lassign [tables $cell $condition] table tail_table
+    return [::secda::mos::diode_vgs $tail_table [dict get $cell tail_w] [dict get $condition itail] [dict get $cell tail_l] 0]
+}
+
+# pair A at one differential input: common source node and the three devices
+proc ::secda::pair::solve {cell condition vb vd {guess ""}} {
+    lassign [tables $cell $condition] table tail_table
+    lassign [widths $cell] ww wn rw rn
+    set l [dict get $cell l]
+    set vcm [dict get $condition vcm]
+    set drain [dict get $condition drain]
+    set gate_w [expr {$vcm + $vd / 2.0}]
+    set gate_n [expr {$vcm - $vd / 2.0}]
+    set vsb [dict get $table axis vsb]
+    set low [lindex $vsb 0]
+    set high [lindex $vsb end]
+    set vs [expr {$guess eq "" ? $vcm - 0.8 : $guess}]
+    set vs [expr {min($high, max($low, $vs))}]
+    for {set step 0} {$step < 60} {incr step} {
+        set w [device $table $ww $l $gate_w $drain $vs $rw]
+        set n [device $table $wn $l $gate_n $drain $vs $rn]
+        set t [device $tail_table [dict get $cell tail_w] [dict get $cell tail_l] $vb $vs 0 0]
+        set residual [expr {[dict get $w id] + [dict get $n id] - [dict get $t id]}]
+        set slope [expr {[dict get $w a] * [dict get $w gs] + [dict get $n a] * [dict get $n gs] + [dict get $t gds]}]
+        set move [expr {$residual / $slope}]
+        set move [expr {max(-0.1, min(0.1, $move))}]
+        set next [expr {min($high, max($low, $vs + $move))}]
+        if {abs($next - $vs) < 1e-9} {
+            break
+        }
+        set vs $next
+    }
+    if {$step == 60} {
+        error "pair at vd $vd V does not settle (common source near $vs V)"
+    }
+    if {abs($residual) > 1e-6 * [dict get $t id]} {
+        error "pair at vd $vd V: the common source node leaves the table ($vs V)"
+    }
+    return [dict create vd $vd vs $vs w $w n $n t $t ia [expr {[dict get $w id] - [dict get $n id]}]]
+}
+
+# change of IA for small changes: dvg_w dvg_n (gates), vt_w vt_n (thresholds), beta_w beta_n
+# (relative beta) and tail (relative tail current), each defaulting to zero
+proc ::secda::pair::response {point args} {
+    set change [dict merge {dvg_w 0 dvg_n 0 vt_w 0 vt_n 0 beta_w 0 beta_n 0 tail 0} $args]
+    set w [dict get $point w]
+    set n [dict get $point n]
+    set t [dict get $point t]
+    set drive_w [expr {[dict get $w a] * ([dict get $w id] * [dict get $change beta_w]
+        + [dict get $w gm] * ([dict get $change dvg_w] - [dict get $change vt_w]))}]
+    set drive_n [expr {[dict get $n a] * ([dict get $n id] * [dict get $change beta_n]
+        + [dict get $n gm] * ([dict get $change dvg_n] - [dict get $change vt_n]))}]
+    set slope [expr {[dict get $w a] * [dict get $w gs] + [dict get $n a] * [dict get $n gs] + [dict get $t gds]}]
+    set dvs [expr {($drive_w + $drive_n - [dict get $t id] * [dict get $change tail]) / $slope}]
+    set di_w [expr {$drive_w - [dict get $w a] * [dict get $w gs] * $dvs}]
+    set di_n [expr {$drive_n - [dict get $n a] * [dict get $n gs] * $dvs}]
+    return [expr {$di_w - $di_n}]
+}
+
+# pair A over the differential grid: vd, IA, gA, tail node, tail vdsat and the sensitivities
+proc ::secda::pair::curve {cell condition} {
+    variable span
+    variable step
+    variable parameters
+    lassign [tables $cell $condition] table tail_table
+    set vb [bias $cell $condition]
+    set count [expr {int(round($span / $step))}]
+    set points [dict create]
+    foreach direction {1 -1} {
+        set guess ""
+        for {set index 0} {$index <= $count} {incr index} {
+            set vd [expr {$direction * $index * $step}]
+            set point [solve $cell $condition $vb $vd $guess]
+            set guess [dict get $point vs]
+            dict set points [expr {$direction * $index}] $point
+        }
+    }
+    set curve [dict create vd {} ia {} ga {} vs {} vdsat {} bias $vb]
+    foreach name $parameters {
+        dict set curve s_$name {}
+    }
+    for {set index -$count} {$index <= $count} {incr index} {
+        set point [dict get $points $index]
+        dict lappend curve vd [dict get $point vd]
+        dict lappend curve ia [dict get $point ia]
+        dict lappend curve ga [response $point dvg_w 0.5 dvg_n -0.5]
+        dict lappend curve vs [dict get $point vs]
+        set t [dict get $point t]
+        dict lappend curve vdsat [::secda::table::value $tail_table vdsat [dict get $cell tail_l] 0 [dict get $t vds] [dict get $t vgs]]
+        foreach name $parameters {
+            dict lappend curve s_$name [response $point $name 1.0]
+        }
+        if {$index == 0} {
+            dict set curve center $point
+        }
+    }
+    return $curve
+}
+
+# the cell from pair A's curve: current and gm over the grid, symmetric about zero
+proc ::secda::pair::cell_gm {curve} {
+    set ia [dict get $curve ia]
+    set ga [dict get $curve ga]
+    set current {}
+    set gm {}
+    foreach a $ia b [lreverse $ia] c $ga d [lreverse $ga] {
+        lappend current [expr {$a - $b}]
+        lappend gm [expr {$c + $d}]
+    }
+    return [dict create vd [dict get $curve vd] current $current gm $gm]
+}
+
+# linear interpolation on the grid
+proc ::secda::pair::at {grid values x} {
+    variable step
+    set first [lindex $grid 0]
+    set position [expr {($x - $first) / $step}]
+    set index [expr {int(floor($position))}]
+    if {$index < 0 || $index > [llength $grid] - 1 || ($index == [llength $grid] - 1 && $position > $index)} {
+        error "differential input $x V is outside the solved span"
+    }
+    if {$index == [llength $grid] - 1} {
+        return [lindex $values end]
+    }
+    set weight [expr {$position - $index}]
+    return [expr {(1.0 - $weight) * [lindex $values $index] + $weight * [lindex $values $index+1]}]
+}
+
+# Fourier coefficients (cosine, sine) of harmonics 1 to N of a waveform sampled over one period
+proc ::secda::pair::fourier {samples} {
+    variable harmonics
+    set count [llength $samples]
+    set pi [expr {acos(-1)}]
+    set result {}
+    for {set k 1} {$k <= $harmonics} {incr k} {
+        set a 0.0
+        set b 0.0
+        set index 0
+        foreach value $samples {
+            set angle [expr {2.0 * $pi * $index * $k / $count}]
+            set a [expr {$a + $value * cos($angle)}]
+            set b [expr {$b + $value * sin($angle)}]
+            incr index
+        }
+        lappend result [expr {2.0 * $a / $count}] [expr {2.0 * $b / $count}]
+    }
+    return $result
+}
+
+# harmonic content, rms of harmonics 2 to N over the fundamental
+proc ::secda::pair::content {coefficients} {
+    set fundamental [expr {hypot([lindex $coefficients 0], [lindex $coefficients 1])}]
+    set sum 0.0
+    foreach {a b} [lrange $coefficients 2 end] {
+        set sum [expr {$sum + $a * $a + $b * $b}]
+    }
+    return [expr {sqrt($sum) / $fundamental}]
+}
+
+# harmonic content D of the loop error cos(wt) gm0 / gm(A sin(wt)) over the cell's gm curve
+proc ::secda::pair::loop_error {grid gm amplitude} {
+    variable samples
+    set pi [expr {acos(-1)}]
+    set center [at $grid $gm 0.0]
+    set waveform {}
+    for {set index 0} {$index < $samples} {incr index} {
+        set angle [expr {2.0 * $pi * $index / $samples}]
+        lappend waveform [expr {cos($angle) * $center / [at $grid $gm [expr {$amplitude * sin($angle)}]]}]
+    }
+    return [content [fourier $waveform]]
+}
+
+# THD in dB from D, the loop gain magnitude at the signal frequency and the fraction of the
+# Miller current that the cells still carry (1 with plain Miller compensation)
+proc ::secda::pair::thd_db {content loop_gain residual} {
+    if {$loop_gain <= 0 || $residual <= 0 || $content <= 0} {
+        error "thd_db: D $content, loop gain $loop_gain and residual $residual must be positive"
+    }
+    return [expr {20.0 * log10($content * $residual / $loop_gain)}]
+}
+
+# Static error of the two-cell loop, for each mismatch parameter: the Fourier coefficients of
+# vout - vin per unit of that parameter, with vin = A sin(wt). The input cell's error adds, the
+# feedback cell's subtracts; pair B of a cell enters at -vd with the opposite sign.
+proc ::secda::pair::static_terms {curve amplitude} {
+    variable samples
+    variable parameters
+    set grid [dict get $curve vd]
+    set gm [dict get [cell_gm $curve] gm]
+    set pi [expr {acos(-1)}]
+    set terms [dict create]
+    foreach name $parameters {
+        set sensitivity [dict get $curve s_$name]
+        foreach {cell cell_sign} {in 1 fb -1} {
+            foreach {pair pair_sign} {A 1 B -1} {
+                set waveform {}
+                for {set index 0} {$index < $samples} {incr index} {
+                    set vin [expr {$amplitude * sin(2.0 * $pi * $index / $samples)}]
+                    set s [at $grid $sensitivity [expr {$pair_sign * $vin}]]
+                    lappend waveform [expr {$cell_sign * $pair_sign * $s / [at $grid $gm $vin]}]
+                }
+                dict set terms $cell.$pair.$name [fourier $waveform]
+            }
+        }
+    }
+    return $terms
+}
+
+# output harmonics for one set of parameter values: THD (ratio) and gain error (dB)
+proc ::secda::pair::static_figures {terms amplitude values} {
+    variable harmonics
+    set sum [lrepeat [expr {2 * $harmonics}] 0.0]
+    dict for {name value} $values {
+        if {![dict exists $terms $name]} {
+            error "static_figures: no mismatch parameter $name"
+        }
+        set sum [lmap s $sum c [dict get $terms $name] {expr {$s + $value * $c}}]
+    }
+    # vout = A sin(wt) + error; the fundamental's sine coefficient carries A
+    lset sum 1 [expr {[lindex $sum 1] + $amplitude}]
+    set fundamental [expr {hypot([lindex $sum 0], [lindex $sum 1])}]
+    return [dict create thd [content $sum] gain_db [expr {20.0 * log10($fundamental / $amplitude)}]]
+}
+
+# one sigma of each mismatch parameter from the Pelgrom constants and the gate areas
+proc ::secda::pair::sigmas {cell curve} {
+    set l [dict get $cell l]
+    lassign [widths $cell] ww wn
+    set avt [dict get $cell mismatch vt]
+    set abeta [dict get $cell mismatch beta]
+    set tail_area [expr {[dict get $cell tail_w] * [dict get $cell tail_l]}]
+    set t [dict get $curve center t]
+    set gmid_tail [expr {[dict get $t gm] / [dict get $t id]}]
+    set tail_vt [expr {$avt / sqrt($tail_area)}]
+    set tail_beta [expr {$abeta / sqrt($tail_area)}]
+    return [dict create \
+        vt_w [expr {$avt / sqrt($ww * $l)}] vt_n [expr {$avt / sqrt($wn * $l)}] \
+        beta_w [expr {$abeta / sqrt($ww * $l)}] beta_n [expr {$abeta / sqrt($wn * $l)}] \
+        tail [expr {hypot($gmid_tail * $tail_vt, $tail_beta)}]]
+}
+
+# Mismatch over a fixed-seed draw of every parameter of both cells: the mean and sigma of the
+# linear THD and of the gain error, and their 3 sigma figures (THD mean + 3 sigma; gain |mean| + 3 sigma)
+proc ::secda::pair::mismatch {terms sigmas amplitude {draws 400} {seed 20261224}} {
+    expr {srand($seed)}
+    set thd {}
+    set gain {}
+    set names [dict keys $terms]
+    for {set draw 0} {$draw < $draws} {incr draw} {
+        set values [dict create]
+        foreach name $names {
+            set sigma [dict get $sigmas [lindex [split $name .] end]]
+            dict set values $name [expr {$sigma * [normal]}]
+        }
+        set figures [static_figures $terms $amplitude $values]
+        lappend thd [dict get $figures thd]
+        lappend gain [dict get $figures gain_db]
+    }
+    lassign [moments $thd] thd_mean thd_sigma
+    lassign [moments $gain] gain_mean gain_sigma
+    return [dict create thd_mean $thd_mean thd_sigma $thd_sigma thd_3sigma [expr {$thd_mean + 3.0 * $thd_sigma}] \
+        gain_mean $gain_mean gain_sigma $gain_sigma gain_3sigma [expr {abs($gain_mean) + 3.0 * $gain_sigma}]]
+}
+
+proc ::secda::pair::normal {} {
+    set u [expr {max(rand(), 1e-300)}]
+    return [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * rand())}]
+}
+
+proc ::secda::pair::moments {values} {
+    set count [llength $values]
+    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+# least tail margin VDS - VDSAT - headroom over |vd| up to the amplitude
+proc ::secda::pair::headroom {curve amplitude headroom} {
+    set least Inf
+    set where 0
+    foreach vd [dict get $curve vd] vs [dict get $curve vs] vdsat [dict get $curve vdsat] {
+        if {abs($vd) > $amplitude + 1e-9} {
+            continue
+        }
+        set margin [expr {$vs - $vdsat - $headroom}]
+        if {$margin < $least} {
+            set least $margin
+            set where $vd
+        }
+    }
+    return [list $least $where]
+}
+
+# the worst of a figure over named results: the name and value where it is greatest
+proc ::secda::pair::worst {results key} {
+    set name ""
+    set value -Inf
+    dict for {corner figures} $results {
+        if {![dict exists $figures $key]} {
+            error "worst: corner $corner has no $key"
+        }
+        if {[dict get $figures $key] > $value} {
+            set name $corner
+            set value [dict get $figures $key]
+        }
+    }
+    if {$name eq ""} {
+        error "worst: no results"
+    }
+    return [list $name $value]
+}
