@@ -378,3 +378,185 @@ proc ::secda::pair::worst {results key} {
     }
     return [list $name $value]
 }
+
+# cell gm at the centre, the valley beyond it and the outer peak beyond that
+proc ::secda::pair::shape {grid gm} {
+    set center [expr {([llength $grid] - 1) / 2}]
+    set gm0 [lindex $gm $center]
+    set valley $center
+    for {set index [expr {$center + 1}]} {$index < [llength $gm]} {incr index} {
+        if {[lindex $gm $index] > [lindex $gm $index-1]} {
+            break
+        }
+        set valley $index
+    }
+    set peak $valley
+    for {set index $valley} {$index < [llength $gm]} {incr index} {
+        if {[lindex $gm $index] > [lindex $gm $peak]} {
+            set peak $index
+        }
+    }
+    return [dict create gm0 $gm0 valley [lindex $grid $valley] gm_valley [lindex $gm $valley] \
+        peak [lindex $grid $peak] gm_peak [lindex $gm $peak]]
+}
+
+# Width ratio at which the outer gm peaks equal the centre value (three equal maxima), by
+# bisection between low and high
+proc ::secda::pair::equiripple {cell condition {low 3.0} {high 30.0} {tolerance 0.005}} {
+    set excess {}
+    foreach ratio [list $low $high] {
+        dict set cell ratio $ratio
+        set gm [cell_gm [curve $cell $condition]]
+        set shape [shape [dict get $gm vd] [dict get $gm gm]]
+        lappend excess [expr {[dict get $shape gm_peak] - [dict get $shape gm0]}]
+    }
+    if {[lindex $excess 0] * [lindex $excess 1] > 0} {
+        error "equiripple: the outer peak does not cross the centre gm between ratios $low and $high"
+    }
+    while {$high - $low > $tolerance} {
+        set middle [expr {($low + $high) / 2.0}]
+        dict set cell ratio $middle
+        set gm [cell_gm [curve $cell $condition]]
+        set shape [shape [dict get $gm vd] [dict get $gm gm]]
+        if {[dict get $shape gm_peak] - [dict get $shape gm0] > 0} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# edge of the equiripple band: where gm beyond the outer peak falls to the valley value
+proc ::secda::pair::band_edge {grid gm} {
+    set shape [shape $grid $gm]
+    set floor [dict get $shape gm_valley]
+    set previous_v [dict get $shape peak]
+    set previous_g [dict get $shape gm_peak]
+    foreach v $grid g $gm {
+        if {$v <= [dict get $shape peak]} {
+            continue
+        }
+        if {$g <= $floor} {
+            return [expr {$previous_v + ($floor - $previous_g) * ($v - $previous_v) / ($g - $previous_g)}]
+        }
+        set previous_v $v
+        set previous_g $g
+    }
+    error "band_edge: gm stays above the valley value to the end of the span"
+}
+
+# rppd of one size at a corner against tt at 27 C, from an ngspice operating point
+proc ::secda::pair::rppd_ratio {res temp folder} {
+    variable rppd_cache
+    set key $res/$temp
+    if {[info exists rppd_cache($key)]} {
+        return $rppd_cache($key)
+    }
+    set values {}
+    foreach {section degrees} [list res_typ 27 res_$res $temp] {
+        set deck [join [list "rppd at $section $degrees C" ".lib cornerRES.lib $section" ".temp $degrees" \
+            "V1 a 0 1" "XR1 a 0 0 rppd w=1e-6 l=20e-6 m=1 b=0" \
+            ".control" "set num_threads=1" "op" "echo SECDA-BEGIN" "print -1/i(V1)" "echo SECDA-END" ".endc" ".end"] \n]
+        set results [::secda::ngspice::run $folder rppd_${section}_$degrees $deck\n]
+        lappend values [lindex [dict values $results] 0]
+    }
+    set rppd_cache($key) [expr {[lindex $values 1] / [lindex $values 0]}]
+    return $rppd_cache($key)
+}
+
+# gm0 of the cell at one condition, from the centre point alone
+proc ::secda::pair::center_gm {cell condition} {
+    set point [solve $cell $condition [bias $cell $condition] 0.0]
+    return [expr {2.0 * [response $point dvg_w 0.5 dvg_n -0.5]}]
+}
+
+# Tail current that a constant-gm bias gives at a condition: the cell's gm0 follows 1 / R of the
+# bias rppd, so gm0 = gm0_tt / ratio, found by the secant method on the tail current
+proc ::secda::pair::constant_gm_current {cell condition target} {
+    set currents [list [dict get $condition itail] [expr {1.1 * [dict get $condition itail]}]]
+    set errors {}
+    foreach current $currents {
+        lappend errors [expr {[center_gm $cell [dict replace $condition itail $current]] - $target}]
+    }
+    for {set step 0} {$step < 30} {incr step} {
+        lassign $currents a b
+        lassign $errors fa fb
+        if {$fb == $fa} {
+            break
+        }
+        set next [expr {$b - $fb * ($b - $a) / ($fb - $fa)}]
+        set next [expr {max(0.2 * $b, min(5.0 * $b, $next))}]
+        set error [expr {[center_gm $cell [dict replace $condition itail $next]] - $target}]
+        set currents [list $b $next]
+        set errors [list $fb $error]
+        if {abs($error) < 1e-5 * $target} {
+            return $next
+        }
+    }
+    error "constant-gm bias: no tail current gives gm0 [format %.4g $target] S at [dict get $condition corner] [dict get $condition temp] C"
+}
+
+# Figures of one candidate at every corner. options: corners (name process vdd temp res), vcm,
+# drop (drain = vdd - drop), itail, bias (fixed or constant_gm), amplitude, loop_gain or cc and
+# frequency, residual, headroom, draws, seed, vdd (typical), folder (for the rppd runs)
+proc ::secda::pair::evaluate {cell options} {
+    variable span
+    variable step
+    set amplitude [dict get $options amplitude]
+    set saved $span
+    set span [expr {$step * ceil($amplitude / $step - 1e-9)}]
+    try {
+        set results [dict create]
+        set reference ""
+        foreach corner [dict get $options corners] {
+            set condition [dict create corner [dict get $corner process] temp [dict get $corner temp] \
+                vdd [dict get $corner vdd] vcm [dict get $options vcm] \
+                drain [expr {[dict get $corner vdd] - [dict get $options drop]}] itail [dict get $options itail]]
+            if {[dict get $options bias] eq "constant_gm"} {
+                if {$reference eq ""} {
+                    set typical [dict create corner tt temp 27 vdd [dict get $options vdd] vcm [dict get $options vcm] \
+                        drain [expr {[dict get $options vdd] - [dict get $options drop]}] itail [dict get $options itail]]
+                    set reference [center_gm $cell $typical]
+                }
+                set ratio [rppd_ratio [dict get $corner res] [dict get $corner temp] [dict get $options folder]]
+                dict set condition itail [constant_gm_current $cell $condition [expr {$reference / $ratio}]]
+            } elseif {[dict get $options bias] ne "fixed"} {
+                error "evaluate: bias '[dict get $options bias]' is neither fixed nor constant_gm"
+            }
+            dict set results [dict get $corner name] [corner_figures $cell $condition $options]
+        }
+    } finally {
+        set span $saved
+    }
+    return $results
+}
+
+proc ::secda::pair::corner_figures {cell condition options} {
+    set amplitude [dict get $options amplitude]
+    set curve [curve $cell $condition]
+    set cell_curve [cell_gm $curve]
+    set grid [dict get $cell_curve vd]
+    set gm [dict get $cell_curve gm]
+    set gm0 [at $grid $gm 0.0]
+    set inside [lmap v $grid g $gm {expr {abs($v) <= $amplitude + 1e-9 ? $g : [continue]}}]
+    set ripple [expr {100.0 * ([tcl::mathfunc::max {*}$inside] - [tcl::mathfunc::min {*}$inside]) / $gm0}]
+    set content [loop_error $grid $gm $amplitude]
+    # loop gain ft / f of the Miller loop, ft = gm0 / (2 pi Cc), where Cc is given
+    if {[dict exists $options cc]} {
+        set loop_gain [expr {$gm0 / (2.0 * acos(-1) * [dict get $options cc] * [dict get $options frequency])}]
+    } else {
+        set loop_gain [dict get $options loop_gain]
+    }
+    set plain [expr {$content / $loop_gain}]
+    set feedforward [expr {$content * [dict get $options residual] / $loop_gain}]
+    lassign [headroom $curve $amplitude [dict get $options headroom]] margin where
+    set terms [static_terms $curve $amplitude]
+    set mismatch [mismatch $terms [sigmas $cell $curve] $amplitude [dict get $options draws] [dict get $options seed]]
+    set static [dict get $mismatch thd_3sigma]
+    return [dict create itail [dict get $condition itail] gm0 $gm0 ripple_pct $ripple content $content loop_gain $loop_gain \
+        thd_plain $plain thd_feedforward $feedforward thd_static_3sigma $static \
+        thd_total [expr {hypot($feedforward, $static)}] gain_3sigma_db [dict get $mismatch gain_3sigma] \
+        gain_sigma_db [dict get $mismatch gain_sigma] headroom $margin headroom_at $where \
+        tail_node [dict get $curve center vs]]
+}
