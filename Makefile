@@ -15,11 +15,11 @@ TEMPS := -40 27 125 175
 TT_TABLES := $(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_tt_$(t).tbl))
 OTHER_TABLES := $(foreach c,ss ff sf fs,$(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_$(c)_$(t).tbl)))
 
-.PHONY: all tables tables-all size schematic netlist benches layout check-prediction test clean
+.PHONY: all tables tables-all noise-tables noise-tables-all size schematic netlist benches layout check-prediction test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: tables size schematic netlist benches layout
+all: tables noise-tables size schematic netlist benches layout
 
 # device tables
 tables: build/tables/tt.stamp
@@ -31,6 +31,18 @@ build/tables/tt.stamp: char/sweep.tcl
 
 build/tables/others.stamp: char/sweep.tcl
 	tclsh char/sweep.tcl --device "$(DEVICES)" --corner "ss ff sf fs" --temp "$(TEMPS)" --out build/tables --jobs $(JOBS)
+	touch $@
+
+# drain current noise tables
+noise-tables: build/tables/noise-tt.stamp
+noise-tables-all: build/tables/noise-tt.stamp build/tables/noise-others.stamp
+
+build/tables/noise-tt.stamp: char/noise.tcl char/sweep.tcl
+	tclsh char/noise.tcl --device "$(DEVICES)" --corner tt --temp "$(TEMPS)" --out build/tables --jobs $(JOBS)
+	touch $@
+
+build/tables/noise-others.stamp: char/noise.tcl char/sweep.tcl
+	tclsh char/noise.tcl --device "$(DEVICES)" --corner "ss ff sf fs" --temp "$(TEMPS)" --out build/tables --jobs $(JOBS)
 	touch $@
 
 # sizing
