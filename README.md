@@ -7,13 +7,19 @@ The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer
 ## Commands
 
 ```
-make          # tables (tt at -40, 27, 125, 175 C), sizes, schematics, netlists and layouts
+make          # device and noise tables (tt at -40, 27, 125, 175 C), sizes, schematics, netlists and layouts
 make test     # builds as make does, then runs the tests; the last line reads "N passed, N failed"
 ```
 
 A block is retargeted by editing its `.spec` alone. SECDA refuses a key that the block's procedure never reads and a target that it does not size for, and when no candidate meets the targets it names the best one with its figures and writes every candidate to `build/secda/BLOCK/candidates.csv`. A failed sizing leaves no sizes, stamps, netlist, layout or sizing record of an earlier run behind. A retarget rewrites the block's schematics, bench decks and sizing record, and `make test` fails, naming them, until they are committed together with the `.spec`.
 
-Other targets: `make tables-all` adds the ss, ff, sf and fs tables, `make check-prediction` compares SECDA's operating point of `cmfb_amp` with ngspice on its schematic netlist, and `make benches` netlists the testbenches in `xschem/tb/` into the committed decks in `benches/`.
+Other targets: `make tables-all` adds the ss, ff, sf and fs tables, `make noise-tables-all` the noise tables of those corners, `make check-prediction` compares SECDA's operating point of `cmfb_amp` with ngspice on its schematic netlist, and `make benches` netlists the testbenches in `xschem/tb/` into the committed decks in `benches/`.
+
+## Noise tables
+
+The gm/ID tables hold no noise, so `char/noise.tcl` writes a second set, `build/tables/DEVICE_CORNER_TEMP.noise`, for the input-referred noise of a transconductor. The table device is 5 um wide at VDS = 1.0 V and VSB = 0 (as magnitudes for the PMOS), on the L axis of the device tables and VGS from 0.3 to 2.5 V in 50 mV steps. At every point ngspice runs `.noise` on the drain current, sensed by a CCVS on the drain source, from 10 kHz to 10 MHz at 20 points a decade. The table keeps id and gm, the density at 10 kHz and at 10 MHz, and the integral over the band.
+
+`::secda::noise::drain DEVICE CORNER TEMP L_UM ID_A W_UM` returns `integrated` (A^2) and `density` (A^2/Hz at 10 MHz) of a device of width W carrying ID, with `density_10k`, `gm` and `vgs` beside them. It finds the row pair that brackets ID/W, interpolates as a power law between the two rows and scales the result by W over the table width, which holds for the flicker part too at equal current density. L must be a value of the axis, and a current density off the table is an error rather than an extrapolation. At 27 C, L = 2 um and gm/ID between 5 and 10, the 10 MHz density gives a gamma of 0.81 to 0.83 for the NMOS and 0.94 to 0.98 for the PMOS. At VGS = 1.0 V the flicker corner is 360 kHz for the NMOS (19 uA) and 47 kHz for the PMOS (4.5 uA).
 
 ## Tools
 
@@ -26,7 +32,7 @@ The project is signed off with `signoff`, the sign-off tool that it needs beside
 | Path | Contents |
 |---|---|
 | `secda/`, `bin/secda` | the Tcl package and its command |
-| `char/` | the characterisation deck writer |
+| `char/` | the characterisation deck writers, device tables and noise tables |
 | `blocks/BLOCK/` | the block's `.spec`, design procedure and prediction-check harness |
 | `xschem/` | block schematics and symbols, testbenches in `tb/` |
 | `layout/` | Magic Tcl layout scripts and `lib/` |
