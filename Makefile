@@ -15,7 +15,7 @@ TEMPS := -40 27 125 175
 TT_TABLES := $(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_tt_$(t).tbl))
 OTHER_TABLES := $(foreach c,ss ff sf fs,$(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_$(c)_$(t).tbl)))
 
-.PHONY: all tables tables-all noise-tables noise-tables-all size schematic netlist benches layout check-prediction test clean
+.PHONY: all tables tables-all noise-tables noise-tables-all size schematic netlist benches layout check-prediction study test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -77,6 +77,18 @@ build/layout/%.gds: build/secda/%/sizes.tcl layout/%.tcl $(wildcard layout/lib/*
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1 < /dev/null || (cat $*.magic.log; exit 1)
 	$(PYTHON_EXE) layout/fix_gds.py build/layout/$*.gds
+
+# Transconductor study: every candidate at every locked corner, one process a candidate, then
+# the generated tables of doc/study. It needs the tables of all corners.
+STUDY := $(shell tclsh blocks/gm_cell/study.tcl list 2>/dev/null)
+STUDY_RESULTS := $(foreach c,$(STUDY),build/study/transconductor/$(c).result)
+
+study: $(STUDY_RESULTS)
+	tclsh blocks/gm_cell/study.tcl report
+
+build/study/transconductor/%.result: blocks/gm_cell/study.tcl secda/pair.tcl build/tables/tt.stamp build/tables/others.stamp \
+		build/tables/noise-tt.stamp build/tables/noise-others.stamp
+	tclsh blocks/gm_cell/study.tcl run $*
 
 # The prediction check runs on what make built and remakes nothing, so a patched lookup is
 # judged against the sizes and netlist of the clean build.

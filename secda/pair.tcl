@@ -59,7 +59,7 @@ proc ::secda::pair::widths {cell} {
     set narrow [dict get $cell narrow]
     set ratio [dict get $cell ratio]
     set rdeg [expr {[dict exists $cell rdeg] ? [dict get $cell rdeg] : 0.0}]
-    return [list [expr {$narrow * $ratio}] $narrow [expr {$rdeg / $ratio}] $rdeg]
+    return [list [expr {$narrow * $ratio}] $narrow [expr {double($rdeg) / $ratio}] $rdeg]
 }
 
 # tail gate voltage: a diode of the tail's size carrying the reference current
@@ -532,6 +532,32 @@ proc ::secda::pair::evaluate {cell options} {
     return $results
 }
 
+# Input-referred noise of the two cells over the band of the noise tables, in V rms. Each
+# device's drain noise current enters as its own threshold or tail error would, so the tails
+# carry the weight of the pair's split at the centre, (k - 1) / (k + 1) for a square law.
+proc ::secda::pair::noise {cell condition curve} {
+    set point [dict get $curve center]
+    set corner [dict get $condition corner]
+    set temp [dict get $condition temp]
+    set model [dict get $cell model]
+    set tail_model [expr {[dict exists $cell tail_model] ? [dict get $cell tail_model] : $model}]
+    lassign [widths $cell] ww wn
+    set sum 0.0
+    foreach {device name width} [list w vt_w $ww n vt_n $wn] {
+        set op [dict get $point $device]
+        set drain [::secda::noise::drain $model $corner $temp [dict get $cell l] [dict get $op id] $width]
+        set gain [expr {[response $point $name 1.0] / [dict get $op gm]}]
+        set sum [expr {$sum + $gain ** 2 * [dict get $drain integrated]}]
+    }
+    set tail [dict get $point t]
+    set drain [::secda::noise::drain $tail_model $corner $temp [dict get $cell tail_l] [dict get $tail id] [dict get $cell tail_w]]
+    set gain [expr {[response $point tail 1.0] / [dict get $tail id]}]
+    set sum [expr {$sum + $gain ** 2 * [dict get $drain integrated]}]
+    # two pairs a cell, two cells
+    set gm0 [expr {2.0 * [response $point dvg_w 0.5 dvg_n -0.5]}]
+    return [expr {sqrt(4.0 * $sum) / $gm0}]
+}
+
 proc ::secda::pair::corner_figures {cell condition options} {
     set amplitude [dict get $options amplitude]
     set curve [curve $cell $condition]
@@ -558,5 +584,29 @@ proc ::secda::pair::corner_figures {cell condition options} {
         thd_plain $plain thd_feedforward $feedforward thd_static_3sigma $static \
         thd_total [expr {hypot($feedforward, $static)}] gain_3sigma_db [dict get $mismatch gain_3sigma] \
         gain_sigma_db [dict get $mismatch gain_sigma] headroom $margin headroom_at $where \
-        tail_node [dict get $curve center vs]]
+        tail_node [dict get $curve center vs] noise_uv [expr {1e6 * [noise $cell $condition $curve]}]]
+}
+
+# A candidate whose tail leaves VDSAT plus the headroom at any corner within the signal peaks
+# is rejected; the reason names the worst corner
+proc ::secda::pair::rejection {figures} {
+    set least Inf
+    set where ""
+    dict for {corner values} $figures {
+        if {![dict exists $values headroom]} {
+            error "rejection: corner $corner has no headroom"
+        }
+        if {[dict get $values headroom] < $least} {
+            set least [dict get $values headroom]
+            set where $corner
+        }
+    }
+    if {$where eq ""} {
+        error "rejection: no corners"
+    }
+    if {$least < 0} {
+        return [format "tail below VDSAT plus the headroom by %.0f mV at %s, vd %+.2f V" \
+            [expr {-1e3 * $least}] $where [dict get $figures $where headroom_at]]
+    }
+    return ""
 }

@@ -85,8 +85,7 @@ test solver-square-1 {on a square-law table the equiripple ratio is 9.45 (thesis
 
 test solver-square-2 {on a square-law table the two tails carry 1.05 gm0 Vdmax, to 2 %} -body {
     with_tables $square {
-        dict set square_cell ratio 9.4537
-        set gm [::secda::pair::cell_gm [::secda::pair::curve $square_cell $square_condition]]
+        set gm [::secda::pair::cell_gm [::secda::pair::curve [dict replace $square_cell ratio 9.4537] $square_condition]]
     }
     set gm0 [dict get [::secda::pair::shape [dict get $gm vd] [dict get $gm gm]] gm0]
     set edge [::secda::pair::band_edge [dict get $gm vd] [dict get $gm gm]]
@@ -119,6 +118,29 @@ test solver-headroom-2 {the least margin is found at either peak, and points pas
     }
 } -result {{0.050 1} {0.050 -1}}
 
+test solver-reject-1 {a tail 1 mV below its headroom at one corner rejects the candidate, in either order} -body {
+    set figures {tt {headroom 0.02 headroom_at 1.0} ss_hot {headroom -0.001 headroom_at -1.0}}
+    set reversed {ss_hot {headroom -0.001 headroom_at -1.0} tt {headroom 0.02 headroom_at 1.0}}
+    list [::secda::pair::rejection $figures] [::secda::pair::rejection $reversed] \
+        [::secda::pair::rejection {tt {headroom 0.001 headroom_at 1.0}}]
+} -result {{tail below VDSAT plus the headroom by 1 mV at ss_hot, vd -1.00 V} {tail below VDSAT plus the headroom by 1 mV at ss_hot, vd -1.00 V} {}}
+
+test solver-reject-2 {figures without headroom, or none at all, fail} -body {
+    list [catch {::secda::pair::rejection {tt {thd 1}}} message] $message [catch {::secda::pair::rejection {}}]
+} -result {1 {rejection: corner tt has no headroom} 1}
+
+test solver-noise-1 {a tail's current error reaches the output with the weight (k - 1) / (k + 1) of a square-law pair} -body {
+    with_tables $square {
+        set point [::secda::pair::solve $square_cell $square_condition [::secda::pair::bias $square_cell $square_condition] 0.0]
+    }
+    set weight [expr {[::secda::pair::response $point tail 1.0] / [dict get $point t id]}]
+    format %.4f [expr {$weight / ((9.0 - 1.0) / (9.0 + 1.0))}]
+} -result 1.0000
+
+test solver-widths-1 {the wide device gets rdeg / ratio, also from whole numbers} -body {
+    ::secda::pair::widths {narrow 2.25 ratio 11 rdeg 10}
+} -result {24.75 2.25 0.9090909090909091 10}
+
 test solver-worst-1 {the worst corner is the one with the greatest figure, in both orders} -body {
     list [::secda::pair::worst {tt {thd 0.001} ss_hot {thd 0.002}} thd] \
         [::secda::pair::worst {ss_hot {thd 0.002} tt {thd 0.001}} thd]
@@ -137,8 +159,7 @@ test solver-tables-1 {a corner whose table is missing fails and names the table}
 
 test solver-static-1 {a threshold shift on the same device of both cells cancels; on one cell it does not} -body {
     with_tables $square {
-        dict set square_cell ratio 9.4537
-        set curve [::secda::pair::curve $square_cell $square_condition]
+        set curve [::secda::pair::curve [dict replace $square_cell ratio 9.4537] $square_condition]
     }
     set terms [::secda::pair::static_terms $curve 0.8]
     set both [::secda::pair::static_figures $terms 0.8 {in.A.vt_n 3.5e-3 fb.A.vt_n 3.5e-3}]

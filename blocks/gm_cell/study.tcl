@@ -11,6 +11,7 @@ cd $root
 
 set results_folder build/study/transconductor
 set report_file doc/study/transconductor_runs.rst
+set record_file doc/study/transconductor_record.rst
 
 # Design inputs shared by every candidate. Cc and the feedforward residual come from the plan's
 # budget for the buffer; the loop gain at 3 MHz follows each candidate's gm0 at each corner.
@@ -21,29 +22,43 @@ set mismatch {vt 7e-3 beta 5e-3}
 # name, what it tries, cell, tail current per pair, bias; a ratio of "equiripple" is solved at tt, 27 C
 set candidates [list \
     plain "two balanced pairs, the same total width and current as the reference" \
-        [dict create l 2 ratio 1 narrow 13.5 tail_w 308 tail_l 2.5] 113.6e-6 fixed \
+        [dict create l 2 ratio 1 narrow 13.5 tail_w 300 tail_l 3] 113.6e-6 fixed \
     reference "unbalanced pairs near the plan's second prototype, L 2 um, narrow 2.25 um" \
-        [dict create l 2 ratio 11 narrow 2.25 tail_w 308 tail_l 2.5] 113.6e-6 fixed \
+        [dict create l 2 ratio 11 narrow 2.25 tail_w 300 tail_l 3] 113.6e-6 fixed \
     equiripple_l2 "equiripple ratio at L 2 um" \
-        [dict create l 2 ratio equiripple narrow 2.25 tail_w 308 tail_l 2.5] 113.6e-6 fixed \
+        [dict create l 2 ratio equiripple narrow 2.25 tail_w 300 tail_l 3] 113.6e-6 fixed \
     equiripple_l4 "equiripple ratio at L 4 um, narrow 4.5 um (the same W/L, four times the area)" \
-        [dict create l 4 ratio equiripple narrow 4.5 tail_w 308 tail_l 2.5] 113.6e-6 fixed \
+        [dict create l 4 ratio equiripple narrow 4.5 tail_w 300 tail_l 3] 113.6e-6 fixed \
     degenerated "reference with 2 kOhm on the narrow device and 2 kOhm / ratio on the wide one" \
-        [dict create l 2 ratio 11 narrow 2.25 tail_w 308 tail_l 2.5 rdeg 2000] 113.6e-6 fixed \
+        [dict create l 2 ratio 11 narrow 2.25 tail_w 300 tail_l 3 rdeg 2000] 113.6e-6 fixed \
     narrow_18 "narrow device of 18 um2 (4.5 / 4 um)" \
-        [dict create l 4 ratio 11 narrow 4.5 tail_w 308 tail_l 2.5] 113.6e-6 fixed \
+        [dict create l 4 ratio 11 narrow 4.5 tail_w 300 tail_l 3] 113.6e-6 fixed \
     narrow_60 "narrow device of 60 um2 (15 / 4 um), lower overdrive" \
-        [dict create l 4 ratio 11 narrow 15 tail_w 308 tail_l 2.5] 113.6e-6 fixed \
+        [dict create l 4 ratio 11 narrow 15 tail_w 300 tail_l 3] 113.6e-6 fixed \
     narrow_72 "narrow device of 72 um2 (9 / 8 um), the reference's W/L" \
-        [dict create l 8 ratio 11 narrow 9 tail_w 308 tail_l 2.5] 113.6e-6 fixed \
-    tail_small "reference with 100 um2 tails (40 / 2.5 um)" \
-        [dict create l 2 ratio 11 narrow 2.25 tail_w 40 tail_l 2.5] 113.6e-6 fixed \
-    tail_large "reference with 1000 um2 tails (400 / 2.5 um)" \
-        [dict create l 2 ratio 11 narrow 2.25 tail_w 400 tail_l 2.5] 113.6e-6 fixed \
+        [dict create l 8 ratio 11 narrow 9 tail_w 300 tail_l 3] 113.6e-6 fixed \
+    tail_small "reference with 108 um2 tails (36 / 3 um)" \
+        [dict create l 2 ratio 11 narrow 2.25 tail_w 36 tail_l 3] 113.6e-6 fixed \
+    tail_large "reference with 1200 um2 tails (400 / 3 um)" \
+        [dict create l 2 ratio 11 narrow 2.25 tail_w 400 tail_l 3] 113.6e-6 fixed \
     constant_gm "reference with the tail current of a constant-gm bias from an rppd" \
-        [dict create l 2 ratio 11 narrow 2.25 tail_w 308 tail_l 2.5] 113.6e-6 constant_gm \
+        [dict create l 2 ratio 11 narrow 2.25 tail_w 300 tail_l 3] 113.6e-6 constant_gm \
     narrow_60_cgm "narrow device of 60 um2 with a constant-gm bias" \
-        [dict create l 4 ratio 11 narrow 15 tail_w 308 tail_l 2.5] 113.6e-6 constant_gm \
+        [dict create l 4 ratio 11 narrow 15 tail_w 300 tail_l 3] 113.6e-6 constant_gm \
+    equiripple_l8 "equiripple ratio at L 8 um, narrow 9 um (72 um2, the reference's W/L)" \
+        [dict create l 8 ratio equiripple narrow 9 tail_w 300 tail_l 3] 113.6e-6 fixed \
+    narrow_72_wide_tail "narrow device of 72 um2 with 1800 um2 tails (600 / 3 um), for headroom" \
+        [dict create l 8 ratio 11 narrow 9 tail_w 600 tail_l 3] 113.6e-6 fixed \
+    narrow_72_less_current "narrow device of 72 um2 with 100 uA tails, for headroom" \
+        [dict create l 8 ratio 11 narrow 9 tail_w 300 tail_l 3] 100e-6 fixed \
+    narrow_36 "narrow device of 36 um2 (9 / 4 um), twice the reference's W/L, for headroom" \
+        [dict create l 4 ratio 11 narrow 9 tail_w 300 tail_l 3] 113.6e-6 fixed \
+    narrow_72_short_tail "narrow device of 72 um2 with 600 um2 tails at L 1 um (600 / 1 um), for headroom" \
+        [dict create l 8 ratio 11 narrow 9 tail_w 600 tail_l 1] 113.6e-6 fixed \
+    equiripple_l8_short_tail "equiripple ratio at L 8 um with 1200 um2 tails at L 1 um (1200 / 1 um)" \
+        [dict create l 8 ratio equiripple narrow 9 tail_w 1200 tail_l 1] 113.6e-6 fixed \
+    equiripple_l8_short_tail_cgm "the same with the tail current of a constant-gm bias" \
+        [dict create l 8 ratio equiripple narrow 9 tail_w 1200 tail_l 1] 113.6e-6 constant_gm \
 ]
 
 proc candidate {name} {
@@ -81,7 +96,7 @@ proc run {name} {
     if {[dict get $cell ratio] eq "equiripple"} {
         set typical [dict create corner tt temp 27 vdd [dict get $common vdd] vcm [dict get $common vcm] \
             drain [expr {[dict get $common vdd] - [dict get $common drop]}] itail $itail]
-        dict set cell ratio [format %.3f [::secda::pair::equiripple $cell $typical 3.0 20.0 0.01]]
+        dict set cell ratio [format %.3f [::secda::pair::equiripple $cell $typical 4.0 14.0 0.01]]
     }
     set figures [::secda::pair::evaluate $cell $options]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -140,18 +155,14 @@ proc report {} {
         set static_worst [lindex [::secda::pair::worst $figures thd_static_3sigma] 1]
         set feedforward_worst [lindex [::secda::pair::worst $figures thd_feedforward] 1]
         set plain_worst [lindex [::secda::pair::worst $figures thd_plain] 1]
-        set headroom Inf
-        set headroom_corner ""
-        dict for {corner values} $figures {
-            if {[dict get $values headroom] < $headroom} {
-                set headroom [dict get $values headroom]
-                set headroom_corner $corner
-            }
-        }
-        set rejected [expr {$headroom < 0}]
+        lassign [::secda::pair::worst $figures noise_uv] noise_corner noise_worst
+        set reason [::secda::pair::rejection $figures]
+        set rejected [expr {$reason ne ""}]
+        set headroom [lindex [lsort -real [lmap {corner values} $figures {dict get $values headroom}]] 0]
         lappend summary [list $name [format %.3g [dict get $cell ratio]] [db $plain_worst] [db $feedforward_worst] \
             [db $static_worst] "[db $thd_worst] ($thd_corner)" "[format %.3f $gain_worst] ($gain_corner)" \
-            "[format %+.3f $headroom] ($headroom_corner)[expr {$rejected ? ", rejected" : ""}]"]
+            "[format %.0f $noise_worst] ($noise_corner)" \
+            [expr {$rejected ? "rejected: $reason" : [format %+.3f $headroom]}]]
         if {!$rejected && ($best eq "" || $thd_worst < [lindex $best 1])} {
             set best [list $name $thd_worst $thd_corner $gain_worst $gain_corner]
         }
@@ -161,7 +172,7 @@ proc report {} {
             lappend rows [list $corner [format %.1f [expr {1e6 * $itail}]] [format %.3f $tail_node] \
                 [format %+.3f $headroom] [format %.1f [expr {1e6 * $gm0}]] [format %.1f $ripple_pct] \
                 [format %.1f $loop_gain] [db $thd_plain] [db $thd_feedforward] [db $thd_static_3sigma] \
-                [db $thd_total] [format %.3f $gain_3sigma_db]]
+                [db $thd_total] [format %.3f $gain_3sigma_db] [format %.0f $noise_uv]]
         }
         set sizes [dict get $result cell]
         set title "$name: $about"
@@ -172,12 +183,12 @@ proc report {} {
                 [expr {[dict exists $sizes rdeg] ? ", [dict get $sizes rdeg] ohm degeneration" : ""}] \
                 [dict get $result seconds]] "" \
             [table {corner {I_tail (uA)} {tail node (V)} {headroom (V)} {gm0 (uS)} {ripple (%)} {loop gain} \
-                {THD plain (dB)} {THD feedforward (dB)} {THD static 3 sigma (dB)} {THD total (dB)} {gain 3 sigma (dB)}} $rows] ""
+                {THD plain (dB)} {THD feedforward (dB)} {THD static 3 sigma (dB)} {THD total (dB)} {gain 3 sigma (dB)} {noise (uV)}} $rows] ""
     }
     set lines [list "Transconductor candidates" "=========================" "" \
         "This file is generated by \`\`tclsh blocks/gm_cell/study.tcl report\`\` from the results of \`\`make study\`\`; edit the study script, never this file." ""]
     lappend lines [table {candidate ratio {THD plain, worst (dB)} {THD feedforward, worst (dB)} {THD static 3 sigma, worst (dB)} \
-        {THD total, worst (dB)} {gain 3 sigma, worst (dB)} {least headroom (V)}} $summary] ""
+        {THD total, worst (dB)} {gain 3 sigma, worst (dB)} {noise, worst (uV)} {least headroom (V)}} $summary] ""
     if {$best ne ""} {
         lassign $best name thd corner gain gain_corner
         lappend lines [format "The best candidate by its worst total THD is %s, with %s dB at %s; its worst gain error at 3 sigma is %.3f dB at %s." \
@@ -186,6 +197,51 @@ proc report {} {
     lappend lines {*}$sections
     ::secda::write_file $report_file [join $lines \n]\n
     puts "study: $report_file written"
+    if {$best ne ""} {
+        record_best [lindex $best 0] [lindex $best 2]
+    }
+}
+
+# the equations behind the best candidate's figures at its worst corner, as a design record
+proc record_best {name corner} {
+    global record_file
+    set result [load_result $name]
+    set cell [dict get $result cell]
+    set options [dict get $result options]
+    set values [dict get $result figures $corner]
+    namespace eval ::study {
+        namespace import ::secda::record::record ::secda::record::formula
+    }
+    ::secda::record::clear
+    namespace eval ::study [list set cell $cell]
+    namespace eval ::study [list set options $options]
+    namespace eval ::study [list set values $values]
+    namespace eval ::study {
+        set l [dict get $cell l]
+        set narrow [dict get $cell narrow]
+        set ratio [dict get $cell ratio]
+        record I_tail {I_tail at this corner, from the bias} [list bias_fixed [expr {[dict get $options bias] eq "fixed"}]] [dict get $values itail] A
+        record V_tail {common source node at vd = 0, solved from the tables} {} [dict get $values tail_node] V
+        record headroom {least V_tail - VDSAT_tail - headroom over |vd| <= A} [list A [dict get $options amplitude] headroom [dict get $options headroom]] [dict get $values headroom] V
+        record gm0 {gm of the cell at vd = 0, from the linearised pairs} {} [dict get $values gm0] S
+        record D {harmonic content (2 to 9) of cos(wt) gm0 / gm(A sin(wt)), by DFT over 64 points} [list A [dict get $options amplitude]] [dict get $values content] 1
+        set loop [formula T_f {gm0 / (2 * pi * Cc * f)} [list gm0 [dict get $values gm0] Cc [dict get $options cc] f [dict get $options frequency]] 1 "loop gain of the Miller loop at f"]
+        set plain [formula THD_plain {D / T_f} [list D [dict get $values content] T_f $loop] 1]
+        set feedforward [formula THD_feedforward {D * r / T_f} [list D [dict get $values content] r [dict get $options residual] T_f $loop] 1 "r is the Miller current left to the cells"]
+        formula sigma_VT_narrow {A_VT / sqrt(W_narrow * L)} [list A_VT [dict get $cell mismatch vt] W_narrow $narrow L $l] V
+        formula sigma_VT_wide {A_VT / sqrt(ratio * W_narrow * L)} [list A_VT [dict get $cell mismatch vt] ratio $ratio W_narrow $narrow L $l] V
+        record THD_static_3sigma {mean + 3 sigma of the linear THD of vout - vin = (dI_in - dI_fb) / gm, over 400 fixed-seed draws of VT, beta and tail errors of both cells} \
+            [list draws [dict get $options draws] seed [dict get $options seed]] [dict get $values thd_static_3sigma] 1
+        formula THD_total {sqrt(THD_feedforward^2 + THD_static_3sigma^2)} [list THD_feedforward $feedforward THD_static_3sigma [dict get $values thd_static_3sigma]] 1 "the static and dynamic errors taken as uncorrelated"
+        formula THD_total_dB {20 * log10(THD_total)} [list THD_total [dict get $values thd_total]] dB
+        record gain_3sigma {|mean| + 3 sigma of the gain error of the same draws} {} [dict get $values gain_3sigma_db] dB
+        record noise {sqrt(4 sum (dI_A/dx_j)^2 S_j) / gm0 over 10 kHz to 10 MHz, x_j each device's threshold or the tail current} {} [expr {1e-6 * [dict get $values noise_uv]}] V
+    }
+    set title "Design record of the best candidate, $name, at $corner"
+    set text [::secda::record::rst gm_cell $title {} \
+        "This record is generated by \`\`tclsh blocks/gm_cell/study.tcl report\`\` from the study's results; edit the study script, never this file."]
+    ::secda::write_file $record_file $text
+    puts "study: $record_file written"
 }
 
 switch -- [lindex $argv 0] {
