@@ -2,7 +2,7 @@
 
 SECDA sizes analog blocks on IHP SG13G2 from a written specification. It builds gm/ID lookup tables from ngspice sweeps of the kit's `sg13_hv_nmos` and `sg13_hv_pmos`, runs each block's design procedure on them, records every design equation beside its result, writes the sizes into the block's xschem schematic with xschem's own `setprop`, and drives the Magic layout script of the block. It is a Tcl 8.6 package with a `secda` command (`bin/secda`).
 
-The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The pad buffer itself is not built yet.
+The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The pad buffer itself is not built yet; its transconductor has a solver and a study of candidates, but no schematic or layout yet.
 
 ## Commands
 
@@ -19,7 +19,11 @@ Other targets: `make tables-all` adds the ss, ff, sf and fs tables, `make noise-
 
 The gm/ID tables hold no noise, so `char/noise.tcl` writes a second set, `build/tables/DEVICE_CORNER_TEMP.noise`, for the input-referred noise of a transconductor. The table device is 5 um wide at VDS = 1.0 V and VSB = 0 (as magnitudes for the PMOS), on the L axis of the device tables and VGS from 0.3 to 2.5 V in 50 mV steps. At every point ngspice runs `.noise` on the drain current, sensed by a CCVS on the drain source, from 10 kHz to 10 MHz at 20 points a decade. The table keeps id and gm, the density at 10 kHz and at 10 MHz, and the integral over the band.
 
-`::secda::noise::drain DEVICE CORNER TEMP L_UM ID_A W_UM` returns `integrated` (A^2) and `density` (A^2/Hz at 10 MHz) of a device of width W carrying ID, with `density_10k`, `gm` and `vgs` beside them. It finds the row pair that brackets ID/W, interpolates as a power law between the two rows and scales the result by W over the table width, which holds for the flicker part too at equal current density. L must be a value of the axis, and a current density off the table is an error rather than an extrapolation. At 27 C, L = 2 um and gm/ID between 5 and 10, the 10 MHz density gives a gamma of 0.81 to 0.83 for the NMOS and 0.94 to 0.98 for the PMOS. At VGS = 1.0 V the flicker corner is 360 kHz for the NMOS (19 uA) and 47 kHz for the PMOS (4.5 uA).
+`::secda::noise::drain DEVICE CORNER TEMP L_UM ID_A W_UM` returns `integrated` (A^2) and `density` (A^2/Hz at 10 MHz) of a device of width W carrying ID, with `density_10k`, `gm` and `vgs` beside them. It finds the row pair that brackets ID/W, interpolates as a power law between the two rows and scales the result by W over the table width, which holds for the flicker part too at equal current density. L must be a value of the axis, and a current density off the table is an error rather than an extrapolation.
+
+## Transconductor solver and study
+
+`secda/pair.tcl` solves the buffer's transconductor, two unbalanced NMOS pairs with crossed outputs, from the tables at every locked corner: the differential current and gm over the signal range, the tail node at the signal peaks, the harmonic content of the loop error and the THD that follows from it with plain Miller compensation and with the feedforward capacitors, the static THD and gain error of the input and feedback cells under mismatch, and the input-referred noise. `make study` (after `make tables-all noise-tables-all`) runs every candidate of `blocks/gm_cell/study.tcl` and writes the generated tables of `doc/study/`; `doc/study/transconductor.rst` discusses them.
 
 ## Tools
 
