@@ -99,8 +99,8 @@ proc single_device {vgs vds vsb} {
     return $worst
 }
 
-test check-table-1 {table lookup between grid points within 3 % of ngspice at the same bias} -body {
-    expr {[single_device 1.025 1.45 0.45] < 0.03}
+test check-table-1 {table lookup between grid points within 1 % of ngspice at the same bias} -body {
+    expr {[single_device 1.025 1.45 0.45] < 0.01}
 } -result 1
 
 test check-table-2 {table lookup on a grid point within 0.1 % of ngspice (two fingers of the table's width)} -body {

@@ -17,14 +17,16 @@ proc scratch {name} {
     return $folder
 }
 
-# A synthetic table whose columns are multilinear in the axes, so interpolation is exact.
-# gm/ID falls linearly with vgs (id is flat along vgs), which makes the inversions exact too.
+# A synthetic table on which the lookup is exact: ln(id) is a polynomial of at most third
+# degree in each bias, gm, gds and gmb are its derivatives times id, and the other columns
+# are linear. gm/ID falls linearly with vgs from 20 to 10 (curve falling), or rises to 17 at
+# vgs 0.5 and falls to 8 at vgs 2 (curve peaked).
 # overlap lists the gate overlap columns to write (cgsol, cgdol or both).
 proc synthetic_table {path args} {
     set options [dict merge {
         device sg13_hv_nmos corner tt temp 27 polarity n
         l {4.5e-07 1e-06 2e-06} vsb {0 0.6} vds {0.1 1 2} vgs {0 0.5 1 1.5 2}
-        drop_rows 0 drop_header "" overlap {}
+        drop_rows 0 drop_header "" overlap {} curve falling
     } $args]
     dict with options {}
     set lines [list "# secda device table" "# device $device" "# corner $corner" "# temp $temp" \
@@ -42,12 +44,11 @@ proc synthetic_table {path args} {
         foreach b $vsb {
             foreach c $vds {
                 foreach d $vgs {
-                    set id [expr {1e-5 * (1 + 1e6 * $a) * (1 + $b) * (1 + $c)}]
-                    set gmid [expr {20.0 - 5.0 * $d}]
+                    set id [synthetic_id $curve $a $b $c $d]
+                    set gmid [synthetic_gmid $curve $d]
                     set row [format "%.6g %.6g %.6g %.6g %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" \
-                        $a $b $c $d $id [expr {$gmid * $id}] [expr {1e-7 * (1 + $c) * (1 + $d)}] \
-                        [expr {0.2 * $gmid * $id}] [expr {1e-14 * (1 + $d)}] 8e-15 -1e-16 \
-                        [expr {0.6 + 0.1 * $b}] [expr {0.1 + 0.1 * $d}]]
+                        $a $b $c $d $id [expr {$gmid * $id}] [expr {0.2 * $id}] [expr {0.5 * $id}] \
+                        [expr {1e-14 * (1 + $d)}] 8e-15 -1e-16 [expr {0.6 + 0.1 * $b}] [expr {0.1 + 0.1 * $d}]]
                     set capacitances [dict create cgsol 2e-15 cgdol [expr {1e-15 * (1 + 0.5 * $c)}]]
                     foreach column $overlap {
                         append row [format " %.9e" [dict get $capacitances $column]]
@@ -64,4 +65,21 @@ proc synthetic_table {path args} {
     puts $channel [join [concat $lines $rows] \n]
     close $channel
     return $path
+}
+
+# drain current of the synthetic table at l (m), vsb, vds and vgs
+proc synthetic_id {curve l vsb vds vgs} {
+    if {$curve eq "falling"} {
+        set rise [expr {20.0 * ($vgs - 1) - 2.5 * ($vgs * $vgs - 1)}]
+    } else {
+        set rise [expr {16.0 * ($vgs - 1) + 2.0 * ($vgs ** 2 - 1) - 4.0 / 3.0 * ($vgs ** 3 - 1)}]
+    }
+    return [expr {1e-5 * (1 + 1e6 * $l) * exp($rise + 0.2 * $vds - 0.5 * $vsb)}]
+}
+
+proc synthetic_gmid {curve vgs} {
+    if {$curve eq "falling"} {
+        return [expr {20.0 - 5.0 * $vgs}]
+    }
+    return [expr {16.0 + 4.0 * $vgs - 4.0 * $vgs * $vgs}]
 }

@@ -62,7 +62,7 @@ C {lab_pin.sym} 600 80 0 0 {name=p17 lab=lag}
 C {lab_pin.sym} 700 160 0 0 {name=p18 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -300 0 1 {name=M3
 l=2u
-w=26.7u
+w=27.3u
 ng=6
 m=1
 model=sg13_hv_pmos
@@ -70,7 +70,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 380 -300 0 0 {name=M4
 l=2u
-w=26.7u
+w=27.3u
 ng=6
 m=1
 model=sg13_hv_pmos
@@ -78,7 +78,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 -180 0 0 {name=M1
 l=2u
-w=33.6u
+w=35.2u
 ng=8
 m=1
 model=sg13_hv_nmos
@@ -86,7 +86,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 -180 0 1 {name=M2
 l=2u
-w=33.6u
+w=35.2u
 ng=8
 m=1
 model=sg13_hv_nmos
@@ -102,7 +102,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 600 -210 0 0 {name=R1
 w=0.5e-6
-l=36.73e-6
+l=34.3e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -111,7 +111,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 600 -130 0 0 {name=R2
 w=0.5e-6
-l=36.73e-6
+l=34.3e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -120,7 +120,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 600 -50 0 0 {name=R3
 w=0.5e-6
-l=36.73e-6
+l=34.3e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -129,7 +129,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 600 30 0 0 {name=R4
 w=0.5e-6
-l=36.73e-6
+l=34.3e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -138,15 +138,15 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 700 110 0 0 {name=C1
 model=cap_cmim
-w=26.15e-6
-l=26.15e-6
+w=27.05e-6
+l=27.05e-6
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 900 110 0 0 {name=C2
 model=cap_cmim
-w=26.15e-6
-l=26.15e-6
+w=27.05e-6
+l=27.05e-6
 m=1
 spiceprefix=X
 }
