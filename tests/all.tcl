@@ -1,5 +1,6 @@
 # Runs every tests/*.test in its own tclsh and sums the results.
 # A failing test named in tests/misses is a listed miss: printed, but it fails nothing.
+# Lines of a test file's output that begin with | are reports, printed in every run.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -39,6 +40,9 @@ foreach file $files {
         continue
     }
     incr passed $file_passed
+    foreach line [regexp -all -inline -line {^\|.*$} $output] {
+        puts $line
+    }
     set shown 0
     set listed 0
     foreach {line test} $failures {
