@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] cells.tcl]
 
 cd $::root
 set ::secda::pair::span 1.0
-set cell {model sg13_hv_nmos l 2 ratio 11 narrow 2.25 tail_w 400 tail_l 2.5 mismatch {vt 7e-3 beta 5e-3}}
+set cell {model sg13_hv_nmos l 2 ratio 11 narrow 2.25 tail_w 400 tail_l 3 mismatch {vt 7e-3 beta 5e-3}}
 set condition {corner tt temp 27 vdd 3.3 vcm 1.65 drain 2.4 itail 125e-6}
 set amplitude 1.0
 
