@@ -7,6 +7,7 @@ namespace eval ::cells {
     variable settle 1e-5
     variable options {reltol=1e-7 abstol=1e-15 vntol=1e-9}
     variable samples 64
+    variable band {10000 10000000}
 }
 
 proc ::cells::fingers {width} {
@@ -161,27 +162,29 @@ proc ::cells::read_sweep {path names points} {
     return $result
 }
 
-# One cell over vd = -span..span: vd, I and gm by central differences
+# One cell over vd = -span..span: vd, I, gm by central differences and pair A's tail node
 proc ::cells::cell {folder cell condition span} {
     variable step
     lassign [sweep_line Vdiff [expr {$span + $step}]] sweep points extent
     set deck [concat [header "secda cell check: one cell" $cell $condition] \
         [list "Vdiff diff 0 DC 0" "Ep p cm diff 0 0.5" "En n cm diff 0 -0.5"] \
         [cell_lines dut $cell $condition p n {}] \
-        [control $sweep [list "let current = [current dut]"] cell.data]]
-    set columns [run $folder cell "[join $deck \n]\n" current $points $extent]
+        [control $sweep [list "let current = [current dut]" "let node = v(c_dut_a)"] cell.data]]
+    set columns [run $folder cell "[join $deck \n]\n" {current node} $points $extent]
     set grid [dict get $columns v-sweep]
     set current [dict get $columns current]
     set vd {}
     set output {}
+    set node {}
     set gm {}
     for {set index 1} {$index < $points - 1} {incr index} {
         lappend vd [lindex $grid $index]
         lappend output [lindex $current $index]
+        lappend node [lindex [dict get $columns node] $index]
         lappend gm [expr {([lindex $current $index+1] - [lindex $current $index-1])
             / ([lindex $grid $index+1] - [lindex $grid $index-1])}]
     }
-    return [dict create vd $vd current $output gm $gm]
+    return [dict create vd $vd current $output gm $gm node $node]
 }
 
 # Two cells in a loop: vout is set so that I_in(vin) = I_fb(vout), by a behavioural source
@@ -264,4 +267,46 @@ proc ::cells::harmonics {vin vout amplitude} {
     set thd [::secda::pair::content $coefficients]
     set fundamental [expr {hypot([lindex $coefficients 0], [lindex $coefficients 1])}]
     return [dict create thd $thd thd_db [expr {20.0 * log10($thd)}] gain_db [expr {20.0 * log10($fundamental / $amplitude)}]]
+}
+
+# One cell's noise at vd = 0 over the band (inoise V^2, onoise A^2 at 1 V/A), pair A's tail
+# node and tail current. With ideal set to a current, the tails become noiseless sources of it.
+proc ::cells::noise {folder cell condition {ideal ""}} {
+    variable band
+    lassign $band low high
+    set lines [cell_lines dut $cell $condition p n {}]
+    if {$ideal ne ""} {
+        set lines [lmap line $lines {regsub {^X_(dut_[AB])_t (\S+) .*$} $line "I_\\1_t \\2 0 DC $ideal"}]
+    }
+    set deck [concat [header "secda cell check: noise of one cell" $cell $condition] \
+        [list "Vdiff diff 0 DC 0 AC 1" "Ep p cm diff 0 0.5" "En n cm diff 0 -0.5"] $lines \
+        [list "H_A_w out x1 Vd_dut_A_w -1" "H_A_n x1 x2 Vd_dut_A_n 1" \
+            "H_B_w x2 x3 Vd_dut_B_w 1" "H_B_n x3 0 Vd_dut_B_n -1"] \
+        [list ".control" "set num_threads=1" "set sqrnoise" "op" \
+            "let node = v(c_dut_a)" "let tail = -i(Vd_dut_A_w) - i(Vd_dut_A_n)" \
+            "noise v(out) Vdiff dec 20 $low $high" "setplot noise1" \
+            "let first = frequency\[0\]" "let last = frequency\[length(frequency) - 1\]" "setplot noise2" \
+            "echo SECDA-BEGIN" "echo inoise = \$&inoise_total" "echo onoise = \$&onoise_total" \
+            "echo first = \$&noise1.first" "echo last = \$&noise1.last" \
+            "echo node = \$&op1.node" "echo tail = \$&op1.tail" "echo SECDA-END" ".endc" ".end"]]
+    set name noise
+    set results [::secda::ngspice::run $folder $name "[join $deck \n]\n"]
+    return [noise_results $results [file join $folder $name.sp]]
+}
+
+# band as asked, noise and tail current positive
+proc ::cells::noise_results {results source} {
+    variable band
+    lassign $band low high
+    ::secda::ngspice::require $results {inoise onoise first last node tail} $source
+    dict with results {}
+    if {abs($first - $low) > 1e-6 * $low || abs($last - $high) > 1e-6 * $high} {
+        error "cells: $source: noise from $first to $last Hz where $low to $high Hz were asked"
+    }
+    foreach key {inoise onoise tail} {
+        if {[dict get $results $key] <= 0} {
+            error "cells: $source: $key [dict get $results $key] is not positive"
+        }
+    }
+    return [dict create inoise $inoise onoise $onoise node $node tail $tail]
 }

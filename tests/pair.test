@@ -30,11 +30,79 @@ proc solver_gm {} {
     dict create gm0 [::secda::pair::at [dict get $gm vd] [dict get $gm gm] 0.0] ripple [ripple [dict get $gm gm]]
 }
 
+proc deck_sweep {} {
+    memo cell {::cells::cell [scratch cell] $::cell $::condition $::secda::pair::span}
+}
+
 proc deck_gm {} {
-    memo cell {
-        set gm [::cells::cell [scratch cell] $::cell $::condition $::secda::pair::span]
-        dict create gm0 [::cells::interpolate [dict get $gm vd] [dict get $gm gm] 0.0] ripple [ripple [dict get $gm gm]]
+    set gm [deck_sweep]
+    dict create gm0 [::cells::interpolate [dict get $gm vd] [dict get $gm gm] 0.0] ripple [ripple [dict get $gm gm]]
+}
+
+# pair A's tail node, solver and deck, in mV
+proc tail_node {vd} {
+    set curve [curve]
+    set sweep [deck_sweep]
+    list [expr {1e3 * [::secda::pair::at [dict get $curve vd] [dict get $curve vs] $vd]}] \
+        [expr {1e3 * [::cells::interpolate [dict get $sweep vd] [dict get $sweep node] $vd]}]
+}
+
+# The noise tables hold lengths on their L axis only, so the noise case has a 3 um tail
+set noise_cell [dict replace $cell tail_l 3]
+
+# one cell's input noise in uV rms: total, tails alone and pairs alone
+proc solver_noise {} {
+    memo solver_noise {
+        set curve [::secda::pair::curve $::noise_cell $::condition]
+        set total [expr {[::secda::pair::noise $::noise_cell $::condition $curve] / sqrt(2.0)}]
+        set point [dict get $curve center]
+        set tail [dict get $point t]
+        set drain [::secda::noise::drain [dict get $::noise_cell model] [dict get $::condition corner] \
+            [dict get $::condition temp] [dict get $::noise_cell tail_l] [dict get $tail id] [dict get $::noise_cell tail_w]]
+        set weight [expr {[::secda::pair::response $point tail 1.0] / [dict get $tail id]}]
+        set gm0 [expr {2.0 * [::secda::pair::response $point dvg_w 0.5 dvg_n -0.5]}]
+        set tails [expr {sqrt(2.0 * $weight ** 2 * [dict get $drain integrated]) / $gm0}]
+        dict create total [expr {1e6 * $total}] tails [expr {1e6 * $tails}] pairs [expr {1e6 * sqrt($total ** 2 - $tails ** 2)}]
     }
+}
+
+# The deck with ideal tails of the same current gives the pairs alone
+proc deck_noise {} {
+    memo deck_noise {
+        set table [::secda::noise::get [dict get $::noise_cell model] [dict get $::condition corner] [dict get $::condition temp]]
+        foreach have [dict get $table band] want $::cells::band {
+            if {$have eq "" || $want eq "" || $have != $want} {
+                error "noise table band [dict get $table band] Hz, deck band $::cells::band Hz"
+            }
+        }
+        set full [::cells::noise [scratch noise] $::noise_cell $::condition]
+        set ideal [::cells::noise [scratch noise-ideal] $::noise_cell $::condition [dict get $full tail]]
+        set total [expr {1e6 * sqrt([dict get $full inoise])}]
+        set pairs [expr {1e6 * sqrt([dict get $ideal inoise])}]
+        if {$pairs >= $total} {
+            error "deck noise: $pairs uV with ideal tails, $total uV with the tails"
+        }
+        dict create total $total tails [expr {sqrt($total ** 2 - $pairs ** 2)}] pairs $pairs
+    }
+}
+
+# rsh_rppd of one section of the kit's cornerRES.lib
+proc sheet {section} {
+    set path [file join [::secda::ngspice::kit_root] libs.tech ngspice models cornerRES.lib]
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set inside ""
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)} $line -> name]} {
+            set inside $name
+        } elseif {[regexp -nocase {^\s*\.endl} $line]} {
+            set inside ""
+        } elseif {$inside eq $section && [regexp {^\s*\.param\s+rsh_rppd\s*=\s*(\S+)} $line -> value]} {
+            return $value
+        }
+    }
+    error "$path: no rsh_rppd in section $section"
 }
 
 proc solver_loop {values} {
@@ -78,6 +146,50 @@ test pair-gm-1 {centre gm of the cell within 5 %} -body {
 test pair-gm-2 {gm ripple over +-1 V within 3 percent points} -body {
     near "gm ripple" [dict get [solver_gm] ripple] [dict get [deck_gm] ripple] 3.0 %
 } -result within
+
+test pair-node-1 {tail node of pair A at vd = -1 V within 10 mV} -body {
+    near "tail node -1 V" {*}[tail_node -1.0] 10.0 mV
+} -result within
+
+test pair-node-2 {tail node of pair A at vd = 0 within 10 mV} -body {
+    near "tail node 0 V" {*}[tail_node 0.0] 10.0 mV
+} -result within
+
+test pair-node-3 {tail node of pair A at vd = +1 V within 10 mV} -body {
+    near "tail node +1 V" {*}[tail_node 1.0] 10.0 mV
+} -result within
+
+# Noise of one cell at vd = 0, where the solver's figure is of two cells. The noise tables are
+# taken at VDS 1 V and VSB 0, while here the tails sit at VDS 0.49 V and the pairs at VSB 0.49 V.
+test pair-noise-1 {input noise of one cell, 10 kHz to 10 MHz, within 15 %} -body {
+    set deck [dict get [deck_noise] total]
+    near "noise" [dict get [solver_noise] total] $deck [expr {0.15 * $deck}] uV
+} -result within
+
+test pair-noise-2 {input noise of the pairs alone within 15 %} -body {
+    set deck [dict get [deck_noise] pairs]
+    near "pairs noise" [dict get [solver_noise] pairs] $deck [expr {0.15 * $deck}] uV
+} -result within
+
+test pair-noise-3 {input noise of the tails alone within 15 %} -body {
+    set deck [dict get [deck_noise] tails]
+    near "tails noise" [dict get [solver_noise] tails] $deck [expr {0.15 * $deck}] uV
+} -result within
+
+# rppd corners of the constant-gm bias, against the kit's sheet resistances
+test pair-rppd-1 {rppd at res_bcs over res_typ, 27 C, within 2 % of the sheet ratio} -body {
+    set kit [expr {[sheet res_bcs] / [sheet res_typ]}]
+    near "rppd bcs (kit)" [::secda::pair::rppd_ratio bcs 27 [scratch rppd]] $kit [expr {0.02 * $kit}] ""
+} -result within
+
+test pair-rppd-2 {rppd at res_wcs over res_typ, 27 C, within 2 % of the sheet ratio} -body {
+    set kit [expr {[sheet res_wcs] / [sheet res_typ]}]
+    near "rppd wcs (kit)" [::secda::pair::rppd_ratio wcs 27 [scratch rppd]] $kit [expr {0.02 * $kit}] ""
+} -result within
+
+test pair-rppd-3 {a resistor corner the kit lacks fails, naming the section} -body {
+    ::secda::pair::rppd_ratio nokit 27 [scratch rppd-nokit]
+} -returnCodes error -match glob -result {ngspice *exit with error (ERROR, library file cornerRES.lib, section definition res_nokit not found)*}
 
 # two-cell loop
 test pair-vt-1 {THD with a narrow device 3.5 mV off, within 3 dB} -body {
@@ -166,6 +278,34 @@ test cells-read-3 {a short file fails} -body {
 test cells-read-4 {other columns fail} -body {
     ::cells::read_sweep [sweep_file columns " v-sweep output\n -1.0 2.0\n 0.0 2.0\n 1.0 2.0\n"] out 3
 } -returnCodes error -match glob -result {cells: */sweep.data line 1: columns 'v-sweep output' where 'v-sweep out' were expected}
+
+test cells-read-5 {a sweep without the tail node fails} -body {
+    ::cells::read_sweep [sweep_file node " v-sweep current\n -1.0 2.0\n 0.0 2.0\n 1.0 2.0\n"] {current node} 3
+} -returnCodes error -match glob -result {cells: */sweep.data line 1: columns 'v-sweep current' where 'v-sweep current node' were expected}
+
+proc noise_log {args} {
+    set values [dict merge {inoise 1.1e-08 onoise 3.7e-16 first 10000 last 1E+07 node 0.486 tail 1.2e-04} $args]
+    set lines [list "No. of Data Rows : 61" SECDA-BEGIN]
+    dict for {key value} $values {
+        if {$value ne "-"} {
+            lappend lines "$key = $value"
+        }
+    }
+    ::cells::noise_results [::secda::ngspice::parse [join [concat $lines SECDA-END] \n] noise.sp] noise.sp
+}
+
+test cells-noise-1 {a noise log reads back; a garbled value fails} -body {
+    list [dict get [noise_log] inoise] [catch {noise_log inoise 1.1e-08x} message] $message
+} -result {1.1e-08 1 {ngspice noise.sp line 3: unparsed result line 'inoise = 1.1e-08x'}}
+
+test cells-noise-2 {a noise log without the input noise, or cut short, fails} -body {
+    list [catch {noise_log inoise -} message] $message \
+        [catch {::secda::ngspice::parse "SECDA-BEGIN\ninoise = 1e-08" noise.sp} message] $message
+} -result {1 {ngspice noise.sp: measurement inoise missing} 1 {ngspice noise.sp: results incomplete (no SECDA-BEGIN/SECDA-END pair); the run stopped early}}
+
+test cells-noise-3 {noise over another band or of no power fails} -body {
+    list [catch {noise_log last 1E+06} message] $message [catch {noise_log inoise 0} message] $message
+} -result {1 {cells: noise.sp: noise from 10000 to 1E+06 Hz where 10000 to 10000000 Hz were asked} 1 {cells: noise.sp: inoise 0 is not positive}}
 
 test cells-harmonics-1 {a square term gives HD2 of c A / 2 and no gain error} -body {
     set vin {}
