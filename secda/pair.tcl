@@ -549,6 +549,11 @@ proc ::secda::pair::noise {cell condition curve} {
         set gain [expr {[response $point $name 1.0] / [dict get $op gm]}]
         set sum [expr {$sum + $gain ** 2 * [dict get $drain integrated]}]
     }
+    # a degeneration resistor's noise voltage acts as its device's threshold would
+    lassign [widths $cell] ww wn rw rn
+    foreach name {vt_w vt_n} resistor [list $rw $rn] {
+        set sum [expr {$sum + [response $point $name 1.0] ** 2 * [resistor_noise $temp $resistor]}]
+    }
     set tail [dict get $point t]
     set drain [::secda::noise::drain $tail_model $corner $temp [dict get $cell tail_l] [dict get $tail id] [dict get $cell tail_w]]
     set gain [expr {[response $point tail 1.0] / [dict get $tail id]}]
@@ -556,6 +561,11 @@ proc ::secda::pair::noise {cell condition curve} {
     # two pairs a cell, two cells
     set gm0 [expr {2.0 * [response $point dvg_w 0.5 dvg_n -0.5]}]
     return [expr {sqrt(4.0 * $sum) / $gm0}]
+}
+
+# thermal noise voltage of a resistor over the band of the noise tables, V^2
+proc ::secda::pair::resistor_noise {temp resistance} {
+    return [expr {4.0 * 1.380649e-23 * ($temp + 273.15) * $resistance * (10e6 - 10e3)}]
 }
 
 proc ::secda::pair::corner_figures {cell condition options} {

@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] lib.tcl]
 
-# An ideal square-law NMOS: id = beta/2 (vgs - vt)^2 above vt, no body effect, no output
-# conductance, beta 1e-4 A/V^2 for the table's 5 um. A trickle of 1e-15 A stands for the off state.
+# An ideal square-law NMOS: id = beta/2 (vgs - vt)^2 above vt, no body effect, beta 1e-4 A/V^2
+# for the table's 5 um. A trickle of 1e-15 A stands for the off state, and an output conductance
+# of 1e-20 S for none, because the lookup takes logarithms of id and gds.
 proc square_law_table {path} {
     set beta 1e-4
     set vt 0.5
@@ -20,7 +21,7 @@ proc square_law_table {path} {
             foreach vds [dict get $axes vds] {
                 foreach vgs [dict get $axes vgs] {
                     set overdrive [expr {max(0.0, $vgs - $vt)}]
-                    lappend lines [format "%s %s %s %s %.12e %.12e 0 0 1e-14 8e-15 -1e-16 %s %.6g" $l $vsb $vds $vgs \
+                    lappend lines [format "%s %s %s %s %.12e %.12e 1e-20 0 1e-14 8e-15 -1e-16 %s %.6g" $l $vsb $vds $vgs \
                         [expr {$beta / 2.0 * $overdrive ** 2 + 1e-15}] [expr {$beta * $overdrive}] $vt $overdrive]
                 }
             }
@@ -140,6 +141,10 @@ test solver-noise-1 {a tail's current error reaches the output with the weight (
 test solver-widths-1 {the wide device gets rdeg / ratio, also from whole numbers} -body {
     ::secda::pair::widths {narrow 2.25 ratio 11 rdeg 10}
 } -result {24.75 2.25 0.9090909090909091 10}
+
+test solver-noise-2 {a 1 kOhm resistor at 27 C gives 12.87 uV rms over 10 kHz to 10 MHz (4 k T R B by hand)} -body {
+    format %.2f [expr {1e6 * sqrt([::secda::pair::resistor_noise 27 1000])}]
+} -result 12.87
 
 test solver-worst-1 {the worst corner is the one with the greatest figure, in both orders} -body {
     list [::secda::pair::worst {tt {thd 0.001} ss_hot {thd 0.002}} thd] \
