@@ -15,6 +15,10 @@ A block is retargeted by editing its `.spec` alone. SECDA refuses a key that the
 
 Other targets: `make tables-all` adds the ss, ff, sf and fs tables, `make noise-tables-all` the noise tables of those corners, `make check-prediction` compares SECDA's operating point of `cmfb_amp` with ngspice on its schematic netlist, and `make benches` netlists the testbenches in `xschem/tb/` into the committed decks in `benches/`.
 
+## Lookup
+
+A lookup between grid points interpolates the logarithm of the drain current in cubic steps whose slopes are the table's own gm/id, gds/id and -gmb/id, so it holds in weak inversion and across the coarse VSB axis. L is not interpolated: a length off the L axis is refused. `doc/lookup.rst` describes the method and its error against direct ngspice operating points, which `tests/probe.test` measures in every `make test`.
+
 ## Noise tables
 
 The gm/ID tables hold no noise, so `char/noise.tcl` writes a second set, `build/tables/DEVICE_CORNER_TEMP.noise`, for the input-referred noise of a transconductor. The table device is 5 um wide at VDS = 1.0 V and VSB = 0 (as magnitudes for the PMOS), on the L axis of the device tables and VGS from 0.3 to 2.5 V in 50 mV steps. At every point ngspice runs `.noise` on the drain current, sensed by a CCVS on the drain source, from 10 kHz to 10 MHz at 20 points a decade. The table keeps id and gm, the density at 10 kHz and at 10 MHz, and the integral over the band.
