@@ -474,27 +474,52 @@ proc ::secda::pair::center_gm {cell condition} {
 # Tail current that a constant-gm bias gives at a condition: the cell's gm0 follows 1 / R of the
 # bias rppd, so gm0 = gm0_tt / ratio, found by the secant method on the tail current
 proc ::secda::pair::constant_gm_current {cell condition target} {
-    set currents [list [dict get $condition itail] [expr {1.1 * [dict get $condition itail]}]]
-    set errors {}
-    foreach current $currents {
-        lappend errors [expr {[center_gm $cell [dict replace $condition itail $current]] - $target}]
-    }
-    for {set step 0} {$step < 30} {incr step} {
-        lassign $currents a b
-        lassign $errors fa fb
-        if {$fb == $fa} {
-            break
+    return [secant [list apply {{cell condition current} {
+        ::secda::pair::center_gm $cell [dict replace $condition itail $current]
+    }} $cell $condition] [dict get $condition itail] $target "constant-gm bias" $condition]
+}
+
+# overdrive VGS - VTH of the wide device at the centre
+proc ::secda::pair::center_overdrive {cell condition} {
+    lassign [tables $cell $condition] table
+    set point [solve $cell $condition [bias $cell $condition] 0.0]
+    set w [dict get $point w]
+    set vth [::secda::table::value $table vth [dict get $cell l] [dict get $w vsb] [dict get $w vds] [dict get $w vgs]]
+    return [expr {[dict get $w vgs] - $vth}]
+}
+
+# Tail current of a bias that holds the pairs' overdrive, so that the current follows the mobility:
+# the overdrive at the centre equals the target, by the secant method on the tail current
+proc ::secda::pair::constant_overdrive_current {cell condition target} {
+    return [secant [list apply {{cell condition current} {
+        ::secda::pair::center_overdrive $cell [dict replace $condition itail $current]
+    }} $cell $condition] [dict get $condition itail] $target "constant-overdrive bias" $condition]
+}
+
+proc ::secda::pair::secant {function start target what condition} {
+    set failure "$what: no tail current reaches [format %.4g $target] at [dict get $condition corner] [dict get $condition temp] C"
+    try {
+        set currents [list $start [expr {1.1 * $start}]]
+        set errors [lmap current $currents {expr {[{*}$function $current] - $target}}]
+        for {set step 0} {$step < 30} {incr step} {
+            lassign $currents a b
+            lassign $errors fa fb
+            if {$fb == $fa} {
+                break
+            }
+            set next [expr {$b - $fb * ($b - $a) / ($fb - $fa)}]
+            set next [expr {max(0.2 * $b, min(5.0 * $b, $next))}]
+            set error [expr {[{*}$function $next] - $target}]
+            set currents [list $b $next]
+            set errors [list $fb $error]
+            if {abs($error) < 1e-5 * abs($target)} {
+                return $next
+            }
         }
-        set next [expr {$b - $fb * ($b - $a) / ($fb - $fa)}]
-        set next [expr {max(0.2 * $b, min(5.0 * $b, $next))}]
-        set error [expr {[center_gm $cell [dict replace $condition itail $next]] - $target}]
-        set currents [list $b $next]
-        set errors [list $fb $error]
-        if {abs($error) < 1e-5 * $target} {
-            return $next
-        }
+    } trap {} {message} {
+        error "$failure ($message)"
     }
-    error "constant-gm bias: no tail current gives gm0 [format %.4g $target] S at [dict get $condition corner] [dict get $condition temp] C"
+    error $failure
 }
 
 # Figures of one candidate at every corner. options: corners (name process vdd temp res), vcm,
@@ -513,7 +538,14 @@ proc ::secda::pair::evaluate {cell options} {
             set condition [dict create corner [dict get $corner process] temp [dict get $corner temp] \
                 vdd [dict get $corner vdd] vcm [dict get $options vcm] \
                 drain [expr {[dict get $corner vdd] - [dict get $options drop]}] itail [dict get $options itail]]
-            if {[dict get $options bias] eq "constant_gm"} {
+            if {[dict get $options bias] eq "constant_overdrive"} {
+                if {$reference eq ""} {
+                    set typical [dict create corner tt temp 27 vdd [dict get $options vdd] vcm [dict get $options vcm] \
+                        drain [expr {[dict get $options vdd] - [dict get $options drop]}] itail [dict get $options itail]]
+                    set reference [center_overdrive $cell $typical]
+                }
+                dict set condition itail [constant_overdrive_current $cell $condition $reference]
+            } elseif {[dict get $options bias] eq "constant_gm"} {
                 if {$reference eq ""} {
                     set typical [dict create corner tt temp 27 vdd [dict get $options vdd] vcm [dict get $options vcm] \
                         drain [expr {[dict get $options vdd] - [dict get $options drop]}] itail [dict get $options itail]]
@@ -522,7 +554,7 @@ proc ::secda::pair::evaluate {cell options} {
                 set ratio [rppd_ratio [dict get $corner res] [dict get $corner temp] [dict get $options folder]]
                 dict set condition itail [constant_gm_current $cell $condition [expr {$reference / $ratio}]]
             } elseif {[dict get $options bias] ne "fixed"} {
-                error "evaluate: bias '[dict get $options bias]' is neither fixed nor constant_gm"
+                error "evaluate: bias '[dict get $options bias]' is none of fixed, constant_gm and constant_overdrive"
             }
             dict set results [dict get $corner name] [corner_figures $cell $condition $options]
         }

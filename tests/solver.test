@@ -146,6 +146,22 @@ test solver-noise-2 {a 1 kOhm resistor at 27 C gives 12.87 uV rms over 10 kHz to
     format %.2f [expr {1e6 * sqrt([::secda::pair::resistor_noise 27 1000])}]
 } -result 12.87
 
+test solver-bias-1 {on a square law, 10 % more gm0 or 10 % more overdrive takes 21 % more tail current} -body {
+    with_tables $square {
+        set gm0 [::secda::pair::center_gm $square_cell $square_condition]
+        set overdrive [::secda::pair::center_overdrive $square_cell $square_condition]
+        set for_gm [::secda::pair::constant_gm_current $square_cell $square_condition [expr {1.1 * $gm0}]]
+        set for_overdrive [::secda::pair::constant_overdrive_current $square_cell $square_condition [expr {1.1 * $overdrive}]]
+    }
+    lmap current [list $for_gm $for_overdrive] {format %.3f [expr {$current / [dict get $square_condition itail]}]}
+} -result {1.210 1.210}
+
+test solver-bias-2 {an overdrive no tail current reaches fails and names the corner} -body {
+    with_tables $square {
+        ::secda::pair::constant_overdrive_current $square_cell $square_condition -1.0
+    }
+} -returnCodes error -match glob -result {constant-overdrive bias: no tail current reaches -1 at tt 27 C*}
+
 test solver-worst-1 {the worst corner is the one with the greatest figure, in both orders} -body {
     list [::secda::pair::worst {tt {thd 0.001} ss_hot {thd 0.002}} thd] \
         [::secda::pair::worst {ss_hot {thd 0.002} tt {thd 0.001}} thd]

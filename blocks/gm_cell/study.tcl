@@ -59,6 +59,10 @@ set candidates [list \
         [dict create l 8 ratio equiripple narrow 9 tail_w 1200 tail_l 1] 113.6e-6 fixed \
     equiripple_l8_short_tail_cgm "the same with the tail current of a constant-gm bias" \
         [dict create l 8 ratio equiripple narrow 9 tail_w 1200 tail_l 1] 113.6e-6 constant_gm \
+    equiripple_l8_overdrive "equiripple ratio at L 8 um with a tail current that holds the pairs' overdrive" \
+        [dict create l 8 ratio equiripple narrow 9 tail_w 300 tail_l 3] 113.6e-6 constant_overdrive \
+    equiripple_l8_short_tail_overdrive "equiripple ratio at L 8 um, 1200 / 1 um tails, a tail current that holds the overdrive" \
+        [dict create l 8 ratio equiripple narrow 9 tail_w 1200 tail_l 1] 113.6e-6 constant_overdrive \
 ]
 
 proc candidate {name} {
