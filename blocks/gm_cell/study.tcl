@@ -63,6 +63,12 @@ set candidates [list \
         [dict create l 8 ratio equiripple narrow 9 tail_w 300 tail_l 3] 113.6e-6 constant_overdrive \
     equiripple_l8_short_tail_overdrive "equiripple ratio at L 8 um, 1200 / 1 um tails, a tail current that holds the overdrive" \
         [dict create l 8 ratio equiripple narrow 9 tail_w 1200 tail_l 1] 113.6e-6 constant_overdrive \
+    equiripple_l10_overdrive "equiripple ratio at L 10 um, narrow 11.25 um (112 um2), a tail current that holds the overdrive" \
+        [dict create l 10 ratio equiripple narrow 11.25 tail_w 300 tail_l 3] 113.6e-6 constant_overdrive \
+    equiripple_l10_overdrive_wide_tail "the same with 1800 um2 tails (600 / 3 um)" \
+        [dict create l 10 ratio equiripple narrow 11.25 tail_w 600 tail_l 3] 113.6e-6 constant_overdrive \
+    equiripple_l10_overdrive_large_tail "the same with 3600 um2 tails (1200 / 3 um)" \
+        [dict create l 10 ratio equiripple narrow 11.25 tail_w 1200 tail_l 3] 113.6e-6 constant_overdrive \
 ]
 
 proc candidate {name} {
