@@ -1,0 +1,114 @@
+Transconductor study
+====================
+
+The pad buffer compares its input with its output in two transconductors, the input cell and the feedback cell. Each cell holds two unbalanced NMOS pairs with crossed outputs and one NMOS tail for each pair. The loop forces the two cells' output currents to be equal, so the buffer's linearity, gain accuracy, noise and headroom are decided here. This study sizes the cell with SECDA's pair solver and asks how close the topology gets to the specification's THD (-60 dB), 3 MHz gain (within 0.1 dB) and noise (300 uVrms) rows at every locked corner, with the mismatch between the cells at 3 sigma. It is the first of the recorded attempts for the THD row.
+
+How the solver works
+--------------------
+
+For each differential input on a 10 mV grid up to the signal amplitude, the solver finds the common source node of one pair from the tables, with each device's current looked up at its own VGS, VDS and VSB and the tail's current at the node voltage. The other pair is the mirror image, so the cell's current is I(vd) = IA(vd) - IA(-vd). At every grid point the pair is linearised, which gives the cell's gm and the change of its current for a small threshold or beta error of each device and a small error of each tail current.
+
+The figures follow from these curves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - How it is found
+   * - loop error D
+     - harmonics 2 to 9 of cos(wt) gm0 / gm(A sin(wt)) over its fundamental, A = 1 V (2 Vpp differential)
+   * - THD, plain Miller
+     - D / T, with the loop gain T = gm0 / (2 pi Cc f) at f = 3 MHz
+   * - THD, feedforward
+     - D r / T, where r is the part of the Miller current that the cells still carry with the feedforward capacitors
+   * - static THD and gain error
+     - the two-cell loop gives vout - vin = (dI_in - dI_fb) / gm; 400 draws (seed 20261224) of every threshold, beta and tail error of both cells give the mean plus 3 sigma of the linear THD and the mean magnitude plus 3 sigma of the gain error
+   * - THD total
+     - the root sum of squares of the feedforward THD and the static THD at 3 sigma
+   * - noise
+     - each device's drain noise current over 10 kHz to 10 MHz from the noise tables, and each degeneration resistor's 4kTR, referred to the input through the same sensitivities, for both cells
+   * - headroom
+     - the tail's VDS less its VDSAT and 50 mV, least over the signal range; a candidate below zero at any corner is rejected
+
+The design inputs are the same for every candidate: input common mode 1.65 V, drains at VDD - 0.9 V, Cc = 0.52 pF, r = 0.25, and the Pelgrom constants of the error amplifier's specification (7 mV um for the threshold, 0.5 % um for beta). Cc and r are the plan's budget values for the buffer, not results of this project. The buffer's own design procedure will set them, and the dynamic THD scales with both.
+
+Checks of the solver
+--------------------
+
+``tests/solver.test`` and ``tests/pair.test`` run in ``make test``. On an ideal square-law table the solver's equiripple ratio is 9.46 and the two tails carry 1.049 gm0 Vdmax, against 9.4537 and 1.05133 in the thesis on the differential pad buffer (chapter 3), where Vdmax is the edge of the equiripple band. The loop error of gm0 (1 - c v^2) has the closed-form D = c A^2 / 4, and a tail current error reaches the output with the weight (k - 1) / (k + 1). Against ngspice decks of the same cell (one cell swept, and two cells closed by an ideal loop in the deck), the tests hold gm0 within 5 %, the gm ripple within 3 points, the static THD with one narrow device's threshold 3.5 mV off or one tail 1 % high within 3 dB with the sign of the gain error, the tail node within 10 mV and the noise of one cell within 15 %. The noise tables read an 80-finger tail about 19 % low in noise power, because the kit's model gives many fingers more noise than the width alone, so the noise figures below are somewhat optimistic. That case stands as a listed miss in ``tests/misses``.
+
+Results
+-------
+
+Every figure below comes from ``make tables-all noise-tables-all`` and ``make study`` (``blocks/gm_cell/study.tcl``), run on 2026-12-24 in this checkout with four jobs in 2 min 42 s. The generated tables, with the figures of every candidate at every corner, are included at the end. "Worst" is the worst of the seven locked corners.
+
+Two plain balanced pairs cannot carry a 1 V peak at all. Their gm falls almost to zero at the peaks (99 % ripple), and the worst THD is -16 dB. Unbalanced pairs fix that. On the kit's devices the equiripple ratio is 9.48 at L = 2 um, 9.28 at 4 um and 9.2 at 8 and 10 um, close to the square law's 9.45.
+
+With the feedforward capacitors in place, the dynamic distortion of the unbalanced candidates is small (-59 to -75 dB), and the static mismatch between the cells sets the THD at every corner. The narrow device's area is the lever. At L = 2 um and 4.5 um2 (the reference, near the plan's prototype) the static term is -50.1 dB at its worst corner, at 18 um2 it is -54.1 dB, at 72 um2 -55.5 dB, and with the equiripple ratio at 72 um2 -57.1 dB. The gain error at 3 sigma falls with it, from 0.121 to 0.058 dB.
+
+Two corners bound the window. At ss_hot the tail node falls at the signal peaks. With vd = -1 V the narrow device of a pair has its gate at 2.15 V and carries nearly all of the tail current, and at ss_hot, where the mobility is lowest, it needs the largest VGS for it. With a fixed tail current, every candidate with enough linear range and its tails at L = 3 um loses its tail headroom there, by 11 to 79 mV. At ff_cold the mobility is highest, the overdrive shrinks, the equiripple band falls inside the 1 V peak, and the gm ripple grows to about 25 to 30 %, which raises both the dynamic and the static distortion. Larger or shorter tails buy headroom (18 mV short with 1800 um2 tails, 11 mV to spare with 1200 / 1 um tails) but shorter tails match worse. Less tail current buys headroom and costs gm and linear range. Degeneration with 2 kOhm lowers gm0 and loop gain, adds noise and loses headroom. A constant-gm bias from an rppd makes both corners worse, because it gives more current at ss_hot and less at ss_cold and ff_cold.
+
+A tail current that holds the pairs' overdrive, and so follows the mobility, works in the right sense at both corners. With the equiripple ratio at L = 8 um it gives 80.6 uA at ss_hot and 142 uA at ff_cold against 113.6 uA at tt, keeps the headroom positive at every corner and reaches -58.4 dB at its worst corner. Longer pair devices (11.25 / 10 um, 112 um2) and larger tails take it further.
+
+.. list-table:: Best candidates, worst of the seven corners
+   :header-rows: 1
+
+   * - Candidate
+     - THD total (dB)
+     - Gain 3 sigma (dB)
+     - Noise (uV)
+     - Least headroom (V)
+   * - equiripple_l8_overdrive
+     - -58.4 (ff_cold)
+     - 0.049 (ff_cold)
+     - 180 (ss_hot)
+     - 0.005
+   * - equiripple_l10_overdrive_wide_tail
+     - -59.4 (ff_cold)
+     - 0.043 (ff_cold)
+     - 194 (ss_hot)
+     - 0.033
+   * - equiripple_l10_overdrive_large_tail
+     - -60.3 (ff_cold)
+     - 0.040 (ff_cold)
+     - 207 (ss_hot)
+     - 0.052
+
+The best candidate is ``equiripple_l10_overdrive_large_tail``: narrow devices of 11.25 / 10 um, a ratio of 9.2, tails of 1200 / 3 um and a tail current that holds the overdrive (113.6 uA at tt). At its worst corner, ff_cold, it predicts -60.3 dB of THD with the mismatch at 3 sigma, 0.3 dB inside the limit, and 0.040 dB of gain error at 3 sigma against 0.1 dB. Its cells' noise is 207 uVrms at ss_hot against 300 uVrms, before the first-stage loads are added. Every candidate with a fixed tail current misses -60 dB at its worst corner or loses its tail headroom at ss_hot.
+
+These margins are thin and rest on the model. The feedforward term depends on r and Cc, which are assumptions here. The static and dynamic distortion are added as uncorrelated, the tails' noise reads low as noted above, and the loads, the output stage and the bias, whose mismatch the plan's prototype also saw, are not in the cell. The 3600 um2 tails add capacitance to the tail nodes, which the plan's prototype found could make the common-mode loop oscillate, and a bias that holds the overdrive has still to be designed. So the THD row stays open until the buffer's benches measure it. If the margin goes, the next levers are longer pair devices than the tables' 10 um (a longer L axis), a larger share of the current budget for the cells, and a trim of the current ratio between the two cells' tails.
+
+Comparison with the plan's prototype
+------------------------------------
+
+The plan's transistor-level prototype was hand-sized outside this project, with ideal bias and an ideal common-mode loop. Its figures are targets, and the study's agree with them where the two describe the same thing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Plan's prototype
+     - This study
+   * - THD with plain Miller compensation at tt (k = 11, narrow 2.25 / 2 um)
+     - -53.6 dB, 125 uA tails
+     - -53.5 dB, 113.6 uA tails (reference)
+   * - static THD of the pair devices' mismatch at tt
+     - -51.1 dB (pairs alone, 20 samples)
+     - -51.2 dB (pairs and tails, 400 draws, reference)
+   * - gain error sigma at tt
+     - 0.044 dB (pairs alone)
+     - 0.039 dB (reference)
+   * - tail at the signal peaks at ss_hot
+     - leaves saturation (0.18 V on the tail node)
+     - 49 mV short of VDSAT plus 50 mV (reference)
+   * - noise at tt
+     - 192 uVrms (whole buffer)
+     - 138 uVrms (the two cells alone, reference)
+
+Generated tables
+----------------
+
+.. include:: transconductor_runs.rst
+
+The equations behind the best candidate's figures at its worst corner are in the generated design record, ``transconductor_record.rst`` beside this file.
