@@ -15,11 +15,11 @@ TEMPS := -40 27 125 175
 TT_TABLES := $(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_tt_$(t).tbl))
 OTHER_TABLES := $(foreach c,ss ff sf fs,$(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_$(c)_$(t).tbl)))
 
-.PHONY: all tables tables-all noise-tables noise-tables-all size schematic netlist benches layout check-prediction study test clean
+.PHONY: all tables tables-all noise-tables noise-tables-all size schematic netlist benches layout corners check-prediction study test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: tables noise-tables size schematic netlist benches layout
+all: tables noise-tables size schematic netlist benches layout corners
 
 # device tables
 tables: build/tables/tt.stamp
@@ -78,6 +78,12 @@ build/layout/%.gds: build/secda/%/sizes.tcl layout/%.tcl $(wildcard layout/lib/*
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1 < /dev/null || (cat $*.magic.log; exit 1)
 	$(PYTHON_EXE) layout/fix_gds.py build/layout/$*.gds
 
+# sign-off corners of the transconductor cell, each with the cell's tail current there
+corners: signoff/gm_cell.corners.toml
+
+signoff/gm_cell.corners.toml: build/secda/gm_cell/sizes.tcl blocks/gm_cell/corners.tcl signoff/padbuf.limits.toml
+	tclsh blocks/gm_cell/corners.tcl
+
 # Transconductor study: every candidate at every locked corner, one process a candidate, then
 # the generated tables of doc/study. It needs the tables of all corners.
 STUDY := $(shell tclsh blocks/gm_cell/study.tcl list 2>/dev/null)
@@ -97,7 +103,7 @@ check-prediction:
 
 # The committed schematics, decks and sizing records must be the ones just built. After a
 # retarget they differ, and the new ones are committed with the .spec that made them.
-GENERATED := xschem benches doc/sizing
+GENERATED := xschem benches doc/sizing signoff/gm_cell.corners.toml
 
 test: all
 	@changed=$$(git status --porcelain -- $(GENERATED)); \
