@@ -529,8 +529,9 @@ proc ::secda::pair::evaluate {cell options} {
     variable span
     variable step
     set amplitude [dict get $options amplitude]
+    # the curves span +-1.2 V, or the amplitude where that is larger
     set saved $span
-    set span [expr {$step * ceil($amplitude / $step - 1e-9)}]
+    set span [expr {$step * ceil(max(1.2, $amplitude) / $step - 1e-9)}]
     try {
         set results [dict create]
         set reference ""
