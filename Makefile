@@ -15,7 +15,7 @@ TEMPS := -40 27 125 175
 TT_TABLES := $(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_tt_$(t).tbl))
 OTHER_TABLES := $(foreach c,ss ff sf fs,$(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_$(c)_$(t).tbl)))
 
-.PHONY: all tables tables-all noise-tables noise-tables-all size schematic netlist benches layout check-prediction study test clean
+.PHONY: all tables tables-all noise-tables noise-tables-all size schematic netlist benches layout check-prediction check-matching study test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -95,6 +95,16 @@ build/study/transconductor/%.result: blocks/gm_cell/study.tcl secda/pair.tcl bui
 check-prediction:
 	$(SECDA) check cmfb_amp
 
+# Matching check of each block's layout against layout/checks/BLOCK.toml
+MATCHING_BLOCKS := cmfb_amp
+
+check-matching: $(foreach b,$(MATCHING_BLOCKS),build/layout/$(b).gds $(if $(wildcard xschem/$(b).sch),build/xschem/$(b).spice))
+	@status=0; \
+	for block in $(MATCHING_BLOCKS); do \
+		$(PYTHON_EXE) layout/checks/matching.py layout/checks/$$block.toml || status=1; \
+	done; \
+	exit $$status
+
 # The committed schematics, decks and sizing records must be the ones just built. After a
 # retarget they differ, and the new ones are committed with the .spec that made them.
 GENERATED := xschem benches doc/sizing
@@ -108,6 +118,7 @@ test: all
 		exit 1; \
 	fi
 	$(SECDA) check cmfb_amp
+	@$(MAKE) --no-print-directory check-matching
 	tclsh tests/all.tcl
 
 clean:

@@ -13,7 +13,7 @@ make test     # builds as make does, then runs the tests; the last line reads "N
 
 A block is retargeted by editing its `.spec` alone. SECDA refuses a key that the block's procedure never reads and a target that it does not size for, and when no candidate meets the targets it names the best one with its figures and writes every candidate to `build/secda/BLOCK/candidates.csv`. A failed sizing leaves no sizes, stamps, netlist, layout or sizing record of an earlier run behind. A retarget rewrites the block's schematics, bench decks and sizing record, and `make test` fails, naming them, until they are committed together with the `.spec`.
 
-Other targets: `make tables-all` adds the ss, ff, sf and fs tables, `make noise-tables-all` the noise tables of those corners, `make check-prediction` compares SECDA's operating point of `cmfb_amp` with ngspice on its schematic netlist, and `make benches` netlists the testbenches in `xschem/tb/` into the committed decks in `benches/`.
+Other targets: `make tables-all` adds the ss, ff, sf and fs tables, `make noise-tables-all` the noise tables of those corners, `make check-prediction` compares SECDA's operating point of `cmfb_amp` with ngspice on its schematic netlist, `make check-matching` checks the matched pairs and mirrors of each block's layout (`layout/checks/README.md`), and `make benches` netlists the testbenches in `xschem/tb/` into the committed decks in `benches/`.
 
 ## Lookup
 
@@ -43,7 +43,7 @@ The project is signed off with `signoff`, the sign-off tool that it needs beside
 | `char/` | the characterisation deck writers, device tables and noise tables |
 | `blocks/BLOCK/` | the block's `.spec`, design procedure and prediction-check harness |
 | `xschem/` | block schematics and symbols, testbenches in `tb/` |
-| `layout/` | Magic Tcl layout scripts and `lib/` |
+| `layout/` | Magic Tcl layout scripts, `lib/`, and `checks/` with the matching check and its descriptions |
 | `benches/` | bench decks netlisted from `xschem/tb/`, with their generator |
 | `signoff/` | sign-off configurations, the locked limits copies and `pending` |
 | `tests/` | tcltest files, `cases/`, `faults/` |
