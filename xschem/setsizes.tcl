@@ -86,6 +86,20 @@ proc set_property {name key text} {
     }
 }
 
+# A testbench parameter is a spice_parameters instance named after it. An entry with one value a
+# corner gives it the value at the sizing corner, which the deck holds as its default.
+proc parameter_value {name entry} {
+    global sizes
+    if {[llength $entry] == 1} {
+        return [number $entry $name]
+    }
+    set corner [dict get $sizes(condition) corner]
+    if {[catch {dict get $entry $corner} value]} {
+        fail "$name holds no value at the sizing corner $corner: $entry"
+    }
+    return [number $value "$name at $corner"]
+}
+
 proc sized_instances {} {
     global device_fields
     set names {}
@@ -108,7 +122,7 @@ proc write_schematic {out_file} {
 }
 
 proc main {} {
-    global sizes_file sizes_part out_file
+    global sizes_file sizes_part out_file sizes
 
     if {![info exists sizes_file]} {
         fail "set sizes_file with --tcl"
@@ -138,7 +152,7 @@ proc main {} {
     if {[catch {interp eval $reader $text} message]} {
         fail "$sizes_file: $message"
     }
-    foreach variable {block devices bench} {
+    foreach variable {block devices bench condition} {
         if {[catch {interp eval $reader [list set $variable]} value]} {
             fail "$sizes_file does not set $variable"
         }
@@ -168,12 +182,14 @@ proc main {} {
             fail "xdut is $symbol, but $sizes_file is for block $sizes(block)"
         }
         dict for {name entry} $sizes(bench) {
-            if {[llength $entry] > 1} {
+            if {![instance_exists $name]} {
+                fail "instance $name is not in [xschem get schname]"
+            }
+            if {[xschem getprop instance $name cell::type] eq "spice_parameters"} {
+                set_property $name value "$name=[parameter_value $name $entry]"
+            } elseif {[llength $entry] > 1} {
                 size_device $name $entry
             } else {
-                if {![instance_exists $name]} {
-                    fail "instance $name is not in [xschem get schname]"
-                }
                 set_property $name value [number $entry $name]
             }
         }

@@ -117,8 +117,8 @@ foreach {label key unit scale sense} {gm0 gm0 uS 1e6 least ripple ripple_pct % 1
 
 set intro [list "The transconductor cell holds two unbalanced NMOS pairs with crossed outputs (M1 to M4) and their tails (M5, M6). The sizes are the best candidate of the transconductor study at L = $length um, with the width ratio rounded to $ratio. The figures come from the pair solver at the pad buffer's seven corners, with the tail current of a $bias bias."]
 set result [dict create devices $devices predicted $predicted intro $intro \
-    bench [dict create itail $itails vbn $vb] \
-    nodes [dict create tail [dict get $point vs]] \
+    bench [dict create Mbias [dict create model $model w [format %.6g $tail_w] l $tail_l ng $tail_fingers] itail $itails] \
+    nodes [dict create vbn $vb tail [dict get $point vs]] \
     figures [dict map {name values} $figures {dict filter $values key itail gm0 ripple_pct noise_uv thd_static_3sigma gain_3sigma_db headroom}] \
     condition [dict create corner tt temp 27 vdd [number $spec supply_typical] vcm [number $spec input_cm] \
         drain [expr {[number $spec supply_typical] - [number $spec drain_drop]}] iref $itail]]
