@@ -3,7 +3,8 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
 
-BLOCKS := cmfb_amp
+BLOCKS := cmfb_amp gm_cell
+LAYOUT_BLOCKS := cmfb_amp
 SECDA := tclsh bin/secda
 SECDA_SOURCES := $(wildcard secda/*.tcl)
 KIT_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -51,6 +52,10 @@ size: $(foreach b,$(BLOCKS),build/secda/$(b)/sizes.tcl)
 build/secda/%/sizes.tcl: blocks/$$*/$$*.spec blocks/$$*/size.tcl signoff/$$*.limits.toml $(SECDA_SOURCES) build/tables/tt.stamp
 	$(SECDA) size $*
 
+# The transconductor is solved at the pad buffer's corners, with their device and noise tables
+build/secda/gm_cell/sizes.tcl: signoff/padbuf.limits.toml build/tables/others.stamp build/tables/noise-tt.stamp \
+	build/tables/noise-others.stamp
+
 # schematics, written in place by xschem's setprop
 schematic: $(foreach b,$(BLOCKS),build/secda/$(b)/schematic.stamp)
 
@@ -71,7 +76,7 @@ build/secda/%/benches.stamp: build/secda/%/schematic.stamp benches/netlist.sh
 	touch $@
 
 # layouts
-layout: $(foreach b,$(BLOCKS),build/layout/$(b).gds)
+layout: $(foreach b,$(LAYOUT_BLOCKS),build/layout/$(b).gds)
 
 build/layout/%.gds: build/secda/%/sizes.tcl layout/%.tcl $(wildcard layout/lib/*.tcl) layout/fix_gds.py
 	mkdir -p build/layout
@@ -92,8 +97,10 @@ build/study/transconductor/%.result: blocks/gm_cell/study.tcl secda/pair.tcl bui
 
 # The prediction check runs on what make built and remakes nothing, so a patched lookup is
 # judged against the sizes and netlist of the clean build.
+CHECK_PREDICTION = status=0; for block in $(BLOCKS); do $(SECDA) check $$block || status=1; done; exit $$status
+
 check-prediction:
-	$(SECDA) check cmfb_amp
+	@$(CHECK_PREDICTION)
 
 # The committed schematics, decks and sizing records must be the ones just built. After a
 # retarget they differ, and the new ones are committed with the .spec that made them.
@@ -107,7 +114,7 @@ test: all
 		echo "make test: a retarget rewrites them; commit them together with the .spec that made them"; \
 		exit 1; \
 	fi
-	$(SECDA) check cmfb_amp
+	@$(CHECK_PREDICTION)
 	tclsh tests/all.tcl
 
 clean:
