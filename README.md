@@ -2,18 +2,18 @@
 
 SECDA sizes analog blocks on IHP SG13G2 from a written specification. It builds gm/ID lookup tables from ngspice sweeps of the kit's `sg13_hv_nmos` and `sg13_hv_pmos`, runs each block's design procedure on them, records every design equation beside its result, writes the sizes into the block's xschem schematic with xschem's own `setprop`, and drives the Magic layout script of the block. It is a Tcl 8.6 package with a `secda` command (`bin/secda`).
 
-The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The pad buffer itself is not built yet; its transconductor has a solver and a study of candidates, but no schematic or layout yet.
+The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The second is `gm_cell`, the pad buffer's transconductor, which has its sizes, schematic and testbenches but no layout yet. The pad buffer itself is not built yet.
 
 ## Commands
 
 ```
-make          # device and noise tables (tt at -40, 27, 125, 175 C), sizes, schematics, netlists and layouts
+make          # device and noise tables, sizes, schematics, netlists and layouts
 make test     # builds as make does, then runs the tests; the last line reads "N passed, N failed"
 ```
 
 A block is retargeted by editing its `.spec` alone. SECDA refuses a key that the block's procedure never reads and a target that it does not size for, and when no candidate meets the targets it names the best one with its figures and writes every candidate to `build/secda/BLOCK/candidates.csv`. A failed sizing leaves no sizes, stamps, netlist, layout or sizing record of an earlier run behind. A retarget rewrites the block's schematics, bench decks and sizing record, and `make test` fails, naming them, until they are committed together with the `.spec`.
 
-Other targets: `make tables-all` adds the ss, ff, sf and fs tables, `make noise-tables-all` the noise tables of those corners, `make check-prediction` compares SECDA's operating point of `cmfb_amp` with ngspice on its schematic netlist, and `make benches` netlists the testbenches in `xschem/tb/` into the committed decks in `benches/`.
+Other targets: `make tables-all` adds the ss, ff, sf and fs tables, `make noise-tables-all` the noise tables of those corners, `make check-prediction` compares SECDA's operating point of every block with ngspice on its schematic netlist, and `make benches` netlists the testbenches in `xschem/tb/` into the committed decks in `benches/`.
 
 ## Lookup
 
@@ -28,6 +28,16 @@ The gm/ID tables hold no noise, so `char/noise.tcl` writes a second set, `build/
 ## Transconductor solver and study
 
 `secda/pair.tcl` solves the buffer's transconductor, two unbalanced NMOS pairs with crossed outputs, from the tables at every locked corner: the differential current and gm over the signal range, the tail node at the signal peaks, the harmonic content of the loop error and the THD that follows from it with plain Miller compensation and with the feedforward capacitors, the static THD and gain error of the input and feedback cells under mismatch, and the input-referred noise. `make study` (after `make tables-all noise-tables-all`) runs every candidate of `blocks/gm_cell/study.tcl` and writes the generated tables of `doc/study/`; `doc/study/transconductor.rst` discusses them.
+
+The sizing of `gm_cell` runs the solver at the pad buffer's seven corners, so `make` builds the tables of every corner, where `cmfb_amp` needs only the tt ones. Its three testbenches hold the drains at vdd - 0.9 V and the inputs at 1.65 V common mode, and bias the tails from a diode of their own size fed by `itail`:
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `gm_cell_gm` | DC sweep of the differential input over +-1.2 V in 5 mV steps | `gm0_us`, `ripple_pct` (over +-1 V) |
+| `gm_cell_noise` | `.noise` at zero input, the output current sensed by CCVS on the drain sources, 10 kHz to 10 MHz | `vin_rms_uv` |
+| `gm_cell_twocell` | an input and a feedback cell closed by an ideal loop, swept in vin, then vout sampled at 64 points of a 1 V sine | `thd_pct`, `thd_db`, `gain_db`, `residual_uv` |
+
+The deck's `.param itail` holds the tt current, which setsizes writes from the `itail` entry of the sizes. A corner's own current must come after it, as `signoff sim` appends a corner's params, because the last `.param` wins. The locked corners of `signoff/gm_cell.limits.toml` carry no params, and signoff refuses params added to an included corner, so the per-corner currents cannot reach the decks that way yet. The two-cell deck prints an ngspice `Error:` line, which voids the run, when the loop leaves a residual above 10 uV or the input cell loses its gain. Its `m2_offset` parameter (0 by default) raises the threshold of M2 of the input cell through `delvto`, which is how `tests/gm_cell.test` plants the mismatch that it compares with the solver.
 
 ## Tools
 
