@@ -4,6 +4,7 @@ export PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
 
 BLOCKS := cmfb_amp
+LAYOUT_BLOCKS := cmfb_amp gm_cell
 SECDA := tclsh bin/secda
 SECDA_SOURCES := $(wildcard secda/*.tcl)
 KIT_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -51,6 +52,9 @@ size: $(foreach b,$(BLOCKS),build/secda/$(b)/sizes.tcl)
 build/secda/%/sizes.tcl: blocks/$$*/$$*.spec blocks/$$*/size.tcl signoff/$$*.limits.toml $(SECDA_SOURCES) build/tables/tt.stamp
 	$(SECDA) size $*
 
+# the transconductor is sized at every corner, with noise
+build/secda/gm_cell/sizes.tcl: build/tables/others.stamp build/tables/noise-tt.stamp build/tables/noise-others.stamp
+
 # schematics, written in place by xschem's setprop
 schematic: $(foreach b,$(BLOCKS),build/secda/$(b)/schematic.stamp)
 
@@ -71,7 +75,7 @@ build/secda/%/benches.stamp: build/secda/%/schematic.stamp benches/netlist.sh
 	touch $@
 
 # layouts
-layout: $(foreach b,$(BLOCKS),build/layout/$(b).gds)
+layout: $(foreach b,$(LAYOUT_BLOCKS),build/layout/$(b).gds)
 
 build/layout/%.gds: build/secda/%/sizes.tcl layout/%.tcl $(wildcard layout/lib/*.tcl) layout/fix_gds.py
 	mkdir -p build/layout
