@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
 
 BLOCKS := cmfb_amp gm_cell
-LAYOUT_BLOCKS := cmfb_amp
+LAYOUT_BLOCKS := cmfb_amp gm_cell
 SECDA := tclsh bin/secda
 SECDA_SOURCES := $(wildcard secda/*.tcl)
 KIT_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -109,7 +109,7 @@ check-prediction:
 	@$(CHECK_PREDICTION)
 
 # Matching check of each block's layout against layout/checks/BLOCK.toml
-MATCHING_BLOCKS := cmfb_amp
+MATCHING_BLOCKS := cmfb_amp gm_cell
 
 check-matching: $(foreach b,$(MATCHING_BLOCKS),build/layout/$(b).gds $(if $(wildcard xschem/$(b).sch),build/xschem/$(b).spice))
 	@status=0; \
