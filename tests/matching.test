@@ -136,4 +136,49 @@ test matching-cmfb_amp {cmfb_amp: M1/M2 common-centroid with dummies in a p ring
     list $status [faults $output]
 } -result {0 {}}
 
+# The two pairs of gm_cell differ only in their widths, so the common sources sa and sb are bound
+# by the widths; the tails form one common-centroid array whose rows have rings of their own.
+test matching-gm_cell {gm_cell: both unbalanced pairs common-centroid in their own p rings, the tails one array} -body {
+    lassign [matching [file join $::root layout checks gm_cell.toml]] status output
+    foreach line [split $output \n] {
+        if {[regexp {^(pair|array|fault)} $line]} {
+            puts "| matching of gm_cell: $line"
+        }
+    }
+    list $status [faults $output]
+} -result {0 {}}
+
+test matching-widths {widths that fit no binding of the open nets leave the devices unmapped and fail} -body {
+    set path [description widths [string cat {
+cell = "gm_cell"
+layout = "} [file join $::root build layout gm_cell.gds] {"
+[devices]
+M1 = {model = "sg13_hv_nmos", d = "outp", g = "inp", s = "sa", w = 11.2, l = 10}
+M2 = {model = "sg13_hv_nmos", d = "outn", g = "inn", s = "sa", w = 11.2, l = 10}
+M3 = {model = "sg13_hv_nmos", d = "outn", g = "inn", s = "sb", w = 100.8, l = 10}
+M4 = {model = "sg13_hv_nmos", d = "outp", g = "inp", s = "sb", w = 100.8, l = 10}
+M5 = {model = "sg13_hv_nmos", d = "sa", g = "vbn", s = "vss", w = 1200, l = 3}
+M6 = {model = "sg13_hv_nmos", d = "sb", g = "vbn", s = "vss", w = 1200, l = 3}
+
+[[pair]]
+devices = ["M1", "M2"]
+ring = "p"
+}]]
+    lassign [matching $path] status output
+    list $status [llength [lsearch -all [faults $output] "*no units of*"]]
+} -result {1 2}
+
+test matching-array-keys {an array with an unknown key cannot be checked} -body {
+    set path [description array_keys [string cat {
+cell = "gm_cell"
+layout = "} [file join $::root build layout gm_cell.gds] {"
+schematic = "} [file join $::root build xschem gm_cell.spice] {"
+[[array]]
+devices = ["M5", "M6"]
+spacing = 2
+}]]
+    lassign [matching $path] status output
+    list $status [string match "*array 1: unknown key spacing*" $output]
+} -result {2 1}
+
 cleanupTests

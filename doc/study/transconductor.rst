@@ -6,7 +6,7 @@ The pad buffer compares its input with its output in two transconductors, the in
 How the solver works
 --------------------
 
-For each differential input on a 10 mV grid up to the signal amplitude, the solver finds the common source node of one pair from the tables, with each device's current looked up at its own VGS, VDS and VSB and the tail's current at the node voltage. The other pair is the mirror image, so the cell's current is I(vd) = IA(vd) - IA(-vd). At every grid point the pair is linearised, which gives the cell's gm and the change of its current for a small threshold or beta error of each device and a small error of each tail current.
+For each differential input on a 10 mV grid over +-1.2 V, the solver finds the common source node of one pair from the tables, with each device's current looked up at its own VGS, VDS and VSB and the tail's current at the node voltage. The other pair is the mirror image, so the cell's current is I(vd) = IA(vd) - IA(-vd). At every grid point the pair is linearised, which gives the cell's gm and the change of its current for a small threshold or beta error of each device and a small error of each tail current.
 
 The figures follow from these curves.
 
@@ -41,9 +41,9 @@ Checks of the solver
 Results
 -------
 
-Every figure below comes from ``make tables-all noise-tables-all`` and ``make study`` (``blocks/gm_cell/study.tcl``), run on 2026-12-24 in this checkout with four jobs in 2 min 42 s. The generated tables, with the figures of every candidate at every corner, are included at the end. "Worst" is the worst of the seven locked corners.
+Every figure below comes from ``make tables-all noise-tables-all`` and ``make study`` (``blocks/gm_cell/study.tcl``), run on 2026-12-24 in this checkout with four jobs in 2 min 46 s. The generated tables, with the figures of every candidate at every corner, are included at the end. "Worst" is the worst of the seven locked corners.
 
-Two plain balanced pairs cannot carry a 1 V peak at all. Their gm falls almost to zero at the peaks (99 % ripple), and the worst THD is -16 dB. Unbalanced pairs fix that. On the kit's devices the equiripple ratio is 9.48 at L = 2 um, 9.28 at 4 um and 9.2 at 8 and 10 um, close to the square law's 9.45.
+Two plain balanced pairs cannot carry a 1 V peak at all. Their gm falls almost to zero at the peaks (99 % ripple), and the worst THD is -16 dB. Unbalanced pairs fix that. The curves are solved over +-1.2 V, and three candidates with a low overdrive (the narrow devices of 36 and 60 um2 at W/L near 2 to 4) leave the tables there, because the device that turns off sees a VGS below the tables' 0 V, so they are rejected. On the kit's devices the equiripple ratio is 9.48 at L = 2 um, 9.28 at 4 um and 9.2 at 8 and 10 um, close to the square law's 9.45.
 
 With the feedforward capacitors in place, the dynamic distortion of the unbalanced candidates is small (-59 to -75 dB), and the static mismatch between the cells sets the THD at every corner. The narrow device's area is the lever. At L = 2 um and 4.5 um2 (the reference, near the plan's prototype) the static term is -50.1 dB at its worst corner, at 18 um2 it is -54.1 dB, at 72 um2 -55.5 dB, and with the equiripple ratio at 72 um2 -57.1 dB. The gain error at 3 sigma falls with it, from 0.121 to 0.058 dB.
 

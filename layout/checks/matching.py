@@ -1,6 +1,7 @@
 """Matching check of a block's layout: common-centroid pairs, end dummies, guard rings and mirror rows."""
 
 import argparse
+import itertools
 import os
 import sys
 import tomllib
@@ -23,7 +24,7 @@ MODELS = {
     ("p", False): "sg13_lv_pmos",
 }
 RING_KINDS = {"p": "substrate ties of pSD Activ outside NWell", "n": "n-well ties of Activ without pSD in NWell"}
-DESCRIPTION_KEYS = {"cell", "layout", "schematic", "devices", "pair", "mirror"}
+DESCRIPTION_KEYS = {"cell", "layout", "schematic", "devices", "pair", "array", "mirror"}
 GROUP_KEYS = {"devices", "ring", "units"}
 DEVICE_KEYS = {"model", "d", "g", "s", "w", "l"}
 
@@ -124,7 +125,7 @@ def read_description(path):
     unknown = set(description) - DESCRIPTION_KEYS
     if unknown:
         raise CannotCheck(f"{path}: unknown key {', '.join(sorted(unknown))}")
-    for kind in ("pair", "mirror"):
+    for kind in ("pair", "array", "mirror"):
         for index, group in enumerate(description.get(kind, []), 1):
             where = f"{path}: {kind} {index}"
             unknown = set(group) - GROUP_KEYS
@@ -141,8 +142,8 @@ def read_description(path):
             units = group.get("units")
             if units is not None and (not isinstance(units, list) or len(units) != 2):
                 raise CannotCheck(f"{where}: units must give a count for each of the two devices")
-    if not description.get("pair") and not description.get("mirror"):
-        raise CannotCheck(f"{path} lists no pair and no mirror")
+    if not any(description.get(kind) for kind in ("pair", "array", "mirror")):
+        raise CannotCheck(f"{path} lists no pair, array or mirror")
     return description
 
 
@@ -332,6 +333,10 @@ class Mapping:
         self.device_of = {}
         pending = [index for index, f in enumerate(fingers)
                    if not (f["d"] is not None and f["d"] == f["g"] == f["s"])]
+        self.grow(fingers, pending)
+        self.by_width(fingers, pending)
+
+    def grow(self, fingers, pending):
         changed = True
         while changed:
             changed = False
@@ -349,6 +354,32 @@ class Mapping:
                         self.bound[schematic] = layout
                         self.reverse[layout] = schematic
                 changed = True
+
+    def by_width(self, fingers, pending):
+        """Nets left open by a symmetry of the labels (two pairs that differ only in their widths)
+        are bound in the one way that gives every device its schematic width."""
+        open_nets = sorted({device[t] for device in self.devices.values() for t in "dgs"} - set(self.bound))
+        clusters = sorted({f[t] for i in pending if i not in self.device_of for f in [fingers[i]] for t in "dgs"
+                           if f[t] is not None and f[t] not in self.reverse})
+        if not open_nets or len(open_nets) != len(clusters) or len(clusters) > 6:
+            return
+        fitting = []
+        for order in itertools.permutations(clusters):
+            trial = Mapping.__new__(Mapping)
+            trial.devices = self.devices
+            trial.bound = {**self.bound, **dict(zip(open_nets, order))}
+            trial.reverse = {**self.reverse, **{c: n for n, c in zip(open_nets, order)}}
+            trial.device_of = dict(self.device_of)
+            trial.problems = []
+            trial.grow(fingers, pending)
+            widths = {}
+            for index, name in trial.device_of.items():
+                widths[name] = widths.get(name, 0.0) + fingers[index]["w"]
+            if all(abs(widths.get(name, 0.0) - device["w"]) <= 1e-3 * device["w"]
+                   for name, device in self.devices.items() if device.get("w")):
+                fitting.append(trial)
+        if len(fitting) == 1:
+            self.bound, self.reverse, self.device_of = fitting[0].bound, fitting[0].reverse, fitting[0].device_of
 
     def options(self, finger):
         found = []
@@ -547,7 +578,7 @@ class Check:
                     self.ring_contents(label, hole, names)
             readings = self.rows(label, names, hole, pair_nets)
             summary = [f"{len(found[0])} + {len(found[1])} units"]
-            if group["kind"] == "pair":
+            if group["kind"] in ("pair", "array"):
                 (ax, ay), (bx, by) = self.centroid(found[0]), self.centroid(found[1])
                 dx, dy = self.um(ax - bx), self.um(ay - by)
                 summary.append(f"centroids {dx:+.3f}, {dy:+.3f} um apart")
@@ -597,7 +628,7 @@ def main(argv):
         mapping = Mapping(devices, extraction.fingers, extraction.net_names)
         check = Check(name, extraction, devices, mapping, units)
         check.faults.extend(mapping.problems)
-        groups = [dict(group, kind=kind) for kind in ("pair", "mirror") for group in description.get(kind, [])]
+        groups = [dict(group, kind=kind) for kind in ("pair", "array", "mirror") for group in description.get(kind, [])]
         check.run(groups)
     except CannotCheck as error:
         print(f"matching of {name}: cannot check: {error}")

@@ -12,10 +12,10 @@ A unit is one Activ island with the fingers on it, which is what `layout::row` p
 
 | group | check |
 | --- | --- |
-| pair | the centroids of the two devices' units, weighted by gate area, lie within one grid step of each other in x and in y |
-| pair, mirror | every row (units whose Activ overlaps in height) with units of the group has a dummy at each end and no other unit between its own |
+| pair, array | the centroids of the two devices' units, weighted by gate area, lie within one grid step of each other in x and in y |
+| pair, array, mirror | every row (units whose Activ overlaps in height) with units of the group has a dummy at each end and no other unit between its own |
 | mirror | along each row the two devices alternate (ABAB) |
-| pair, and a mirror with a ring | a closed ring of the given kind surrounds all units of the group, and the innermost such ring holds no unit of any other schematic device |
+| pair, and an array or a mirror with a ring | a closed ring of the given kind surrounds all units of the group, and the innermost such ring holds no unit of any other schematic device |
 | any | the units of a device add up to its schematic width and are drawn at its length |
 
 The grid step is 0.005 um, the placement grid of `layout/lib/geometry.tcl`. A dummy is a unit whose terminals are all tied to one net (as `layout::tie_dummies` draws them), or a unit that belongs to no schematic device and touches none of the group's nets. Rows are read within the group's ring, so a row beside it in another ring does not count. A row is printed as a string such as `dABBAABBAd`, with A and B for the two devices, d for a dummy, x for any other unit and `-` where the row ends without a unit.
@@ -52,6 +52,7 @@ ring = "n"
 | `schematic` | the SPICE netlist whose MOS calls (`XM1 d g s b sg13_hv_nmos w=... l=...`) give each device's nets and size |
 | `devices` | instead of `schematic`, a table per device with `model`, `d`, `g`, `s` and optionally `w` and `l` in um |
 | `pair` | a common-centroid pair: `devices`, `ring` (required) and optionally `units`, the unit count of each device |
+| `array` | a common-centroid array whose rows need not share one ring (the tails of gm_cell): `devices`, and optionally `ring` and `units` |
 | `mirror` | an interdigitated mirror: `devices`, and optionally `ring` and `units` |
 
 The planted layouts of `tests/matching.test` are drawn by `tests/cases/matching_layouts.py` and described by `tests/cases/matching_planted.toml`.
