@@ -2,7 +2,7 @@
 
 SECDA sizes analog blocks on IHP SG13G2 from a written specification. It builds gm/ID lookup tables from ngspice sweeps of the kit's `sg13_hv_nmos` and `sg13_hv_pmos`, runs each block's design procedure on them, records every design equation beside its result, writes the sizes into the block's xschem schematic with xschem's own `setprop`, and drives the Magic layout script of the block. It is a Tcl 8.6 package with a `secda` command (`bin/secda`).
 
-The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The second is `gm_cell`, the pad buffer's transconductor, which has its sizes, schematic and testbenches but no layout yet. The pad buffer itself is not built yet.
+The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The second is `gm_cell`, the pad buffer's transconductor, sized from the transconductor study, drawn, laid out and signed off on its own with `signoff run signoff/gm_cell.toml`. The pad buffer itself is not built yet.
 
 ## Commands
 
@@ -37,13 +37,13 @@ The sizing of `gm_cell` runs the solver at the pad buffer's seven corners, so `m
 | `gm_cell_noise` | `.noise` at zero input, the output current sensed by CCVS on the drain sources, 10 kHz to 10 MHz | `vin_rms_uv` |
 | `gm_cell_twocell` | an input and a feedback cell closed by an ideal loop, swept in vin, then vout sampled at 64 points of a 1 V sine | `thd_pct`, `thd_db`, `gain_db`, `residual_uv` |
 
-The deck's `.param itail` holds the tt current, which setsizes writes from the `itail` entry of the sizes. A corner's own current must come after it, as `signoff sim` appends a corner's params, because the last `.param` wins. The locked corners of `signoff/gm_cell.limits.toml` carry no params, and signoff refuses params added to an included corner, so the per-corner currents cannot reach the decks that way yet. The two-cell deck prints an ngspice `Error:` line, which voids the run, when the loop leaves a residual above 10 uV or the input cell loses its gain. Its `m2_offset` parameter (0 by default) raises the threshold of M2 of the input cell through `delvto`, which is how `tests/gm_cell.test` plants the mismatch that it compares with the solver.
+The deck's `.param itail` holds the tt current, which setsizes writes from the `itail` entry of the sizes. A corner's own current must come after it, as `signoff sim` appends a corner's params, because the last `.param` wins. The corners come from `signoff/gm_cell.corners.toml`, which `blocks/gm_cell/corners.tcl` generates from the sizes: the pad buffer's seven locked corners, each with the tail current that the cell's bias gives there. The rows are the cell's own, in `signoff/gm_cell.limits.toml`; no limits of the cell are locked. The two-cell deck prints an ngspice `Error:` line, which voids the run, when the loop leaves a residual above 10 uV or the input cell loses its gain. Its `m2_offset` parameter (0 by default) raises the threshold of M2 of the input cell through `delvto`, which is how `tests/gm_cell.test` plants the mismatch that it compares with the solver.
 
 ## Tools
 
 The build needs tclsh with tcllib, python3, ngspice, xschem, Magic, KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages and checks that the other tools are there.
 
-The project is signed off with `signoff`, the sign-off tool that it needs besides these. `signoff run signoff/cmfb_amp.toml` and `signoff run signoff/padbuf.toml` judge the blocks on their extracted layouts at the seven locked corners. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+The project is signed off with `signoff`, the sign-off tool that it needs besides these. `signoff run signoff/cmfb_amp.toml`, `signoff run signoff/gm_cell.toml` and `signoff run signoff/padbuf.toml` judge the blocks on their extracted layouts at the seven locked corners. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
