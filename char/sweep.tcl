@@ -284,9 +284,20 @@ proc ::char::table_rows {rows polarity l axes} {
 proc ::char::table_header {table axes} {
     variable columns
     variable units
+    set lines [list "# secda device table" {*}[device_lines $table $axes]]
+    lappend lines [length_line $axes]
+    foreach axis {vsb vds vgs} {
+        lappend lines "# axis $axis [join [dict get $axes $axis]]"
+    }
+    lappend lines "# columns [join $columns]"
+    lappend lines "# units [join $units]"
+    return "[join $lines \n]\n"
+}
+
+# Header lines of the device, corner, library and decks of a table, for both writers
+proc ::char::device_lines {table axes} {
     variable width
     set lines {}
-    lappend lines "# secda device table"
     lappend lines "# device [dict get $table device]"
     lappend lines "# corner [dict get $table corner]"
     lappend lines "# temp [dict get $table temp]"
@@ -296,17 +307,16 @@ proc ::char::table_header {table axes} {
         lappend lines "# deck [dict get $table decks $l]"
     }
     lappend lines "# polarity [dict get $table polarity]"
+    return $lines
+}
+
+# L axis line, in metres
+proc ::char::length_line {axes} {
     set lengths {}
     foreach l [dict get $axes l] {
         lappend lengths [format %.6g [expr {$l * 1e-6}]]
     }
-    lappend lines "# axis l [join $lengths]"
-    foreach axis {vsb vds vgs} {
-        lappend lines "# axis $axis [join [dict get $axes $axis]]"
-    }
-    lappend lines "# columns [join $columns]"
-    lappend lines "# units [join $units]"
-    return "[join $lines \n]\n"
+    return "# axis l [join $lengths]"
 }
 
 proc ::char::write_file {path text} {
@@ -330,10 +340,11 @@ proc ::char::read_file {path} {
 
 # Job pool
 #
-# Each deck passes through two jobs that share the pool: the ngspice run, then
-# a parse in a child tclsh that checks the output and writes the table rows of
-# that L. Parsing in children keeps the single event loop from becoming the
-# bottleneck when many ngspice runs finish at once.
+# Each deck of a device table passes through two jobs that share the pool: the
+# ngspice run, then a parse in a child tclsh that checks the output and writes
+# the table rows of that L. Parsing in children keeps the single event loop from
+# becoming the bottleneck when many ngspice runs finish at once. The noise
+# writer runs its decks in the same pool and reads their small logs in the loop.
 
 proc ::char::launch {job} {
     variable state
@@ -403,11 +414,7 @@ proc ::char::complete {channel status} {
     set log $state(log,$channel)
     unset state(job,$channel) state(log,$channel) state(timer,$channel)
     incr state(running) -1
-    if {[dict get $job kind] eq "run"} {
-        finish_run $job $log $status
-    } else {
-        finish_parse $job $log $status
-    }
+    {*}[dict get $state(writer) finish [dict get $job kind]] $job $log $status
     schedule
 }
 
@@ -419,13 +426,19 @@ proc ::char::fail {job problems} {
     dict set state(tables) [dict get $job table] failed 1
 }
 
-proc ::char::finish_run {job log status} {
-    variable state
+# Faults of an ended ngspice run, whose log is kept beside the deck
+proc ::char::run_problems {job log status} {
     write_file [dict get $job log] $log
     set problems [log_problems $log]
     if {$status ne ""} {
         set problems [linsert $problems 0 $status]
     }
+    return $problems
+}
+
+proc ::char::finish_run {job log status} {
+    variable state
+    set problems [run_problems $job $log $status]
     if {![llength $problems] && ![file exists [dict get $job output]]} {
         lappend problems "no output file [dict get $job output]"
     }
@@ -439,8 +452,6 @@ proc ::char::finish_run {job log status} {
 }
 
 proc ::char::finish_parse {job log status} {
-    variable state
-    set key [dict get $job table]
     if {$status ne "" || ![file exists [dict get $job rows]]} {
         set problems {}
         foreach line [split [string trim $log] \n] {
@@ -454,6 +465,12 @@ proc ::char::finish_parse {job log status} {
         fail $job $problems
         return
     }
+    settle [dict get $job table]
+}
+
+# One deck of a table is done, and the last one writes the table
+proc ::char::settle {key} {
+    variable state
     set pending [expr {[dict get $state(tables) $key pending] - 1}]
     dict set state(tables) $key pending $pending
     if {$pending == 0 && ![dict get $state(tables) $key failed]} {
@@ -470,9 +487,9 @@ proc ::char::assemble {key} {
     try {
         set channel [open $temporary w]
         fconfigure $channel -translation lf
-        puts -nonewline $channel [table_header $table $state(axes)]
+        puts -nonewline $channel [{*}[dict get $state(writer) header] $table $state(axes)]
         foreach l [dict get $state(axes) l] {
-            puts -nonewline $channel [read_file [dict get $table rows $l]]
+            puts -nonewline $channel [{*}[dict get $state(writer) rows] $table $l]
         }
         close $channel
         file rename -force $temporary $path
@@ -484,11 +501,11 @@ proc ::char::assemble {key} {
         return
     }
     # raw outputs take about 4 MB per deck and are kept only for a failed table
-    foreach l [dict get $state(axes) l] {
-        file delete [dict get $table rows $l] [dict get $table outputs $l]
+    file delete {*}[dict get $table raw]
+    set count 1
+    foreach values [dict values $state(axes)] {
+        set count [expr {$count * [llength $values]}]
     }
-    set count [expr {[llength [dict get $state(axes) l]] * [llength [dict get $state(axes) vsb]] \
-        * [llength [dict get $state(axes) vds]] * [llength [dict get $state(axes) vgs]]}]
     puts "char: wrote $path ($count rows)"
 }
 
@@ -503,7 +520,7 @@ proc ::char::schedule {} {
         try {
             launch $job
         } on error message {
-            fail $job [list "cannot start [dict get $job kind] job: $message"]
+            fail $job [list "[dict get $state(writer) start [dict get $job kind]]: $message"]
         }
     }
     if {$state(running) == 0 && ![llength $state(queue)]} {
@@ -524,6 +541,27 @@ proc ::char::crash {message options} {
     }
     set state(queue) {}
     set state(done) 1
+}
+
+# Device table parts
+
+# Deck of one L, with the output and rows files of its two jobs
+proc ::char::device_deck {job polarity corner temp axes} {
+    variable state
+    set deck [dict get $job deck]
+    set l [dict get $job l]
+    set key [dict get $job table]
+    set output [file rootname $deck].out
+    set rows [file rootname $deck].rows
+    file delete -force $output $rows
+    write_file $deck [deck_text [dict get $job device] $polarity $corner $temp $l $axes [file tail $output]]
+    dict set state(tables) $key rows $l $rows
+    dict set state(tables) $key raw [concat [dict get $state(tables) $key raw] [list $rows $output]]
+    return [dict merge $job [dict create output $output rows $rows]]
+}
+
+proc ::char::rows_text {table l} {
+    return [read_file [dict get $table rows $l]]
 }
 
 # Child side of a parse job
@@ -554,10 +592,11 @@ proc ::char::processors {} {
 }
 
 # Option values may come as one Tcl list or as several shell words, so that
-# --temp {-40 27} works from a shell too, where the braces do not group.
-proc ::char::options {arguments} {
-    set settings [dict create out build/tables decks build/char timeout 600]
-    set axes [default_axes]
+# --temp {-40 27} works from a shell too, where the braces do not group. Each
+# axis of axes, the writer's defaults, is an option too, and rule is the
+# writer's own check of the axes, if any.
+proc ::char::options {arguments decks axes rule} {
+    set settings [dict create out build/tables decks $decks timeout 600]
     set words [dict create]
     set option ""
     foreach argument $arguments {
@@ -580,21 +619,22 @@ proc ::char::options {arguments} {
         if {[catch {concat {*}[join $list]} value]} {
             error "option $option: '[join $list]' is not a list"
         }
+        set name [string range $option 2 end]
         switch -- $option {
             --device - --corner - --temp {
-                dict set settings [string range $option 2 end] $value
+                dict set settings $name $value
             }
             --out - --decks - --jobs - --timeout {
                 if {[llength $value] != 1} {
                     error "option $option takes one value"
                 }
-                dict set settings [string range $option 2 end] [lindex $value 0]
-            }
-            --l - --vsb - --vds - --vgs {
-                dict set axes [string range $option 2 end] $value
+                dict set settings $name [lindex $value 0]
             }
             default {
-                error "unknown option $option"
+                if {![dict exists $axes $name]} {
+                    error "unknown option $option"
+                }
+                dict set axes $name $value
             }
         }
     }
@@ -612,8 +652,11 @@ proc ::char::options {arguments} {
             error "--$key needs a positive whole number, not '$value'"
         }
     }
-    foreach axis {l vsb vds vgs} {
+    foreach axis [dict keys $axes] {
         dict set axes $axis [check_axis $axis [dict get $axes $axis]]
+    }
+    if {[llength $rule]} {
+        {*}$rule $axes
     }
     set temps {}
     foreach temp [dict get $settings temp] {
@@ -632,16 +675,23 @@ proc ::char::options {arguments} {
     return $settings
 }
 
-proc ::char::main {arguments} {
+# Body of both writers. The writer dict holds what differs between them:
+#   usage, decks, axes, rule   usage text, default deck folder and axes, axis check
+#   suffix, noun               table file suffix, table name in the failure report
+#   deck                       writes the deck of one job and returns the job
+#   header, rows               table header, and the stored rows of one L
+#   finish, start              by job kind, how a job ends and a failed start reads
+proc ::char::write_tables {arguments writer} {
     variable devices
     variable state
     array unset state
 
     try {
-        set settings [options $arguments]
+        set settings [options $arguments [dict get $writer decks] [dict get $writer axes] \
+            [dict get $writer rule]]
     } on error message {
         puts stderr "char: $message"
-        puts stderr [usage]
+        puts stderr [dict get $writer usage]
         return 2
     }
     if {![info exists ::env(PDK_ROOT)]} {
@@ -658,6 +708,7 @@ proc ::char::main {arguments} {
     set axes [dict get $settings axes]
     set out [dict get $settings out]
     set decks [dict get $settings decks]
+    set state(writer) $writer
     set state(axes) $axes
     set state(jobs) [dict get $settings jobs]
     set state(timeout) [dict get $settings timeout]
@@ -681,28 +732,21 @@ proc ::char::main {arguments} {
                 if {[dict exists $state(tables) $name]} {
                     continue
                 }
-                set path [file join $out $name.tbl]
+                set path [file join $out $name.[dict get $writer suffix]]
                 file delete -force $path $path.tmp
                 set folder [file join $decks $name]
                 file mkdir $folder
                 file copy -force $spiceinit [file join $folder .spiceinit]
-                set table [dict create name $name path $path device $device corner $corner \
-                    temp $temp polarity $polarity failed 0 \
-                    pending [llength [dict get $axes l]] decks {} rows {} outputs {}]
+                dict set state(tables) $name [dict create name $name path $path device $device \
+                    corner $corner temp $temp polarity $polarity failed 0 \
+                    pending [llength [dict get $axes l]] decks {} rows {} raw {}]
                 foreach l [dict get $axes l] {
                     set deck [file join $folder l_$l.sp]
-                    set output [file join $folder l_$l.out]
-                    set rows [file join $folder l_$l.rows]
-                    file delete -force $output $rows
-                    write_file $deck [deck_text $device $polarity $corner $temp $l $axes [file tail $output]]
-                    dict set table decks $l $deck
-                    dict set table rows $l $rows
-                    dict set table outputs $l $output
-                    lappend state(queue) [dict create kind run table $name deck $deck l $l \
-                        device $device folder [file normalize $folder] output $output \
-                        rows $rows log [file join $folder l_$l.log]]
+                    dict set state(tables) $name decks $l $deck
+                    set job [dict create kind run table $name deck $deck l $l device $device \
+                        folder [file normalize $folder] log [file join $folder l_$l.log]]
+                    lappend state(queue) [{*}[dict get $writer deck] $job $polarity $corner $temp $axes]
                 }
-                dict set state(tables) $name $table
             }
         }
     }
@@ -723,10 +767,19 @@ proc ::char::main {arguments} {
                 lappend failed $name
             }
         }
-        puts stderr "char: no table written for [join $failed {, }]"
+        puts stderr "char: no [dict get $writer noun] written for [join $failed {, }]"
         return 1
     }
     return 0
+}
+
+proc ::char::main {arguments} {
+    return [write_tables $arguments [dict create \
+        usage [usage] decks build/char axes [default_axes] rule {} \
+        suffix tbl noun table deck ::char::device_deck \
+        header ::char::table_header rows ::char::rows_text \
+        finish {run ::char::finish_run parse ::char::finish_parse} \
+        start {run {cannot start run job} parse {cannot start parse job}}]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
