@@ -8,28 +8,17 @@ namespace eval ::secda::noise {
 }
 
 proc ::secda::noise::path {device corner temp} {
-    set folder build/tables
-    if {[info exists ::env(SECDA_TABLES)]} {
-        set folder $::env(SECDA_TABLES)
-    }
-    return [file join $folder ${device}_${corner}_${temp}.noise]
+    return [::secda::table::path $device $corner $temp noise]
 }
 
 proc ::secda::noise::get {device corner temp} {
-    variable cache
     set file [path $device $corner $temp]
-    if {![dict exists $cache $file]} {
-        if {![file exists $file]} {
-            error "noise table $file: missing (no noise table for $device at $corner, $temp C; run make noise-tables or make noise-tables-all)"
-        }
-        dict set cache $file [load $file]
-    }
-    return [dict get $cache $file]
+    return [::secda::table::cached ::secda::noise::cache $file ::secda::noise::load \
+        "noise table $file: missing (no noise table for $device at $corner, $temp C; run make noise-tables or make noise-tables-all)"]
 }
 
 proc ::secda::noise::forget {} {
-    variable cache
-    set cache [dict create]
+    ::secda::table::forget ::secda::noise::cache
 }
 
 proc ::secda::noise::load {file} {
@@ -37,43 +26,19 @@ proc ::secda::noise::load {file} {
     variable needed
     variable header_keys
 
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    set lines [split [string trimright $text \n] \n]
+    set lines [split [string trimright [::secda::table::read_text $file] \n] \n]
     if {[lindex $lines 0] ne $title} {
         error "noise table $file line 1: '[string range [lindex $lines 0] 0 60]' where '$title' belongs"
     }
 
-    # header
-    set table [dict create file $file]
-    set number 0
-    foreach line $lines {
-        if {[string index $line 0] ne "#"} {
-            break
-        }
-        incr number
-        set words [string trim [string range $line 1 end]]
-        if {[catch {llength $words}]} {
-            error "noise table $file line $number: cannot read the header line '$line'"
-        }
-        set key [lindex $words 0]
-        set rest [lrange $words 1 end]
-        if {$key eq "axis"} {
-            dict set table axis [lindex $rest 0] [lrange $rest 1 end]
-        } elseif {$key in $header_keys} {
-            dict set table $key $rest
-        }
+    # header, up to the first line without a #
+    set number [lsearch -not -glob $lines #*]
+    if {$number < 0} {
+        set number [llength $lines]
     }
     set header $number
-    foreach key $header_keys {
-        if {![dict exists $table $key]} {
-            error "noise table $file: header has no '$key' line"
-        }
-    }
-    foreach key {device corner temp width polarity vds vsb} {
-        dict set table $key [lindex [dict get $table $key] 0]
-    }
+    set table [::secda::table::header "noise table" $file [lrange $lines 0 $header-1] $header_keys \
+        {device corner temp width polarity vds vsb}]
     set width [dict get $table width]
     if {![string is double -strict $width] || $width <= 0} {
         error "noise table $file: width '$width' is not a positive number"

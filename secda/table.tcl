@@ -11,29 +11,34 @@ namespace eval ::secda::table {
     variable header_keys {device corner temp library width polarity axis columns units}
 }
 
-proc ::secda::table::path {device corner temp} {
+proc ::secda::table::path {device corner temp {suffix tbl}} {
     set folder build/tables
     if {[info exists ::env(SECDA_TABLES)]} {
         set folder $::env(SECDA_TABLES)
     }
-    return [file join $folder ${device}_${corner}_${temp}.tbl]
+    return [file join $folder ${device}_${corner}_${temp}.$suffix]
 }
 
 proc ::secda::table::get {device corner temp} {
-    variable cache
     set file [path $device $corner $temp]
-    if {![dict exists $cache $file]} {
-        if {![file exists $file]} {
-            error "table $file: missing (no table for $device at $corner, $temp C; run make tables or make tables-all)"
-        }
-        dict set cache $file [load $file]
-    }
-    return [dict get $cache $file]
+    return [cached ::secda::table::cache $file ::secda::table::load \
+        "table $file: missing (no table for $device at $corner, $temp C; run make tables or make tables-all)"]
 }
 
-proc ::secda::table::forget {} {
-    variable cache
-    set cache [dict create]
+# A table file, loaded once into the cache dict named, also for the noise tables
+proc ::secda::table::cached {cache file loader missing} {
+    upvar #0 $cache tables
+    if {![dict exists $tables $file]} {
+        if {![file exists $file]} {
+            error $missing
+        }
+        dict set tables $file [{*}$loader $file]
+    }
+    return [dict get $tables $file]
+}
+
+proc ::secda::table::forget {{cache ::secda::table::cache}} {
+    set $cache [dict create]
 }
 
 proc ::secda::table::load {file} {
@@ -41,11 +46,8 @@ proc ::secda::table::load {file} {
     variable stored
     variable header_keys
 
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $file]
 
-    set table [dict create file $file]
     # header lines come first; the rest is read as one list of numbers
     if {[regexp -indices -line {^[ \t]*[^#\s]} $text found]} {
         set start [lindex $found 0]
@@ -55,40 +57,7 @@ proc ::secda::table::load {file} {
     set head [string range $text 0 $start-1]
     set body [string range $text $start end]
     set offset [regexp -all {\n} $head]
-    foreach line [split $head \n] {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string index $line 0] ne "#"} {
-            error "table $file: unexpected line '$line' in the header"
-        }
-        set words [string trim [string range $line 1 end]]
-        set key [lindex $words 0]
-        set rest [lrange $words 1 end]
-        switch -- $key {
-            axis {
-                dict set table axis [lindex $rest 0] [lrange $rest 1 end]
-            }
-            deck {
-                dict lappend table deck [lindex $rest 0]
-            }
-            default {
-                if {$key in $header_keys} {
-                    dict set table $key $rest
-                }
-            }
-        }
-    }
-
-    foreach key $header_keys {
-        if {![dict exists $table $key]} {
-            error "table $file: header has no '$key' line"
-        }
-    }
-    foreach key {device corner temp width polarity} {
-        dict set table $key [lindex [dict get $table $key] 0]
-    }
+    set table [header table $file [split $head \n] $header_keys {device corner temp width polarity}]
     foreach axis $axes {
         if {![dict exists $table axis $axis]} {
             error "table $file: header has no axis '$axis'"
@@ -186,6 +155,61 @@ proc ::secda::table::load {file} {
     variable serial
     dict set table serial [incr serial]
     dict set table shape [lmap axis {vsb vds vgs} {llength [dict get $table axis $axis]}]
+    return $table
+}
+
+proc ::secda::table::read_text {file} {
+    set channel [open $file r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# Header of a table file, for the noise tables too. Each key named must have its line, and
+# the single keys keep their first word. Axis lines go under axis and the decks in a list.
+proc ::secda::table::header {kind file lines keys single} {
+    set table [dict create file $file]
+    set number 0
+    foreach text $lines {
+        incr number
+        set line [string trim $text]
+        if {$line eq ""} {
+            continue
+        }
+        if {[string index $line 0] ne "#"} {
+            error "$kind $file: unexpected line '$line' in the header"
+        }
+        set words [string trim [string range $line 1 end]]
+        if {[catch {llength $words}]} {
+            error "$kind $file line $number: cannot read the header line '$text'"
+        }
+        set key [lindex $words 0]
+        set rest [lrange $words 1 end]
+        switch -- $key {
+            axis {
+                dict set table axis [lindex $rest 0] [lrange $rest 1 end]
+            }
+            deck {
+                dict lappend table deck [lindex $rest 0]
+            }
+            default {
+                if {$key in $keys} {
+                    dict set table $key $rest
+                }
+            }
+        }
+    }
+
+    foreach key $keys {
+        if {![dict exists $table $key]} {
+            error "$kind $file: header has no '$key' line"
+        }
+    }
+    foreach key $single {
+        dict set table $key [lindex [dict get $table $key] 0]
+    }
     return $table
 }
 
