@@ -409,15 +409,7 @@ proc ::secda::table::row {table il pvsb pvds ivgs {full 1}} {
     if {!$full} {
         return $y
     }
-    set gate 0.0
-    set drain 0.0
-    set bulk 0.0
-    foreach weight $weightsd g $gates r $drains s $bulks {
-        set gate [expr {$gate + $weight * $g}]
-        set drain [expr {$drain + $weight * log($r)}]
-        set bulk [expr {$bulk + $weight * $s}]
-    }
-    return [list $y $gate [expr {exp($drain)}] $bulk]
+    return [list $y {*}[blend $weightsd $gates $drains $bulks]]
 }
 
 # ln(id), gm/id, gds/id and d ln(id)/dvsb at a bias between the vgs rows
@@ -438,6 +430,11 @@ proc ::secda::table::current {table il pvsb pvds pvgs} {
     }
     set at [expr {$ivgs - $first}]
     set y [monotonic_hermite $t $step [lindex $ys $at] [lindex $gates $at] [lindex $ys $at+1] [lindex $gates $at+1]]
+    return [list $y {*}[blend $weights $gates $drains $bulks]]
+}
+
+# gm/id, gds/id (as its logarithm) and d ln(id)/dvsb weighted over a stencil
+proc ::secda::table::blend {weights gates drains bulks} {
     set gate 0.0
     set drain 0.0
     set bulk 0.0
@@ -446,7 +443,7 @@ proc ::secda::table::current {table il pvsb pvds pvgs} {
         set drain [expr {$drain + $weight * log($r)}]
         set bulk [expr {$bulk + $weight * $s}]
     }
-    return [list $y $gate [expr {exp($drain)}] $bulk]
+    return [list $gate [expr {exp($drain)}] $bulk]
 }
 
 # The device at a bias (l in um): id, gm, gds and gmb, and the nodes and weights of the
