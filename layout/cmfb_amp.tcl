@@ -174,13 +174,7 @@ proc build {root} {
         layout::label_port $name m1 $x [- $y 0.13] [+ $x 0.4] [+ $y 0.13] [incr index]
     }
 
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    select clear
-    puts [format "cmfb_amp: %.2f um x %.2f um, %.0f um2" [- $x1 $x0] [- $y1 $y0] \
-              [expr {($x1 - $x0) * ($y1 - $y0)}]]
-    gds write $gds
-    puts "cmfb_amp: wrote $gds"
+    layout::write_top cmfb_amp $gds
 }
 
 # Magic exits with 0 after a script error, so errors end it here

@@ -263,13 +263,7 @@ proc build {root} {
     set y [dict get $ring bottom]
     layout::label_port vss m1 $x [- $y 0.13] [+ $x 0.4] [+ $y 0.13] [incr index]
 
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    select clear
-    puts [format "gm_cell: %.2f um x %.2f um, %.0f um2" [- $x1 $x0] [- $y1 $y0] \
-              [expr {($x1 - $x0) * ($y1 - $y0)}]]
-    gds write $gds
-    puts "gm_cell: wrote $gds"
+    layout::write_top gm_cell $gds
 }
 
 # Magic exits with 0 after a script error, so errors end it here

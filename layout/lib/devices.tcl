@@ -200,3 +200,14 @@ proc layout::place {cell x y} {
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um
     select clear
 }
+
+# size of the top cell, then its GDS
+proc layout::write_top {name gds} {
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    puts [format "%s: %.2f um x %.2f um, %.0f um2" $name [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
+              [expr {($x1 - $x0) * ($y1 - $y0)}]]
+    gds write $gds
+    puts "$name: wrote $gds"
+}
