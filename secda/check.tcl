@@ -3,7 +3,17 @@
 namespace eval ::secda::check {
     variable tolerance 0.15
     variable quantities {id gm gds}
-    variable instance {@n.xdut.x%s.n%s[%s]}
+    variable instance {@n.xdut.%sx%s.n%s[%s]}
+}
+
+# where a block's sized devices sit: the subcircuit, its instance path below the harness's
+# xdut, and the subcircuits of other blocks inside it, which their own checks cover. A harness
+# may define check_scope to return such a dict.
+proc ::secda::check::scope {block} {
+    if {[llength [info procs ::check_scope]]} {
+        return [dict merge [dict create subckt $block path "" skip {}] [::check_scope]]
+    }
+    return [dict create subckt $block path "" skip {}]
 }
 
 # devices on one side only
@@ -66,6 +76,7 @@ proc ::secda::check::simulate {block sizes netlist folder} {
     variable quantities
     variable instance
     source [file join blocks $block harness.tcl]
+    set path [dict get [scope $block] path]
     set condition [dict get $sizes condition]
     set corner [dict get $condition corner]
     set lines [list "* prediction check of $block, written by secda check" \
@@ -81,7 +92,7 @@ proc ::secda::check::simulate {block sizes netlist folder} {
         }
         lappend names $name
         foreach quantity $quantities {
-            set vector [format $instance [string tolower $name] $model [expr {$quantity eq "id" ? "ids" : $quantity}]]
+            set vector [format $instance $path [string tolower $name] $model [expr {$quantity eq "id" ? "ids" : $quantity}]]
             lappend lines "print $vector"
         }
     }
@@ -91,7 +102,7 @@ proc ::secda::check::simulate {block sizes netlist folder} {
     foreach name $names {
         set model [dict get $sizes devices $name model]
         foreach quantity $quantities {
-            set vector [format $instance [string tolower $name] $model [expr {$quantity eq "id" ? "ids" : $quantity}]]
+            set vector [format $instance $path [string tolower $name] $model [expr {$quantity eq "id" ? "ids" : $quantity}]]
             if {![dict exists $results $vector]} {
                 error "prediction check: ngspice printed no $vector"
             }
@@ -118,7 +129,10 @@ proc ::secda::check::predict {sizes} {
 proc ::secda::check::run {block} {
     set sizes [::secda::read_sizes $block]
     set netlist [file join build xschem $block.spice]
-    set problems [presence [dict get $sizes devices] [::secda::netlist::devices $netlist $block]]
+    catch {rename ::check_scope {}}
+    source [file join blocks $block harness.tcl]
+    set where [scope $block]
+    set problems [presence [dict get $sizes devices] [::secda::netlist::devices $netlist [dict get $where subckt] [dict get $where skip]]]
     set simulated [simulate $block $sizes $netlist [file join build check $block]]
     lassign [compare [predict $sizes] $simulated] rows more
     lappend problems {*}$more

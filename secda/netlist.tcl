@@ -4,8 +4,9 @@ namespace eval ::secda::netlist {
     variable models {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos rppd rsil rhigh cap_cmim}
 }
 
-# name (without the X prefix, upper case) -> model, nodes and parameters
-proc ::secda::netlist::devices {file subckt} {
+# name (without the X prefix, upper case) -> model, nodes and parameters; calls of the
+# subcircuits named in skip (blocks with their own check) are left out
+proc ::secda::netlist::devices {file subckt {skip {}}} {
     variable models
     if {![file readable $file]} {
         error "$file: netlist missing"
@@ -59,6 +60,9 @@ proc ::secda::netlist::devices {file subckt} {
         }
         set model [lindex $nodes end]
         set nodes [lrange $nodes 0 end-1]
+        if {[string tolower $model] in [string tolower $skip]} {
+            continue
+        }
         if {[string tolower $model] ni $models} {
             error "$file: device [lindex $words 0] in $subckt uses '$model', which is no kit device"
         }

@@ -121,6 +121,50 @@ proc ::secda::search::choose {candidates table} {
         ([llength $candidates] candidates in $table)"
 }
 
+# The cheapest candidate that meets every row, or else the best near miss, without an error: for a
+# block whose procedure must still deliver a design when a row is out of reach. The caller records
+# the misses, which [misses_of] lists.
+proc ::secda::search::best {candidates table} {
+    if {![llength $candidates]} {
+        error "no candidate to choose from"
+    }
+    write $table $candidates
+    set chosen {}
+    set near {}
+    foreach candidate $candidates {
+        if {[dict exists $candidate failure]} {
+            continue
+        }
+        if {[least $candidate] >= 0 && ($chosen eq "" || [dict get $candidate cost] < [dict get $chosen cost])} {
+            set chosen $candidate
+        }
+        if {$near eq "" || [better $candidate $near]} {
+            set near $candidate
+        }
+    }
+    if {$chosen ne ""} {
+        return $chosen
+    }
+    if {$near eq ""} {
+        set failure [dict get [lindex $candidates 0] failure]
+        error "no candidate could be evaluated; [label [lindex $candidates 0]]: $failure"
+    }
+    return $near
+}
+
+# rows of a candidate that miss, as "name value unit against bound limit unit"
+proc ::secda::search::misses_of {candidate} {
+    set result {}
+    dict for {name verdict} [dict get $candidate rows] {
+        if {[dict get $verdict margin] < 0} {
+            dict with verdict {
+                lappend result [string trim [format "%s %.4g %s against %s %.4g %s" $name $value $unit $bound $limit $unit]]
+            }
+        }
+    }
+    return $result
+}
+
 # one CSV row a candidate: its parameters, each row's figure and margin, the cost, the verdict and a note
 proc ::secda::search::write {table candidates} {
     set first {}

@@ -4,7 +4,7 @@ namespace eval ::secda {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach part {table noise record spec search mos pair ngspice netlist check} {
+foreach part {table noise record spec search mos pair loop ngspice netlist check} {
     source [file join $::secda::root secda $part.tcl]
 }
 

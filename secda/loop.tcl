@@ -1,0 +1,260 @@
+# Small-signal models of the pad buffer's two loops, solved by nodal analysis over frequency
+
+namespace eval ::secda::loop {
+    variable pi [expr {acos(-1)}]
+}
+
+# complex numbers as {re im}
+proc ::secda::loop::add {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
+
+proc ::secda::loop::sub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc ::secda::loop::mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc ::secda::loop::div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {double($br) * $br + double($bi) * $bi}]
+    if {$d == 0.0} {
+        error "loop: division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc ::secda::loop::magnitude {a} {
+    lassign $a re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc ::secda::loop::phase {a} {
+    lassign $a re im
+    return [expr {atan2($im, $re)}]
+}
+
+proc ::secda::loop::real {value} {
+    return [list [expr {double($value)}] 0.0]
+}
+
+# admittances at angular frequency w: g + jwC, and a series R and C
+proc ::secda::loop::shunt {w g c} {
+    return [list [expr {double($g)}] [expr {$w * $c}]]
+}
+
+proc ::secda::loop::series_rc {w r c} {
+    if {$c == 0} {
+        return {0.0 0.0}
+    }
+    return [div {1.0 0.0} [list [expr {double($r)}] [expr {-1.0 / ($w * $c)}]]]
+}
+
+# A x = b for a small complex system, by Gaussian elimination with partial pivoting
+proc ::secda::loop::solve {matrix vector} {
+    set n [llength $vector]
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {[magnitude [lindex $matrix $i $k]] > [magnitude [lindex $matrix $pivot $k]]} {
+                set pivot $i
+            }
+        }
+        if {[magnitude [lindex $matrix $pivot $k]] == 0.0} {
+            error "loop: singular node equations"
+        }
+        if {$pivot != $k} {
+            set row [lindex $matrix $k]
+            lset matrix $k [lindex $matrix $pivot]
+            lset matrix $pivot $row
+            set value [lindex $vector $k]
+            lset vector $k [lindex $vector $pivot]
+            lset vector $pivot $value
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set factor [div [lindex $matrix $i $k] [lindex $matrix $k $k]]
+            for {set j $k} {$j < $n} {incr j} {
+                lset matrix $i $j [sub [lindex $matrix $i $j] [mul $factor [lindex $matrix $k $j]]]
+            }
+            lset vector $i [sub [lindex $vector $i] [mul $factor [lindex $vector $k]]]
+        }
+    }
+    set x [lrepeat $n {0.0 0.0}]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $vector $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set sum [sub $sum [mul [lindex $matrix $i $j] [lindex $x $j]]]
+        }
+        lset x $i [div $sum [lindex $matrix $i $i]]
+    }
+    return $x
+}
+
+# frequencies from f0 to f1 at a number of points a decade
+proc ::secda::loop::frequencies {f0 f1 {per_decade 200}} {
+    set count [expr {int(ceil(log10(double($f1) / $f0) * $per_decade))}]
+    set result {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend result [expr {$f0 * 10.0 ** (double($i) / $per_decade)}]
+    }
+    return $result
+}
+
+# phase in degrees along a response, unwrapped from the first point
+proc ::secda::loop::unwrapped {values} {
+    set result {}
+    set previous ""
+    set offset 0.0
+    foreach value $values {
+        set p [expr {[phase $value] * 180.0 / acos(-1)}]
+        if {$previous ne ""} {
+            while {$p + $offset - $previous > 180.0} {
+                set offset [expr {$offset - 360.0}]
+            }
+            while {$p + $offset - $previous < -180.0} {
+                set offset [expr {$offset + 360.0}]
+            }
+        }
+        set previous [expr {$p + $offset}]
+        lappend result $previous
+    }
+    return $result
+}
+
+# Phase margin and unity-gain frequency of a loop gain T, where the closed loop is T / (1 + T):
+# 180 degrees plus the phase where |T| first falls through 1, both interpolated in log frequency
+proc ::secda::loop::margin {freqs values} {
+    set phases [unwrapped $values]
+    set previous ""
+    foreach f $freqs value $values p $phases {
+        set db [expr {20.0 * log10([magnitude $value])}]
+        if {$previous ne "" && [lindex $previous 1] >= 0.0 && $db < 0.0} {
+            lassign $previous f0 db0 p0
+            set t [expr {$db0 / ($db0 - $db)}]
+            set ugf [expr {$f0 * ($f / $f0) ** $t}]
+            set crossing [expr {$p0 + $t * ($p - $p0)}]
+            # the phase at low frequency is near 0 or a multiple of -360
+            set start [lindex $phases 0]
+            set turns [expr {round($start / 360.0)}]
+            return [dict create pm_deg [expr {180.0 + $crossing - 360.0 * $turns}] ugf [expr {double($ugf)}]]
+        }
+        set previous [list $f $db $p]
+    }
+    error "loop gain never falls through 0 dB between [lindex $freqs 0] and [lindex $freqs end] Hz"
+}
+
+# Closed-loop figures of a response H: gain at a frequency (dB), the -3 dB frequency below the
+# lowest-frequency gain, and the peak above the lowest-frequency gain (dB, 0 when monotone)
+proc ::secda::loop::response {freqs values at} {
+    set low [expr {20.0 * log10([magnitude [lindex $values 0]])}]
+    set peak 0.0
+    set bandwidth ""
+    set gain ""
+    set previous ""
+    foreach f $freqs value $values {
+        set db [expr {20.0 * log10([magnitude $value])}]
+        set peak [expr {max($peak, $db - $low)}]
+        if {$previous ne ""} {
+            lassign $previous f0 db0
+            if {$gain eq "" && $f0 <= $at && $f >= $at} {
+                set t [expr {log($at / $f0) / log($f / $f0)}]
+                set gain [expr {$db0 + $t * ($db - $db0)}]
+            }
+            if {$bandwidth eq "" && $db0 >= $low - 3.0 && $db < $low - 3.0} {
+                set t [expr {($db0 - ($low - 3.0)) / ($db0 - $db)}]
+                set bandwidth [expr {$f0 * ($f / $f0) ** $t}]
+            }
+        }
+        set previous [list $f $db]
+    }
+    if {$gain eq ""} {
+        error "response: $at Hz lies outside the sweep"
+    }
+    if {$bandwidth eq ""} {
+        error "response: the gain never falls 3 dB below its low-frequency value"
+    }
+    return [dict create gain_db $gain bw [expr {double($bandwidth)}] peak_db $peak]
+}
+
+# Differential half of the buffer in differential voltages. Keys:
+#   gm0 (the cells' d(i_outp - i_outn)/dvd), g1 C1 (first-stage node to ground, without Cff),
+#   cff, cc rz (Miller branch), cgd (driver gate-drain), gm2 g2 C2 (output), rs cin (source
+#   resistance in each lead and the input capacitance of one lead; rs 0 for an ideal source)
+# Returns T (loop gain, feedback cell input driven alone) or H (closed loop vout / vsource), and
+# the cells' error (vin_cell - vout) / vsource for the distortion estimate.
+proc ::secda::loop::differential {stage what f} {
+    variable pi
+    dict with stage {}
+    set w [expr {2.0 * $pi * $f}]
+    set yxo [add [series_rc $w $rz $cc] [shunt $w 0 $cgd]]
+    set y1 [add [shunt $w $g1 [expr {$C1 + $cff}]] $yxo]
+    set y2 [add [shunt $w $g2 $C2] $yxo]
+    set ycell [list [expr {double($gm0)}] [expr {$w * $cff}]]
+    set zero {0.0 0.0}
+    set fb [expr {$what eq "loop" ? 0.0 : -$gm0}]
+    # unknowns: vin (cell input), vx, vout
+    if {$rs > 0} {
+        set row_in [list [shunt $w [expr {1.0 / $rs}] [expr {$cin + $cff}]] [list 0.0 [expr {$w * $cff}]] $zero]
+        set source [expr {$what eq "loop" ? 0.0 : 1.0 / $rs}]
+    } else {
+        set row_in [list {1.0 0.0} $zero $zero]
+        set source [expr {$what eq "loop" ? 0.0 : 1.0}]
+    }
+    set row_x [list $ycell $y1 [sub [list $fb 0.0] $yxo]]
+    set row_o [list $zero [sub [list $gm2 0.0] $yxo] $y2]
+    set drive [expr {$what eq "loop" ? $gm0 : 0.0}]
+    lassign [solve [list $row_in $row_x $row_o] [list [list $source 0.0] [list $drive 0.0] $zero]] vin vx vout
+    if {$what eq "loop"} {
+        return [mul {-1.0 0.0} $vout]
+    }
+    if {$what eq "error"} {
+        return [sub $vin $vout]
+    }
+    return $vout
+}
+
+# Common-mode loop, broken at the error amplifier's input. Keys:
+#   sense: rsense csense (each side), cs (sense node to ground, the amplifier and guard gates)
+#   amplifier: gma (its pair), pm (its mirror pole, Hz), ga ca (output node), rlag clag
+#   gms (steered load gm, each side), g1 C1 cc rz cgd gm2 g2 C2 as in the differential model
+proc ::secda::loop::common {stage f} {
+    variable pi
+    dict with stage {}
+    set w [expr {2.0 * $pi * $f}]
+    set ys [shunt $w [expr {1.0 / $rsense}] $csense]
+    set ysense [shunt $w 0 $cs]
+    # sense node from the outputs, and the load it puts on each output
+    set divider [div [mul {2.0 0.0} $ys] [add [mul {2.0 0.0} $ys] $ysense]]
+    set half [shunt $w 0 [expr {$cs / 2.0}]]
+    set load [div [mul $ys $half] [add $ys $half]]
+    # amplifier output for 1 V at its input, with the mirror's pole and zero
+    set mirror [div {1.0 0.0} [list 1.0 [expr {$f / $pm}]]]
+    set current [mul [list [expr {-$gma / 2.0}] 0.0] [add {1.0 0.0} $mirror]]
+    set ya [add [shunt $w $ga $ca] [series_rc $w $rlag $clag]]
+    set va [div $current $ya]
+    # steered current into each first-stage node, then the second stage
+    set ix [mul [list [expr {-$gms}] 0.0] $va]
+    set yxo [add [series_rc $w $rz $cc] [shunt $w 0 $cgd]]
+    set y1 [add [shunt $w $g1 $C1] $yxo]
+    set y2 [add [add [shunt $w $g2 $C2] $yxo] $load]
+    lassign [solve [list [list $y1 [mul {-1.0 0.0} $yxo]] [list [sub [list $gm2 0.0] $yxo] $y2]] \
+        [list $ix {0.0 0.0}]] vx vout
+    return [mul {-1.0 0.0} [mul $divider $vout]]
+}
+
+proc ::secda::loop::sweep {script freqs} {
+    set values {}
+    foreach f $freqs {
+        lappend values [{*}$script $f]
+    }
+    return $values
+}

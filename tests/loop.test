@@ -1,0 +1,131 @@
+source [file join [file dirname [info script]] lib.tcl]
+
+set pi [expr {acos(-1)}]
+
+# T = A / ((1 + s/p1) (1 + s/p2)), |T| = 1 solved in closed form for w^2
+proc two_pole {a p1 p2 f} {
+    set s [list 0.0 [expr {2 * acos(-1) * $f}]]
+    set d1 [::secda::loop::add {1.0 0.0} [::secda::loop::mul $s [list [expr {1.0 / $p1}] 0.0]]]
+    set d2 [::secda::loop::add {1.0 0.0} [::secda::loop::mul $s [list [expr {1.0 / $p2}] 0.0]]]
+    return [::secda::loop::div [list $a 0.0] [::secda::loop::mul $d1 $d2]]
+}
+
+proc two_pole_margin {a p1 p2} {
+    # w^4 / (p1 p2)^2 + w^2 (1/p1^2 + 1/p2^2) + 1 - a^2 = 0
+    set qa [expr {1.0 / ($p1 * $p2) ** 2}]
+    set qb [expr {1.0 / $p1 ** 2 + 1.0 / $p2 ** 2}]
+    set qc [expr {1.0 - $a ** 2}]
+    set w [expr {sqrt((-$qb + sqrt($qb ** 2 - 4 * $qa * $qc)) / (2 * $qa))}]
+    set pm [expr {180.0 - (atan($w / $p1) + atan($w / $p2)) * 180.0 / acos(-1)}]
+    return [list [expr {$w / (2 * acos(-1))}] $pm]
+}
+
+test loop-margin-1 {two-pole loop: phase margin and crossing against the closed form} -body {
+    set p1 [expr {2 * $pi * 1e3}]
+    set p2 [expr {2 * $pi * 10e6}]
+    set freqs [::secda::loop::frequencies 10 1e9 40]
+    set result [::secda::loop::margin $freqs [lmap f $freqs {two_pole 1e4 $p1 $p2 $f}]]
+    lassign [two_pole_margin 1e4 $p1 $p2] ugf pm
+    list [expr {abs([dict get $result pm_deg] - $pm) < 0.5}] [expr {abs([dict get $result ugf] / $ugf - 1) < 0.01}] \
+        [format %.0f $pm]
+} -result {1 1 52}
+
+test loop-margin-2 {a loop that never crosses 0 dB is an error, not a margin} -body {
+    set freqs [::secda::loop::frequencies 10 1e6 40]
+    ::secda::loop::margin $freqs [lmap f $freqs {two_pole 1e6 1e3 1e9 $f}]
+} -returnCodes error -match glob -result {loop gain never falls through 0 dB*}
+
+test loop-margin-3 {a third pole takes phase: the margin falls by atan(ugf / p3)} -body {
+    set p1 [expr {2 * $pi * 1e3}]
+    set p2 [expr {2 * $pi * 10e6}]
+    set p3 [expr {2 * $pi * 200e6}]
+    set freqs [::secda::loop::frequencies 10 1e9 40]
+    set values [lmap f $freqs {::secda::loop::div [two_pole 1e4 $p1 $p2 $f] [list 1.0 [expr {2 * $pi * $f / $p3}]]}]
+    set two [::secda::loop::margin $freqs [lmap f $freqs {two_pole 1e4 $p1 $p2 $f}]]
+    set three [::secda::loop::margin $freqs $values]
+    set lost [expr {atan([dict get $three ugf] * 2 * $pi / $p3) * 180 / $pi}]
+    expr {[dict get $three pm_deg] < [dict get $two pm_deg] && abs([dict get $two pm_deg] - [dict get $three pm_deg] - $lost) < 1.5}
+} -result 1
+
+test loop-response-1 {first-order low-pass: -3 dB at the pole, gain at 3 MHz in closed form} -body {
+    set pole 20e6
+    set freqs [::secda::loop::frequencies 1e3 1e9 40]
+    set values [lmap f $freqs {::secda::loop::div {1.0 0.0} [list 1.0 [expr {$f / $pole}]]}]
+    set result [::secda::loop::response $freqs $values 3e6]
+    set gain [expr {-10 * log10(1 + (3e6 / $pole) ** 2)}]
+    list [expr {abs([dict get $result bw] / $pole - 1) < 0.005}] [expr {abs([dict get $result gain_db] - $gain) < 1e-3}] \
+        [format %.3f [dict get $result peak_db]]
+} -result {1 1 0.000}
+
+test loop-response-2 {second-order low-pass of Q 2: the peak against the closed form} -body {
+    set f0 50e6
+    set q 2.0
+    set freqs [::secda::loop::frequencies 1e3 1e9 200]
+    set values [lmap f $freqs {
+        set x [expr {$f / $f0}]
+        ::secda::loop::div {1.0 0.0} [list [expr {1 - $x ** 2}] [expr {$x / $q}]]
+    }]
+    set result [::secda::loop::response $freqs $values 3e6]
+    set peak [expr {20 * log10($q / sqrt(1 - 1 / (4 * $q ** 2)))}]
+    expr {abs([dict get $result peak_db] - $peak) < 0.01}
+} -result 1
+
+test loop-response-3 {a response that never falls 3 dB is an error} -body {
+    set freqs [::secda::loop::frequencies 1e3 1e6 40]
+    ::secda::loop::response $freqs [lmap f $freqs {list 1.0 0.0}] 3e3
+} -returnCodes error -match glob -result {response: the gain never falls*}
+
+# a two-stage Miller amplifier: DC loop gain, unity closed loop at DC, and the Miller integrator
+set stage [dict create gm0 200e-6 g1 2e-6 C1 1e-12 cff 0 cc 0.5e-12 rz 0 cgd 0 gm2 5e-3 g2 40e-6 C2 5e-12 rs 0 cin 0]
+
+test loop-differential-1 {low-frequency loop gain gm0 gm2 / (g1 g2), and T/(1+T) closed} -body {
+    set low [::secda::loop::differential $stage loop 1.0]
+    set closed [::secda::loop::differential $stage closed 1.0]
+    set dc [expr {200e-6 * 5e-3 / (2e-6 * 40e-6)}]
+    list [expr {abs([lindex $low 0] / $dc - 1) < 1e-3}] [expr {abs([::secda::loop::magnitude $closed] - $dc / (1 + $dc)) < 1e-6}]
+} -result {1 1}
+
+# gm0 / (2 pi f Cc) with the first-order terms of the output conductances kept
+test loop-differential-2 {between the poles the loop gain is gm0 gm2 / (2 pi f (Cc gm2 + g2 (C1 + Cc) + g1 (C2 + Cc)))} -body {
+    set value [::secda::loop::differential $stage loop 1e6]
+    set expected [expr {200e-6 * 5e-3 / (2 * acos(-1) * 1e6 * (0.5e-12 * 5e-3 + 40e-6 * 1.5e-12 + 2e-6 * 5.5e-12))}]
+    expr {abs([::secda::loop::magnitude $value] / $expected - 1) < 0.005}
+} -result 1
+
+test loop-differential-3 {Cff equal to Cc cancels the cells' Miller error at 3 MHz} -body {
+    set plain [::secda::loop::magnitude [::secda::loop::differential $stage error 3e6]]
+    set fed [::secda::loop::magnitude [::secda::loop::differential [dict replace $stage cff 0.5e-12] error 3e6]]
+    list [expr {$fed < $plain / 5}] [expr {abs($plain * 200e-6 / (2 * acos(-1) * 3e6 * 0.5e-12) - 1) < 0.05}]
+} -result {1 1}
+
+test loop-differential-4 {a source resistance in each lead makes an input pole at 1 / (2 pi Rs (Cin + Cff))} -body {
+    set source [dict replace $stage rs 5e3 cin 1e-12 cff 0 g2 1.0]
+    set freqs [::secda::loop::frequencies 1e3 1e9 100]
+    # with the output stage shorted the loop is slow; compare the input node alone
+    set pole [expr {1.0 / (2 * acos(-1) * 5e3 * 1e-12)}]
+    set at [::secda::loop::differential [dict replace $stage rs 5e3 cin 1e-12] closed $pole]
+    set ideal [::secda::loop::differential $stage closed $pole]
+    expr {abs([::secda::loop::magnitude $at] / [::secda::loop::magnitude $ideal] - sqrt(0.5)) < 0.05}
+} -result 1
+
+test loop-common-1 {common-mode loop: negative feedback, and the gain falls as the amplifier integrates} -body {
+    set cm [dict create rsense 1e6 csense 0.3e-12 cs 0.1e-12 gma 140e-6 pm 100e6 ga 0.6e-6 ca 50e-15 \
+        rlag 8.5e3 clag 7.5e-12 gms 50e-6 g1 2e-6 C1 1.5e-12 cc 0.5e-12 rz 0 cgd 0 gm2 5e-3 g2 40e-6 C2 5e-12]
+    set low [::secda::loop::common $cm 10.0]
+    set high [::secda::loop::common $cm 1e6]
+    list [expr {[lindex $low 0] > 0}] [expr {[::secda::loop::magnitude $low] > 100 * [::secda::loop::magnitude $high]}]
+} -result {1 1}
+
+test loop-solve-1 {complex elimination against a hand-solved pair} -body {
+    lassign [::secda::loop::solve {{{1 1} {2 0}} {{0 1} {1 -1}}} {{3 1} {1 0}}] x y
+    # check A x = b
+    set r1 [::secda::loop::add [::secda::loop::mul {1 1} $x] [::secda::loop::mul {2 0} $y]]
+    set r2 [::secda::loop::add [::secda::loop::mul {0 1} $x] [::secda::loop::mul {1 -1} $y]]
+    expr {abs([lindex $r1 0] - 3) < 1e-12 && abs([lindex $r1 1] - 1) < 1e-12 && abs([lindex $r2 0] - 1) < 1e-12 && abs([lindex $r2 1]) < 1e-12}
+} -result 1
+
+test loop-solve-2 {a singular system is an error} -body {
+    ::secda::loop::solve {{{1 0} {2 0}} {{2 0} {4 0}}} {{1 0} {2 0}}
+} -returnCodes error -result {loop: singular node equations}
+
+cleanupTests
