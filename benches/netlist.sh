@@ -21,6 +21,10 @@ check_symbols() {
     if grep -q 'IS MISSING' "$1"; then
         fail "$1 has missing symbols: $(grep 'IS MISSING' "$1" | tr -s ' ')"
     fi
+    # xschem writes a lone ? where a tcleval failed, such as a measure of a missing fragment
+    if grep -qx '?' "$1"; then
+        fail "$1 has a failed tcleval (a line that reads ?), see the log beside it"
+    fi
 }
 
 netlist_block() {

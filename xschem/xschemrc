@@ -2,3 +2,4 @@
 set env(PDK) ihp-sg13g2
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+source [file join [file dirname [file normalize [info script]]] measure.tcl]

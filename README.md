@@ -39,6 +39,21 @@ The sizing of `gm_cell` runs the solver at the pad buffer's seven corners, so `m
 
 The deck's `.param itail` holds the tt current, which setsizes writes from the `itail` entry of the sizes. A corner's own current must come after it, as `signoff sim` appends a corner's params, because the last `.param` wins. The corners come from `signoff/gm_cell.corners.toml`, which `blocks/gm_cell/corners.tcl` generates from the sizes: the pad buffer's seven locked corners, each with the tail current that the cell's bias gives there. The rows are the cell's own, in `signoff/gm_cell.limits.toml`; no limits of the cell are locked. The two-cell deck prints an ngspice `Error:` line, which voids the run, when the loop leaves a residual above 10 uV or the input cell loses its gain. Its `m2_offset` parameter (0 by default) raises the threshold of M2 of the input cell through `delvto`, which is how `tests/gm_cell.test` plants the mismatch that it compares with the solver.
 
+## Bench measurements
+
+Measurements shared by the benches are written once, as ngspice control fragments in `benches/measure/NAME.ctl`. The project's `xschemrc` defines `measure NAME`, which returns a fragment's text, so a bench's code block splices it in at netlist time as `tcleval(... [measure ac_response] ...)` and the committed deck holds the whole measurement. xschem runs that value through `subst`, so the bench's own lines there write `\[` and `\$name` for a literal `[` or `$name`. A failed `tcleval` leaves a line reading `?`, and `benches/netlist.sh` refuses the netlist.
+
+| Fragment | The bench provides | Prints |
+|---|---|---|
+| `ac_response` | an AC plot with the complex closed-loop gain `h` for 1 V of differential input | `gain_3mhz_db`, `bw_mhz` (first frequency 3 dB below the lowest-frequency value), `peak_db` (0 for a monotone response) |
+| `tian` | one loop probe, and no other source with an AC value | nothing, it leaves the loop gain `t` in the current plot |
+| `loop_margin` | the complex loop gain `t`, closed loop T/(1+T) | `pm_deg`, `ugf_mhz` |
+| `settle` | a transient with the real vector `s` and, by `let`, `settle_target`, `settle_band` and `settle_from` (s) | `settle_us`, the last time outside the band less `settle_from` |
+
+The loop is broken by `tb/loop_probe.sym` at one net (the common-mode loop) or by `tb/loop_probe_pair.sym` at two nets driven in antiphase (the differential loop), with the drive pins on the side that drives the net. The probe netlists ideal sources of fixed names, which the `tian` fragment alters for its two AC runs (the voltage run, then the current run), so a bench holds one probe at most. The sweep is `dec 50 1 10g` unless the bench sets the variable `tian_sweep`.
+
+A fragment that cannot measure prints an ngspice `Error:` line, which voids the run: `loop_margin` when `|t|` never falls through 1 or `t` is not positive at the lowest frequency, `ac_response` when `|h|` never falls 3 dB within the sweep, and `settle` when `s` is still outside the band at the last time point. `tests/measure.test` runs each fragment on small networks in `tests/cases/` and compares it with the closed forms.
+
 ## Tools
 
 The build needs tclsh with tcllib, python3, ngspice, xschem, Magic, KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages and checks that the other tools are there.
@@ -54,7 +69,7 @@ The project is signed off with `signoff`, the sign-off tool that it needs beside
 | `blocks/BLOCK/` | the block's `.spec`, design procedure and prediction-check harness |
 | `xschem/` | block schematics and symbols, testbenches in `tb/` |
 | `layout/` | Magic Tcl layout scripts, `lib/`, and `checks/` with the matching check and its descriptions |
-| `benches/` | bench decks netlisted from `xschem/tb/`, with their generator |
+| `benches/` | bench decks netlisted from `xschem/tb/`, with their generator, and the measurement fragments in `measure/` |
 | `signoff/` | sign-off configurations, the locked limits copies and `pending` |
 | `tests/` | tcltest files, `cases/`, `faults/` |
 | `doc/` | design review table and the generated sizing records |
