@@ -3,7 +3,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
 
-BLOCKS := cmfb_amp gm_cell
+BLOCKS := cmfb_amp gm_cell padbuf
 LAYOUT_BLOCKS := cmfb_amp gm_cell
 SECDA := tclsh bin/secda
 SECDA_SOURCES := $(wildcard secda/*.tcl)
@@ -68,6 +68,10 @@ netlist: $(foreach b,$(BLOCKS),build/xschem/$(b).spice)
 
 build/xschem/%.spice: build/secda/%/schematic.stamp benches/netlist.sh
 	bash benches/netlist.sh block $*
+
+# The pad buffer's netlist and decks hold its transconductors and common-mode amplifier
+build/xschem/padbuf.spice build/secda/padbuf/benches.stamp: build/secda/gm_cell/schematic.stamp \
+	build/secda/cmfb_amp/schematic.stamp
 
 benches: $(foreach b,$(BLOCKS),build/secda/$(b)/benches.stamp)
 

@@ -117,11 +117,16 @@ proc ::secda::read_sizes {block} {
     return $sizes
 }
 
-# sizes into the xschem schematics, by xschem's own setprop
+# Sizes into the xschem schematics, by xschem's own setprop. A block drawn as BLOCK_core with
+# its loops closed in BLOCK.sch keeps its devices in the core schematic.
 proc ::secda::schematic {block} {
     read_sizes $block
     set sizes [file join build secda $block sizes.tcl]
-    set targets [list [file join xschem $block.sch] devices]
+    set schematic [file join xschem $block.sch]
+    if {[file exists [file join xschem ${block}_core.sch]]} {
+        set schematic [file join xschem ${block}_core.sch]
+    }
+    set targets [list $schematic devices]
     foreach bench [lsort [glob -nocomplain [file join xschem tb ${block}_*.sch]]] {
         lappend targets $bench bench
     }

@@ -162,7 +162,7 @@ proc main {} {
 
     if {$sizes_part eq "devices"} {
         set drawn [file rootname [file tail [xschem get schname]]]
-        if {$drawn ne $sizes(block)} {
+        if {$drawn ni [list $sizes(block) $sizes(block)_core]} {
             fail "$sizes_file is for block $sizes(block), not $drawn"
         }
         dict for {name entry} $sizes(devices) {

@@ -2,7 +2,7 @@
 
 SECDA sizes analog blocks on IHP SG13G2 from a written specification. It builds gm/ID lookup tables from ngspice sweeps of the kit's `sg13_hv_nmos` and `sg13_hv_pmos`, runs each block's design procedure on them, records every design equation beside its result, writes the sizes into the block's xschem schematic with xschem's own `setprop`, and drives the Magic layout script of the block. It is a Tcl 8.6 package with a `secda` command (`bin/secda`).
 
-The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The second is `gm_cell`, the pad buffer's transconductor, sized from the transconductor study, drawn, laid out and signed off on its own with `signoff run signoff/gm_cell.toml`. The pad buffer itself is not built yet.
+The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The second is `gm_cell`, the pad buffer's transconductor, sized from the transconductor study, drawn, laid out and signed off on its own with `signoff run signoff/gm_cell.toml`. The pad buffer is drawn and has its testbenches, but its design procedure is not written yet.
 
 ## Commands
 
@@ -38,6 +38,21 @@ The sizing of `gm_cell` runs the solver at the pad buffer's seven corners, so `m
 | `gm_cell_twocell` | an input and a feedback cell closed by an ideal loop, swept in vin, then vout sampled at 64 points of a 1 V sine | `thd_pct`, `thd_db`, `gain_db`, `residual_uv` |
 
 The deck's `.param itail` holds the tt current, which setsizes writes from the `itail` entry of the sizes. A corner's own current must come after it, as `signoff sim` appends a corner's params, because the last `.param` wins. The corners come from `signoff/gm_cell.corners.toml`, which `blocks/gm_cell/corners.tcl` generates from the sizes: the pad buffer's seven locked corners, each with the tail current that the cell's bias gives there. The rows are the cell's own, in `signoff/gm_cell.limits.toml`; no limits of the cell are locked. The two-cell deck prints an ngspice `Error:` line, which voids the run, when the loop leaves a residual above 10 uV or the input cell loses its gain. Its `m2_offset` parameter (0 by default) raises the threshold of M2 of the input cell through `delvto`, which is how `tests/gm_cell.test` plants the mismatch that it compares with the solver.
+
+## Pad buffer
+
+`padbuf` is a differential difference amplifier. The input cell `XIN` and the feedback cell `XFB` (both `gm_cell`) meet at the first-stage nodes xp and xn, whose PMOS loads are partly fixed (ML1, ML2) and partly steered by `cmfb_amp` (MS1, MS2), and PMOS drivers with NMOS sinks drive the outputs. Every device is in `xschem/padbuf_core.sch`, which brings the feedback-cell inputs (fbp, fbn) and the common-mode amplifier input (cmin) out as ports, so a loop bench can break either loop. `xschem/padbuf.sch` is the core with fbp and fbn tied to the outputs and cmin to the sense node vcm. `secda schematic padbuf` writes the sizes into the core schematic, as it does for any block that has an `xschem/BLOCK_core.sch`.
+
+Every bench feeds 20 uA into ibias from vdd, holds vref and the input common mode at 1.65 V and loads each output with 5 pF.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `padbuf_op` | operating point, then a transient released from both outputs at 0 V | `idd_ma`, `vocm_err_mv` (the worse of the two), `vos_mv` |
+| `padbuf_ac` | closed-loop differential AC, 1 kHz to 1 GHz | `gain_3mhz_db`, `bw_mhz`, `peak_db` |
+| `padbuf_ac_rs` | the same through 5 kOhm in each input lead | `gain_3mhz_db`, `bw_mhz`, `peak_db` |
+| `padbuf_startup` | vdd ramp of 1 us, with the inputs and vref arriving with it and 1 us after it | `settle_us` (the worse of the two) |
+
+The second state is looked for with a transient rather than `.nodeset`, because `.nodeset` only seeds the first Newton step and can let the solver fall back to the usual state. `settle_us` counts from the end of the vdd ramp to the last time the output common mode is more than 20 mV from vref, and the deck prints an `Error:` line instead when it is still outside at the end of the run. The decks hold their own copies of `padbuf_core`, `gm_cell` and `cmfb_amp`. `signoff` drops only the copy of `padbuf`, and ngspice ignores the other copies with a redefinition warning, because the netlist of the cell comes first.
 
 ## Tools
 
