@@ -10,8 +10,8 @@ namespace eval ::secda::check {
 # xdut, and the subcircuits of other blocks inside it, which their own checks cover. A harness
 # may define check_scope to return such a dict.
 proc ::secda::check::scope {block} {
-    if {[llength [info procs ::check_scope]]} {
-        return [dict merge [dict create subckt $block path "" skip {}] [::check_scope]]
+    if {[llength [info procs ::secda::check::check_scope]]} {
+        return [dict merge [dict create subckt $block path "" skip {}] [::secda::check::check_scope]]
     }
     return [dict create subckt $block path "" skip {}]
 }
@@ -129,7 +129,7 @@ proc ::secda::check::predict {sizes} {
 proc ::secda::check::run {block} {
     set sizes [::secda::read_sizes $block]
     set netlist [file join build xschem $block.spice]
-    catch {rename ::check_scope {}}
+    catch {rename ::secda::check::check_scope {}}
     source [file join blocks $block harness.tcl]
     set where [scope $block]
     set problems [presence [dict get $sizes devices] [::secda::netlist::devices $netlist [dict get $where subckt] [dict get $where skip]]]

@@ -225,8 +225,11 @@ proc ::secda::loop::differential {stage what f} {
 # Common-mode loop, broken at the error amplifier's input. Keys:
 #   sense: rsense csense (each side), cs (sense node to ground, the amplifier and guard gates)
 #   amplifier: gma (its pair), pm (its mirror pole, Hz), ga ca (output node), rlag clag
-#   gms (steered load gm, each side), g1 C1 cc rz cgd gm2 g2 C2 as in the differential model
-proc ::secda::loop::common {stage f} {
+#   gms (steered load gm, each side), gfb (current the feedback cell draws from each first-stage
+#   node per volt of output common mode, through its tails' output conductance; 0 for none),
+#   g1 C1 cc rz cgd gm2 g2 C2 as in the differential model
+# With inner, the loop through the feedback cell alone (cmfb path cut) is returned instead.
+proc ::secda::loop::common {stage f {inner 0}} {
     variable pi
     dict with stage {}
     set w [expr {2.0 * $pi * $f}]
@@ -246,7 +249,14 @@ proc ::secda::loop::common {stage f} {
     set yxo [add [series_rc $w $rz $cc] [shunt $w 0 $cgd]]
     set y1 [add [shunt $w $g1 $C1] $yxo]
     set y2 [add [add [shunt $w $g2 $C2] $yxo] $load]
-    lassign [solve [list [list $y1 [mul {-1.0 0.0} $yxo]] [list [sub [list $gm2 0.0] $yxo] $y2]] \
+    set feedback [sub [list $gfb 0.0] $yxo]
+    if {$inner} {
+        # the feedback cell's draw driven by a unit output, the output left free
+        lassign [solve [list [list $y1 [mul {-1.0 0.0} $yxo]] [list [sub [list $gm2 0.0] $yxo] $y2]] \
+            [list [list [expr {-$gfb}] 0.0] {0.0 0.0}]] vx vout
+        return $vout
+    }
+    lassign [solve [list [list $y1 $feedback] [list [sub [list $gm2 0.0] $yxo] $y2]] \
         [list $ix {0.0 0.0}]] vx vout
     return [mul {-1.0 0.0} [mul $divider $vout]]
 }

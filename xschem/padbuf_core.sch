@@ -10,7 +10,7 @@ T {padbuf_core: pad buffer with its feedback and common-mode sense inputs brough
 T {Sizes come from SECDA (xschem/setsizes.tcl), do not edit them here} 0 -960 0 0 0.25 0.25 {}
 T {bias} 300 -900 0 0 0.3 0.3 {}
 T {input and feedback transconductors, common-mode amplifier} 300 -480 0 0 0.3 0.3 {}
-T {first-stage loads, fixed and steered} 300 -220 0 0 0.3 0.3 {}
+T {first-stage loads: halves gated by xp and xn, so they load the common mode only, and the steered loads} 300 -220 0 0 0.3 0.3 {}
 T {output drivers and sinks} 300 20 0 0 0.3 0.3 {}
 T {Miller compensation and feedforward} 840 20 0 0 0.3 0.3 {}
 T {common-mode sense} 300 420 0 0 0.3 0.3 {}
@@ -83,16 +83,28 @@ N 980 -360 1000 -360 {lab=vbc}
 N 1160 -380 1180 -380 {lab=cmo}
 N 1080 -460 1080 -440 {lab=vdd}
 N 1080 -320 1080 -300 {lab=vss}
-N 320 -120 340 -120 {lab=vbp}
+N 1760 -120 1780 -120 {lab=xn}
+N 1820 -150 1840 -150 {lab=vdd}
+N 1840 -150 1860 -150 {lab=vdd}
+N 1820 -90 1860 -90 {lab=xn}
+N 1820 -120 1840 -120 {lab=vdd}
+N 1840 -150 1840 -120 {lab=vdd}
+N 2000 -120 2020 -120 {lab=xp}
+N 2060 -150 2080 -150 {lab=vdd}
+N 2080 -150 2100 -150 {lab=vdd}
+N 2060 -90 2100 -90 {lab=xn}
+N 2060 -120 2080 -120 {lab=vdd}
+N 2080 -150 2080 -120 {lab=vdd}
+N 320 -120 340 -120 {lab=xp}
 N 380 -150 400 -150 {lab=vdd}
 N 400 -150 420 -150 {lab=vdd}
 N 380 -90 420 -90 {lab=xp}
 N 380 -120 400 -120 {lab=vdd}
 N 400 -150 400 -120 {lab=vdd}
-N 560 -120 580 -120 {lab=vbp}
+N 560 -120 580 -120 {lab=xn}
 N 620 -150 640 -150 {lab=vdd}
 N 640 -150 660 -150 {lab=vdd}
-N 620 -90 660 -90 {lab=xn}
+N 620 -90 660 -90 {lab=xp}
 N 620 -120 640 -120 {lab=vdd}
 N 640 -150 640 -120 {lab=vdd}
 N 800 -120 820 -120 {lab=cmo}
@@ -193,8 +205,8 @@ C {iopin.sym} 40 -580 0 1 {name=p11 lab=vdd}
 C {iopin.sym} 40 -550 0 1 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -760 0 0 {name=MB2
 l=1u
-w=10u
-ng=2
+w=12.45u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -205,8 +217,8 @@ C {lab_pin.sym} 420 -730 0 1 {name=p15 lab=vbt}
 C {lab_pin.sym} 400 -760 0 1 {name=p16 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -600 0 0 {name=MB1
 l=3u
-w=211u
-ng=42
+w=240u
+ng=48
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -216,8 +228,8 @@ C {lab_pin.sym} 420 -630 0 1 {name=p18 lab=vbt}
 C {lab_pin.sym} 420 -570 0 1 {name=p19 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -760 0 0 {name=MB4
 l=1u
-w=10u
-ng=2
+w=12.45u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -228,8 +240,8 @@ C {lab_pin.sym} 660 -730 0 1 {name=p22 lab=nl}
 C {lab_pin.sym} 640 -760 0 1 {name=p23 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -600 0 0 {name=MB3
 l=3u
-w=211u
-ng=42
+w=240u
+ng=48
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -239,8 +251,8 @@ C {lab_pin.sym} 660 -630 0 1 {name=p25 lab=nl}
 C {lab_pin.sym} 660 -570 0 1 {name=p26 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -760 0 0 {name=MB5
 l=2u
-w=4u
-ng=1
+w=54.45u
+ng=11
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -250,8 +262,8 @@ C {lab_pin.sym} 900 -790 0 1 {name=p28 lab=vdd}
 C {lab_pin.sym} 900 -730 0 1 {name=p29 lab=vbp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -760 0 0 {name=MB6
 l=2u
-w=4u
-ng=1
+w=54.45u
+ng=11
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -272,8 +284,8 @@ C {lab_pin.sym} 1140 -630 0 1 {name=p34 lab=vbc}
 C {lab_pin.sym} 1140 -570 0 1 {name=p35 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -760 0 0 {name=MB8
 l=2u
-w=4u
-ng=1
+w=27.3u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -283,7 +295,7 @@ C {lab_pin.sym} 1380 -790 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 1380 -730 0 1 {name=p38 lab=vbs}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -600 0 0 {name=MB9
 l=1u
-w=2.67u
+w=3.6u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -314,31 +326,31 @@ C {lab_pin.sym} 1180 -380 0 1 {name=p57 lab=cmo}
 C {lab_pin.sym} 1080 -460 0 1 {name=p58 lab=vdd}
 C {lab_pin.sym} 1080 -300 0 1 {name=p59 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 -120 0 0 {name=ML1
-l=2u
-w=40u
-ng=4
+l=0.45u
+w=51.15u
+ng=11
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -120 0 0 {name=p60 lab=vbp}
+C {lab_pin.sym} 320 -120 0 0 {name=p60 lab=xp}
 C {lab_pin.sym} 420 -150 0 1 {name=p61 lab=vdd}
 C {lab_pin.sym} 420 -90 0 1 {name=p62 lab=xp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -120 0 0 {name=ML2
-l=2u
-w=40u
-ng=4
+l=0.45u
+w=51.15u
+ng=11
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 560 -120 0 0 {name=p63 lab=vbp}
+C {lab_pin.sym} 560 -120 0 0 {name=p63 lab=xn}
 C {lab_pin.sym} 660 -150 0 1 {name=p64 lab=vdd}
-C {lab_pin.sym} 660 -90 0 1 {name=p65 lab=xn}
+C {lab_pin.sym} 660 -90 0 1 {name=p65 lab=xp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -120 0 0 {name=MS1
-l=4u
-w=8u
-ng=1
+l=2u
+w=27.3u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -347,9 +359,9 @@ C {lab_pin.sym} 800 -120 0 0 {name=p66 lab=cmo}
 C {lab_pin.sym} 900 -150 0 1 {name=p67 lab=vdd}
 C {lab_pin.sym} 900 -90 0 1 {name=p68 lab=xp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -120 0 0 {name=MS2
-l=4u
-w=8u
-ng=1
+l=2u
+w=27.3u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -359,8 +371,8 @@ C {lab_pin.sym} 1140 -150 0 1 {name=p70 lab=vdd}
 C {lab_pin.sym} 1140 -90 0 1 {name=p71 lab=xn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 120 0 0 {name=MD1
 l=0.45u
-w=300u
-ng=30
+w=222.75u
+ng=45
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -370,8 +382,8 @@ C {lab_pin.sym} 420 90 0 1 {name=p73 lab=vdd}
 C {lab_pin.sym} 420 150 0 1 {name=p74 lab=voutp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 120 0 0 {name=MD2
 l=0.45u
-w=300u
-ng=30
+w=222.75u
+ng=45
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -381,8 +393,8 @@ C {lab_pin.sym} 660 90 0 1 {name=p76 lab=vdd}
 C {lab_pin.sym} 660 150 0 1 {name=p77 lab=voutn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 280 0 0 {name=MK1
 l=1u
-w=60u
-ng=6
+w=143.55u
+ng=29
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -392,8 +404,8 @@ C {lab_pin.sym} 420 250 0 1 {name=p79 lab=voutp}
 C {lab_pin.sym} 420 310 0 1 {name=p80 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 280 0 0 {name=MK2
 l=1u
-w=60u
-ng=6
+w=143.55u
+ng=29
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -403,7 +415,7 @@ C {lab_pin.sym} 660 250 0 1 {name=p82 lab=voutn}
 C {lab_pin.sym} 660 310 0 1 {name=p83 lab=vss}
 C {sg13g2_pr/rppd.sym} 880 130 0 0 {name=RZ1
 w=1e-6
-l=5.53e-6
+l=21.61e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -414,15 +426,15 @@ C {lab_pin.sym} 880 80 0 1 {name=p84 lab=xp}
 C {lab_pin.sym} 880 180 0 1 {name=p85 lab=zp}
 C {sg13g2_pr/cap_cmim.sym} 880 230 0 0 {name=CC1
 model=cap_cmim
-w=18e-6
-l=18e-6
+w=28.05e-6
+l=28.05e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 880 280 0 1 {name=p86 lab=voutp}
 C {sg13g2_pr/rppd.sym} 1040 130 0 0 {name=RZ2
 w=1e-6
-l=5.53e-6
+l=21.61e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -433,16 +445,16 @@ C {lab_pin.sym} 1040 80 0 1 {name=p87 lab=xn}
 C {lab_pin.sym} 1040 180 0 1 {name=p88 lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 1040 230 0 0 {name=CC2
 model=cap_cmim
-w=18e-6
-l=18e-6
+w=28.05e-6
+l=28.05e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1040 280 0 1 {name=p89 lab=voutn}
 C {sg13g2_pr/cap_cmim.sym} 1200 180 0 0 {name=CF1
 model=cap_cmim
-w=17.05e-6
-l=17.05e-6
+w=28.05e-6
+l=28.05e-6
 m=1
 spiceprefix=X
 }
@@ -450,8 +462,8 @@ C {lab_pin.sym} 1200 130 0 1 {name=p90 lab=vinn}
 C {lab_pin.sym} 1200 230 0 1 {name=p91 lab=xp}
 C {sg13g2_pr/cap_cmim.sym} 1360 180 0 0 {name=CF2
 model=cap_cmim
-w=17.05e-6
-l=17.05e-6
+w=28.05e-6
+l=28.05e-6
 m=1
 spiceprefix=X
 }
@@ -460,7 +472,7 @@ C {lab_pin.sym} 1360 230 0 1 {name=p93 lab=xn}
 C {lab_pin.sym} 360 470 0 1 {name=p94 lab=voutp}
 C {sg13g2_pr/rppd.sym} 360 520 0 0 {name=RS1
 w=0.5e-6
-l=486.27e-6
+l=248.92e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -470,7 +482,7 @@ m=1
 C {lab_pin.sym} 360 560 0 1 {name=p95 lab=sp1}
 C {sg13g2_pr/rppd.sym} 360 600 0 0 {name=RS2
 w=0.5e-6
-l=486.27e-6
+l=248.92e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -480,7 +492,7 @@ m=1
 C {lab_pin.sym} 360 640 0 1 {name=p96 lab=sp2}
 C {sg13g2_pr/rppd.sym} 360 680 0 0 {name=RS3
 w=0.5e-6
-l=486.27e-6
+l=248.92e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -490,7 +502,7 @@ m=1
 C {lab_pin.sym} 360 720 0 1 {name=p97 lab=sp3}
 C {sg13g2_pr/rppd.sym} 360 760 0 0 {name=RS4
 w=0.5e-6
-l=486.27e-6
+l=248.92e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -501,7 +513,7 @@ C {lab_pin.sym} 360 810 0 1 {name=p98 lab=vcm}
 C {lab_pin.sym} 600 470 0 1 {name=p99 lab=voutn}
 C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=RS5
 w=0.5e-6
-l=486.27e-6
+l=248.92e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -511,7 +523,7 @@ m=1
 C {lab_pin.sym} 600 560 0 1 {name=p100 lab=sn1}
 C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RS6
 w=0.5e-6
-l=486.27e-6
+l=248.92e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -521,7 +533,7 @@ m=1
 C {lab_pin.sym} 600 640 0 1 {name=p101 lab=sn2}
 C {sg13g2_pr/rppd.sym} 600 680 0 0 {name=RS7
 w=0.5e-6
-l=486.27e-6
+l=248.92e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -531,7 +543,7 @@ m=1
 C {lab_pin.sym} 600 720 0 1 {name=p102 lab=sn3}
 C {sg13g2_pr/rppd.sym} 600 760 0 0 {name=RS8
 w=0.5e-6
-l=486.27e-6
+l=248.92e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -559,7 +571,7 @@ C {lab_pin.sym} 1000 590 0 1 {name=p106 lab=voutn}
 C {lab_pin.sym} 1000 690 0 1 {name=p107 lab=vcm}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 520 0 0 {name=MG4
 l=2u
-w=1u
+w=2.7u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -569,8 +581,8 @@ C {lab_pin.sym} 1200 520 0 0 {name=p108 lab=vbp}
 C {lab_pin.sym} 1300 490 0 1 {name=p109 lab=vdd}
 C {lab_pin.sym} 1300 550 0 1 {name=p110 lab=gs}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 680 0 0 {name=MG3
-l=4u
-w=1u
+l=8u
+w=0.45u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -601,3 +613,25 @@ spiceprefix=X
 C {lab_pin.sym} 1440 680 0 0 {name=p117 lab=gs}
 C {lab_pin.sym} 1540 650 0 1 {name=p118 lab=xn}
 C {lab_pin.sym} 1540 710 0 1 {name=p119 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -120 0 0 {name=ML3
+l=0.45u
+w=51.15u
+ng=11
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1760 -120 0 0 {name=p120 lab=xn}
+C {lab_pin.sym} 1860 -150 0 1 {name=p121 lab=vdd}
+C {lab_pin.sym} 1860 -90 0 1 {name=p122 lab=xn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -120 0 0 {name=ML4
+l=0.45u
+w=51.15u
+ng=11
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2000 -120 0 0 {name=p123 lab=xp}
+C {lab_pin.sym} 2100 -150 0 1 {name=p124 lab=vdd}
+C {lab_pin.sym} 2100 -90 0 1 {name=p125 lab=xn}

@@ -10,8 +10,8 @@ proc harness {sizes} {
         "Vss vss 0 0" \
         "Vinp vinp 0 $vcm" \
         "Vinn vinn 0 $vcm" \
-        "Vref vref 0 [dict get $bench vref]" \
-        "Ibias vdd ibias [dict get $bench ibias]" \
+        "Vref vref 0 $vcm" \
+        "Ibias vdd ibias [dict get $bench iref]" \
         "Cloadp voutp vss [dict get $bench cload]" \
         "Cloadn voutn vss [dict get $bench cload]" \
         "Xdut vinp vinn voutp voutn vref ibias vdd vss padbuf"]

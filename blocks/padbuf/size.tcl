@@ -1,7 +1,8 @@
 # Design procedure of the pad buffer
 #
 # The input cell XIN and the feedback cell XFB (gm_cell) sink their currents at xp and xn, where
-# fixed PMOS loads ML1, ML2 and steered loads MS1, MS2 (gates on cmfb_amp's output) supply them.
+# loads ML1 to ML4 (halves gated by xp and by xn, so they set the common mode of both nodes and
+# leave the difference alone) and steered loads MS1, MS2 (gates on cmfb_amp's output) supply them.
 # The drivers MD1, MD2 with sinks MK1, MK2 make the outputs; RZ and CC split the poles, CF feeds
 # the input forward to the opposite first-stage node. The sense string RS with CS gives vcm.
 
@@ -164,6 +165,25 @@ proc cell_figures {itail} {
     return $cell_cache($itail)
 }
 
+# the sink leg: MB8 at the PMOS diode's VSG into the diode MB9, and the sinks at the output
+# common mode
+proc sink_op {design corner vsg_b5} {
+    variable vref
+    lassign [tables $corner] nmos pmos
+    dict with design {}
+    set vdd [dict get $corner vdd]
+    set vbs 0.8
+    for {set step 0} {$step < 30} {incr step} {
+        set i_sd [dict get [::secda::mos::op $pmos $w_b8 $l_bias $vsg_b5 [expr {$vdd - $vbs}] 0] id]
+        set next [vgs_of $nmos $w_b9 $i_sd $l_sink 0 diode]
+        if {abs($next - $vbs) < 1e-6} {
+            break
+        }
+        set vbs $next
+    }
+    return [list $vbs $i_sd [device_op $nmos $w_sink $l_sink $vbs $vref 0]]
+}
+
 # DC operating point of every branch at one corner, for one design
 proc operating_point {design corner} {
     variable cell
@@ -194,25 +214,16 @@ proc operating_point {design corner} {
         }
         set nl $next
     }
-    set vsg_b5 [vgs_of $pmos $w_b5 $i_leg $l_load 0 diode]
+    set vsg_b5 [vgs_of $pmos $w_b5 $i_leg $l_bias 0 diode]
     set vbp [expr {$vdd - $vsg_b5}]
     dict set point MB3 [device_op $nmos $w_b3 $l_tail $vbt $nl 0]
     dict set point MB4 [device_op $nmos $w_b4 $l_cascode [expr {$vcn - $nl}] [expr {$vbp - $nl}] $nl]
-    dict set point MB5 [device_op $pmos $w_b5 $l_load $vsg_b5 $vsg_b5 0]
+    dict set point MB5 [device_op $pmos $w_b5 $l_bias $vsg_b5 $vsg_b5 0]
 
     # sinks from the diode MB9 fed by MB8, at the output common mode
-    set vbs 0.8
-    for {set step 0} {$step < 30} {incr step} {
-        set i_sd [dict get [::secda::mos::op $pmos $w_b8 $l_load $vsg_b5 [expr {$vdd - $vbs}] 0] id]
-        set next [vgs_of $nmos $w_b9 $i_sd $l_sink 0 diode]
-        if {abs($next - $vbs) < 1e-6} {
-            break
-        }
-        set vbs $next
-    }
-    dict set point MB8 [device_op $pmos $w_b8 $l_load $vsg_b5 [expr {$vdd - $vbs}] 0]
+    lassign [sink_op $design $corner $vsg_b5] vbs i_sd sink
+    dict set point MB8 [device_op $pmos $w_b8 $l_bias $vsg_b5 [expr {$vdd - $vbs}] 0]
     dict set point MB9 [device_op $nmos $w_b9 $l_sink $vbs $vbs 0]
-    set sink [device_op $nmos $w_sink $l_sink $vbs $vref 0]
     set i_out [dict get $sink id]
 
     # drivers carry the sink current at the output common mode
@@ -228,7 +239,7 @@ proc operating_point {design corner} {
     set tail [dict get $center t id]
 
     # fixed loads at vbp; the steered loads carry the rest of two tails
-    set fixed [device_op $pmos $w_load $l_load $vsg_b5 $vsg_d 0]
+    set fixed [device_op $pmos $w_load $l_load $vsg_d $vsg_d 0]
     set i_steer [expr {2.0 * $tail - [dict get $fixed id]}]
     if {$i_steer <= 0} {
         return [dict create failure [format "fixed loads out-source two tails by %.3g uA at %s" \
@@ -244,14 +255,14 @@ proc operating_point {design corner} {
     set l_a5 [dict get $amp M5 l]
     set vbc 0.8
     for {set step 0} {$step < 30} {incr step} {
-        set i_cm [dict get [::secda::mos::op $pmos $w_b6 $l_load $vsg_b5 [expr {$vdd - $vbc}] 0] id]
+        set i_cm [dict get [::secda::mos::op $pmos $w_b6 $l_bias $vsg_b5 [expr {$vdd - $vbc}] 0] id]
         set next [vgs_of $nmos $w_a5 $i_cm $l_a5 0 diode]
         if {abs($next - $vbc) < 1e-6} {
             break
         }
         set vbc $next
     }
-    dict set point MB6 [device_op $pmos $w_b6 $l_load $vsg_b5 [expr {$vdd - $vbc}] 0]
+    dict set point MB6 [device_op $pmos $w_b6 $l_bias $vsg_b5 [expr {$vdd - $vbc}] 0]
     dict set point MB7 [device_op $nmos $w_a5 $l_a5 $vbc $vbc 0]
 
     # error amplifier at vcm = vref, its output at cmo
@@ -279,11 +290,12 @@ proc operating_point {design corner} {
     # start-up guard: sensor MG3 at vcm = vref, pull-up MG4 from vbp, switches MG1, MG2 off
     set gs [guard_node $design $corner $vsg_b5 $vref]
     dict set point MG3 [device_op $nmos $w_sensor $l_sensor $vref $gs 0]
-    dict set point MG4 [device_op $pmos $w_pull $l_load $vsg_b5 [expr {$vdd - $gs}] 0]
+    dict set point MG4 [device_op $pmos $w_pull $l_bias $vsg_b5 [expr {$vdd - $gs}] 0]
     set switch [device_op $nmos $w_switch $l_switch $gs $xp 0]
 
-    foreach name {ML1 ML2} {
-        dict set point $name $fixed
+    set half [device_op $pmos [expr {$w_load / 2.0}] $l_load $vsg_d $vsg_d 0]
+    foreach name {ML1 ML2 ML3 ML4} {
+        dict set point $name $half
     }
     foreach name {MS1 MS2} {
         dict set point $name $steered
@@ -315,7 +327,7 @@ proc guard_node {design corner vsg vcm_value} {
     for {set step 0} {$step < 40} {incr step} {
         set middle [expr {($low + $high) / 2}]
         set down [dict get [::secda::mos::op $nmos $w_sensor $l_sensor $vcm_value $middle 0] id]
-        set up [dict get [::secda::mos::op $pmos $w_pull $l_load $vsg [expr {$vdd - $middle}] 0] id]
+        set up [dict get [::secda::mos::op $pmos $w_pull $l_bias $vsg [expr {$vdd - $middle}] 0] id]
         if {$down > $up} {
             set high $middle
         } else {
@@ -360,14 +372,19 @@ proc stage {design corner op} {
             + [dict get $here cgdol]}]
     }
 
-    set load [dict get $devices ML1]
+    # the feedback cell's tails follow the output common mode through their common source
+    set dvs_cm [expr {([dict get $w a] * [dict get $w gm] + [dict get $n a] * [dict get $n gm]) /
+        ([dict get $w a] * [dict get $w gs] + [dict get $n a] * [dict get $n gs] + [dict get $t gds])}]
+    set gfb [expr {[dict get $t gds] * $dvs_cm}]
+
+    set load [device_op $pmos $w_load $l_load [dict get $op devices ML1 vgs] [dict get $op devices ML1 vds] 0]
     set steer [dict get $devices MS1]
     set driver [dict get $devices MD1]
     set sink [dict get $devices MK1]
     set switch [dict get $devices MG1]
     set c1 [expr {$c_cells + [drain_cap $pmos $load $w_load $l_load] + [drain_cap $pmos $steer $w_steer $l_steer]
         + [drain_cap $nmos $switch $w_switch $l_switch]
-        + [dict get $driver cgg] - [dict get $driver cgdol]}]
+        + [dict get $driver cgg] - [dict get $driver cgdol] + [dict get $load cgg]}]
     set g1 [expr {$g_cells + [dict get $load gds] + [dict get $steer gds] + [dict get $switch gds]}]
     set cgd [dict get $driver cgdol]
     variable junction
@@ -390,13 +407,14 @@ proc stage {design corner op} {
         rz [expr {$rz * $rscale}] cgd $cgd gm2 [dict get $driver gm] rs 0 cin $c_in]
     set differential [dict merge $common [dict create gm0 [expr {2.0 * [::secda::pair::response $center dvg_w 0.5 dvg_n -0.5]}] \
         g2 [expr {$g2_common + 1.0 / ($r_sense * $rscale)}] C2 [expr {$c2_common + $c_sense * $cscale}]]]
-    set cm [dict merge $common [dict create C1 [expr {$c1 + $cff * $cscale}] g2 $g2_common C2 $c2_common \
+    set cm [dict merge $common [dict create g1 [expr {$g1 + [dict get $load gm]}] C1 [expr {$c1 + $cff * $cscale}] \
+        g2 $g2_common C2 $c2_common \
         rsense [expr {$r_sense * $rscale}] csense [expr {$c_sense * $cscale}] \
         cs [expr {[dict get $amp M2 cgg] + [dict get $devices MG3 cgg]}] \
         gma [dict get $amp M2 gm] pm [expr {[dict get $amp M3 gm] / (2 * acos(-1) * $c_nd)}] \
         ga [expr {[dict get $amp M2 gds] + [dict get $amp M4 gds]}] ca $c_a \
         rlag [expr {[dict get $amp_figures R_lag] * $rscale}] clag [expr {[dict get $amp_figures C_lag] * $cscale}] \
-        gms [dict get $steer gm]]]
+        gms [dict get $steer gm] gfb $gfb]]
     return [dict create differential $differential common $cm rscale $rscale cscale $cscale c_in $c_in]
 }
 
@@ -435,8 +453,9 @@ proc design {itail i_out l_driver ff_ratio} {
     set l_steer [number $spec steered length]
     set i_steer [number $spec steered current]
     set i_fixed [expr {2.0 * $tail - $i_steer}]
-    set w_load [width_for $pmos [number $spec load gmid] $i_fixed $l_load 0 0.9]
-    set w_b5 [scaled $w_load [expr {$leg / $i_fixed}]]
+    set w_load [expr {2 * [width_for $pmos [number $spec load gmid] [expr {$i_fixed / 2}] $l_load 0 0.9]}]
+    set l_bias [number $spec bias pmos_length]
+    set w_b5 [width_for $pmos [number $spec bias pmos_gmid] $leg $l_bias 0 0.9]
     set w_b6 [scaled $w_b5 [expr {$ibias / $leg}]]
     set w_b8 [scaled $w_b5 [expr {$sink_leg / $leg}]]
 
@@ -450,7 +469,12 @@ proc design {itail i_out l_driver ff_ratio} {
     set l_sink [number $spec sink length]
     set w_sink [width_for $nmos [number $spec sink gmid] $i_out $l_sink 0 $vref]
     set w_b9 [scaled $w_sink [expr {$sink_leg / $i_out}]]
-    set w_driver [width_for $pmos [number $spec driver gmid] $i_out $l_driver 0 [expr {$vdd - $vref}]]
+    # the drivers carry I_out at the loads' VSG, which sets the first-stage common mode
+    set vsg_load [::secda::table::vgs_for_gmid $pmos [number $spec load gmid] $l_load 0 0.9]
+    set driver_density [::secda::table::value $pmos id_w $l_driver 0 [expr {$vdd - $vref}] $vsg_load]
+    set vsg_b5 [vgs_of $pmos $w_b5 $leg $l_bias 0 diode]
+    lassign [sink_op [dict create w_b8 $w_b8 l_bias $l_bias w_b9 $w_b9 l_sink $l_sink w_sink $w_sink] $typical $vsg_b5] - - sink
+    set w_driver [drawn [expr {[dict get $sink id] / $driver_density * 1e6}]]
 
     # guard: the sensor carries the pull-up current halfway between its on and off levels
     set pull_up [number $spec guard pull_up]
@@ -461,8 +485,8 @@ proc design {itail i_out l_driver ff_ratio} {
 
     return [dict create itail $itail i_out $i_out l_driver $l_driver ff_ratio $ff_ratio ibias $ibias \
         l_tail $l_tail w_b1 $w_b1 fingers_b1 $fingers_b1 l_cascode $l_cascode w_b2 $w_b2 w_b3 $w_b3 w_b4 $w_b4 \
-        l_load $l_load w_load $w_load w_b5 $w_b5 w_b6 $w_b6 w_b8 $w_b8 w_b9 $w_b9 l_sink $l_sink w_sink $w_sink \
-        w_driver $w_driver l_steer $l_steer w_steer $w_steer i_fixed $i_fixed vsg_a3 $vsg_a3 \
+        l_load $l_load l_bias $l_bias w_load $w_load w_b5 $w_b5 w_b6 $w_b6 w_b8 $w_b8 w_b9 $w_b9 l_sink $l_sink w_sink $w_sink \
+        w_driver $w_driver vsg_load $vsg_load l_steer $l_steer w_steer $w_steer i_fixed $i_fixed vsg_a3 $vsg_a3 \
         w_pull $w_pull l_sensor $l_sensor w_sensor $w_sensor trip $trip \
         w_switch [number $spec guard switch_width] l_switch [number $spec guard switch_length] \
         cc 0 rz 0 cff 0 r_sense 1e6 c_sense [number $spec sense cap]]
@@ -496,10 +520,11 @@ proc loop_figures {stage} {
     set common [::secda::loop::margin $margin_freqs \
         [::secda::loop::sweep [list ::secda::loop::common [dict get $stage common]] $margin_freqs]]
     set input_pole [expr {1.0 / (2 * acos(-1) * $rsource * ([dict get $differential cff] + [dict get $stage c_in]))}]
+    set inner [lindex [::secda::loop::common [dict get $stage common] 1.0 1] 0]
     return [dict create pm [dict get $loop pm_deg] ugf [dict get $loop ugf] gain [dict get $closed gain_db] \
         bw [dict get $closed bw] peak [dict get $closed peak_db] gain_rs [dict get $closed_rs gain_db] \
         bw_rs [dict get $closed_rs bw] peak_rs [dict get $closed_rs peak_db] error $error \
-        cm_pm [dict get $common pm_deg] cm_ugf [dict get $common ugf] input_pole $input_pole]
+        cm_pm [dict get $common pm_deg] cm_ugf [dict get $common ugf] input_pole $input_pole inner $inner]
 }
 
 # stages at every corner for a design whose passives are set
@@ -592,10 +617,11 @@ proc figures {design points stages} {
         # noise: the two cells and the four loads, input-referred through gm0
         set gm0 [dict get $stage differential gm0]
         set sum [expr {(1e-6 * [dict get $values noise_uv]) ** 2}]
-        foreach {device width length} [list ML1 [dict get $design w_load] [dict get $design l_load] \
-                MS1 [dict get $design w_steer] [dict get $design l_steer]] {
+        # two load halves and one steered load on each node
+        foreach {device count width length} [list ML1 2 [expr {[dict get $design w_load] / 2.0}] [dict get $design l_load] \
+                MS1 1 [dict get $design w_steer] [dict get $design l_steer]] {
             set drain [::secda::noise::drain [item $spec load model] [dict get $corner process] [dict get $corner temp] \
-                $length [dict get $point devices $device id] $width]
+                $length [expr {$count * [dict get $point devices $device id]}] [expr {$count * $width}]]
             set sum [expr {$sum + 2.0 * [dict get $drain integrated] / $gm0 ** 2}]
         }
 
@@ -636,7 +662,7 @@ proc bounds {design points figures} {
     variable swing_low
     variable swing_high
     variable swing_supply
-    set spans [dict create driver {} sink {} load {} steer {} amp_low {} amp_high {} guard_on {} guard_off {} input_pole {} tail {}]
+    set spans [dict create driver {} sink {} load {} steer {} amp_low {} amp_high {} guard_on {} guard_off {} input_pole {} tail {} inner {}]
     foreach corner $corners {
         set name [dict get $corner name]
         lassign [tables $corner] nmos pmos
@@ -671,6 +697,7 @@ proc bounds {design points figures} {
         dict lappend spans guard_off [expr {1e9 * $off}]
         dict lappend spans input_pole [expr {[dict get $figures $name input_pole] / [dict get $figures $name bw]}]
         dict lappend spans tail [dict get $figures $name tail_headroom]
+        dict lappend spans inner [dict get $figures $name inner]
     }
     set leak [expr {1e9 * [number $spec guard leak]}]
     return [dict create \
@@ -683,7 +710,8 @@ proc bounds {design points figures} {
         guard_on [::secda::search::bound guard_on [dict get $spans guard_on] min 2.0 ""] \
         guard_off [::secda::search::bound guard_off [dict get $spans guard_off] max $leak nA] \
         input_pole [::secda::search::bound input_pole [dict get $spans input_pole] min 5.0 ""] \
-        tail_headroom [::secda::search::bound tail_headroom [dict get $spans tail] min 0.0 V]]
+        tail_headroom [::secda::search::bound tail_headroom [dict get $spans tail] min 0.0 V] \
+        cm_inner_loop [::secda::search::bound cm_inner_loop [dict get $spans inner] max 0.5 ""]]
 }
 
 # figures of one corner set judged against the targets and own rows
@@ -739,7 +767,7 @@ proc points_of {design} {
     foreach corner $corners {
         set point [operating_point $design $corner]
         if {[dict exists $point failure]} {
-            return -code return [dict create failure [dict get $point failure]]
+            return [dict create failure [dict get $point failure]]
         }
         dict set points [dict get $corner name] $point
     }
@@ -820,13 +848,13 @@ foreach {name value} [list cc [dict get $design cc] cff [dict get $design cff] c
 }
 set devices [dict create]
 dict with design {
-    foreach {names model w l} [list {ML1 ML2} $pmos_model $w_load $l_load {MS1 MS2} $pmos_model $w_steer $l_steer \
+    foreach {names model w l} [list {ML1 ML2 ML3 ML4} $pmos_model [expr {$w_load / 2.0}] $l_load {MS1 MS2} $pmos_model $w_steer $l_steer \
             {MD1 MD2} $pmos_model $w_driver $l_driver {MK1 MK2} $nmos_model $w_sink $l_sink \
-            {MG1 MG2} $nmos_model $w_switch $l_switch MG3 $nmos_model $w_sensor $l_sensor MG4 $pmos_model $w_pull $l_load \
+            {MG1 MG2} $nmos_model $w_switch $l_switch MG3 $nmos_model $w_sensor $l_sensor MG4 $pmos_model $w_pull $l_bias \
             MB1 $nmos_model $w_b1 $l_tail MB2 $nmos_model $w_b2 $l_cascode MB3 $nmos_model $w_b3 $l_tail \
-            MB4 $nmos_model $w_b4 $l_cascode MB5 $pmos_model $w_b5 $l_load MB6 $pmos_model $w_b6 $l_load \
+            MB4 $nmos_model $w_b4 $l_cascode MB5 $pmos_model $w_b5 $l_bias MB6 $pmos_model $w_b6 $l_bias \
             MB7 $nmos_model [dict get $amp_sizes devices M5 w] [dict get $amp_sizes devices M5 l] \
-            MB8 $pmos_model $w_b8 $l_load MB9 $nmos_model $w_b9 $l_sink] {
+            MB8 $pmos_model $w_b8 $l_bias MB9 $nmos_model $w_b9 $l_sink] {
         foreach name $names {
             dict set devices $name [mos $model $w $l]
         }
@@ -875,11 +903,10 @@ set idd_tt [formula I_dd_tt {I_bias + I_leg + I_sink_leg + I_amp_bias + I_amp_ta
 
 # record: devices
 dict with design {
-    record W_driver "W = I_out / (ID/W at gm/ID [number $spec driver gmid]), L $l_driver um" {} $w_driver um
+    record W_driver "W = I_out / (ID/W at VSG_load = $vsg_load V), L $l_driver um" {} $w_driver um
     record W_sink "W = I_out / (ID/W at gm/ID [number $spec sink gmid]), L $l_sink um" {} $w_sink um
-    record W_load "W = I_fixed / (ID/W at gm/ID [number $spec load gmid]), L $l_load um" {} $w_load um
-    formula W_MB5 {W_load * I_leg / I_fixed} [list W_load $w_load I_leg [number $spec bias leg] I_fixed $i_fixed] um \
-        "the PMOS diode at the fixed loads' current density"
+    record W_load "W = I_fixed / (ID/W at gm/ID [number $spec load gmid]), L $l_load um, in four halves ML1 to ML4" {} $w_load um
+    record W_MB5 "W = I_leg / (ID/W at gm/ID [number $spec bias pmos_gmid]), L $l_bias um, the diode of vbp for MB6, MB8 and MG4" {} $w_b5 um
     record W_steer "W at which I_steered flows at the error amplifier's own VSG $vsg_a3 V, L $l_steer um" \
         [list I_steered [number $spec steered current]] $w_steer um
     record W_sensor "W at which the guard sensor carries the pull-up current at vcm = $trip V, L $l_sensor um" \
@@ -915,7 +942,8 @@ record C_in_tt {input capacitance of one lead at tt, the cell's gates with their
 # record: figures at every corner
 foreach {label key unit scale} {pm pm deg 1 ugf ugf MHz 1e-6 bw bw MHz 1e-6 gain_3mhz gain dB 1 peak peak dB 1 \
         bw_5k bw_rs MHz 1e-6 gain_3mhz_5k gain_rs dB 1 cm_pm cm_pm deg 1 cm_ugf cm_ugf MHz 1e-6 idd idd_ma mA 1 \
-        noise noise_uv uV 1 cm_systematic cm_systematic_mv mV 1 settle settle_us us 1} {
+        noise noise_uv uV 1 cm_systematic cm_systematic_mv mV 1 settle settle_us us 1 \
+        cm_inner inner {} 1} {
     foreach name $corner_names {
         record ${label}_$name "$label at $name, from the loop models and the tables" {} \
             [expr {$scale * [dict get $figures $name $key]}] $unit
@@ -953,7 +981,7 @@ set runner_words [join [lmap candidate [lrange $runners 0 2] {
 set intro [list "The pad buffer holds two gm_cell transconductors (XIN, XFB), fixed and steered PMOS loads, PMOS drivers with NMOS sinks, Miller capacitors with zero resistors, feedforward capacitors, the sense string, the start-up guard, the bias legs and cmfb_amp (XCM), all in padbuf_core. The search tried [llength $tried] candidates and chose [::secda::search::label $chosen]. $verdict The runners-up are $runner_words. $halved_words Figures come from the tables and the loop models at the seven locked corners; the benches measure them on the schematic."]
 
 set result [dict create devices $devices predicted $predicted intro $intro \
-    bench [dict create ibias $ibias cload $cload vref $vref] \
+    bench [dict create iref $ibias cload $cload] \
     nodes [dict get $typical nodes] \
     figures [dict create chosen [::secda::search::label $chosen] misses $misses halved_expected $expected \
         corners [dict map {name values} $figures {dict filter $values key pm ugf bw gain peak bw_rs gain_rs peak_rs cm_pm cm_ugf idd_ma noise_uv thd_dynamic settle_us}] \
