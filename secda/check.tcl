@@ -3,6 +3,7 @@
 namespace eval ::secda::check {
     variable tolerance 0.15
     variable quantities {id gm gds}
+    variable off_current 1e-9
     variable instance {@n.xdut.%sx%s.n%s[%s]}
 }
 
@@ -38,11 +39,24 @@ proc ::secda::check::presence {sized netlisted} {
 proc ::secda::check::compare {predicted simulated} {
     variable tolerance
     variable quantities
+    variable off_current
     set rows {}
     set problems {}
     foreach name [lsort [dict keys $predicted]] {
         if {![dict exists $simulated $name]} {
             lappend problems "$name: predicted but not simulated"
+            continue
+        }
+        # a device predicted off must be off; its leakage is no operating point to compare
+        if {[dict exists $predicted $name id] && abs([dict get $predicted $name id]) < $off_current} {
+            if {![dict exists $simulated $name id]} {
+                lappend problems "$name: id missing"
+            } elseif {abs([dict get $simulated $name id]) >= $off_current} {
+                lappend problems [format "%s: predicted off (%.3g A), simulated %.4g A" $name \
+                    [dict get $predicted $name id] [dict get $simulated $name id]]
+            } else {
+                lappend rows [list $name off [dict get $predicted $name id] [dict get $simulated $name id] 0.0]
+            }
             continue
         }
         foreach quantity $quantities {

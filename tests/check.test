@@ -36,6 +36,29 @@ test check-compare-5 {a device predicted but not simulated, and the reverse} -bo
     lindex [::secda::check::compare $predicted $values] 1
 } -result {{M3: predicted but not simulated} {M9: simulated but not predicted}}
 
+test check-compare-6 {a device predicted off passes while it simulates below 1 nA, and fails just above} -body {
+    set off [dict replace $predicted M5 {id 3e-12 gm 9e-11 gds 2e-12}]
+    set quiet [simulated M5 id 0.99e-9]
+    dict set quiet M5 gm 2e-10
+    dict set quiet M5 gds 5e-12
+    set leaking [dict replace $quiet M5 [dict replace [dict get $quiet M5] id 1.01e-9]]
+    list [lindex [::secda::check::compare $off $quiet] 1] [lindex [::secda::check::compare $off $leaking] 1]
+} -result {{} {{M5: predicted off (3e-12 A), simulated 1.01e-09 A}}}
+
+test check-compare-7 {a device predicted on is compared even when the simulation has it off} -body {
+    lindex [::secda::check::compare $predicted [simulated M1 id 1e-12]] 1
+} -result {{M1: id predicted 1e-05, simulated 1e-12, +999999900.0 % off}}
+
+test check-scope-1 {a netlist reader that leaves out the calls of other blocks, and still refuses an unknown one} -body {
+    set path [file join [scratch netlist4] block.spice]
+    set channel [open $path w]
+    puts $channel ".subckt top a b vss\nXIN a b vss gm_cell\nXM1 a b vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1\n.ends\n"
+    close $channel
+    set kept [dict keys [::secda::netlist::devices $path top {gm_cell cmfb_amp}]]
+    list $kept [catch {::secda::netlist::devices $path top {cmfb_amp}} message] \
+        [string match "*device XIN in top uses 'gm_cell', which is no kit device" $message]
+} -result {M1 1 1}
+
 test check-presence-1 {a device sized but not netlisted, and one netlisted but not sized} -body {
     ::secda::check::presence [dict create M1 {model sg13_hv_nmos} R1 {model rppd}] \
         [dict create M1 {model sg13_hv_nmos} C1 {model cap_cmim}]

@@ -284,8 +284,8 @@ C {lab_pin.sym} 1140 -630 0 1 {name=p34 lab=vbc}
 C {lab_pin.sym} 1140 -570 0 1 {name=p35 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -760 0 0 {name=MB8
 l=2u
-w=27.3u
-ng=6
+w=37.6u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -295,7 +295,7 @@ C {lab_pin.sym} 1380 -790 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 1380 -730 0 1 {name=p38 lab=vbs}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -600 0 0 {name=MB9
 l=1u
-w=3.6u
+w=4.95u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -371,7 +371,7 @@ C {lab_pin.sym} 1140 -150 0 1 {name=p70 lab=vdd}
 C {lab_pin.sym} 1140 -90 0 1 {name=p71 lab=xn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 120 0 0 {name=MD1
 l=0.45u
-w=222.75u
+w=225u
 ng=45
 m=1
 model=sg13_hv_pmos
@@ -382,7 +382,7 @@ C {lab_pin.sym} 420 90 0 1 {name=p73 lab=vdd}
 C {lab_pin.sym} 420 150 0 1 {name=p74 lab=voutp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 120 0 0 {name=MD2
 l=0.45u
-w=222.75u
+w=225u
 ng=45
 m=1
 model=sg13_hv_pmos
@@ -415,7 +415,7 @@ C {lab_pin.sym} 660 250 0 1 {name=p82 lab=voutn}
 C {lab_pin.sym} 660 310 0 1 {name=p83 lab=vss}
 C {sg13g2_pr/rppd.sym} 880 130 0 0 {name=RZ1
 w=1e-6
-l=21.61e-6
+l=21.53e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -434,7 +434,7 @@ spiceprefix=X
 C {lab_pin.sym} 880 280 0 1 {name=p86 lab=voutp}
 C {sg13g2_pr/rppd.sym} 1040 130 0 0 {name=RZ2
 w=1e-6
-l=21.61e-6
+l=21.53e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -472,7 +472,7 @@ C {lab_pin.sym} 1360 230 0 1 {name=p93 lab=xn}
 C {lab_pin.sym} 360 470 0 1 {name=p94 lab=voutp}
 C {sg13g2_pr/rppd.sym} 360 520 0 0 {name=RS1
 w=0.5e-6
-l=248.92e-6
+l=248.36e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -482,7 +482,7 @@ m=1
 C {lab_pin.sym} 360 560 0 1 {name=p95 lab=sp1}
 C {sg13g2_pr/rppd.sym} 360 600 0 0 {name=RS2
 w=0.5e-6
-l=248.92e-6
+l=248.36e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -492,7 +492,7 @@ m=1
 C {lab_pin.sym} 360 640 0 1 {name=p96 lab=sp2}
 C {sg13g2_pr/rppd.sym} 360 680 0 0 {name=RS3
 w=0.5e-6
-l=248.92e-6
+l=248.36e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -502,7 +502,7 @@ m=1
 C {lab_pin.sym} 360 720 0 1 {name=p97 lab=sp3}
 C {sg13g2_pr/rppd.sym} 360 760 0 0 {name=RS4
 w=0.5e-6
-l=248.92e-6
+l=248.36e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -513,7 +513,7 @@ C {lab_pin.sym} 360 810 0 1 {name=p98 lab=vcm}
 C {lab_pin.sym} 600 470 0 1 {name=p99 lab=voutn}
 C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=RS5
 w=0.5e-6
-l=248.92e-6
+l=248.36e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -523,7 +523,7 @@ m=1
 C {lab_pin.sym} 600 560 0 1 {name=p100 lab=sn1}
 C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RS6
 w=0.5e-6
-l=248.92e-6
+l=248.36e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -533,7 +533,7 @@ m=1
 C {lab_pin.sym} 600 640 0 1 {name=p101 lab=sn2}
 C {sg13g2_pr/rppd.sym} 600 680 0 0 {name=RS7
 w=0.5e-6
-l=248.92e-6
+l=248.36e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -543,7 +543,7 @@ m=1
 C {lab_pin.sym} 600 720 0 1 {name=p102 lab=sn3}
 C {sg13g2_pr/rppd.sym} 600 760 0 0 {name=RS8
 w=0.5e-6
-l=248.92e-6
+l=248.36e-6
 model=rppd
 body=vss
 spiceprefix=X

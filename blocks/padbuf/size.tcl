@@ -457,7 +457,7 @@ proc design {itail i_out l_driver ff_ratio} {
     set l_bias [number $spec bias pmos_length]
     set w_b5 [width_for $pmos [number $spec bias pmos_gmid] $leg $l_bias 0 0.9]
     set w_b6 [scaled $w_b5 [expr {$ibias / $leg}]]
-    set w_b8 [scaled $w_b5 [expr {$sink_leg / $leg}]]
+
 
     # steered loads sit at the amplifier's own mirror voltage at tt
     set amp [dict get $amp_sizes devices]
@@ -468,7 +468,13 @@ proc design {itail i_out l_driver ff_ratio} {
 
     set l_sink [number $spec sink length]
     set w_sink [width_for $nmos [number $spec sink gmid] $i_out $l_sink 0 $vref]
-    set w_b9 [scaled $w_sink [expr {$sink_leg / $i_out}]]
+
+    # the sinks' diode is whole sink fingers, so the two share their finger width
+    lassign [::secda::mos::fingers $w_sink $finger_max [number $spec finger_step] 1] sink_fingers
+    set diode_fingers [expr {max(1, round($sink_fingers * $sink_leg / $i_out))}]
+    set w_b9 [format %.6g [expr {$w_sink * $diode_fingers / $sink_fingers}]]
+    set sink_leg [expr {$i_out * $diode_fingers / $sink_fingers}]
+    set w_b8 [scaled $w_b5 [expr {$sink_leg / $leg}]]
     # the drivers carry I_out at the loads' VSG, which sets the first-stage common mode
     set vsg_load [::secda::table::vgs_for_gmid $pmos [number $spec load gmid] $l_load 0 0.9]
     set driver_density [::secda::table::value $pmos id_w $l_driver 0 [expr {$vdd - $vref}] $vsg_load]
