@@ -110,7 +110,7 @@ test loop-differential-4 {a source resistance in each lead makes an input pole a
 
 test loop-common-1 {common-mode loop: negative feedback, and the gain falls as the amplifier integrates} -body {
     set cm [dict create rsense 1e6 csense 0.3e-12 cs 0.1e-12 gma 140e-6 pm 100e6 ga 0.6e-6 ca 50e-15 \
-        rlag 8.5e3 clag 7.5e-12 gms 50e-6 g1 2e-6 C1 1.5e-12 cc 0.5e-12 rz 0 cgd 0 gm2 5e-3 g2 40e-6 C2 5e-12]
+        rlag 8.5e3 clag 7.5e-12 gms 50e-6 gfb 0 g1 2e-6 C1 1.5e-12 cc 0.5e-12 rz 0 cgd 0 gm2 5e-3 g2 40e-6 C2 5e-12]
     set low [::secda::loop::common $cm 10.0]
     set high [::secda::loop::common $cm 1e6]
     list [expr {[lindex $low 0] > 0}] [expr {[::secda::loop::magnitude $low] > 100 * [::secda::loop::magnitude $high]}]
