@@ -84,46 +84,17 @@ proc ::secda::search::better {a b} {
 # The cheapest candidate that meets every row. When none does, the error names the best near
 # miss and its figure for each row it misses. Every candidate goes to the table, a CSV file.
 proc ::secda::search::choose {candidates table} {
-    if {![llength $candidates]} {
-        error "no candidate to choose from"
-    }
-    write $table $candidates
-    set chosen {}
-    set best {}
-    set failures {}
-    foreach candidate $candidates {
-        if {[dict exists $candidate failure]} {
-            lappend failures "[label $candidate]: [dict get $candidate failure]"
-            continue
-        }
-        if {[least $candidate] >= 0 && ($chosen eq "" || [dict get $candidate cost] < [dict get $chosen cost])} {
-            set chosen $candidate
-        }
-        if {$best eq "" || [better $candidate $best]} {
-            set best $candidate
-        }
-    }
-    if {$chosen ne ""} {
+    set chosen [best $candidates $table]
+    if {[least $chosen] >= 0} {
         return $chosen
     }
-    if {$best eq ""} {
-        error "no candidate could be evaluated; [lindex $failures 0]"
-    }
-    set misses {}
-    dict for {name verdict} [dict get $best rows] {
-        if {[dict get $verdict margin] < 0} {
-            dict with verdict {
-                lappend misses [string trim [format "%s %.4g %s against %s %.4g %s" $name $value $unit $bound $limit $unit]]
-            }
-        }
-    }
-    error "no candidate meets the targets; the best, [label $best], misses [join $misses {; }]\
+    error "no candidate meets the targets; the best, [label $chosen], misses [join [misses_of $chosen] {; }]\
         ([llength $candidates] candidates in $table)"
 }
 
 # The cheapest candidate that meets every row, or else the best near miss, without an error: for a
 # block whose procedure must still deliver a design when a row is out of reach. The caller records
-# the misses, which [misses_of] lists.
+# the misses, which misses_of lists; choose turns them into an error.
 proc ::secda::search::best {candidates table} {
     if {![llength $candidates]} {
         error "no candidate to choose from"
