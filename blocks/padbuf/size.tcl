@@ -172,16 +172,22 @@ proc sink_op {design corner vsg_b5} {
     lassign [tables $corner] nmos pmos
     dict with design {}
     set vdd [dict get $corner vdd]
-    set vbs 0.8
-    for {set step 0} {$step < 30} {incr step} {
-        set i_sd [dict get [::secda::mos::op $pmos $w_b8 $l_bias $vsg_b5 [expr {$vdd - $vbs}] 0] id]
-        set next [vgs_of $nmos $w_b9 $i_sd $l_sink 0 diode]
-        if {abs($next - $vbs) < 1e-6} {
-            break
-        }
-        set vbs $next
-    }
+    lassign [fed_diode $pmos $w_b8 $l_bias $vsg_b5 $nmos $w_b9 $l_sink $vdd] vbs i_sd
     return [list $vbs $i_sd [device_op $nmos $w_sink $l_sink $vbs $vref 0]]
+}
+
+# an NMOS diode fed by a PMOS at a given VSG: the diode voltage and the current, by fixed point
+proc fed_diode {pmos w_p l_p vsg nmos w_n l_n vdd} {
+    set v 0.8
+    for {set step 0} {$step < 30} {incr step} {
+        set current [dict get [::secda::mos::op $pmos $w_p $l_p $vsg [expr {$vdd - $v}] 0] id]
+        set next [vgs_of $nmos $w_n $current $l_n 0 diode]
+        if {abs($next - $v) < 1e-6} {
+            return [list $next $current]
+        }
+        set v $next
+    }
+    error "diode [dict get $nmos device] (w $w_n um) fed by [dict get $pmos device] (w $w_p um) does not settle"
 }
 
 # DC operating point of every branch at one corner, for one design
@@ -253,15 +259,7 @@ proc operating_point {design corner} {
     set amp [dict get $amp_sizes devices]
     set w_a5 [dict get $amp M5 w]
     set l_a5 [dict get $amp M5 l]
-    set vbc 0.8
-    for {set step 0} {$step < 30} {incr step} {
-        set i_cm [dict get [::secda::mos::op $pmos $w_b6 $l_bias $vsg_b5 [expr {$vdd - $vbc}] 0] id]
-        set next [vgs_of $nmos $w_a5 $i_cm $l_a5 0 diode]
-        if {abs($next - $vbc) < 1e-6} {
-            break
-        }
-        set vbc $next
-    }
+    lassign [fed_diode $pmos $w_b6 $l_bias $vsg_b5 $nmos $w_a5 $l_a5 $vdd] vbc i_cm
     dict set point MB6 [device_op $pmos $w_b6 $l_bias $vsg_b5 [expr {$vdd - $vbc}] 0]
     dict set point MB7 [device_op $nmos $w_a5 $l_a5 $vbc $vbc 0]
 
