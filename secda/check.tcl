@@ -85,11 +85,10 @@ proc ::secda::check::compare {predicted simulated} {
     return [list $rows $problems]
 }
 
-# ngspice operating point of the netlist in the block's harness
+# ngspice operating point of the netlist in the block's harness, which run has sourced
 proc ::secda::check::simulate {block sizes netlist folder} {
     variable quantities
     variable instance
-    source [file join blocks $block harness.tcl]
     set path [dict get [scope $block] path]
     set condition [dict get $sizes condition]
     set corner [dict get $condition corner]
