@@ -1,7 +1,7 @@
 Pad buffer
 ==========
 
-``padbuf`` is the fully differential unity-gain pad buffer that drives 5 pF on each output from -40 to 125 C on a 3.0 to 3.6 V supply. It is not built yet. Its error amplifier, ``cmfb_amp``, is built and signed off, and every row, cell and planted fault of the buffer stands in ``signoff/pending``.
+``padbuf`` is the fully differential unity-gain pad buffer that drives 5 pF on each output from -40 to 125 C on a 3.0 to 3.6 V supply. SECDA sizes it (``doc/sizing/padbuf.rst``), and its schematic and its ``op``, ``ac``, ``ac_rs`` and ``startup`` benches exist; it has no layout, no ``loop``, ``cmloop``, ``thd``, ``noise``, ``dc``, ``line`` or ``load`` bench on main yet. ``signoff run signoff/padbuf.toml`` (2026-12-24) ends SIGNOFF OPEN on the schematic, and every row not met after extraction stands in ``signoff/pending`` with its schematic figure. This page is not yet rewritten for the built design.
 
 Rules for the parts not built yet
 ---------------------------------
