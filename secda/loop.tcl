@@ -185,34 +185,69 @@ proc ::secda::loop::response {freqs values at} {
     return [dict create gain_db $gain bw [expr {double($bandwidth)}] peak_db $peak]
 }
 
+# a measured complex quantity at f, linear in log frequency between its points
+proc ::secda::loop::interpolated {table key f} {
+    set freqs [dict get $table freqs]
+    set values [dict get $table $key]
+    if {[llength $freqs] != [llength $values] || [llength $freqs] < 2} {
+        error "loop: the cell's $key needs one value at each of two or more frequencies"
+    }
+    if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
+        error "loop: $f Hz lies outside the cell's measured frequencies"
+    }
+    set i 1
+    while {[lindex $freqs $i] < $f} {
+        incr i
+    }
+    set f0 [lindex $freqs [expr {$i - 1}]]
+    set f1 [lindex $freqs $i]
+    set t [expr {$f1 == $f0 ? 0.0 : log(double($f) / $f0) / log(double($f1) / $f0)}]
+    lassign [lindex $values [expr {$i - 1}]] r0 i0
+    lassign [lindex $values $i] r1 i1
+    return [list [expr {$r0 + $t * ($r1 - $r0)}] [expr {$i0 + $t * ($i1 - $i0)}]]
+}
+
 # Differential half of the buffer in differential voltages. Keys:
 #   gm0 (the cells' d(i_outp - i_outn)/dvd), g1 C1 (first-stage node to ground, without Cff),
 #   cff, cc rz (Miller branch), cgd (driver gate-drain), gm2 g2 C2 (output), rs cin (source
 #   resistance in each lead and the input capacitance of one lead; rs 0 for an ideal source)
+#   cell, optional: the cells measured over frequency, a dict of freqs, y (d(i_outp - i_outn)/dvd
+#   as {re im}) and yin (the admittance of one lead under a differential drive). It stands in for
+#   gm0 and cin, so C2 must then leave the feedback cell's gates out.
 # Returns T (loop gain, feedback cell input driven alone) or H (closed loop vout / vsource), and
 # the cells' error (vin_cell - vout) / vsource for the distortion estimate.
 proc ::secda::loop::differential {stage what f} {
     variable pi
     dict with stage {}
     set w [expr {2.0 * $pi * $f}]
+    if {[info exists cell]} {
+        set gm [interpolated $cell y $f]
+        set yin [interpolated $cell yin $f]
+    } else {
+        set gm [real $gm0]
+        set yin [shunt $w 0 $cin]
+    }
     set yxo [add [series_rc $w $rz $cc] [shunt $w 0 $cgd]]
     set y1 [add [shunt $w $g1 [expr {$C1 + $cff}]] $yxo]
     set y2 [add [shunt $w $g2 $C2] $yxo]
-    set ycell [list [expr {double($gm0)}] [expr {$w * $cff}]]
+    if {[info exists cell]} {
+        set y2 [add $y2 $yin]
+    }
+    set ycell [add $gm [shunt $w 0 $cff]]
     set zero {0.0 0.0}
-    set fb [expr {$what eq "loop" ? 0.0 : -$gm0}]
+    set fb [expr {$what eq "loop" ? $zero : [mul {-1.0 0.0} $gm]}]
     # unknowns: vin (cell input), vx, vout
     if {$rs > 0} {
-        set row_in [list [shunt $w [expr {1.0 / $rs}] [expr {$cin + $cff}]] [list 0.0 [expr {$w * $cff}]] $zero]
+        set row_in [list [add [shunt $w [expr {1.0 / $rs}] $cff] $yin] [list 0.0 [expr {$w * $cff}]] $zero]
         set source [expr {$what eq "loop" ? 0.0 : 1.0 / $rs}]
     } else {
         set row_in [list {1.0 0.0} $zero $zero]
         set source [expr {$what eq "loop" ? 0.0 : 1.0}]
     }
-    set row_x [list $ycell $y1 [sub [list $fb 0.0] $yxo]]
+    set row_x [list $ycell $y1 [sub $fb $yxo]]
     set row_o [list $zero [sub [list $gm2 0.0] $yxo] $y2]
-    set drive [expr {$what eq "loop" ? $gm0 : 0.0}]
-    lassign [solve [list $row_in $row_x $row_o] [list [list $source 0.0] [list $drive 0.0] $zero]] vin vx vout
+    set drive [expr {$what eq "loop" ? $gm : $zero}]
+    lassign [solve [list $row_in $row_x $row_o] [list [list $source 0.0] $drive $zero]] vin vx vout
     if {$what eq "loop"} {
         return [mul {-1.0 0.0} $vout]
     }

@@ -108,6 +108,54 @@ test loop-differential-4 {a source resistance in each lead makes an input pole a
     expr {abs([::secda::loop::magnitude $at] / [::secda::loop::magnitude $ideal] - sqrt(0.5)) < 0.05}
 } -result 1
 
+# a cell measured over frequency in place of gm0 and cin
+proc measured_cell {gm0 cin delay} {
+    set freqs [::secda::loop::frequencies 1e3 3e9 20]
+    set y {}
+    set yin {}
+    foreach f $freqs {
+        set angle [expr {-2 * acos(-1) * $f * $delay}]
+        lappend y [list [expr {$gm0 * cos($angle)}] [expr {$gm0 * sin($angle)}]]
+        lappend yin [list 0.0 [expr {2 * acos(-1) * $f * $cin}]]
+    }
+    return [dict create freqs $freqs y $y yin $yin]
+}
+
+test loop-cell-1 {a measured cell of constant gm0 and a gate capacitance gives the scalar model} -body {
+    set scalar [dict replace $stage C2 5.5e-12 cin 0.5e-12 rs 5e3]
+    set measured [dict replace $stage cin 0 rs 5e3 cell [measured_cell 200e-6 0.5e-12 0]]
+    set result {}
+    foreach what {loop closed} {
+        foreach f {1e5 3e6 3e7} {
+            set a [::secda::loop::differential $scalar $what $f]
+            set b [::secda::loop::differential $measured $what $f]
+            lappend result [expr {[::secda::loop::magnitude [::secda::loop::sub $a $b]] < 1e-3 * [::secda::loop::magnitude $a]}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test loop-cell-2 {a cell that lags by a delay takes 360 f_u delay degrees at the same crossing} -body {
+    set freqs [::secda::loop::frequencies 1e5 1e9 100]
+    set plain [dict replace $stage cell [measured_cell 200e-6 0 0]]
+    set slow [dict replace $stage cell [measured_cell 200e-6 0 2e-9]]
+    set a [::secda::loop::margin $freqs [::secda::loop::sweep [list ::secda::loop::differential $plain loop] $freqs]]
+    set b [::secda::loop::margin $freqs [::secda::loop::sweep [list ::secda::loop::differential $slow loop] $freqs]]
+    set lost [expr {360.0 * [dict get $a ugf] * 2e-9}]
+    list [expr {abs([dict get $b ugf] / [dict get $a ugf] - 1) < 0.01}] \
+        [expr {abs([dict get $a pm_deg] - [dict get $b pm_deg] - $lost) < 1.0}] [expr {$lost > 10}]
+} -result {1 1 1}
+
+test loop-cell-3 {a frequency outside the measured cell, or a short table, is an error; integer frequencies interpolate in log f} -body {
+    set cell [measured_cell 200e-6 0 0]
+    list [catch {::secda::loop::differential [dict replace $stage cell $cell] loop 1e10} message] $message \
+        [catch {::secda::loop::interpolated [dict create freqs {1e3} y {{1 0}}] y 1e3} other] $other \
+        [lmap value [::secda::loop::interpolated [dict create freqs {1000 1100} y {{1 0} {2 4}}] y 1050] \
+            expected [list [expr {1 + log(1.05) / log(1.1)}] [expr {4 * log(1.05) / log(1.1)}]] {
+            expr {abs($value - $expected) < 1e-12}
+        }]
+} -result {1 {loop: 1e10 Hz lies outside the cell's measured frequencies} 1 {loop: the cell's y needs one value at each of two or more frequencies} {1 1}}
+
 test loop-common-1 {common-mode loop: negative feedback, and the gain falls as the amplifier integrates} -body {
     set cm [dict create rsense 1e6 csense 0.3e-12 cs 0.1e-12 gma 140e-6 pm 100e6 ga 0.6e-6 ca 50e-15 \
         rlag 8.5e3 clag 7.5e-12 gms 50e-6 gfb 0 g1 2e-6 C1 1.5e-12 cc 0.5e-12 rz 0 cgd 0 gm2 5e-3 g2 40e-6 C2 5e-12]

@@ -335,6 +335,54 @@ proc guard_node {design corner vsg vcm_value} {
     return [expr {($low + $high) / 2}]
 }
 
+# The cells over frequency at one corner, by an ngspice AC run of the sized gm_cell with its
+# drains held at xp. The loop models take the transadmittance and the input admittance from it,
+# because the cells' long pair devices lag well inside the loop's crossover and the tables hold
+# no transcapacitances.
+proc cell_response {corner op} {
+    variable cell_sizes
+    variable vcm
+    variable folder
+    variable response_cache
+    set name [dict get $corner name]
+    set vb [dict get $op vb]
+    set xp [dict get $op nodes xp]
+    set key [format "%s %.4f %.3f" $name $vb $xp]
+    if {[info exists response_cache($key)]} {
+        return $response_cache($key)
+    }
+    set lines [list "gm_cell over frequency at $name" \
+        ".lib cornerMOShv.lib mos_[dict get $corner process]" ".temp [dict get $corner temp]" \
+        "Vb vbn 0 $vb" "Vp inp 0 dc $vcm ac 0.5" "Vn inn 0 dc $vcm ac 0.5 180" "Vop outp 0 $xp" "Von outn 0 $xp"]
+    set nodes {M1 {outp inp sa} M2 {outn inn sa} M3 {outn inn sb} M4 {outp inp sb} M5 {sa vbn 0} M6 {sb vbn 0}}
+    dict for {device terminals} $nodes {
+        set size [dict get $cell_sizes devices $device]
+        lappend lines [format "X%s %s 0 %s w=%gu l=%gu ng=%d m=1" $device $terminals [dict get $size model] \
+            [dict get $size w] [dict get $size l] [dict get $size ng]]
+    }
+    lappend lines ".control" "set num_threads=1" "ac dec 20 1e3 1e10" \
+        "let y = i(Von) - i(Vop)" "let yin = -2 * i(Vp)" "let n = length(frequency)" "let k = 0" "echo SECDA-BEGIN" \
+        "while k < n" "let fk = real(frequency\[k\])" "let a = real(y\[k\])" "let b = imag(y\[k\])" \
+        "let c = real(yin\[k\])" "let d = imag(yin\[k\])" \
+        "echo f_\$&k = \$&fk" "echo yr_\$&k = \$&a" "echo yi_\$&k = \$&b" "echo gr_\$&k = \$&c" "echo gi_\$&k = \$&d" \
+        "let k = k + 1" "end" "echo SECDA-END" ".endc" ".end"
+    set results [::secda::ngspice::run $folder cell_$name [join $lines \n]\n]
+    set freqs {}
+    set y {}
+    set yin {}
+    for {set k 0} {[dict exists $results f_$k]} {incr k} {
+        ::secda::ngspice::require $results [list yr_$k yi_$k gr_$k gi_$k] cell_$name
+        lappend freqs [dict get $results f_$k]
+        lappend y [list [dict get $results yr_$k] [dict get $results yi_$k]]
+        lappend yin [list [dict get $results gr_$k] [dict get $results gi_$k]]
+    }
+    if {[llength $freqs] < 100 || [lindex $freqs end] < 9e9} {
+        error "cell response at $name: [llength $freqs] points up to [lindex $freqs end] Hz, the run stopped short"
+    }
+    set response_cache($key) [dict create freqs $freqs y $y yin $yin]
+    return $response_cache($key)
+}
+
 # small-signal stage of both loops at one corner
 proc stage {design corner op} {
     variable cell
@@ -403,8 +451,16 @@ proc stage {design corner op} {
 
     set common [dict create gm0 0 g1 $g1 C1 [expr {$c1 * 1.0}] cff [expr {$cff * $cscale}] cc [expr {$cc * $cscale}] \
         rz [expr {$rz * $rscale}] cgd $cgd gm2 [dict get $driver gm] rs 0 cin $c_in]
-    set differential [dict merge $common [dict create gm0 [expr {2.0 * [::secda::pair::response $center dvg_w 0.5 dvg_n -0.5]}] \
-        g2 [expr {$g2_common + 1.0 / ($r_sense * $rscale)}] C2 [expr {$c2_common + $c_sense * $cscale}]]]
+    # the differential loop takes the feedback cell's gates from the measured input admittance
+    set gm0 [expr {2.0 * [::secda::pair::response $center dvg_w 0.5 dvg_n -0.5]}]
+    set response [cell_response $corner $op]
+    set measured [lindex [dict get $response y] 0 0]
+    if {abs($measured / $gm0 - 1) > 0.25} {
+        error [format "cell response at %s: %.3g S at %g Hz against gm0 %.3g S from the tables" \
+            [dict get $corner name] $measured [lindex [dict get $response freqs] 0] $gm0]
+    }
+    set differential [dict merge $common [dict create gm0 $gm0 cell $response \
+        g2 [expr {$g2_common + 1.0 / ($r_sense * $rscale)}] C2 [expr {$c2_common - $c_in + $c_sense * $cscale}]]]
     set cm [dict merge $common [dict create g1 [expr {$g1 + [dict get $load gm]}] C1 [expr {$c1 + $cff * $cscale}] \
         g2 $g2_common C2 $c2_common \
         rsense [expr {$r_sense * $rscale}] csense [expr {$c_sense * $cscale}] \
@@ -542,8 +598,11 @@ proc stages {design points} {
     return $result
 }
 
-# Cc and Rz: the least Cc whose phase margin holds the target at every corner, by bisection,
-# with Rz on the output pole at ff_cold; Cff follows Cc
+# Cc and Rz: the least Cc whose phase margin holds the target at every corner, by bisection.
+# For each Cc, Rz is the factor of the resistor that puts the zero on the ff_cold output pole
+# which gives the largest least margin. The zero sits below the output pole because the cells'
+# transadmittance lags near the crossover, and a larger Rz raises the crossover into that lag.
+# Cff follows Cc.
 proc compensate {design points} {
     variable spec
     variable corners
@@ -554,7 +613,6 @@ proc compensate {design points} {
     set worst_corner [lsearch -inline -index 1 [lmap c $corners {list $c [dict get $c name]}] ff_cold]
     set at [lindex $worst_corner 0]
     set tried [dict create]
-    set best ""
     foreach cc [list $high $low] {
         dict set tried $cc [try_compensation $design $points $cc $at]
     }
@@ -581,22 +639,32 @@ proc compensate {design points} {
 }
 
 proc try_compensation {design points cc at} {
+    variable spec
+    variable margin_freqs
     dict set design cc $cc
     dict set design cff [expr {[dict get $design ff_ratio] * $cc}]
     dict set design rz 1000.0
     set stage [stage $design $at [dict get $points [dict get $at name]]]
     set differential [dict get $stage differential]
+
     # the corner's Rz on its own output pole, drawn at the typical value
-    dict set design rz [expr {[zero_resistor $differential [dict get $differential cc]] / [dict get $stage rscale]}]
-    set stages [stages $design $points]
-    set least Inf
-    dict for {name stage} $stages {
-        set pm [dict get [::secda::loop::margin [set ::secda::block::padbuf::margin_freqs] \
-            [::secda::loop::sweep [list ::secda::loop::differential [dict get $stage differential] loop] \
-            [set ::secda::block::padbuf::margin_freqs]]] pm_deg]
-        set least [expr {min($least, $pm)}]
+    set on_pole [expr {[zero_resistor $differential [dict get $differential cc]] / [dict get $stage rscale]}]
+    set best ""
+    foreach factor [item $spec compensation rz_factors] {
+        dict set design rz [expr {$factor * $on_pole}]
+        dict set design rz_factor $factor
+        set stages [stages $design $points]
+        set least Inf
+        dict for {name stage} $stages {
+            set pm [dict get [::secda::loop::margin $margin_freqs \
+                [::secda::loop::sweep [list ::secda::loop::differential [dict get $stage differential] loop] $margin_freqs]] pm_deg]
+            set least [expr {min($least, $pm)}]
+        }
+        if {$best eq "" || $least > [dict get $best least]} {
+            set best [dict create design $design stages $stages least $least]
+        }
     }
-    return [dict create design $design stages $stages least $least]
+    return $best
 }
 
 # every figure of a compensated design at every corner
@@ -929,10 +997,11 @@ formula f_sense {1 / (2 * pi * R_sense / 2 * 2 * C_sense)} [list R_sense [dict g
 set ff_cold_stage [dict get $stages ff_cold differential]
 record C_c {C_c = least Cc whose phase margin meets the target at every corner (bisection)} \
     [list PM_target [dict get $spec targets phase_margin min]] [dict get $design cc] F
-record R_z {R_z = (1 / gm2 + (C1 C2 + Cc (C1 + C2)) / (gm2 Cc^2)) / r_ff_cold, the zero on the output pole at ff_cold} \
-    [list gm2 [dict get $ff_cold_stage gm2] C1 [expr {[dict get $ff_cold_stage C1] + [dict get $ff_cold_stage cff]}] \
+record R_z {R_z = k (1 / gm2 + (C1 C2 + Cc (C1 + C2)) / (gm2 Cc^2)) / r_ff_cold, k of the zero on the output pole at ff_cold} \
+    [list k [dict get $design rz_factor] gm2 [dict get $ff_cold_stage gm2] \
+    C1 [expr {[dict get $ff_cold_stage C1] + [dict get $ff_cold_stage cff]}] \
     C2 [dict get $ff_cold_stage C2] r_ff_cold [dict get $stages ff_cold rscale]] [dict get $design rz] ohm \
-    "C1 counts Cff and its drain, gate and overlap parts (review FF1)"
+    "k is the factor of [join [item $spec compensation rz_factors] {, }] with the largest least phase margin; C1 counts Cff and its drain, gate and overlap parts (review FF1)"
 formula C_ff {ratio * C_c} [list ratio [dict get $design ff_ratio] C_c [dict get $design cc]] F
 formula l_rz {(R_z - R_end / w) * (w + dw) / R_sheet} [list R_z [dict get $design rz] R_end [number $spec rppd end_resistance] \
     w $rz_width dw [number $spec rppd width_bias] R_sheet [number $spec rppd sheet]] um
@@ -942,6 +1011,14 @@ foreach {name key} {C_c cc C_ff cff C_sense cs} {
 record C1_tt {first-stage node capacitance at tt without Cff: cells' drains, loads, guard, driver gate} {} \
     [dict get $stages tt differential C1] F
 record C_in_tt {input capacitance of one lead at tt, the cell's gates with their source motion} {} [dict get $stages tt c_in] F
+foreach name {tt ff_cold} {
+    set response [dict get $stages $name differential cell]
+    foreach f {1e6 10e6 30e6} {
+        set y [::secda::loop::interpolated $response y $f]
+        record cell_lag_[expr {int($f / 1e6)}]mhz_$name "phase lag of the cells' transadmittance at $name, from an ngspice AC run of gm_cell" \
+            {} [expr {-180.0 / acos(-1) * atan2([lindex $y 1], [lindex $y 0])}] deg
+    }
+}
 
 # record: figures at every corner
 foreach {label key unit scale} {pm pm deg 1 ugf ugf MHz 1e-6 bw bw MHz 1e-6 gain_3mhz gain dB 1 peak peak dB 1 \
