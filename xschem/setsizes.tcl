@@ -178,7 +178,7 @@ proc main {} {
             fail "testbench has no instance xdut"
         }
         set symbol [file tail [xschem getprop instance xdut cell::name]]
-        if {$symbol ne "$sizes(block).sym"} {
+        if {$symbol ni [list $sizes(block).sym $sizes(block)_core.sym]} {
             fail "xdut is $symbol, but $sizes_file is for block $sizes(block)"
         }
         dict for {name entry} $sizes(bench) {

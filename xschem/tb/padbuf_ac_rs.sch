@@ -72,21 +72,12 @@ C {lab_pin.sym} 840 230 0 1 {name=p25 lab=voutn}
 C {gnd.sym} 840 330 0 0 {name=l26 lab=GND}
 C {param.sym} 40 520 0 0 {name=iref value=iref=2e-05}
 C {param.sym} 240 520 0 0 {name=cload value=cload=5e-12}
-C {code_shown.sym} 40 580 0 0 {name=control only_toplevel=false value="
+C {code_shown.sym} 40 580 0 0 {name=control only_toplevel=false value="tcleval(
 .param vcm=1.65
 .control
 set num_threads=1
 ac dec 50 1e3 1e9
 let h = (v(voutp)-v(voutn))/(v(srcp)-v(srcn))
-
-* response figures (benches/measure/ac_response.ctl takes this block's place)
-let gain_db = db(h)
-meas ac gain_3mhz_db find gain_db at=3e6
-let corner_db = gain_db[0] - 3
-meas ac bw_hz when gain_db=$&corner_db fall=1
-let bw_mhz = bw_hz/1e6
-let peak_db = vecmax(gain_db)
-print bw_mhz
-print peak_db
+[measure ac_response]
 .endc
-"}
+)"}

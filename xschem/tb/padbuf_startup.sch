@@ -90,7 +90,7 @@ C {lab_pin.sym} 1120 230 0 1 {name=p33 lab=laten}
 C {gnd.sym} 1120 330 0 0 {name=l34 lab=GND}
 C {param.sym} 40 760 0 0 {name=iref value=iref=2e-05}
 C {param.sym} 240 760 0 0 {name=cload value=cload=5e-12}
-C {code_shown.sym} 40 820 0 0 {name=control only_toplevel=false value="
+C {code_shown.sym} 40 820 0 0 {name=control only_toplevel=false value="tcleval(
 .param vcm=1.65
 .csparam vcm=\{vcm\}
 .control
@@ -105,17 +105,6 @@ let settle_target = vcm
 let settle_band = 0.02
 let settle_from = 1e-6
 
-* settling time (benches/measure/settle.ctl takes this block's place)
-let outside = abs(s - settle_target) gt settle_band
-let last = length(time) - 1
-if outside[last] > 0
-  echo Error: output common mode still outside the band at the end of the run
-else
-  let settle_us = 1e6*(vecmax(time*outside*(time ge settle_from)) - settle_from)
-  if settle_us < 0
-    let settle_us = 0
-  end
-  print settle_us
-end
+[measure settle]
 .endc
-"}
+)"}

@@ -66,8 +66,10 @@ Every bench feeds 20 uA into ibias from vdd, holds vref and the input common mod
 | `padbuf_ac` | closed-loop differential AC, 1 kHz to 1 GHz | `gain_3mhz_db`, `bw_mhz`, `peak_db` |
 | `padbuf_ac_rs` | the same through 5 kOhm in each input lead | `gain_3mhz_db`, `bw_mhz`, `peak_db` |
 | `padbuf_startup` | vdd ramp of 1 us, with the inputs and vref arriving with it and 1 us after it | `settle_us` (the worse of the two) |
+| `padbuf_loop` | loop gain of the differential loop, broken between the outputs and fbp, fbn by a probe pair | `pm_deg`, `ugf_mhz` |
+| `padbuf_cmloop` | loop gain of the common-mode loop, broken between vcm and cmin by one probe | `pm_deg`, `ugf_mhz` |
 
-The second state is looked for with a transient rather than `.nodeset`, because `.nodeset` only seeds the first Newton step and can let the solver fall back to the usual state. `settle_us` counts from the end of the vdd ramp to the last time the output common mode is more than 20 mV from vref, and the deck prints an `Error:` line instead when it is still outside at the end of the run. The decks hold their own copies of `padbuf_core`, `gm_cell` and `cmfb_amp`. `signoff` drops only the copy of `padbuf`, and ngspice ignores the other copies with a redefinition warning, because the netlist of the cell comes first.
+The second state is looked for with a transient rather than `.nodeset`, because `.nodeset` only seeds the first Newton step and can let the solver fall back to the usual state. `settle_us` counts from the end of the vdd ramp to the last time the output common mode is more than 20 mV from vref, and the deck prints an `Error:` line instead when it is still outside at the end of the run. The decks hold their own copies of `padbuf_core`, `gm_cell` and `cmfb_amp`. `signoff` drops only the copy of the cell that a deck instantiates, and ngspice ignores the other copies with a redefinition warning, because the netlist of the cell comes first. The two loop benches instantiate `padbuf_core`, since a closed `padbuf` leaves no loop to break, so `signoff/padbuf.toml` lists `padbuf_core` as a second cell and takes it from the `padbuf` netlist.
 
 ## Tools
 
