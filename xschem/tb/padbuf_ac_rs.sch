@@ -37,7 +37,7 @@ N 840 310 840 330 {lab=GND}
 C {vsource.sym} 80 40 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} 80 -10 0 1 {name=p1 lab=vdd}
 C {gnd.sym} 80 90 0 0 {name=l2 lab=GND}
-C {isource.sym} 220 40 0 0 {name=iref value=2e-05}
+C {isource.sym} 220 40 0 0 {name=Iref_src value=\{iref\}}
 C {lab_pin.sym} 220 -10 0 1 {name=p3 lab=vdd}
 C {lab_pin.sym} 220 90 0 1 {name=p4 lab=ibias}
 C {vsource.sym} 360 40 0 0 {name=Vref value=\{vcm\} savecurrent=false}
