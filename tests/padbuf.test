@@ -11,4 +11,63 @@ test padbuf-prediction-1 {the prediction check of padbuf passes} -body {
     set failed
 } -result 0
 
+# setsizes on a bench, with the sizes of padbuf and its bias current changed to 25 uA
+proc bench_sizes {folder} {
+    set channel [open [file join $::root build secda padbuf sizes.tcl] r]
+    set text [read $channel]
+    close $channel
+    set sizes [file join $folder sizes.tcl]
+    set channel [open $sizes w]
+    puts $channel $text
+    puts $channel "dict set bench iref 25e-6"
+    close $channel
+    return $sizes
+}
+
+proc set_bench_sizes {sizes bench out} {
+    lassign [chan pipe] reader writer
+    close $writer
+    set command [list xschem -x -q --rcfile [file join $::root xschem xschemrc] \
+        --tcl "set undo_type memory; set sizes_file $sizes; set sizes_part bench; set out_file $out" \
+        --script [file join $::root xschem setsizes.tcl] $bench]
+    set failed [catch {exec {*}$command <@ $reader 2>@1} output]
+    close $reader
+    return [list $failed $output]
+}
+
+test padbuf-benches-1 {setsizes writes the bias current of every padbuf bench into its .param iref} -body {
+    set folder [scratch padbuf-benches-1]
+    set sizes [bench_sizes $folder]
+    set wrong {}
+    foreach bench [lsort [glob [file join $::root xschem tb padbuf_*.sch]]] {
+        set out [file join $folder [file tail $bench]]
+        lassign [set_bench_sizes $sizes $bench $out] failed output
+        if {$failed} {
+            lappend wrong [file tail $bench] $output
+            continue
+        }
+        set channel [open $out r]
+        set named [regexp -all -inline -line {^C .*\{name=iref .*$} [read $channel]]
+        close $channel
+        if {[llength $named] != 1 || ![string match "*value=iref=2.5e-05*" [lindex $named 0]]} {
+            lappend wrong [file tail $bench] $named
+        }
+    }
+    set wrong
+} -result {}
+
+test padbuf-benches-2 {setsizes refuses a bench whose source is named like its .param iref} -body {
+    set folder [scratch padbuf-benches-2]
+    set sizes [bench_sizes $folder]
+    set channel [open [file join $::root xschem tb padbuf_op.sch] r]
+    set text [read $channel]
+    close $channel
+    set bench [file join $folder padbuf_op.sch]
+    set channel [open $bench w]
+    puts -nonewline $channel [string map {name=Iref_src name=iref} $text]
+    close $channel
+    lassign [set_bench_sizes $sizes $bench [file join $folder out.sch]] failed output
+    list $failed [string match "*2 instances of * are named iref*" $output]
+} -result {1 1}
+
 cleanupTests

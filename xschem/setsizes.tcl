@@ -42,6 +42,16 @@ proc instance_exists {name} {
     return [expr {![catch {xschem getprop instance $name name}]}]
 }
 
+proc instance_count {name} {
+    set count 0
+    for {set i 0} {$i < [xschem get instances]} {incr i} {
+        if {[xschem getprop instance $i name] eq $name} {
+            incr count
+        }
+    }
+    return $count
+}
+
 proc size_device {name entry} {
     global device_fields
     if {[catch {dict size $entry}] || ![dict exists $entry model]} {
@@ -181,9 +191,15 @@ proc main {} {
         if {$symbol ni [list $sizes(block).sym $sizes(block)_core.sym]} {
             fail "xdut is $symbol, but $sizes_file is for block $sizes(block)"
         }
+        # xschem sets the first instance of a name, so a source named like a .param would take
+        # the value and leave the .param behind. We refuse a bench that names two instances alike.
         dict for {name entry} $sizes(bench) {
-            if {![instance_exists $name]} {
+            set count [instance_count $name]
+            if {$count == 0} {
                 fail "instance $name is not in [xschem get schname]"
+            }
+            if {$count > 1} {
+                fail "$count instances of [xschem get schname] are named $name"
             }
             if {[xschem getprop instance $name cell::type] eq "spice_parameters"} {
                 set_property $name value "$name=[parameter_value $name $entry]"
