@@ -70,4 +70,39 @@ test padbuf-benches-2 {setsizes refuses a bench whose source is named like its .
     list $failed [string match "*2 instances of * are named iref*" $output]
 } -result {1 1}
 
+# predictions against a signoff run
+source [file join [file dirname [file dirname [file normalize [info script]]]] blocks padbuf compare.tcl]
+
+proc case_values {} {
+    set channel [open [file join [file dirname [info script]] cases padbuf_values.csv] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc predictions {} {
+    set corner [dict create bw 60e6 gain 0.02 pm 68.0 cm_pm 63.3 idd_ma 1.347 bw_rs 8.6e6 gain_rs -0.53]
+    return [dict create tt $corner ss_hot [dict replace $corner bw 50e6 pm 72.9]]
+}
+
+test padbuf-compare-1 {bench less SECDA in the row's unit, bandwidth from Hz to MHz} -body {
+    set rows [::padbuf::compare::table [predictions] [::padbuf::compare::values [case_values] case]]
+    lmap row [lrange $rows 0 1] {lmap value $row {expr {[string is double $value] ? [format %.4g $value] : $value}}}
+} -result {{bandwidth tt 60 61.5 1.5} {bandwidth ss_hot 50 52 2}}
+
+test padbuf-compare-2 {the phase margin row pairs with pm, sense of the difference kept} -body {
+    set rows [::padbuf::compare::table [predictions] [::padbuf::compare::values [case_values] case]]
+    set row [lsearch -inline -index 0 $rows phase_margin]
+    format %.2f [lindex $row 4]
+} -result -0.50
+
+test padbuf-compare-3 {a garbled line, a missing header or a missing corner is an error} -body {
+    set text [case_values]
+    set garbled [string map {61.5 sixty} $text]
+    set short [join [lsearch -all -inline -not [split $text \n] *ss_hot*] \n]
+    list [catch {::padbuf::compare::values $garbled case} one] $one \
+        [catch {::padbuf::compare::values [join [lrange [split $text \n] 1 end] \n] case} two] [string match "*not a signoff values file*" $two] \
+        [catch {::padbuf::compare::table [predictions] [::padbuf::compare::values $short case]} three] $three
+} -result {1 {case line 2: 'sixty' is not a number} 1 1 1 {the signoff run has no bandwidth at ss_hot}}
+
 cleanupTests
