@@ -102,7 +102,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 600 -210 0 0 {name=R1
 w=0.5e-6
-l=10.1e-6
+l=6.64e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -111,7 +111,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 600 -130 0 0 {name=R2
 w=0.5e-6
-l=10.1e-6
+l=6.64e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -120,7 +120,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 600 -50 0 0 {name=R3
 w=0.5e-6
-l=10.1e-6
+l=6.64e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -129,7 +129,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 600 30 0 0 {name=R4
 w=0.5e-6
-l=10.1e-6
+l=6.64e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -138,15 +138,15 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 700 110 0 0 {name=C1
 model=cap_cmim
-w=49.65e-6
-l=49.65e-6
+w=60.85e-6
+l=60.85e-6
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 900 110 0 0 {name=C2
 model=cap_cmim
-w=49.65e-6
-l=49.65e-6
+w=60.85e-6
+l=60.85e-6
 m=1
 spiceprefix=X
 }

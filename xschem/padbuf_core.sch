@@ -284,8 +284,8 @@ C {lab_pin.sym} 1140 -630 0 1 {name=p34 lab=vbc}
 C {lab_pin.sym} 1140 -570 0 1 {name=p35 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -760 0 0 {name=MB8
 l=2u
-w=37.6u
-ng=8
+w=30.8u
+ng=7
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -294,9 +294,9 @@ C {lab_pin.sym} 1280 -760 0 0 {name=p36 lab=vbp}
 C {lab_pin.sym} 1380 -790 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 1380 -730 0 1 {name=p38 lab=vbs}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -600 0 0 {name=MB9
-l=1u
-w=4.95u
-ng=1
+l=4u
+w=20u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -327,8 +327,8 @@ C {lab_pin.sym} 1080 -460 0 1 {name=p58 lab=vdd}
 C {lab_pin.sym} 1080 -300 0 1 {name=p59 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 -120 0 0 {name=ML1
 l=0.45u
-w=51.15u
-ng=11
+w=50u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -338,8 +338,8 @@ C {lab_pin.sym} 420 -150 0 1 {name=p61 lab=vdd}
 C {lab_pin.sym} 420 -90 0 1 {name=p62 lab=xp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -120 0 0 {name=ML2
 l=0.45u
-w=51.15u
-ng=11
+w=50u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -349,8 +349,8 @@ C {lab_pin.sym} 660 -150 0 1 {name=p64 lab=vdd}
 C {lab_pin.sym} 660 -90 0 1 {name=p65 lab=xp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -120 0 0 {name=MS1
 l=2u
-w=27.3u
-ng=6
+w=40.95u
+ng=9
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -360,8 +360,8 @@ C {lab_pin.sym} 900 -150 0 1 {name=p67 lab=vdd}
 C {lab_pin.sym} 900 -90 0 1 {name=p68 lab=xp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -120 0 0 {name=MS2
 l=2u
-w=27.3u
-ng=6
+w=40.95u
+ng=9
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -371,8 +371,8 @@ C {lab_pin.sym} 1140 -150 0 1 {name=p70 lab=vdd}
 C {lab_pin.sym} 1140 -90 0 1 {name=p71 lab=xn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 120 0 0 {name=MD1
 l=0.45u
-w=225u
-ng=45
+w=215u
+ng=43
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -382,8 +382,8 @@ C {lab_pin.sym} 420 90 0 1 {name=p73 lab=vdd}
 C {lab_pin.sym} 420 150 0 1 {name=p74 lab=voutp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 120 0 0 {name=MD2
 l=0.45u
-w=225u
-ng=45
+w=215u
+ng=43
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -392,9 +392,9 @@ C {lab_pin.sym} 560 120 0 0 {name=p75 lab=xn}
 C {lab_pin.sym} 660 90 0 1 {name=p76 lab=vdd}
 C {lab_pin.sym} 660 150 0 1 {name=p77 lab=voutn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 280 0 0 {name=MK1
-l=1u
-w=143.55u
-ng=29
+l=4u
+w=705u
+ng=141
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -403,9 +403,9 @@ C {lab_pin.sym} 320 280 0 0 {name=p78 lab=vbs}
 C {lab_pin.sym} 420 250 0 1 {name=p79 lab=voutp}
 C {lab_pin.sym} 420 310 0 1 {name=p80 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 280 0 0 {name=MK2
-l=1u
-w=143.55u
-ng=29
+l=4u
+w=705u
+ng=141
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -415,7 +415,7 @@ C {lab_pin.sym} 660 250 0 1 {name=p82 lab=voutn}
 C {lab_pin.sym} 660 310 0 1 {name=p83 lab=vss}
 C {sg13g2_pr/rppd.sym} 880 130 0 0 {name=RZ1
 w=1e-6
-l=12.41e-6
+l=12.66e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -426,15 +426,15 @@ C {lab_pin.sym} 880 80 0 1 {name=p84 lab=xp}
 C {lab_pin.sym} 880 180 0 1 {name=p85 lab=zp}
 C {sg13g2_pr/cap_cmim.sym} 880 230 0 0 {name=CC1
 model=cap_cmim
-w=32.8e-6
-l=32.8e-6
+w=34e-6
+l=34e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 880 280 0 1 {name=p86 lab=voutp}
 C {sg13g2_pr/rppd.sym} 1040 130 0 0 {name=RZ2
 w=1e-6
-l=12.41e-6
+l=12.66e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -445,16 +445,16 @@ C {lab_pin.sym} 1040 80 0 1 {name=p87 lab=xn}
 C {lab_pin.sym} 1040 180 0 1 {name=p88 lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 1040 230 0 0 {name=CC2
 model=cap_cmim
-w=32.8e-6
-l=32.8e-6
+w=34e-6
+l=34e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1040 280 0 1 {name=p89 lab=voutn}
 C {sg13g2_pr/cap_cmim.sym} 1200 180 0 0 {name=CF1
 model=cap_cmim
-w=32.8e-6
-l=32.8e-6
+w=34e-6
+l=34e-6
 m=1
 spiceprefix=X
 }
@@ -462,8 +462,8 @@ C {lab_pin.sym} 1200 130 0 1 {name=p90 lab=vinn}
 C {lab_pin.sym} 1200 230 0 1 {name=p91 lab=xp}
 C {sg13g2_pr/cap_cmim.sym} 1360 180 0 0 {name=CF2
 model=cap_cmim
-w=32.8e-6
-l=32.8e-6
+w=34e-6
+l=34e-6
 m=1
 spiceprefix=X
 }
@@ -472,7 +472,7 @@ C {lab_pin.sym} 1360 230 0 1 {name=p93 lab=xn}
 C {lab_pin.sym} 360 470 0 1 {name=p94 lab=voutp}
 C {sg13g2_pr/rppd.sym} 360 520 0 0 {name=RS1
 w=0.5e-6
-l=248.36e-6
+l=466.75e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -482,7 +482,7 @@ m=1
 C {lab_pin.sym} 360 560 0 1 {name=p95 lab=sp1}
 C {sg13g2_pr/rppd.sym} 360 600 0 0 {name=RS2
 w=0.5e-6
-l=248.36e-6
+l=466.75e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -492,7 +492,7 @@ m=1
 C {lab_pin.sym} 360 640 0 1 {name=p96 lab=sp2}
 C {sg13g2_pr/rppd.sym} 360 680 0 0 {name=RS3
 w=0.5e-6
-l=248.36e-6
+l=466.75e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -502,7 +502,7 @@ m=1
 C {lab_pin.sym} 360 720 0 1 {name=p97 lab=sp3}
 C {sg13g2_pr/rppd.sym} 360 760 0 0 {name=RS4
 w=0.5e-6
-l=248.36e-6
+l=466.75e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -513,7 +513,7 @@ C {lab_pin.sym} 360 810 0 1 {name=p98 lab=vcm}
 C {lab_pin.sym} 600 470 0 1 {name=p99 lab=voutn}
 C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=RS5
 w=0.5e-6
-l=248.36e-6
+l=466.75e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -523,7 +523,7 @@ m=1
 C {lab_pin.sym} 600 560 0 1 {name=p100 lab=sn1}
 C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RS6
 w=0.5e-6
-l=248.36e-6
+l=466.75e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -533,7 +533,7 @@ m=1
 C {lab_pin.sym} 600 640 0 1 {name=p101 lab=sn2}
 C {sg13g2_pr/rppd.sym} 600 680 0 0 {name=RS7
 w=0.5e-6
-l=248.36e-6
+l=466.75e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -543,7 +543,7 @@ m=1
 C {lab_pin.sym} 600 720 0 1 {name=p102 lab=sn3}
 C {sg13g2_pr/rppd.sym} 600 760 0 0 {name=RS8
 w=0.5e-6
-l=248.36e-6
+l=466.75e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -615,8 +615,8 @@ C {lab_pin.sym} 1540 650 0 1 {name=p118 lab=xn}
 C {lab_pin.sym} 1540 710 0 1 {name=p119 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -120 0 0 {name=ML3
 l=0.45u
-w=51.15u
-ng=11
+w=50u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -626,8 +626,8 @@ C {lab_pin.sym} 1860 -150 0 1 {name=p121 lab=vdd}
 C {lab_pin.sym} 1860 -90 0 1 {name=p122 lab=xn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -120 0 0 {name=ML4
 l=0.45u
-w=51.15u
-ng=11
+w=50u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

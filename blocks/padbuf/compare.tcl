@@ -2,6 +2,8 @@
 #
 #   tclsh blocks/padbuf/compare.tcl VALUES.csv RUN     doc/sizing/padbuf_benches.rst from signoff's values
 
+package require csv
+
 namespace eval ::padbuf::compare {
     # row of the specification or of signoff/padbuf.toml, SECDA's figure, scale to the row's unit
     variable pairs {
@@ -26,7 +28,7 @@ proc ::padbuf::compare::values {text source} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
+        set fields [::csv::split $line]
         if {[llength $fields] != 5} {
             error "$source line $number: '$line' has [llength $fields] fields, not 5"
         }

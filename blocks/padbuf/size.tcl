@@ -725,6 +725,31 @@ proc figures {design points stages} {
     return $result
 }
 
+# Sigma of the steered current that the common-mode loop must find, relative to the fixed load
+# current, from Pelgrom terms of the mirrors between ibias and the output balance. Devices shared
+# by both sides count whole; those of one side count half, because the loop sets the common mode.
+proc steer_sigma {design point} {
+    variable spec
+    variable nmos_model
+    variable pmos_model
+    dict with design {}
+    set shared [list MB9 $nmos_model $w_b9 $l_sink MB8 $pmos_model $w_b8 $l_bias MB5 $pmos_model $w_b5 $l_bias \
+        MB3 $nmos_model $w_b3 $l_tail MB1 $nmos_model $w_b1 $l_tail]
+    set sided [list MK1 $nmos_model $w_sink $l_sink MD1 $pmos_model $w_driver $l_driver \
+        ML1 $pmos_model $w_load $l_load]
+    set sum 0.0
+    foreach {list weight} [list $shared 1.0 $sided 0.5] {
+        foreach {name model w l} $list {
+            set op [dict get $point devices $name]
+            set gmid [expr {[dict get $op gm] / [dict get $op id]}]
+            set area [expr {$w * $l}]
+            set sum [expr {$sum + $weight * (($gmid * [number $spec mismatch $model vt]) ** 2
+                + [number $spec mismatch $model beta] ** 2) / $area}]
+        }
+    }
+    return [expr {sqrt($sum)}]
+}
+
 # own bounds: headroom of the output stage at the swing extremes, loads, the amplifier's output
 # range, the start-up guard at its on and off levels, the input pole
 proc bounds {design points figures} {
@@ -734,7 +759,8 @@ proc bounds {design points figures} {
     variable swing_low
     variable swing_high
     variable swing_supply
-    set spans [dict create driver {} sink {} load {} steer {} amp_low {} amp_high {} guard_on {} guard_off {} input_pole {} tail {} inner {}]
+    set spans [dict create driver {} sink {} load {} steer {} amp_low {} amp_high {} guard_on {} guard_off {} input_pole {} tail {} inner {} \
+        steer_range {}]
     foreach corner $corners {
         set name [dict get $corner name]
         lassign [tables $corner] nmos pmos
@@ -767,6 +793,7 @@ proc bounds {design points figures} {
         set off [dict get [::secda::mos::op $nmos [dict get $design w_switch] [dict get $design l_switch] $gs_off \
             [dict get $point nodes xp] 0] id]
         dict lappend spans guard_off [expr {1e9 * $off}]
+        dict lappend spans steer_range [expr {[dict get $point currents steered] / (3.0 * [steer_sigma $design $point] * [dict get $point currents fixed])}]
         dict lappend spans input_pole [expr {[dict get $figures $name input_pole] / [dict get $figures $name bw]}]
         dict lappend spans tail [dict get $figures $name tail_headroom]
         dict lappend spans inner [dict get $figures $name inner]
@@ -783,7 +810,8 @@ proc bounds {design points figures} {
         guard_off [::secda::search::bound guard_off [dict get $spans guard_off] max $leak nA] \
         input_pole [::secda::search::bound input_pole [dict get $spans input_pole] min 5.0 ""] \
         tail_headroom [::secda::search::bound tail_headroom [dict get $spans tail] min 0.0 V] \
-        cm_inner_loop [::secda::search::bound cm_inner_loop [dict get $spans inner] max 0.5 ""]]
+        cm_inner_loop [::secda::search::bound cm_inner_loop [dict get $spans inner] max 0.5 ""] \
+        steer_range [::secda::search::bound steer_range [dict get $spans steer_range] min [number $spec steered range] ""]]
 }
 
 # figures of one corner set judged against the targets and own rows
@@ -1036,6 +1064,15 @@ foreach name $corner_names {
         [expr {20 * log10([dict get $figures $name thd_dynamic])}] dB
 }
 
+# record: range of the steered loads against the mirrors' mismatch (DR7)
+foreach name $corner_names {
+    set point [dict get $points $name]
+    set sigma [steer_sigma $design $point]
+    formula steer_range_$name {I_steered / (3 * sigma * I_fixed)} [list I_steered [dict get $point currents steered] \
+        sigma $sigma I_fixed [dict get $point currents fixed]] {} \
+        "sigma from the Pelgrom terms of MB9, MB8, MB5, MB3 and MB1 whole and of MK, MD and the loads of one side by half; below 1 the loop runs out of steered current"
+}
+
 # record: the halved output stage
 set expected {}
 dict for {row verdict} $halved_rows {
@@ -1059,7 +1096,7 @@ set halved_words [expr {[llength $expected] ? "With the driver and sink widths h
 set runner_words [join [lmap candidate [lrange $runners 0 2] {
     format "%s (least margin %.3g, %d rows missed)" [::secda::search::label $candidate] \
         [::secda::search::least $candidate] [::secda::search::misses $candidate]}] "; "]
-set intro [list "The pad buffer holds two gm_cell transconductors (XIN, XFB), fixed and steered PMOS loads, PMOS drivers with NMOS sinks, Miller capacitors with zero resistors, feedforward capacitors, the sense string, the start-up guard, the bias legs and cmfb_amp (XCM), all in padbuf_core. The search tried [llength $tried] candidates and chose [::secda::search::label $chosen]. $verdict The runners-up are $runner_words. $halved_words Figures come from the tables and the loop models at the seven locked corners; the benches measure them on the schematic."]
+set intro [list "The pad buffer holds two gm_cell transconductors (XIN, XFB), fixed and steered PMOS loads, PMOS drivers with NMOS sinks, Miller capacitors with zero resistors, feedforward capacitors, the sense string, the start-up guard, the bias legs and cmfb_amp (XCM), all in padbuf_core. The search tried [llength $tried] candidates and chose [::secda::search::label $chosen]. $verdict The runners-up are $runner_words. $halved_words Figures come from the tables, an ngspice AC run of gm_cell for the cells' transadmittance, and the loop models at the seven locked corners. The benches' figures against them at tt and ss_hot are in Pad buffer: predictions against the benches."]
 
 set result [dict create devices $devices predicted $predicted intro $intro \
     bench [dict create iref $ibias cload $cload] \
