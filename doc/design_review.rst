@@ -3,7 +3,7 @@ Design review findings
 
 The plan of SECDA and its two blocks was reviewed once before any design work. The table below keeps each finding with the part of the project that answers it. A finding marked "not yet covered" names the part that will cover it, and the item stands in ``signoff/pending`` until then.
 
-The failing cases and their figures are the review's own, worked by hand and with short ngspice runs on the kit's hv models. The figures quoted for ``cmfb_amp`` come from ``signoff run signoff/cmfb_amp.toml`` on the extracted layout, at the seven locked corners, in the run of 2026-12-24 with signoff 1.6c.
+The failing cases and their figures are the review's own, worked by hand and with short ngspice runs on the kit's hv models. The figures quoted for ``cmfb_amp`` come from ``signoff run signoff/cmfb_amp.toml`` on the extracted layout, at the seven locked corners, in the run of 2026-12-24 with signoff 1.6c. The bench figures quoted for ``padbuf`` come from ``signoff run signoff/padbuf.toml`` of 2026-12-24 with signoff 1.6c, on the schematic netlist at the seven locked corners, with 30 mismatch samples for the CM error and offset rows. Its predicted figures come from the *Sizing record of padbuf*.
 
 .. list-table::
    :header-rows: 1
@@ -28,32 +28,32 @@ The failing cases and their figures are the review's own, worked by hand and wit
      - The PMOS driver's gate capacitance (0.74 to 1.15 pF) puts the output pole at 28 to 39 MHz, below the 55 MHz loop crossover.
      - medium
      - The driver is sized from the tables' fT and gate capacitance, Rz cancels the output pole, and the crossover follows from the phase margin at ff_cold.
-     - Partly. The tables hold the gate capacitance of the PSP instance, and ``tests/char.test`` compares table points with direct operating points. The driver sizing and the ``loop`` bench are not built yet.
+     - Partly. The tables hold the gate capacitance of the PSP instance, and ``tests/char.test`` compares table points with direct operating points. SECDA sizes the driver from the tables (215 um at L 0.45 um), ``C1`` counts its gate capacitance, ``Rz`` puts the zero on the output pole at ff_cold, and ``Cc`` is the least that holds 61 deg at every corner. SECDA predicts 61.1 deg at ff_cold, and the ``loop`` bench measures 61.0 deg there, its worst corner, on the schematic. The layout is not built yet.
    * - DR4
      - Halving the output stage fails neither bandwidth nor THD, so the planted fault would not be caught.
      - high
      - SECDA predicts the halved design and the ``ac`` and ``thd`` benches run on it. If no binding row fails, the fault stays as a listed miss with this analysis. The design is not weakened to catch it.
-     - Not yet covered. The fault of ``padbuf`` stands in ``signoff/pending``.
+     - Partly. SECDA predicts the halved design and expects the gain at 3 MHz, the bandwidth, THD and the phase margin to fail, rows that the chosen design meets (for example 0.31 dB and 28.3 MHz at ss_hot, and 49.3 deg at ff_cold). The fault itself is not built, and it stands in ``signoff/pending``.
    * - DR5
      - Sense resistors of 0.5 MOhm or more into the error amplifier's gate put a pole near 3 MHz into the CM loop.
      - high
      - A cap_cmim of about 0.3 pF bridges each sense resistor, and the sense network is part of SECDA's CM loop model.
-     - Not yet covered. The ``cmloop`` bench of ``padbuf`` will cover it.
+     - Yes, on the schematic. A cap_cmim of 0.3 pF bridges each 960 kOhm side of the sense string, and SECDA models the sense network in its CM loop (58.2 deg predicted at ff_hot). The ``cmloop`` bench measures 54.6 deg worst, at ff_hot, against 45 deg. The layout is not built yet.
    * - DR6
      - With both outputs at vss the feedback cell is off and the fixed loads can hold ``xp`` and ``xn`` at vdd, a second stable state.
      - high
      - A start-up guard pulls ``xp`` and ``xn`` down while ``vcm`` is low. The ``startup`` bench also runs with inputs and reference late, and the ``op`` bench solves from both outputs at vss.
-     - Not yet covered. The ``startup`` and ``op`` benches of ``padbuf`` will cover it.
+     - Yes, on the schematic. The guard (``MG1`` to ``MG4``) pulls ``xp`` and ``xn`` down while ``vcm`` is low. The ``startup`` bench, with a second copy whose inputs and reference arrive 2 us late, settles in 3.83 us worst, at ff_hot, against 5 us. The ``op`` bench releases both outputs from ``vss`` and keeps the CM error within 4.1 mV at 3 sigma, worst at ss_cold. The layout is not built yet.
    * - DR7
      - Near crossover the CM path has about 110 uS, so tail-to-load imbalance (1.7 uA sigma) and supply shift of the loads move ``vcm`` by 23 mV and 12 mV.
      - high
      - The error amplifier has high DC gain and a lag network, the PMOS bias leg is cascoded, and the CM budget carries the imbalance term.
-     - Partly. ``cmfb_amp`` meets its 40 dB DC gain row at every corner and input common mode (45.4 dB worst, ss_cold at 1.85 V), and its sizing record holds the lag network. The cascoded leg and the CM budget belong to ``padbuf`` and are not built yet.
+     - Yes, on the schematic. ``cmfb_amp`` meets its 40 dB DC gain row at every corner and input common mode (45.4 dB worst, ss_cold at 1.85 V), and its sizing record holds the lag network. The PMOS bias leg of ``padbuf`` is cascoded (``MB3``, ``MB4``). SECDA bounds the range of the steered loads against the mismatch of the mirrors (steer_range, at least 1.2, least 1.41 at ss_cold), which sets the steered current at 15 uA and the sink length at 4 um. The CM error row is met, -4.1 mV at 3 sigma, worst at ss_cold. The ``line`` bench and the layout are not built yet.
    * - DR8
      - The plan's benches and mismatch samples would take about 80 minutes on a 2-core machine, past CI's 60.
      - high
      - Short bench forms for sign-off, one row for each fault, and a whole ``signoff run -j 2`` timed with every issue.
-     - Partly. The error amplifier's sign-off is timed on 2 and 8 cores with each issue. The buffer's benches are not built yet.
+     - Partly. The error amplifier's sign-off is timed on 2 and 8 cores with each issue. The buffer's ``thd``, ``noise``, ``dc``, ``line`` and ``load`` benches and its planted faults are not built yet, so its full sign-off is not timed.
    * - DR9
      - The tail node falls to 0.17 V at 1 V differential input, just above VDSAT, and the NMOS tails mirror about 4 % low.
      - medium
@@ -63,7 +63,7 @@ The failing cases and their figures are the review's own, worked by hand and wit
 Cases of the second review
 --------------------------
 
-Both cases were read against the plan's text and hold for it. SR1 is simulated on the transconductor cell; SR2 waits for the pad buffer. Their rules are part of the pad buffer's description in ``doc/padbuf.rst``.
+Both cases were read against the plan's text and hold for it. SR1 is simulated on the transconductor cell; SR2 waits for the pad buffer. Their rules are part of *Pad buffer*, in the section Rules for the parts not built yet.
 
 .. list-table::
    :header-rows: 1
