@@ -2,7 +2,7 @@
 
 SECDA sizes analog blocks on IHP SG13G2 from a written specification. It builds gm/ID lookup tables from ngspice sweeps of the kit's `sg13_hv_nmos` and `sg13_hv_pmos`, runs each block's design procedure on them, records every design equation beside its result, writes the sizes into the block's xschem schematic with xschem's own `setprop`, and drives the Magic layout script of the block. It is a Tcl 8.6 package with a `secda` command (`bin/secda`).
 
-The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The second is `gm_cell`, the pad buffer's transconductor, sized from the transconductor study, drawn, laid out and signed off on its own with `signoff run signoff/gm_cell.toml`. The pad buffer is drawn and has its testbenches, but its design procedure is not written yet.
+The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The second is `gm_cell`, the pad buffer's transconductor, sized from the transconductor study, drawn, laid out and signed off on its own with `signoff run signoff/gm_cell.toml`. The pad buffer is sized by SECDA as a whole, drawn and run through its DC and loop benches on the schematic; its layout is not drawn yet.
 
 ## Commands
 
@@ -56,7 +56,7 @@ A fragment that cannot measure prints an ngspice `Error:` line, which voids the 
 
 ## Pad buffer
 
-`padbuf` is a differential difference amplifier. The input cell `XIN` and the feedback cell `XFB` (both `gm_cell`) meet at the first-stage nodes xp and xn, whose PMOS loads are partly fixed (ML1, ML2) and partly steered by `cmfb_amp` (MS1, MS2), and PMOS drivers with NMOS sinks drive the outputs. Every device is in `xschem/padbuf_core.sch`, which brings the feedback-cell inputs (fbp, fbn) and the common-mode amplifier input (cmin) out as ports, so a loop bench can break either loop. `xschem/padbuf.sch` is the core with fbp and fbn tied to the outputs and cmin to the sense node vcm. `secda schematic padbuf` writes the sizes into the core schematic, as it does for any block that has an `xschem/BLOCK_core.sch`.
+`padbuf` is a differential difference amplifier. The input cell `XIN` and the feedback cell `XFB` (both `gm_cell`) meet at the first-stage nodes xp and xn, whose PMOS loads are partly fixed (ML1 to ML4, halves gated by xp and by xn) and partly steered by `cmfb_amp` (MS1, MS2), and PMOS drivers with NMOS sinks drive the outputs. Every device is in `xschem/padbuf_core.sch`, which brings the feedback-cell inputs (fbp, fbn) and the common-mode amplifier input (cmin) out as ports, so a loop bench can break either loop. `xschem/padbuf.sch` is the core with fbp and fbn tied to the outputs and cmin to the sense node vcm. `secda schematic padbuf` writes the sizes into the core schematic, as it does for any block that has an `xschem/BLOCK_core.sch`.
 
 Every bench feeds 20 uA into ibias from vdd, holds vref and the input common mode at 1.65 V and loads each output with 5 pF.
 
@@ -70,6 +70,8 @@ Every bench feeds 20 uA into ibias from vdd, holds vref and the input common mod
 | `padbuf_cmloop` | loop gain of the common-mode loop, broken between vcm and cmin by one probe | `pm_deg`, `ugf_mhz` |
 
 The second state is looked for with a transient rather than `.nodeset`, because `.nodeset` only seeds the first Newton step and can let the solver fall back to the usual state. `settle_us` counts from the end of the vdd ramp to the last time the output common mode is more than 20 mV from vref, and the deck prints an `Error:` line instead when it is still outside at the end of the run. The decks hold their own copies of `padbuf_core`, `gm_cell` and `cmfb_amp`. `signoff` drops only the copy of the cell that a deck instantiates, and ngspice ignores the other copies with a redefinition warning, because the netlist of the cell comes first. The two loop benches instantiate `padbuf_core`, since a closed `padbuf` leaves no loop to break, so `signoff/padbuf.toml` lists `padbuf_core` as a second cell and takes it from the `padbuf` netlist.
+
+`blocks/padbuf/size.tcl` takes the cells' transadmittance and gate admittance over frequency from an ngspice AC run of the sized `gm_cell` at each corner, because the pairs' 10 um devices lag by tens of degrees near the loop's crossover and the tables hold no transcapacitances. `tclsh blocks/padbuf/compare.tcl VALUES.csv RUN` writes `doc/sizing/padbuf_benches.rst` from the `values.csv` of a signoff run, SECDA's predictions of bandwidth, gain at 3 MHz, both phase margins and supply current against the benches at tt and ss_hot. `signoff/padbuf.toml` sets `rshunt=1e12` for every run, because without it the DC solution failed at one ss_cold mismatch sample and reached others only through ngspice's transient fallback.
 
 The bias source `Iref_src` takes its current from the deck's `.param iref`, which setsizes writes from the `iref` entry of the sizes, and `ireflate` in `padbuf_startup` reads the same parameter. The source is not named `iref`, because xschem sets the first instance of a name and the `.param` would keep its old value. setsizes refuses a bench in which two instances share the name of an entry.
 
