@@ -138,6 +138,63 @@ proc loop_hand {params {nets 1}} {
     dict create ugf_mhz [expr {$ugf / 1e6}] pm_deg $pm
 }
 
+# harmonics given as fractions of the fundamental
+proc thd_hand_ratio {args} {
+    set power 0.0
+    foreach fraction $args {
+        set power [expr {$power + $fraction * $fraction}]
+    }
+    expr {sqrt($power)}
+}
+
+proc thd_hand_db {args} {
+    expr {20.0 * log10([thd_hand_ratio {*}$args])}
+}
+
+proc thd_near {label results args} {
+    set ratio [thd_hand_ratio {*}$args]
+    list [near "$label thd_db" [dict get $results thd_db] [thd_hand_db {*}$args] 0.5 dB] \
+        [near "$label thd_pct" [dict get $results thd_pct] [expr {100.0 * $ratio}] [expr {5.0 * $ratio}] %]
+}
+
+# sqrt(4kTR) from 10 kHz to 10 MHz at 27 C
+proc noise_hand_uv {r} {
+    expr {1e6 * sqrt(4.0 * 1.380649e-23 * 300.15 * $r * (10e6 - 10e3))}
+}
+
+# least of a + 2 c x + 3 b x^2 over |x| <= span, at an edge or, where b > 0, at x = -c/(3b)
+proc slope_hand_min {a b c span} {
+    set slopes [list [expr {$a - 2.0 * $c * $span + 3.0 * $b * $span * $span}] \
+        [expr {$a + 2.0 * $c * $span + 3.0 * $b * $span * $span}]]
+    if {$b > 0 && abs($c / (3.0 * $b)) <= $span} {
+        lappend slopes [expr {$a - $c * $c / (3.0 * $b)}]
+    }
+    tcl::mathfunc::min {*}$slopes
+}
+
+proc slope_near {label results a b c span} {
+    set least [slope_hand_min $a $b $c $span]
+    list [near "$label slope_min" [dict get $results slope_min] $least [expr {1e-3 * $least}] V/V] \
+        [near "$label slope_0" [dict get $results slope_0] $a [expr {1e-3 * $a}] V/V]
+}
+
+# Series RLC from a step: the k-th extremum is exp(-k pi zeta / sqrt(1 - zeta^2)) of the step away
+# from the target, at omega_d t = k pi, and s first crosses the target at omega_d t = pi - acos(zeta).
+proc rlc_zeta {r l c} {
+    expr {$r / 2.0 * sqrt($c / $l)}
+}
+
+proc rlc_extremum_mv {r l c step k} {
+    set zeta [rlc_zeta $r $l $c]
+    expr {1e3 * abs($step) * exp(-$k * $::pi * $zeta / sqrt(1.0 - $zeta * $zeta))}
+}
+
+# the time at which omega_d t reaches angle, counted from the middle of the 1 ns ramp at 1 us
+proc rlc_time {r l c angle} {
+    set zeta [rlc_zeta $r $l $c]
+    expr {1.0005e-6 + $angle * sqrt($l * $c) / sqrt(1.0 - $zeta * $zeta)}
+}
+
 # splicing
 test measure-splice-1 {a fragment comes back as the file's text} -body {
     set channel [open [file join $::root benches measure loop_margin.ctl] r]
@@ -194,6 +251,33 @@ test measure-read-2 {bw_mhz = nan fails} -body {
     ::secda::ngspice::parse "SECDA-BEGIN\ngain_3mhz_db = -6.58\nbw_mhz = nan\npeak_db = 0\nSECDA-END\n" nan-bw
 } -returnCodes error -match glob -result {ngspice nan-bw line 3: *}
 
+test measure-read-3 {a run that prints no thd_db fails} -body {
+    set deck [string map {"print thd_db\n" ""} [with_params [splice [case_text measure_thd.sp]] {third 1e-3}]]
+    figures no-thd $deck {thd_db thd_pct}
+} -returnCodes error -result {ngspice no-thd: measurement thd_db missing}
+
+test measure-read-4 {a run that prints no vin_rms_uv fails} -body {
+    set deck [string map {"print vin_rms_uv\n" ""} [splice [case_text measure_noise.sp]]]
+    figures no-noise $deck vin_rms_uv
+} -returnCodes error -result {ngspice no-noise: measurement vin_rms_uv missing}
+
+test measure-read-5 {a run that prints no slope_min fails} -body {
+    set deck [string map {"print slope_min\n" ""} [splice [case_text measure_slope.sp]]]
+    figures no-slope $deck {slope_min slope_0}
+} -returnCodes error -result {ngspice no-slope: measurement slope_min missing}
+
+test measure-read-6 {a run that prints no overshoot_mv fails} -body {
+    set deck [string map {"print overshoot_mv\n" ""} [splice [case_text measure_overshoot.sp]]]
+    figures no-overshoot $deck overshoot_mv
+} -returnCodes error -result {ngspice no-overshoot: measurement overshoot_mv missing}
+
+test measure-read-7 {nan in a figure of thd, noise, slope or overshoot fails} -body {
+    lmap figure {thd_db vin_rms_uv slope_min overshoot_mv} {
+        catch {::secda::ngspice::parse "SECDA-BEGIN\n$figure = nan\nSECDA-END\n" nan-$figure} message
+        string match "ngspice nan-$figure line 2: *" $message
+    }
+} -result {1 1 1 1}
+
 # loop_margin on the tian probe
 test measure-loop-1 {two-pole loop: phase margin within 1 degree, unity-gain frequency within 2 %} -body {
     set results [run_netlist measure_loop {} {pm_deg ugf_mhz}]
@@ -245,5 +329,148 @@ test measure-settle-3 {band reached 0.2 us after the end: fails} -body {
 test measure-settle-4 {never out of the band after settle_from: zero} -body {
     dict get [run_case measure_settle {band 1e-3 from 9u} settle_us] settle_us
 } -result 0.000000e+00
+
+# thd
+test measure-thd-1 {sine with a 3rd harmonic at 1e-3: -60 dB within 0.5 dB} -body {
+    thd_near "3rd" [run_case measure_thd {third 1e-3} {thd_db thd_pct}] 1e-3
+} -result {within within}
+
+test measure-thd-2 {sine with a 2nd harmonic at 1e-3: -60 dB within 0.5 dB} -body {
+    thd_near "2nd" [run_case measure_thd {second 1e-3} {thd_db thd_pct}] 1e-3
+} -result {within within}
+
+test measure-thd-3 {2nd harmonic at 2e-3 and 3rd at 1e-3: both counted} -body {
+    thd_near "2nd 2e-3 3rd 1e-3" [run_case measure_thd {second 2e-3 third 1e-3} {thd_db thd_pct}] 2e-3 1e-3
+} -result {within within}
+
+test measure-thd-4 {2nd harmonic at 1e-3 and 3rd at 2e-3: both counted} -body {
+    thd_near "2nd 1e-3 3rd 2e-3" [run_case measure_thd {second 1e-3 third 2e-3} {thd_db thd_pct}] 1e-3 2e-3
+} -result {within within}
+
+test measure-thd-5 {9th harmonic at 1e-3 counts, 10th at 1e-2 does not} -body {
+    thd_near "9th and 10th" [run_case measure_thd {ninth 1e-3 tenth 1e-2} {thd_db thd_pct}] 1e-3
+} -result {within within}
+
+test measure-thd-6 {3rd harmonic only after 4 us: the window is the last 7 cycles} -body {
+    thd_near "3rd after 4 us" [run_case measure_thd {third 1e-3 onset 4u} {thd_db thd_pct}] 1e-3
+} -result {within within}
+
+test measure-thd-7 {127 points for 7 cycles, just enough for the 9th harmonic} -body {
+    thd_near "127 points" [run_case measure_thd {third 1e-3 points 127} {thd_db thd_pct}] 1e-3
+} -result {within within}
+
+test measure-thd-8 {a window of 13 cycles on a transient of 12 fails} -body {
+    run_case measure_thd {third 1e-3 cycles 13} {thd_db thd_pct}
+} -returnCodes error -match glob -result {ngspice *Error: the transient is shorter than thd_cycles periods*}
+
+test measure-thd-9 {8 cycles in 1024 points fails} -body {
+    run_case measure_thd {third 1e-3 cycles 8} {thd_db thd_pct}
+} -returnCodes error -match glob -result {ngspice *Error: thd_cycles and thd_points have a common factor*}
+
+test measure-thd-10 {125 points for 7 cycles fails} -body {
+    run_case measure_thd {third 1e-3 points 125} {thd_db thd_pct}
+} -returnCodes error -match glob -result {ngspice *Error: thd_points is too few for the 9th harmonic*}
+
+test measure-thd-11 {an output with harmonics and no fundamental fails} -body {
+    run_case measure_thd {amplitude 0 third 1e-3} {thd_db thd_pct}
+} -returnCodes error -match glob -result {ngspice *Error: s has no component at thd_frequency*}
+
+# noise
+test measure-noise-1 {10 kOhm at unity gain: sqrt(4kTR) over 10 kHz to 10 MHz within 2 %} -body {
+    set results [run_case measure_noise {r 10k gain 1} vin_rms_uv]
+    set hand [noise_hand_uv 10e3]
+    near "10k gain 1" [dict get $results vin_rms_uv] $hand [expr {0.02 * $hand}] uV
+} -result within
+
+test measure-noise-2 {10 kOhm ahead of a gain of 3: referred to the input within 2 %} -body {
+    set results [run_case measure_noise {r 10k gain 3} vin_rms_uv]
+    set hand [noise_hand_uv 10e3]
+    near "10k gain 3" [dict get $results vin_rms_uv] $hand [expr {0.02 * $hand}] uV
+} -result within
+
+test measure-noise-3 {40 kOhm at unity gain: within 2 %} -body {
+    set results [run_case measure_noise {r 40k gain 1} vin_rms_uv]
+    set hand [noise_hand_uv 40e3]
+    near "40k gain 1" [dict get $results vin_rms_uv] $hand [expr {0.02 * $hand}] uV
+} -result within
+
+test measure-noise-4 {a sweep ending at 1 MHz fails} -body {
+    run_case measure_noise {stop 1meg} vin_rms_uv
+} -returnCodes error -match glob -result {ngspice *Error: the noise sweep does not run from 10 kHz to 10 MHz*}
+
+test measure-noise-5 {a sweep starting at 1 kHz fails} -body {
+    run_case measure_noise {start 1k} vin_rms_uv
+} -returnCodes error -match glob -result {ngspice *Error: the noise sweep does not run from 10 kHz to 10 MHz*}
+
+# slope
+test measure-slope-1 {compressive cubic swept to 1.2 V: least slope at 1 V, slope at 0, within 0.1 %} -body {
+    slope_near "cubic" [run_case measure_slope {c 0} {slope_min slope_0}] 2 -0.3 0 1
+} -result {within within}
+
+test measure-slope-2 {least slope at the left edge} -body {
+    slope_near "left" [run_case measure_slope {c 0.1} {slope_min slope_0}] 2 -0.3 0.1 1
+} -result {within within}
+
+test measure-slope-3 {least slope at the right edge} -body {
+    slope_near "right" [run_case measure_slope {c -0.1} {slope_min slope_0}] 2 -0.3 -0.1 1
+} -result {within within}
+
+test measure-slope-4 {sweep ending at the span, least slope at its first point} -body {
+    slope_near "sweep of 1 V" [run_case measure_slope {c 0.1 low -1 high 1} {slope_min slope_0}] 2 -0.3 0.1 1
+} -result {within within}
+
+test measure-slope-5 {sweep falling from 1.2 V, least slope at its last point} -body {
+    slope_near "falling sweep" [run_case measure_slope {c 0.1 low 1.2 high -1.2 step -0.01} {slope_min slope_0}] 2 -0.3 0.1 1
+} -result {within within}
+
+test measure-slope-6 {7 mV steps, so neither edge nor 0 is a point of the sweep} -body {
+    slope_near "7 mV steps" [run_case measure_slope {c -0.1 step 0.007} {slope_min slope_0}] 2 -0.3 -0.1 1
+} -result {within within}
+
+test measure-slope-7 {expansive cubic: least slope inside, at -1/3 V} -body {
+    slope_near "inside" [run_case measure_slope {b 0.3 c 0.3} {slope_min slope_0}] 2 0.3 0.3 1
+} -result {within within}
+
+test measure-slope-8 {a sweep to 0.8 V for a span of 1 V fails} -body {
+    run_case measure_slope {low -0.8 high 0.8} {slope_min slope_0}
+} -returnCodes error -match glob -result {ngspice *Error: the dc sweep does not cover +-slope_span*}
+
+# overshoot
+test measure-overshoot-1 {RLC at zeta 0.25, rising step: first peak within 0.5 %} -body {
+    set from [rlc_time 50 10e-6 1e-9 [expr {$pi - acos(0.25) / 2.0}]]
+    set results [run_case measure_overshoot [list r 50 from $from] overshoot_mv]
+    set hand [rlc_extremum_mv 50 10e-6 1e-9 1.0 1]
+    near "zeta 0.25 rising" [dict get $results overshoot_mv] $hand [expr {0.005 * $hand}] mV
+} -result within
+
+test measure-overshoot-2 {RLC at zeta 0.25, falling step: first peak within 0.5 %} -body {
+    set from [rlc_time 50 10e-6 1e-9 [expr {$pi - acos(0.25) / 2.0}]]
+    set results [run_case measure_overshoot [list r 50 low 1 high 0 from $from] overshoot_mv]
+    set hand [rlc_extremum_mv 50 10e-6 1e-9 1.0 1]
+    near "zeta 0.25 falling" [dict get $results overshoot_mv] $hand [expr {0.005 * $hand}] mV
+} -result within
+
+test measure-overshoot-3 {RLC at zeta 0.5: first peak within 0.5 %} -body {
+    set from [rlc_time 100 10e-6 1e-9 [expr {$pi - acos(0.5) / 2.0}]]
+    set results [run_case measure_overshoot [list r 100 from $from] overshoot_mv]
+    set hand [rlc_extremum_mv 100 10e-6 1e-9 1.0 1]
+    near "zeta 0.5" [dict get $results overshoot_mv] $hand [expr {0.005 * $hand}] mV
+} -result within
+
+test measure-overshoot-4 {from past the first peak, the undershoot below the target counts} -body {
+    set from [rlc_time 50 10e-6 1e-9 [expr {1.5 * $pi}]]
+    set results [run_case measure_overshoot [list r 50 from $from] overshoot_mv]
+    set hand [rlc_extremum_mv 50 10e-6 1e-9 1.0 2]
+    near "zeta 0.25 undershoot" [dict get $results overshoot_mv] $hand [expr {0.005 * $hand}] mV
+} -result within
+
+test measure-overshoot-5 {from the step itself, the whole step counts} -body {
+    set results [run_case measure_overshoot {r 50 from 1u} overshoot_mv]
+    near "from the step" [dict get $results overshoot_mv] 1000.0 5.0 mV
+} -result within
+
+test measure-overshoot-6 {settle_from after the transient fails} -body {
+    run_case measure_overshoot {from 9u} overshoot_mv
+} -returnCodes error -match glob -result {ngspice *Error: the transient ends before settle_from*}
 
 cleanupTests
