@@ -49,10 +49,16 @@ Measurements shared by the benches are written once, as ngspice control fragment
 | `tian` | one loop probe, and no other source with an AC value | nothing, it leaves the loop gain `t` in the current plot |
 | `loop_margin` | the complex loop gain `t`, closed loop T/(1+T) | `pm_deg`, `ugf_mhz` |
 | `settle` | a transient with the real vector `s` and, by `let`, `settle_target`, `settle_band` and `settle_from` (s) | `settle_us`, the last time outside the band less `settle_from` |
+| `overshoot` | `s`, `settle_target` and `settle_from` as for `settle` | `overshoot_mv`, the largest distance of `s` from `settle_target` after `settle_from` |
+| `thd` | a transient with the real vector `s` and, by `let`, `thd_frequency` (Hz), `thd_cycles` (M) and `thd_points` (N) | `thd_db` and `thd_pct`, harmonics 2 to 9 against the fundamental over the last M periods |
+| `noise` | the two plots of `noise v(voutp,voutn) Vdiff dec P 10k 10meg` | `vin_rms_uv`, the input-referred noise integrated over the sweep |
+| `slope` | a dc sweep of a voltage source with the real vector `s` and, by `let`, `slope_span` (V) | `slope_min`, the least ds/dvin for vin within ±`slope_span`, and `slope_0`, ds/dvin at vin = 0 |
 
 The loop is broken by `tb/loop_probe.sym` at one net (the common-mode loop) or by `tb/loop_probe_pair.sym` at two nets driven in antiphase (the differential loop), with the drive pins on the side that drives the net. The probe netlists ideal sources of fixed names, which the `tian` fragment alters for its two AC runs (the voltage run, then the current run), so a bench holds one probe at most. The sweep is `dec 50 1 10g` unless the bench sets the variable `tian_sweep`.
 
-A fragment that cannot measure prints an ngspice `Error:` line, which voids the run: `loop_margin` when `|t|` never falls through 1 or `t` is not positive at the lowest frequency, `ac_response` when `|h|` never falls 3 dB within the sweep, and `settle` when `s` is still outside the band at the last time point. `tests/measure.test` runs each fragment on small networks in `tests/cases/` and compares it with the closed forms.
+The `thd` fragment resamples `s` at N even steps over the last M periods, which end at the last time point, and takes the DFT of this rectangular window at bins M, 2M and on to 9M. M and N must be coprime, so that no two samples fall at the same phase, and N must exceed 18 M, so that the 9th harmonic stays below half the sampling rate. The `noise` fragment takes `inoise_total` from the current plot and the frequencies from the plot before it, so it follows the `noise` command with no analysis between. The `slope` fragment reads the sweep from ngspice's `v-sweep` vector and takes central differences of neighbouring points, so a step of about 10 mV keeps the solver's tolerance out of the figure. `overshoot` counts the approach to the target as well, so for a step the bench sets `settle_from` between the first crossing of the target and the first peak. Set at the step, it gives the step itself.
+
+A fragment that cannot measure prints an ngspice `Error:` line, which voids the run: `loop_margin` when `|t|` never falls through 1 or `t` is not positive at the lowest frequency, `ac_response` when `|h|` never falls 3 dB within the sweep, `settle` when `s` is still outside the band at the last time point, and `overshoot` when the transient ends before `settle_from`. `thd` prints one when the transient is shorter than M periods, when M and N share a factor, when N is 18 M or less and when `s` has nothing at the fundamental. `noise` prints one when its sweep does not run from 10 kHz to 10 MHz, and `slope` when its sweep does not reach ±`slope_span`. `tests/measure.test` runs each fragment on small networks in `tests/cases/` and compares it with the closed forms.
 
 ## Pad buffer
 
