@@ -369,7 +369,7 @@ test measure-thd-9 {8 cycles in 1024 points fails} -body {
 
 test measure-thd-10 {125 points for 7 cycles fails} -body {
     run_case measure_thd {third 1e-3 points 125} {thd_db thd_pct}
-} -returnCodes error -match glob -result {ngspice *Error: thd_points is too few for the 9th harmonic*}
+} -returnCodes error -match glob -result {ngspice *Error: thd_points must exceed 18 thd_cycles for the 9th harmonic*}
 
 test measure-thd-11 {an output with harmonics and no fundamental fails} -body {
     run_case measure_thd {amplitude 0 third 1e-3} {thd_db thd_pct}

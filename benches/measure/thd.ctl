@@ -29,7 +29,7 @@ else
 end
 
 if thd_points le 18*thd_cycles
-  echo Error: thd_points is too few for the 9th harmonic, it must exceed 18 thd_cycles
+  echo Error: thd_points must exceed 18 thd_cycles for the 9th harmonic
   let thd_fault = 1
 end
 
