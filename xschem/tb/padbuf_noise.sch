@@ -1,0 +1,92 @@
+v {xschem version=3.4.7 file_version=1.2
+* Bench sizes written by xschem/setsizes.tcl from the SECDA sizes file
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {padbuf input-referred noise} 40 -200 0 0 0.4 0.4 {}
+T {Vdiff drives vinp and vinn by +0.5 and -0.5 of itself about the 1.65 V common mode} 40 -160 0 0 0.25 0.25 {}
+T {noise of voutp - voutn referred to Vdiff, 10 kHz to 10 MHz} 40 -130 0 0 0.25 0.25 {}
+N 80 -10 80 10 {lab=vdd}
+N 80 70 80 90 {lab=GND}
+N 220 -10 220 10 {lab=vdd}
+N 220 70 220 90 {lab=ibias}
+N 360 -10 360 10 {lab=vref}
+N 360 70 360 90 {lab=GND}
+N 500 -10 500 10 {lab=cm}
+N 500 70 500 90 {lab=GND}
+N 640 -10 640 10 {lab=diff}
+N 640 70 640 90 {lab=GND}
+N 840 -10 840 10 {lab=vinp}
+N 840 70 840 90 {lab=cm}
+N 780 20 800 20 {lab=diff}
+N 780 60 800 60 {lab=GND}
+N 1040 -10 1040 10 {lab=vinn}
+N 1040 70 1040 90 {lab=cm}
+N 980 20 1000 20 {lab=diff}
+N 980 60 1000 60 {lab=GND}
+N 200 200 220 200 {lab=vinp}
+N 200 220 220 220 {lab=vinn}
+N 200 240 220 240 {lab=vref}
+N 200 260 220 260 {lab=ibias}
+N 380 200 400 200 {lab=voutp}
+N 380 220 400 220 {lab=voutn}
+N 300 140 300 160 {lab=vdd}
+N 300 320 300 340 {lab=GND}
+N 700 230 700 250 {lab=voutp}
+N 700 310 700 330 {lab=GND}
+N 840 230 840 250 {lab=voutn}
+N 840 310 840 330 {lab=GND}
+C {vsource.sym} 80 40 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} 80 -10 0 1 {name=p1 lab=vdd}
+C {gnd.sym} 80 90 0 0 {name=l2 lab=GND}
+C {isource.sym} 220 40 0 0 {name=Iref_src value=\{iref\}}
+C {lab_pin.sym} 220 -10 0 1 {name=p3 lab=vdd}
+C {lab_pin.sym} 220 90 0 1 {name=p4 lab=ibias}
+C {vsource.sym} 360 40 0 0 {name=Vref value=\{vcm\} savecurrent=false}
+C {lab_pin.sym} 360 -10 0 1 {name=p5 lab=vref}
+C {gnd.sym} 360 90 0 0 {name=l6 lab=GND}
+C {vsource.sym} 500 40 0 0 {name=Vcm value=\{vcm\} savecurrent=false}
+C {lab_pin.sym} 500 -10 0 1 {name=p7 lab=cm}
+C {gnd.sym} 500 90 0 0 {name=l8 lab=GND}
+C {vsource.sym} 640 40 0 0 {name=Vdiff value="dc 0 ac 1" savecurrent=false}
+C {lab_pin.sym} 640 -10 0 1 {name=p9 lab=diff}
+C {gnd.sym} 640 90 0 0 {name=l10 lab=GND}
+C {vcvs.sym} 840 40 0 0 {name=Ep value=0.5}
+C {lab_pin.sym} 840 -10 0 1 {name=p11 lab=vinp}
+C {lab_pin.sym} 840 90 0 1 {name=p12 lab=cm}
+C {lab_pin.sym} 780 20 0 0 {name=p13 lab=diff}
+C {gnd.sym} 780 60 0 0 {name=l14 lab=GND}
+C {vcvs.sym} 1040 40 0 0 {name=En value=-0.5}
+C {lab_pin.sym} 1040 -10 0 1 {name=p15 lab=vinn}
+C {lab_pin.sym} 1040 90 0 1 {name=p16 lab=cm}
+C {lab_pin.sym} 980 20 0 0 {name=p17 lab=diff}
+C {gnd.sym} 980 60 0 0 {name=l18 lab=GND}
+C {padbuf.sym} 300 240 0 0 {name=xdut}
+C {lab_pin.sym} 200 200 0 0 {name=p19 lab=vinp}
+C {lab_pin.sym} 200 220 0 0 {name=p20 lab=vinn}
+C {lab_pin.sym} 200 240 0 0 {name=p21 lab=vref}
+C {lab_pin.sym} 200 260 0 0 {name=p22 lab=ibias}
+C {lab_pin.sym} 400 200 0 1 {name=p23 lab=voutp}
+C {lab_pin.sym} 400 220 0 1 {name=p24 lab=voutn}
+C {lab_pin.sym} 300 140 0 1 {name=p25 lab=vdd}
+C {gnd.sym} 300 340 0 0 {name=l26 lab=GND}
+C {capa.sym} 700 280 0 0 {name=cloadp m=1 value=\{cload\}}
+C {lab_pin.sym} 700 230 0 1 {name=p27 lab=voutp}
+C {gnd.sym} 700 330 0 0 {name=l28 lab=GND}
+C {capa.sym} 840 280 0 0 {name=cloadn m=1 value=\{cload\}}
+C {lab_pin.sym} 840 230 0 1 {name=p29 lab=voutn}
+C {gnd.sym} 840 330 0 0 {name=l30 lab=GND}
+C {param.sym} 40 520 0 0 {name=iref value=iref=2e-05}
+C {param.sym} 240 520 0 0 {name=cload value=cload=5e-12}
+C {code_shown.sym} 40 580 0 0 {name=control only_toplevel=false value="tcleval(
+.param vcm=1.65
+.control
+set num_threads=1
+noise v(voutp,voutn) Vdiff dec 20 10k 10meg
+
+[measure noise]
+.endc
+)"}
