@@ -79,7 +79,10 @@ build/xschem/padbuf.spice build/secda/padbuf/benches.stamp: build/secda/gm_cell/
 
 benches: $(foreach b,$(BLOCKS),build/secda/$(b)/benches.stamp)
 
-build/secda/%/benches.stamp: build/secda/%/schematic.stamp benches/netlist.sh
+# A bench is netlisted again when its schematic or a measurement fragment changes, since the
+# deck holds the fragment's text.
+build/secda/%/benches.stamp: build/secda/%/schematic.stamp benches/netlist.sh $$(wildcard xschem/tb/$$*_*.sch) \
+	$$(wildcard benches/measure/*.ctl)
 	bash benches/netlist.sh benches $*
 	touch $@
 
