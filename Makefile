@@ -16,7 +16,7 @@ TEMPS := -40 27 125 175
 TT_TABLES := $(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_tt_$(t).tbl))
 OTHER_TABLES := $(foreach c,ss ff sf fs,$(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_$(c)_$(t).tbl)))
 
-.PHONY: all tables tables-all noise-tables noise-tables-all size schematic netlist benches layout corners check-prediction check-matching study test clean
+.PHONY: all tables tables-all noise-tables noise-tables-all size schematic netlist benches layout corners check-prediction check-matching study mc test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -99,6 +99,13 @@ corners: signoff/gm_cell.corners.toml
 
 signoff/gm_cell.corners.toml: build/secda/gm_cell/sizes.tcl blocks/gm_cell/corners.tcl signoff/padbuf.limits.toml
 	tclsh blocks/gm_cell/corners.tcl
+
+# Mismatch samples of the pad buffer's thd and ac benches at one corner, on the schematic
+SAMPLES ?= 30
+CORNER ?= tt
+
+mc: build/xschem/padbuf.spice build/secda/padbuf/benches.stamp
+	signoff sim signoff/padbuf.toml thd ac --corner $(CORNER) --samples $(SAMPLES) --schematic -j $(JOBS)
 
 # Transconductor study: every candidate at every locked corner, one process a candidate, then
 # the generated tables of doc/study. It needs the tables of all corners.
