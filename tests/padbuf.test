@@ -105,4 +105,56 @@ test padbuf-compare-3 {a garbled line, a missing header or a missing corner is a
         [catch {::padbuf::compare::table [predictions] [::padbuf::compare::values $short case]} three] $three
 } -result {1 {case line 2: 'sixty' is not a number} 1 1 1 {the signoff run has no bandwidth at ss_hot}}
 
+# The thd bench's drive, analysis and measurement on small networks in place of the buffer. Its
+# sources, .param lines and control block are taken from the committed deck.
+proc thd_case {name network} {
+    set channel [open [file join $::root benches padbuf_thd.sp] r]
+    set deck [read $channel]
+    close $channel
+    set sources [regexp -all -inline -line {^Vin[pn] .*$} $deck]
+    set params [regexp -all -inline -line {^\.param vcm=.*$} $deck]
+    if {[llength $sources] != 2 || ![regexp {\n(\.control\n.*?\n\.endc)\n} $deck -> control]} {
+        error "benches/padbuf_thd.sp has no Vinp, Vinn and control block"
+    }
+    set folder [scratch padbuf-thd-$name]
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel [join [concat [list "* thd bench on $name"] $sources $params $network [list $control .end]] \n]
+    close $channel
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp >& $name.log}]
+    cd $here
+    set channel [open [file join $folder $name.log] r]
+    set log [read $channel]
+    close $channel
+    if {$failed || [string first Error $log] >= 0} {
+        error "ngspice on the thd bench with $name failed, see [file join $folder $name.log]"
+    }
+    set figures [dict create]
+    foreach {line key value} [regexp -all -inline -line {^(thd_db|thd_pct)\s*=\s*(\S+)$} $log] {
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+# one RC low-pass a side at 50 MHz, the buffer's bandwidth
+test padbuf-thd-1 {the thd bench reads a linear network below -90 dB} -body {
+    set figures [thd_case rc {{Rp vinp voutp 637} {Cp voutp 0 5p} {Rn vinn voutn 637} {Cn voutn 0 5p}}]
+    puts "| thd bench on an RC network: thd_db [dict get $figures thd_db]"
+    expr {[dict get $figures thd_db] < -90}
+} -result 1
+
+# s = x - 0.01 x^3 of x = sin(wt) has a third harmonic of 0.0025 / (1 - 0.0075), -51.98 dB. The
+# cube is written as a product, because ngspice raises the magnitude of a negative base.
+test padbuf-thd-2 {the thd bench reads a cubic network within 0.01 dB of its hand figure} -body {
+    set figures [thd_case cubic {
+        {Ex x 0 vinp vinn 1}
+        {Bp voutp 0 v = 1.65 + 0.5*(v(x) - 0.01*v(x)*v(x)*v(x))}
+        {Bn voutn 0 v = 1.65 - 0.5*(v(x) - 0.01*v(x)*v(x)*v(x))}
+    }]
+    set hand [expr {20.0 * log10(0.0025 / 0.9925)}]
+    puts "| thd bench on a cubic network: thd_db [dict get $figures thd_db], hand [format %.3f $hand]"
+    expr {abs([dict get $figures thd_db] - $hand) < 0.01}
+} -result 1
+
 cleanupTests
