@@ -13,7 +13,7 @@ make test     # builds as make does, then runs the tests; the last line reads "N
 
 A block is retargeted by editing its `.spec` alone. SECDA refuses a key that the block's procedure never reads and a target that it does not size for, and when no candidate meets the targets it names the best one with its figures and writes every candidate to `build/secda/BLOCK/candidates.csv`. A failed sizing leaves no sizes, stamps, netlist, layout or sizing record of an earlier run behind. A retarget rewrites the block's schematics, bench decks and sizing record, and `make test` fails, naming them, until they are committed together with the `.spec`.
 
-Other targets: `make tables-all` adds the ss, ff, sf and fs tables, `make noise-tables-all` the noise tables of those corners, `make check-prediction` compares SECDA's operating point of every block with ngspice on its schematic netlist, `make check-matching` checks the matched pairs and mirrors of each block's layout (`layout/checks/README.md`), and `make benches` netlists the testbenches in `xschem/tb/` into the committed decks in `benches/`.
+Other targets: `make tables-all` adds the ss, ff, sf and fs tables, `make noise-tables-all` the noise tables of those corners, `make check-prediction` compares SECDA's operating point of every block with ngspice on its schematic netlist, `make check-matching` checks the matched pairs and mirrors of each block's layout (`layout/checks/README.md`), `make benches` netlists the testbenches in `xschem/tb/` into the committed decks in `benches/`, and `make mc SAMPLES=N CORNER=C` runs the pad buffer's thd and ac benches on the schematic over N mismatch samples at corner C, as the thd_mismatch and gain_mismatch rows do at tt.
 
 ## Lookup
 
@@ -68,6 +68,14 @@ Every bench feeds 20 uA into ibias from vdd, holds vref and the input common mod
 | `padbuf_startup` | vdd ramp of 1 us, with the inputs and vref arriving with it and 1 us after it | `settle_us` (the worse of the two) |
 | `padbuf_loop` | loop gain of the differential loop, broken between the outputs and fbp, fbn by a probe pair | `pm_deg`, `ugf_mhz` |
 | `padbuf_cmloop` | loop gain of the common-mode loop, broken between vcm and cmin by one probe | `pm_deg`, `ugf_mhz` |
+| `padbuf_thd` | transient from the operating point with a 3 MHz sine of 1 V peak, in antiphase on vinp and vinn, and the THD of the last 7 of 13 cycles | `thd_db`, `thd_pct` |
+| `padbuf_thd_rs` | the same through 5 kOhm in each input lead | `thd_db`, `thd_pct` |
+| `padbuf_noise` | `.noise` of v(voutp,voutn) referred to the differential source Vdiff, 10 kHz to 10 MHz | `vin_rms_uv` |
+| `padbuf_dc` | DC sweep of Vdiff over +-1.2 V in 5 mV steps | `slope_min` (over +-1 V), `slope_0` |
+| `padbuf_line` | vdd falls by 300 mV in 1 ns, and the output common mode returns within 2 mV of its operating point | `settle_us`, `overshoot_mv` |
+| `padbuf_load` | 100 uA drawn out of voutp from a 1 ns step, and voutp - voutn returns within 2 mV of its operating point | `settle_us` |
+
+The noise and dc benches take vinp and vinn from the 1.65 V common-mode source through two E sources of +0.5 and -0.5 times Vdiff, so that Vdiff alone sets the differential input. The thd benches settle for 6 cycles and sample the last 7 at 1024 points, 2.28 ns apart. A step of at most 0.25 ns and reltol of 1e-5 keep the figure of a linear network far below the limit, and `tests/padbuf.test` runs the deck's sources and control block on an RC network (below -170 dB) and on a cubic one (within 0.001 dB of its hand figure). One run takes about 13 s. The line bench steps vdd down from the corner's supply, or from 3.3 V at the 3.0 V corners, so that both levels stay within 3.0 to 3.6 V. The load bench draws its step from voutp alone, because a step on both outputs would reach the differential output only through mismatch. By symmetry a step on voutn gives the same figure at the nominal corners.
 
 The second state is looked for with a transient rather than `.nodeset`, because `.nodeset` only seeds the first Newton step and can let the solver fall back to the usual state. `settle_us` counts from the end of the vdd ramp to the last time the output common mode is more than 20 mV from vref, and the deck prints an `Error:` line instead when it is still outside at the end of the run. The decks hold their own copies of `padbuf_core`, `gm_cell` and `cmfb_amp`. `signoff` drops only the copy of the cell that a deck instantiates, and ngspice ignores the other copies with a redefinition warning, because the netlist of the cell comes first. The two loop benches instantiate `padbuf_core`, since a closed `padbuf` leaves no loop to break, so `signoff/padbuf.toml` lists `padbuf_core` as a second cell and takes it from the `padbuf` netlist.
 
