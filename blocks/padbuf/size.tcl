@@ -1102,6 +1102,6 @@ set result [dict create devices $devices predicted $predicted intro $intro \
     bench [dict create iref $ibias cload $cload] \
     nodes [dict get $typical nodes] \
     figures [dict create chosen [::secda::search::label $chosen] misses $misses halved_expected $expected \
-        corners [dict map {name values} $figures {dict filter $values key pm ugf bw gain peak bw_rs gain_rs peak_rs cm_pm cm_ugf idd_ma noise_uv thd_dynamic settle_us}] \
+        corners [dict map {name values} $figures {dict filter $values key pm ugf bw gain peak bw_rs gain_rs peak_rs cm_pm cm_ugf idd_ma noise_uv thd_dynamic thd_static settle_us}] \
         halved [dict map {name values} $halved_figures {dict filter $values key pm bw gain thd_dynamic idd_ma}]] \
     condition [dict create corner tt temp 27 vdd 3.3 vcm $vcm iref $ibias]]
