@@ -81,8 +81,29 @@ proc case_values {} {
 }
 
 proc predictions {} {
-    set corner [dict create bw 60e6 gain 0.02 pm 68.0 cm_pm 63.3 idd_ma 1.347 bw_rs 8.6e6 gain_rs -0.53]
-    return [dict create tt $corner ss_hot [dict replace $corner bw 50e6 pm 72.9]]
+    set corner [dict create bw 60e6 gain 0.02 pm 68.0 cm_pm 63.3 idd_ma 1.347 bw_rs 8.6e6 gain_rs -0.53 \
+        thd_dynamic 6e-4 thd_static 8e-4 noise_uv 258.0]
+    return [dict create tt $corner ss_hot [dict replace $corner bw 50e6 pm 72.9 thd_dynamic 7e-4 noise_uv 278.0]]
+}
+
+proc rounded {rows} {
+    lmap row $rows {lmap value $row {expr {[string is double -strict $value] ? [format %.4g $value] : $value}}}
+}
+
+proc compared {text name} {
+    return [rounded [lsearch -all -inline -index 0 [::padbuf::compare::table [predictions] \
+        [::padbuf::compare::values $text case]] $name]]
+}
+
+proc failure {predicted text} {
+    catch {::padbuf::compare::table $predicted [::padbuf::compare::values $text case]} message
+    return $message
+}
+
+# the case with its lines of one row and place replaced
+proc replaced {row place lines} {
+    set kept [lsearch -all -inline -not -glob [split [string trim [case_values]] \n] "$row,$place,*"]
+    return [join [concat $kept $lines] \n]
 }
 
 test padbuf-compare-1 {bench less SECDA in the row's unit, bandwidth from Hz to MHz} -body {
@@ -104,5 +125,49 @@ test padbuf-compare-3 {a garbled line, a missing header or a missing corner is a
         [catch {::padbuf::compare::values [join [lrange [split $text \n] 1 end] \n] case} two] [string match "*not a signoff values file*" $two] \
         [catch {::padbuf::compare::table [predictions] [::padbuf::compare::values $short case]} three] $three
 } -result {1 {case line 2: 'sixty' is not a number} 1 1 1 {the signoff run has no bandwidth at ss_hot}}
+
+test padbuf-compare-4 {THD in dB from the predicted dynamic THD, noise in uV} -body {
+    concat [compared [case_values] thd] [compared [case_values] noise]
+} -result {{thd tt -64.44 -63 1.437} {thd ss_hot -63.1 -62.5 0.598} {noise tt 258 262 4} {noise ss_hot 278 281.5 3.5}}
+
+test padbuf-compare-5 {the mismatch row takes the greater of its two lines in either order, against the quadrature sum} -body {
+    set place "\"tt, 3sigma of 30 samples\""
+    set lines [list "thd_mismatch,$place,0.1001,%,schematic" "thd_mismatch,$place,0.1002,%,schematic"]
+    list [lindex [compared [replaced thd_mismatch $place $lines] thd_mismatch] 0] \
+        [lindex [compared [replaced thd_mismatch $place [lreverse $lines]] thd_mismatch] 0]
+} -result {{thd_mismatch {tt, 3sigma of 30 samples} 0.1 0.1002 0.0002} {thd_mismatch {tt, 3sigma of 30 samples} 0.1 0.1002 0.0002}}
+
+test padbuf-compare-6 {the mismatch row runs at tt only, which the table says at ss_hot} -body {
+    set rows [::padbuf::compare::table [predictions] [::padbuf::compare::values [case_values] case]]
+    set row [lindex [lsearch -all -inline -index 0 $rows thd_mismatch] 1]
+    set text [::padbuf::compare::document [list $row] case]
+    list [rounded [list $row]] \
+        [string match "*   \* - thd_mismatch\n     - ss_hot\n     - 0.1063\n     - not run, the row runs at tt only\n     - \n*" $text]
+} -result {{{thd_mismatch ss_hot 0.1063 {not run, the row runs at tt only} {}}} 1}
+
+test padbuf-compare-7 {the mismatch row needs its low and high line, at 3 sigma, at tt} -body {
+    set place "\"tt, 3sigma of 30 samples\""
+    set one [replaced thd_mismatch $place [list "thd_mismatch,$place,0.1296,%,schematic"]]
+    set three [replaced thd_mismatch $place [list "thd_mismatch,$place,0.0412,%,schematic" \
+        "thd_mismatch,$place,0.1296,%,schematic" "thd_mismatch,$place,0.1296,%,schematic"]]
+    set plain [replaced thd_mismatch $place [list "thd_mismatch,tt,0.1296,%,schematic"]]
+    set sigma [string map {3sigma sigma} [case_values]]
+    set other [string map {"tt, 3sigma" "ss_hot, 3sigma"} [case_values]]
+    list [failure [predictions] $one] [failure [predictions] $three] [failure [predictions] $plain] \
+        [failure [predictions] $sigma] [failure [predictions] $other]
+} -result {{the signoff run has 1 values of thd_mismatch at tt, 3sigma of 30 samples, not the low and the high end} {the signoff run has 3 values of thd_mismatch at tt, 3sigma of 30 samples, not the low and the high end} {the signoff run has no thd_mismatch at tt, 3sigma over mismatch} {the signoff run has no thd_mismatch at tt, 3sigma over mismatch} {the signoff run has no thd_mismatch at tt, 3sigma over mismatch}}
+
+test padbuf-compare-8 {a missing THD or noise figure on either side, a repeated line or a garbled figure is an error} -body {
+    set no_noise [replaced noise ss_hot {}]
+    set no_thd [replaced thd tt {}]
+    set twice [replaced noise tt {noise,tt,262.0,uV,schematic noise,tt,262.5,uV,schematic}]
+    set garbled [string map {-62.5 -62.5dB} [case_values]]
+    set static [predictions]
+    dict unset static ss_hot thd_static
+    set dynamic [predictions]
+    dict unset dynamic tt thd_dynamic
+    list [failure [predictions] $no_noise] [failure [predictions] $no_thd] [failure [predictions] $twice] \
+        [failure [predictions] $garbled] [failure $static [case_values]] [failure $dynamic [case_values]]
+} -result {{the signoff run has no noise at ss_hot} {the signoff run has no thd at tt} {the signoff run has 2 values of noise at tt, not 1} {case line 18: '-62.5dB' is not a number} {the sizing has no thd_static at ss_hot} {the sizing has no thd_dynamic at tt}}
 
 cleanupTests

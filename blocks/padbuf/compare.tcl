@@ -5,20 +5,29 @@
 package require csv
 
 namespace eval ::padbuf::compare {
-    # row of the specification or of signoff/padbuf.toml, SECDA's figure, scale to the row's unit
+    # row of the specification or of signoff/padbuf.toml, the sizing's figures that it reads, and
+    # SECDA's prediction from them in the row's unit
     variable pairs {
-        bandwidth bw 1e-6
-        gain_3mhz gain 1
-        phase_margin pm 1
-        cm_phase_margin cm_pm 1
-        supply_current idd_ma 1
-        bandwidth_5k bw_rs 1e-6
-        gain_3mhz_5k gain_rs 1
+        bandwidth {bw} {1e-6 * $bw}
+        gain_3mhz {gain} {$gain}
+        phase_margin {pm} {$pm}
+        cm_phase_margin {cm_pm} {$cm_pm}
+        supply_current {idd_ma} {$idd_ma}
+        bandwidth_5k {bw_rs} {1e-6 * $bw_rs}
+        gain_3mhz_5k {gain_rs} {$gain_rs}
+        thd {thd_dynamic} {20 * log10($thd_dynamic)}
+        thd_mismatch {thd_dynamic thd_static} {100 * hypot($thd_dynamic, $thd_static)}
+        noise {noise_uv} {$noise_uv}
     }
     variable corners {tt ss_hot}
+
+    # rows over mismatch and the corners where they run
+    variable sampled {
+        thd_mismatch {tt}
+    }
 }
 
-# signoff's values.csv as a dict row -> corner -> value; a line that does not read is an error
+# signoff's values.csv as a dict row -> place -> values; a line that does not read is an error
 proc ::padbuf::compare::values {text source} {
     set lines [split [string trim $text] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
@@ -36,27 +45,69 @@ proc ::padbuf::compare::values {text source} {
         if {![string is double -strict $value]} {
             error "$source line $number: '$value' is not a number"
         }
-        dict set result $row $where $value
+        set known [expr {[dict exists $result $row $where] ? [dict get $result $row $where] : {}}]
+        dict set result $row $where [linsert $known end $value]
     }
     return $result
+}
+
+# SECDA's figure of a row at a corner
+proc ::padbuf::compare::prediction {predicted corner figures formula} {
+    foreach figure $figures {
+        if {![dict exists $predicted $corner $figure]} {
+            error "the sizing has no $figure at $corner"
+        }
+        set $figure [dict get $predicted $corner $figure]
+    }
+    return [expr $formula]
+}
+
+# The bench's figure of a row at a corner, with the place that signoff gave it. A row over
+# mismatch has two lines there, the low and the high end of the mean and 3 sigma, and we take
+# the greater, because THD is judged against a maximum.
+proc ::padbuf::compare::measurement {measured row corner} {
+    variable sampled
+    if {![dict exists $sampled $row]} {
+        if {![dict exists $measured $row $corner]} {
+            error "the signoff run has no $row at $corner"
+        }
+        set values [dict get $measured $row $corner]
+        if {[llength $values] != 1} {
+            error "the signoff run has [llength $values] values of $row at $corner, not 1"
+        }
+        return [list $corner [lindex $values 0]]
+    }
+
+    set places {}
+    if {[dict exists $measured $row]} {
+        set places [lsearch -all -inline -regexp [dict keys [dict get $measured $row]] "^$corner, 3sigma of \\d+ samples\$"]
+    }
+    if {[llength $places] != 1} {
+        error "the signoff run has no $row at $corner, 3sigma over mismatch"
+    }
+    set place [lindex $places 0]
+    set values [dict get $measured $row $place]
+    if {[llength $values] != 2} {
+        error "the signoff run has [llength $values] values of $row at $place, not the low and the high end"
+    }
+    return [list $place [tcl::mathfunc::max {*}$values]]
 }
 
 # one table row per figure and corner: SECDA, bench and their difference
 proc ::padbuf::compare::table {predicted measured} {
     variable pairs
     variable corners
+    variable sampled
     set rows {}
-    foreach {row key scale} $pairs {
+    foreach {row figures formula} $pairs {
         foreach corner $corners {
-            if {![dict exists $measured $row $corner]} {
-                error "the signoff run has no $row at $corner"
+            set secda [prediction $predicted $corner $figures $formula]
+            if {[dict exists $sampled $row] && $corner ni [dict get $sampled $row]} {
+                lappend rows [list $row $corner $secda "not run, the row runs at [join [dict get $sampled $row] {, }] only" ""]
+                continue
             }
-            if {![dict exists $predicted $corner $key]} {
-                error "the sizing has no $key at $corner"
-            }
-            set secda [expr {$scale * [dict get $predicted $corner $key]}]
-            set bench [dict get $measured $row $corner]
-            lappend rows [list $row $corner $secda $bench [expr {$bench - $secda}]]
+            lassign [measurement $measured $row $corner] place bench
+            lappend rows [list $row $place $secda $bench [expr {$bench - $secda}]]
         }
     }
     return $rows
@@ -64,11 +115,15 @@ proc ::padbuf::compare::table {predicted measured} {
 
 proc ::padbuf::compare::document {rows run} {
     set lines [list "Pad buffer: predictions against the benches" [string repeat = 43] "" \
-        "Generated by blocks/padbuf/compare.tcl from the figures of $run, against the sizing's predictions at the same corners. The difference is the bench's figure less SECDA's, in the row's unit." "" \
+        "Generated by blocks/padbuf/compare.tcl from the figures of $run, against the sizing's predictions at the same corners. The difference is the bench's figure less SECDA's, in the row's unit. Over mismatch the bench's figure is the mean plus 3 sigma of its samples, and SECDA's adds the dynamic THD and the 3 sigma static THD in quadrature." "" \
         ".. list-table::" "   :header-rows: 1" "" \
         "   * - Row" "     - Corner" "     - SECDA" "     - Bench" "     - Difference"]
     foreach row $rows {
         lassign $row name corner secda bench difference
+        if {![string is double -strict $bench]} {
+            lappend lines "   * - $name" "     - $corner" [format "     - %.4g" $secda] "     - $bench" "     - "
+            continue
+        }
         lappend lines "   * - $name" "     - $corner" [format "     - %.4g" $secda] [format "     - %.4g" $bench] \
             [format "     - %+.3g" $difference]
     }
