@@ -33,7 +33,7 @@ The failing cases and their figures are the review's own, worked by hand and wit
      - Halving the output stage fails neither bandwidth nor THD, so the planted fault would not be caught.
      - high
      - SECDA predicts the halved design and the ``ac`` and ``thd`` benches run on it. If no binding row fails, the fault stays as a listed miss with this analysis. The design is not weakened to catch it.
-     - Partly. SECDA predicts the halved design and expects the gain at 3 MHz, the bandwidth, THD and the phase margin to fail, rows that the chosen design meets (for example 0.31 dB and 28.3 MHz at ss_hot, and 49.3 deg at ff_cold). The fault is planted by ``tests/faults/output_stage_halved.patch``, with one fault entry on the THD row and one on the gain row at 3 MHz. The gain entry catches it on the schematic, where the ``ac`` bench reads 0.313 dB at ss_hot (``signoff run signoff/padbuf.toml --only faults``, 2026-12-24). The THD entry waits for the ``thd`` bench and stands in ``signoff/pending``.
+     - Partly. SECDA predicts the halved design and expects the gain at 3 MHz, the bandwidth, THD and the phase margin to fail, rows that the chosen design meets (for example 0.31 dB and 28.3 MHz at ss_hot, and 49.3 deg at ff_cold). The fault is planted by ``tests/faults/output_stage_halved.patch``, with one fault entry on the THD row and one on the gain row at 3 MHz. The gain entry catches it on the schematic, where the ``ac`` bench reads 0.313 dB at ss_hot (``signoff run signoff/padbuf.toml --only faults``, 2026-12-24). On a branch with the new ``thd`` bench, the THD entry caught nothing, because the bench already reads -43.9 dB at ff_cold on the schematic without the fault, against -60 dB. With the fault it reads -42.0 dB there, where SECDA predicts -57.7 dB, so the entry stands in ``signoff/pending``.
    * - DR5
      - Sense resistors of 0.5 MOhm or more into the error amplifier's gate put a pole near 3 MHz into the CM loop.
      - high

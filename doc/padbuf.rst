@@ -305,7 +305,7 @@ The gain_3mhz_5k and bandwidth_5k rows are added by the project. They repeat the
 Misses and open work
 --------------------
 
-The layout of ``padbuf`` is not built. DRC, LVS, extraction and the area row wait for it, and ``padbuf_core`` will need its own layout entry in the sign-off configuration. The ``thd``, ``noise``, ``dc``, ``line`` and ``load`` benches are not built. The open sense resistor, the second planted fault, is not built. The halved output stage is planted by ``tests/faults/output_stage_halved.patch``, which halves the drivers and sinks where the sizing emits them and keeps the compensation. SECDA predicts that the gain at 3 MHz, the bandwidth, THD and the phase margin fail with it (0.31 dB and 28.3 MHz at ss_hot, for example, in the *Sizing record of padbuf*). The ``ac`` bench reads 0.313 dB and 28.4 MHz there on the schematic, so the fault entry on the gain row catches it. The entry on the THD row waits for the ``thd`` bench.
+The layout of ``padbuf`` is not built. DRC, LVS, extraction and the area row wait for it, and ``padbuf_core`` will need its own layout entry in the sign-off configuration. The ``thd``, ``noise``, ``dc``, ``line`` and ``load`` benches are not built. The open sense resistor, the second planted fault, is not built. The halved output stage is planted by ``tests/faults/output_stage_halved.patch``, which halves the drivers and sinks where the sizing emits them and keeps the compensation. SECDA predicts that the gain at 3 MHz, the bandwidth, THD and the phase margin fail with it (0.31 dB and 28.3 MHz at ss_hot, for example, in the *Sizing record of padbuf*). With the fault the ``ac`` bench reads 0.313 dB and 28.4 MHz there on the schematic, so the fault entry on the gain row catches it. On a branch with the new ``thd`` bench, the entry on the THD row caught nothing, because the bench reads -43.9 dB at ff_cold without the fault, already past the row's -60 dB. With the fault it reads -42.0 dB there, against SECDA's -57.7 dB for the halved design.
 
 Both 5 kOhm rows miss because of the input pole ``Rs (Cff + Cin)``. Each input lead carries the gates of the input cell (1.56 pF at tt in the *Sizing record of padbuf*, with pair devices of L 10 um) and one ``CF`` of 1.76 pF, which puts the pole below 10 MHz. The gate area comes from the sizing of ``gm_cell``, and a smaller ``CF`` would leave more of the Miller current to the cells, which costs THD. SECDA predicted both misses (7.58 MHz and -0.65 dB at ss_cold), and the bench agrees within 0.1 MHz and 0.02 dB.
 
