@@ -18,12 +18,12 @@ The failing cases and their figures are the review's own, worked by hand and wit
      - THD of the buffer is -57 dB at tt and -52 dB at ss_hot with the first cells, against -60 dB. An even gm curve gives no third harmonic of ``gm0/gm(v)``, so the first objective could not rank candidates.
      - high
      - The pair solver minimises the THD of ``cos(wt) gm0/gm(A sin(wt))`` over harmonics 2 to 9 at every locked corner. The study tries source degeneration, a shorter L and more loop gain at 3 MHz, and the row takes the out-of-reach route after three recorded attempts.
-     - Partly. The pair solver ranks candidates by the THD of the loop error at every locked corner, with its closed-form and square-law tests in ``tests/solver.test``, and the transconductor study (``make study``, 2026-12-24) is the first recorded attempt: its best cell predicts -60.3 dB at ff_cold with 3 sigma mismatch. The ``thd`` bench of ``padbuf`` is not built yet.
+     - Partly. The pair solver ranks candidates by the THD of the loop error at every locked corner, with its closed-form and square-law tests in ``tests/solver.test``, and the transconductor study (``make study``, 2026-12-24) is the first recorded attempt: its best cell predicts -60.3 dB at ff_cold with 3 sigma mismatch. The buffer's ``thd`` bench, the second attempt, reads -43.9 dB at ff_cold and -48.8 dB at tt in ``signoff run signoff/padbuf.toml`` (2026-12-24, on the schematic), so the row is missed at every corner. The transconductor study records why (a 6 MHz output common-mode ripple acting on the feedback cell's tails) and what a third attempt would change.
    * - DR2
      - The noise budget left out the tails, of which (k - 1)/(k + 1) is differential in an unbalanced pair. Two cells and the loads reach 306 to 346 uVrms at ss_hot.
      - high
      - The noise budget weights the tails by (k - 1)/(k + 1). Tails and loads run at low gm where headroom allows, and the noise bench runs at ss_hot before the cells are frozen.
-     - Partly. The pair solver refers each device's drain noise, the tails' included, through the pair's own sensitivities, which gives the (k - 1)/(k + 1) weight (``tests/solver.test``). ``signoff run signoff/gm_cell.toml`` (2026-12-24) measures one cell at 134.7 uVrms worst, at ss_hot, on its extracted layout. The buffer's ``noise`` bench is not built yet.
+     - Partly. The pair solver refers each device's drain noise, the tails' included, through the pair's own sensitivities, which gives the (k - 1)/(k + 1) weight (``tests/solver.test``). ``signoff run signoff/gm_cell.toml`` (2026-12-24) measures one cell at 134.7 uVrms worst, at ss_hot, on its extracted layout. The buffer's ``noise`` bench reads 272.2 uVrms worst, at ss_hot, against 300 uVrms in ``signoff run signoff/padbuf.toml`` (2026-12-24, on the schematic), and SECDA predicted 278.2 uVrms there.
    * - DR3
      - The PMOS driver's gate capacitance (0.74 to 1.15 pF) puts the output pole at 28 to 39 MHz, below the 55 MHz loop crossover.
      - medium
@@ -58,12 +58,12 @@ The failing cases and their figures are the review's own, worked by hand and wit
      - The tail node falls to 0.17 V at 1 V differential input, just above VDSAT, and the NMOS tails mirror about 4 % low.
      - medium
      - The solver checks tail headroom at the signal peaks at every corner, and the steered load fraction covers the mirror error.
-     - Partly. The sizing of ``cmfb_amp`` checks its own tail headroom over temperature, supply and input common mode, and the pair solver rejects a cell whose tail falls below VDSAT plus 50 mV at the signal peaks at any corner. The transconductor study found ss_hot decisive, and a tail current that holds the pairs' overdrive keeps the headroom. The ``dc`` bench of ``padbuf`` is not built yet.
+     - Partly. The sizing of ``cmfb_amp`` checks its own tail headroom over temperature, supply and input common mode, and the pair solver rejects a cell whose tail falls below VDSAT plus 50 mV at the signal peaks at any corner. The transconductor study found ss_hot decisive, and a tail current that holds the pairs' overdrive keeps the headroom. The buffer's ``dc`` bench reads a least slope of 0.9970 over +-1 V, at ff_cold, in ``signoff run signoff/padbuf.toml`` (2026-12-24, on the schematic), so the tails keep their headroom at the signal peaks on the schematic.
 
 Cases of the second review
 --------------------------
 
-Both cases were read against the plan's text and hold for it. SR1 is simulated on the transconductor cell; SR2 waits for the pad buffer. Their rules are part of *Pad buffer*, in the section Rules for the parts not built yet.
+Both cases were read against the plan's text and hold for it. SR1 is simulated on the transconductor cell and on the pad buffer. SR2 waits for the crossing study, and its rule is part of *Pad buffer*, in the section Rule for the parts not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ Both cases were read against the plan's text and hold for it. SR1 is simulated o
      - Rule and where it stands
    * - SR1
      - THD is designed and checked only with matched cells. A tail current off by a fraction d makes that unbalanced pair's current curve lopsided, and its second harmonic is not cancelled by the input cell. About 0.5 % of tail error alone gives -60 dB, and a 40 um2 tail has a sigma near 0.8 %.
-     - The solver's THD and 3 MHz gain include tail and pair mismatch, and the cell's two-cell bench runs over 30 fixed-seed mismatch samples at tt and ss_cold in ``signoff run signoff/gm_cell.toml`` (2026-12-24: 0.089 % THD and 0.037 dB gain error at 3 sigma, worst at ss_cold). The buffer's own benches are listed under ``padbuf:spec:thd``.
+     - The solver's THD and 3 MHz gain include tail and pair mismatch, and the cell's two-cell bench runs over 30 fixed-seed mismatch samples at tt and ss_cold in ``signoff run signoff/gm_cell.toml`` (2026-12-24: 0.089 % THD and 0.037 dB gain error at 3 sigma, worst at ss_cold). On the buffer, the ``thd`` and ``ac`` benches run over 30 samples at tt in ``signoff run signoff/padbuf.toml`` (2026-12-24, on the schematic) (0.433 % THD and 0.070 dB gain error at 3 sigma), and ``make mc SAMPLES=30 CORNER=ss_cold`` gives 0.563 % and -0.097 dB. The gain holds and THD does not, and the nominal THD already misses (``padbuf:spec:thd_mismatch``).
    * - SR2
      - The crossing study runs only each block's shortest bench, the operating point, which cannot see Rz and Cc. Slow transistors with best-case passives move the compensation zero away from the output pole and cost about 8 degrees of CM phase margin.
      - The crossing study runs ``cmloop``, ``ac`` and ``startup`` of ``padbuf`` at every crossed case. Listed under ``padbuf:spec:cm_phase_margin``.

@@ -193,7 +193,7 @@ Two benches look for the second state. The ``startup`` bench ramps ``vdd`` from 
 Results
 -------
 
-The figures below come from ``signoff run signoff/padbuf.toml`` on 2026-12-24 with signoff 1.6c. It ran on the schematic netlist at the seven locked corners, with 30 mismatch samples for the cm_error and offset rows, and ended SIGNOFF OPEN. The binding rows are judged on the extracted layout, and a row met here is still open, and each open row stands in ``signoff/pending`` with its schematic figure. The benches run with ``rshunt`` of 1 TOhm on each node, because the DC solution failed at one ss_cold mismatch sample without it. The run notes that at least one operating point of the ``op`` bench converged only through the transient fallback of ngspice.
+The figures below come from ``signoff run signoff/padbuf.toml`` on 2026-12-24 with signoff 1.6c. It ran on the schematic netlist at the seven locked corners, with 30 mismatch samples at tt for the thd_mismatch, gain_mismatch and offset rows and at every corner for cm_error, and ended SIGNOFF OPEN. The binding rows are judged on the extracted layout, and a row met here is still open, and each open row stands in ``signoff/pending`` with its schematic figure. The benches run with ``rshunt`` of 1 TOhm on each node, because the DC solution failed at one ss_cold mismatch sample without it. The run notes that at least one operating point of the ``op`` bench converged only through the transient fallback of ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -216,14 +216,14 @@ The figures below come from ``signoff run signoff/padbuf.toml`` on 2026-12-24 wi
      - met
    * - thd
      - at most -60 dB
-     -
-     -
-     - not measured, no ``thd`` bench
+     - -43.9 dB
+     - ff_cold
+     - missed
    * - noise
      - at most 300 uV
-     -
-     -
-     - not measured, no ``noise`` bench
+     - 272.2 uV
+     - ss_hot
+     - met
    * - cm_error
      - -20 to 20 mV, 3 sigma
      - -4.07 mV
@@ -254,6 +254,21 @@ The figures below come from ``signoff run signoff/padbuf.toml`` on 2026-12-24 wi
      - 7.66 MHz
      - ss_cold
      - missed
+   * - thd_5k
+     - at most -60 dB
+     - -44.0 dB
+     - ff_cold
+     - missed
+   * - thd_mismatch
+     - at most 0.1 %, mean plus 3 sigma
+     - 0.433 %
+     - tt
+     - missed
+   * - gain_mismatch
+     - -0.1 to 0.1 dB, 3 sigma
+     - +0.070 dB
+     - tt
+     - met
    * - phase_margin (stretch)
      - at least 60 deg
      - 61.0 deg
@@ -289,41 +304,59 @@ The figures below come from ``signoff run signoff/padbuf.toml`` on 2026-12-24 wi
      - 1.317 mA
      - ff_hot at 175 C
      - met
-   * - thd_175c, noise_175c (stretch)
-     - as thd and noise
-     -
-     -
-     - not measured, no bench
-   * - dc_slope, line_step, load_step (stretch)
-     - at least 0.99, at most 1 us, at most 1 us
-     -
-     -
-     - not measured, no bench
+   * - thd_175c (stretch)
+     - at most -60 dB
+     - -49.3 dB
+     - ff_hot at 175 C
+     - missed
+   * - noise_175c (stretch)
+     - at most 300 uV
+     - 299.999 uV
+     - ss_hot at 175 C
+     - met, at the limit
+   * - dc_slope (stretch)
+     - at least 0.99
+     - 0.9970
+     - ff_cold
+     - met
+   * - line_step (stretch)
+     - at most 1 us
+     - 1.60 us
+     - ss_hot
+     - missed
+   * - load_step (stretch)
+     - at most 1 us
+     - 1.65 us, the only corner that settles
+     - ff_cold
+     - missed
 
-The gain_3mhz_5k and bandwidth_5k rows are added by the project. They repeat the ``ac`` bench with 5 kOhm in each input lead.
+The gain_3mhz_5k, bandwidth_5k and thd_5k rows are added by the project. They repeat the ``ac`` and ``thd`` benches with 5 kOhm in each input lead. The thd_mismatch and gain_mismatch rows are the project's too, with the specification's limits. THD is judged there as a linear figure in percent, because THD in dB is skewed over mismatch. ``make mc SAMPLES=N CORNER=C`` runs the ``thd`` and ``ac`` benches over N samples at any locked corner.
 
 Misses and open work
 --------------------
 
-The layout of ``padbuf`` is not built. DRC, LVS, extraction and the area row wait for it, and ``padbuf_core`` will need its own layout entry in the sign-off configuration. The ``thd``, ``noise``, ``dc``, ``line`` and ``load`` benches are not built. The open sense resistor, the second planted fault, is not built. The halved output stage is planted by ``tests/faults/output_stage_halved.patch``, which halves the drivers and sinks where the sizing emits them and keeps the compensation. SECDA predicts that the gain at 3 MHz, the bandwidth, THD and the phase margin fail with it (0.31 dB and 28.3 MHz at ss_hot, for example, in the *Sizing record of padbuf*). With the fault the ``ac`` bench reads 0.313 dB and 28.4 MHz there on the schematic, so the fault entry on the gain row catches it. On a branch with the new ``thd`` bench, the entry on the THD row caught nothing, because the bench reads -43.9 dB at ff_cold without the fault, already past the row's -60 dB. With the fault it reads -42.0 dB there, against SECDA's -57.7 dB for the halved design.
+The layout of ``padbuf`` is not built. DRC, LVS, extraction and the area row wait for it, and ``padbuf_core`` will need its own layout entry in the sign-off configuration. The open sense resistor, the second planted fault, is not built. The halved output stage is planted by ``tests/faults/output_stage_halved.patch``, which halves the drivers and sinks where the sizing emits them and keeps the compensation. SECDA predicts that the gain at 3 MHz, the bandwidth, THD and the phase margin fail with it (0.31 dB and 28.3 MHz at ss_hot, for example, in the *Sizing record of padbuf*). With the fault the ``ac`` bench reads 0.313 dB and 28.4 MHz there on the schematic, so the fault entry on the gain row catches it. The entry on the THD row catches nothing, because the bench reads -43.9 dB at ff_cold without the fault, already past the row's -60 dB. With the fault it reads -42.0 dB there, against SECDA's -57.7 dB for the halved design.
 
 Both 5 kOhm rows miss because of the input pole ``Rs (Cff + Cin)``. Each input lead carries the gates of the input cell (1.56 pF at tt in the *Sizing record of padbuf*, with pair devices of L 10 um) and one ``CF`` of 1.76 pF, which puts the pole below 10 MHz. The gate area comes from the sizing of ``gm_cell``, and a smaller ``CF`` would leave more of the Miller current to the cells, which costs THD. SECDA predicted both misses (7.58 MHz and -0.65 dB at ss_cold), and the bench agrees within 0.1 MHz and 0.02 dB.
+
+THD misses at every corner, by 9 to 16 dB, and almost all of it is the third harmonic. SECDA predicted -64.8 dB at its worst corner, so its model misses the cause. The DC transfer is flat (dc_slope above), so the distortion is dynamic. At tt the output common mode carries a 6 MHz ripple of about 136 mV peak to peak, because the cells' source nodes swing between 0.28 and 0.85 V at the signal peaks and their tails and source capacitance turn that into common-mode current at twice the signal frequency. The common-mode loop crosses over near 5 MHz and cannot hold it. The feedback cell sees the ripple on its gates and the input cell does not, so the two cells' currents stop cancelling. ``tclsh blocks/padbuf/thd_study.tcl`` reruns the tt ``thd`` deck of the sign-off run as built (-48.8 dB, third harmonic -49.0 dB), with ideal 100 uA tails in both cells (-59.2 dB), and with the output common mode added to both inputs so that both cells see it (-57.9 dB). The transconductor study records this as the second attempt on THD, with what a third would change.
+
+The line and load stretch rows miss through the common-mode loop. After the 300 mV supply step the output common mode moves by 220 to 261 mV and rings back through the slow loop. A 100 uA step out of ``voutp`` needs about 23 uA more from each steered load, more than their 15 uA, so ``cmo`` runs to ``vdd`` and the differential output does not come back within 2 mV at six corners, which voids those runs.
 
 The offset stretch row misses at -56.6 mV at 3 sigma over 30 samples at tt. It is attributed to the first-stage load halves of L 0.45 um. A current error between the halves on ``xp`` and ``xn`` must be balanced by the cells, and the small transconductance of the long pairs refers it to the input as a large voltage. No run has yet split the offset by device group, and SECDA has no offset prediction for the buffer.
 
 The opening paragraph of the *Sizing record of padbuf* lists the rows that SECDA itself finds missed for the chosen design:
 
 - bandwidth_rs and gain_3mhz_rs, its predictions of the two 5 kOhm rows above
-- thd_mismatch, 0.145 % at 3 sigma against 0.1 %, and gain_mismatch, 0.104 dB against 0.1 dB, its predictions of the mismatch rows that have no bench yet
+- thd_mismatch, 0.145 % at 3 sigma against 0.1 %, and gain_mismatch, 0.104 dB against 0.1 dB, both worst over the corners
 - input_pole, the ratio of the input pole through 5 kOhm to the bandwidth, 0.12 against a least of 5
 - cm_inner_loop, 0.575 at ss_cold against at most 0.5
 
 The inner loop is the positive feedback of the output common mode through the tails of the feedback cell. A higher output common mode raises their common source and with it their current, which pulls ``xp`` and ``xn`` down and turns the drivers further on. SECDA bounds the DC gain of this loop, with the error amplifier path cut, at 0.5, and the chosen design reaches 0.575 at ss_cold.
 
-Rules for the parts not built yet
----------------------------------
+Rule for the parts not built yet
+--------------------------------
 
-These rules come from the cases of the second review (SR1 and SR2 in *Design review findings*) and still apply.
+This rule comes from the second case of the second review (SR2 in *Design review findings*) and still applies.
 
-- The ``thd`` and ``ac`` benches must run over fixed-seed mismatch samples as a project check before the cells are frozen. SECDA already predicts THD and the gain at 3 MHz with tail and pair mismatch included (thd_mismatch and gain_mismatch above), but no bench measures them on the buffer yet.
 - The crossing study (slow transistors with best-case passives, fast ones with worst-case) must run the ``cmloop``, ``ac`` and ``startup`` benches of ``padbuf`` at every crossed case. The operating point alone cannot show a compensation zero that has moved away from the output pole. The study is not built.

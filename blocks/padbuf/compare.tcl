@@ -144,7 +144,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set measured [::padbuf::compare::values [read $channel] $file]
     close $channel
     set predicted [dict get [::secda::read_sizes padbuf] figures corners]
+    set text [::padbuf::compare::document [::padbuf::compare::table $predicted $measured] $run]
     set channel [open doc/sizing/padbuf_benches.rst w]
-    puts -nonewline $channel [::padbuf::compare::document [::padbuf::compare::table $predicted $measured] $run]
+    puts -nonewline $channel $text
     close $channel
 }

@@ -1,6 +1,7 @@
 # Pad buffer THD study: the tt thd deck of the last signoff run, as built and with one cause removed
 #
-#   tclsh blocks/padbuf/thd_study.tcl      prints THD and the 3rd and 5th harmonics of each variant
+#   tclsh blocks/padbuf/thd_study.tcl      prints THD, the 3rd and 5th harmonics, the output common-mode
+#                                          ripple and the input cell's source swing of each variant
 #
 # The variants are experiments on copies of the deck, never the design:
 #   built        the deck as signoff ran it
@@ -36,12 +37,25 @@ set deck [slurp $source/run.sp]
 set cells [slurp $source/cells.spice]
 
 # each harmonic printed as the fragment sums it
-set marker "let thd_power = thd_power + thd_cosine^2 + thd_sine^2"
+set marker "let thd_power = thd_power + thd_real*thd_real + thd_imaginary*thd_imaginary"
 if {[string first $marker $deck] < 0} {
     puts stderr "thd_study: the thd deck no longer sums its harmonics as this study expects"
     exit 1
 }
-set deck [string map [list $marker "$marker\nlet thd_level = 20*log10(sqrt(thd_cosine^2 + thd_sine^2)/thd_fundamental)\necho harmonic_\$&thd_harmonic = \$&thd_level"] $deck]
+set after "let s = v(voutp) - v(voutn)"
+if {[string first $after $deck] < 0} {
+    puts stderr "thd_study: the thd deck no longer forms s as this study expects"
+    exit 1
+}
+set probes [join {
+    "let study_cm = (v(voutp) + v(voutn))/2"
+    "meas tran cm_high max study_cm from=2u"
+    "meas tran cm_low min study_cm from=2u"
+    "meas tran source_high max v(xdut.xcore.xin.sa) from=2u"
+    "meas tran source_low min v(xdut.xcore.xin.sa) from=2u"
+} \n]
+set deck [string map [list $after "$after\n$probes"] $deck]
+set deck [string map [list $marker "$marker\nlet thd_level = 10*log10((thd_real*thd_real + thd_imaginary*thd_imaginary)/thd_fundamental)\necho harmonic_\$&thd_harmonic = \$&thd_level"] $deck]
 
 set tails {
     {XM5 sa vbn vss vss sg13_hv_nmos w=1200u l=3u ng=240 m=1} {I5 sa vss 100u}
@@ -73,16 +87,18 @@ foreach {variant deck_map cells_map} [list built {} {} ideal_tails {} $tails inp
     set log [exec sh -c "cd $folder && ngspice -b run.sp 2>&1"]
     set figures [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^(thd_db|harmonic_[0-9])\s*=\s*(\S+)} $line -> name value]} {
+        if {[regexp {^(thd_db|harmonic_[0-9]|cm_high|cm_low|source_high|source_low)\s*=\s*(\S+)} $line -> name value]} {
             dict set figures $name $value
         }
     }
-    foreach name {thd_db harmonic_3 harmonic_5} {
+    foreach name {thd_db harmonic_3 harmonic_5 cm_high cm_low source_high source_low} {
         if {![dict exists $figures $name]} {
             puts stderr "thd_study: $variant printed no $name; see $folder"
             exit 1
         }
     }
-    puts [format "%-12s thd %7.2f dB  h3 %7.2f dB  h5 %7.2f dB" $variant \
-        [dict get $figures thd_db] [dict get $figures harmonic_3] [dict get $figures harmonic_5]]
+    puts [format "%-12s thd %7.2f dB  h3 %7.2f dB  h5 %7.2f dB  output cm %.0f mVpp  XIN source %.2f to %.2f V" $variant \
+        [dict get $figures thd_db] [dict get $figures harmonic_3] [dict get $figures harmonic_5] \
+        [expr {1e3 * ([dict get $figures cm_high] - [dict get $figures cm_low])}] \
+        [dict get $figures source_low] [dict get $figures source_high]]
 }

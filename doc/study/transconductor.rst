@@ -1,7 +1,7 @@
 Transconductor study
 ====================
 
-The pad buffer compares its input with its output in two transconductors, the input cell and the feedback cell. Each cell holds two unbalanced NMOS pairs with crossed outputs and one NMOS tail for each pair. The loop forces the two cells' output currents to be equal, so the buffer's linearity, gain accuracy, noise and headroom are decided here. This study sizes the cell with SECDA's pair solver and asks how close the topology gets to the specification's THD (-60 dB), 3 MHz gain (within 0.1 dB) and noise (300 uVrms) rows at every locked corner, with the mismatch between the cells at 3 sigma. It is the first of the recorded attempts for the THD row.
+The pad buffer compares its input with its output in two transconductors, the input cell and the feedback cell. Each cell holds two unbalanced NMOS pairs with crossed outputs and one NMOS tail for each pair. The loop forces the two cells' output currents to be equal, so the buffer's linearity, gain accuracy, noise and headroom are decided here. This study sizes the cell with SECDA's pair solver and asks how close the topology gets to the specification's THD (-60 dB), 3 MHz gain (within 0.1 dB) and noise (300 uVrms) rows at every locked corner, with the mismatch between the cells at 3 sigma. It is the first of the recorded attempts for the THD row, and the second attempt, the cell measured in the buffer, follows the results.
 
 How the solver works
 --------------------
@@ -78,6 +78,53 @@ A tail current that holds the pairs' overdrive, and so follows the mobility, wor
 The best candidate is ``equiripple_l10_overdrive_large_tail``: narrow devices of 11.25 / 10 um, a ratio of 9.2, tails of 1200 / 3 um and a tail current that holds the overdrive (113.6 uA at tt). At its worst corner, ff_cold, it predicts -60.3 dB of THD with the mismatch at 3 sigma, 0.3 dB inside the limit, and 0.040 dB of gain error at 3 sigma against 0.1 dB. Its cells' noise is 207 uVrms at ss_hot against 300 uVrms, before the first-stage loads are added. Every candidate with a fixed tail current misses -60 dB at its worst corner or loses its tail headroom at ss_hot.
 
 These margins are thin and rest on the model. The feedforward term depends on r and Cc, which are assumptions here. The static and dynamic distortion are added as uncorrelated, the tails' noise reads low as noted above, and the loads, the output stage and the bias, whose mismatch the plan's prototype also saw, are not in the cell. The 3600 um2 tails add capacitance to the tail nodes, which the plan's prototype found could make the common-mode loop oscillate, and a bias that holds the overdrive has still to be designed. So the THD row stays open until the buffer's benches measure it. If the margin goes, the next levers are longer pair devices than the tables' 10 um (a longer L axis), a larger share of the current budget for the cells, and a trim of the current ratio between the two cells' tails.
+
+Second attempt: the cell in the buffer
+--------------------------------------
+
+The second attempt puts the best candidate into the pad buffer as it is, and measures THD on the buffer's schematic instead of predicting it for the cell alone. What changed against the first attempt is everything around the cell. SECDA sizes the buffer whole, so Cc is 1.76 pF and each feedforward capacitor equals it (the first attempt assumed 0.52 pF and a residual of 0.25), the bias comes from the buffer's own mirrors, and the common mode is held by ``cmfb_amp`` and its lag network instead of an ideal loop. The ``thd`` bench drives 1 V peak differential at 3 MHz for 2 Vpp at the outputs, settles for about 2 us and takes harmonics 2 to 9 over 7 cycles at 1024 points.
+
+The figures come from ``signoff run signoff/padbuf.toml`` of 2026-12-24 on the schematic, and for ss_cold over mismatch from ``make mc SAMPLES=30 CORNER=ss_cold`` on the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD, ideal source
+     - THD through 5 kOhm
+   * - tt
+     - -48.8 dB
+     - -50.4 dB
+   * - ss_cold
+     - -46.9 dB
+     - -46.8 dB
+   * - ss_hot
+     - -50.8 dB
+     - -51.7 dB
+   * - ff_cold
+     - -43.9 dB
+     - -44.0 dB
+   * - ff_hot
+     - -49.4 dB
+     - -50.2 dB
+   * - sf
+     - -49.1 dB
+     - -51.1 dB
+   * - fs
+     - -48.4 dB
+     - -49.7 dB
+
+Over 30 mismatch samples the THD is 0.433 % at tt and 0.563 % at ss_cold as mean plus 3 sigma, against 0.1 %. The gain at 3 MHz stays within 0.1 dB over mismatch at both corners (0.070 dB at tt, -0.097 dB at ss_cold), so the static mismatch between the cells is no longer what limits THD. The nominal distortion is, and it is 16 to 25 dB worse than SECDA's prediction of the cells' dynamic error (-73.6 dB at tt, -66.9 dB at ss_hot in *Pad buffer: predictions against the benches*).
+
+The distortion is almost all third harmonic, and the DC transfer is flat (its least slope is 0.997 over +-1 V), so it is dynamic. ``tclsh blocks/padbuf/thd_study.tcl`` takes the tt deck of the sign-off run and removes one cause at a time:
+
+- As built, THD is -48.8 dB and the third harmonic -49.0 dB. The output common mode carries a ripple of 136 mV peak to peak at 6 MHz, and the input cell's common source swings from 0.28 to 0.85 V.
+- With ideal 100 uA tails in both cells, so no tail drain capacitance and no tail output conductance, THD is -59.2 dB and the ripple 83 mV.
+- With the output common mode added to both inputs, so that the input cell sees the same common mode as the feedback cell, THD is -57.9 dB.
+
+At the signal peaks the source node of each pair follows the gate of its wide device, and the two pairs' sources rise together at both peaks. The 1200 um tails' drain junctions and the pairs' source capacitance turn that swing into common-mode current at twice the signal frequency. The first-stage loads mirror it into the drivers, and the common-mode loop, which crosses over near 5 MHz, cannot hold the outputs. The feedback cell then sees a 6 MHz common mode on its gates that the input cell does not, its tails' current follows it, and the product with the signal is a third harmonic that the input cell does not cancel. SECDA's THD model has no common-mode path, which is why it read 16 to 25 dB low.
+
+A third attempt would change these things, in this order. The tails would be cascoded, or drawn with much less drain area, so that the common source does not load the pairs with the tails' junctions. The common-mode path would get a lower impedance at 6 MHz, so the output common mode ripples less, for example with first-stage loads that take the cells' common-mode current without mirroring it into the drivers. And SECDA's THD prediction would include the output common mode acting on the feedback cell, so that the search can see the cause. The ideal-tail run above bounds the first lever near -59 dB at tt, so the first two are needed together.
 
 Comparison with the plan's prototype
 ------------------------------------
