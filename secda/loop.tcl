@@ -207,6 +207,32 @@ proc ::secda::loop::interpolated {table key f} {
     return [list [expr {$r0 + $t * ($r1 - $r0)}] [expr {$i0 + $t * ($i1 - $i0)}]]
 }
 
+# A cell's response from the name = value pairs of its AC run (f_K, yr_K, yi_K, gr_K, gi_K), which
+# must reach f_end, and whose lowest-frequency transadmittance must lie within 25 % of gm0
+proc ::secda::loop::cell_table {results source f_end gm0} {
+    set freqs {}
+    set y {}
+    set yin {}
+    for {set k 0} {[dict exists $results f_$k]} {incr k} {
+        foreach name [list yr_$k yi_$k gr_$k gi_$k] {
+            if {![dict exists $results $name]} {
+                error "$source: $name missing"
+            }
+        }
+        lappend freqs [dict get $results f_$k]
+        lappend y [list [dict get $results yr_$k] [dict get $results yi_$k]]
+        lappend yin [list [dict get $results gr_$k] [dict get $results gi_$k]]
+    }
+    if {[llength $freqs] < 2 || [lindex $freqs end] < 0.9 * $f_end} {
+        error "$source: [llength $freqs] points up to [lindex $freqs end] Hz, the run stopped short of $f_end Hz"
+    }
+    set low [lindex $y 0 0]
+    if {abs($low / $gm0 - 1) > 0.25} {
+        error [format "%s: %.3g S at %g Hz against gm0 %.3g S from the tables" $source $low [lindex $freqs 0] $gm0]
+    }
+    return [dict create freqs $freqs y $y yin $yin]
+}
+
 # Differential half of the buffer in differential voltages. Keys:
 #   gm0 (the cells' d(i_outp - i_outn)/dvd), g1 C1 (first-stage node to ground, without Cff),
 #   cff, cc rz (Miller branch), cgd (driver gate-drain), gm2 g2 C2 (output), rs cin (source

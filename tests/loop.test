@@ -156,6 +156,37 @@ test loop-cell-3 {a frequency outside the measured cell, or a short table, is an
         }]
 } -result {1 {loop: 1e10 Hz lies outside the cell's measured frequencies} 1 {loop: the cell's y needs one value at each of two or more frequencies} {1 1}}
 
+# name = value pairs as the cell's AC run prints them
+proc cell_results {count f_end low} {
+    set results [dict create]
+    for {set k 0} {$k < $count} {incr k} {
+        set f [expr {1e3 * ($f_end / 1e3) ** (double($k) / ($count - 1))}]
+        dict set results f_$k $f
+        dict set results yr_$k [expr {$k == 0 ? $low : 200e-6}]
+        dict set results yi_$k [expr {-1e-12 * $f}]
+        dict set results gr_$k 0.0
+        dict set results gi_$k [expr {1e-12 * $f}]
+    }
+    return $results
+}
+
+test loop-cell-4 {the cell's AC run: a transadmittance 24 % off gm0 passes, 26 % off fails, in both senses} -body {
+    set result {}
+    foreach low {248e-6 152e-6 252e-6 148e-6} {
+        lappend result [catch {::secda::loop::cell_table [cell_results 50 1e10 $low] run 1e10 200e-6}]
+    }
+    set table [::secda::loop::cell_table [cell_results 50 1e10 200e-6] run 1e10 200e-6]
+    lappend result [llength [dict get $table freqs]] [lindex [dict get $table y] 1 0]
+} -result {0 0 1 1 50 0.0002}
+
+test loop-cell-5 {an AC run that stops short or lacks a value fails} -body {
+    set short [catch {::secda::loop::cell_table [cell_results 50 1e9 200e-6] run 1e10 200e-6} one]
+    set results [dict remove [cell_results 50 1e10 200e-6] yi_7]
+    set missing [catch {::secda::loop::cell_table $results run 1e10 200e-6} two]
+    set empty [catch {::secda::loop::cell_table {} run 1e10 200e-6} three]
+    list $short [string match "*stopped short*" $one] $missing $two $empty [string match "*0 points*" $three]
+} -result {1 1 1 {run: yi_7 missing} 1 1}
+
 test loop-common-1 {common-mode loop: negative feedback, and the gain falls as the amplifier integrates} -body {
     set cm [dict create rsense 1e6 csense 0.3e-12 cs 0.1e-12 gma 140e-6 pm 100e6 ga 0.6e-6 ca 50e-15 \
         rlag 8.5e3 clag 7.5e-12 gms 50e-6 gfb 0 g1 2e-6 C1 1.5e-12 cc 0.5e-12 rz 0 cgd 0 gm2 5e-3 g2 40e-6 C2 5e-12]

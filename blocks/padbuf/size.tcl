@@ -339,7 +339,7 @@ proc guard_node {design corner vsg vcm_value} {
 # drains held at xp. The loop models take the transadmittance and the input admittance from it,
 # because the cells' long pair devices lag well inside the loop's crossover and the tables hold
 # no transcapacitances.
-proc cell_response {corner op} {
+proc cell_response {corner op gm0} {
     variable cell_sizes
     variable vcm
     variable folder
@@ -367,19 +367,7 @@ proc cell_response {corner op} {
         "echo f_\$&k = \$&fk" "echo yr_\$&k = \$&a" "echo yi_\$&k = \$&b" "echo gr_\$&k = \$&c" "echo gi_\$&k = \$&d" \
         "let k = k + 1" "end" "echo SECDA-END" ".endc" ".end"
     set results [::secda::ngspice::run $folder cell_$name [join $lines \n]\n]
-    set freqs {}
-    set y {}
-    set yin {}
-    for {set k 0} {[dict exists $results f_$k]} {incr k} {
-        ::secda::ngspice::require $results [list yr_$k yi_$k gr_$k gi_$k] cell_$name
-        lappend freqs [dict get $results f_$k]
-        lappend y [list [dict get $results yr_$k] [dict get $results yi_$k]]
-        lappend yin [list [dict get $results gr_$k] [dict get $results gi_$k]]
-    }
-    if {[llength $freqs] < 100 || [lindex $freqs end] < 9e9} {
-        error "cell response at $name: [llength $freqs] points up to [lindex $freqs end] Hz, the run stopped short"
-    }
-    set response_cache($key) [dict create freqs $freqs y $y yin $yin]
+    set response_cache($key) [::secda::loop::cell_table $results "cell response at $name" 1e10 $gm0]
     return $response_cache($key)
 }
 
@@ -453,12 +441,7 @@ proc stage {design corner op} {
         rz [expr {$rz * $rscale}] cgd $cgd gm2 [dict get $driver gm] rs 0 cin $c_in]
     # the differential loop takes the feedback cell's gates from the measured input admittance
     set gm0 [expr {2.0 * [::secda::pair::response $center dvg_w 0.5 dvg_n -0.5]}]
-    set response [cell_response $corner $op]
-    set measured [lindex [dict get $response y] 0 0]
-    if {abs($measured / $gm0 - 1) > 0.25} {
-        error [format "cell response at %s: %.3g S at %g Hz against gm0 %.3g S from the tables" \
-            [dict get $corner name] $measured [lindex [dict get $response freqs] 0] $gm0]
-    }
+    set response [cell_response $corner $op $gm0]
     set differential [dict merge $common [dict create gm0 $gm0 cell $response \
         g2 [expr {$g2_common + 1.0 / ($r_sense * $rscale)}] C2 [expr {$c2_common - $c_in + $c_sense * $cscale}]]]
     set cm [dict merge $common [dict create g1 [expr {$g1 + [dict get $load gm]}] C1 [expr {$c1 + $cff * $cscale}] \
@@ -600,8 +583,8 @@ proc stages {design points} {
 
 # Cc and Rz: the least Cc whose phase margin holds the target at every corner, by bisection.
 # For each Cc, Rz is the factor of the resistor that puts the zero on the ff_cold output pole
-# which gives the largest least margin. The zero sits below the output pole because the cells'
-# transadmittance lags near the crossover, and a larger Rz raises the crossover into that lag.
+# which gives the largest least margin. The factors stop at 1, because a larger Rz raises the
+# crossover into the lag of the cells' transadmittance.
 # Cff follows Cc.
 proc compensate {design points} {
     variable spec
