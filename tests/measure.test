@@ -40,6 +40,14 @@ proc figures {name deck names} {
     return $results
 }
 
+# the first Error line in the log of a run of figures
+proc first_error {name} {
+    set channel [open [file join [temporaryDirectory] secda-tests [pid] measure-$name $name.log] r]
+    set log [read $channel]
+    close $channel
+    lsearch -inline -regexp [split $log \n] {^Error:}
+}
+
 proc run_case {name params names} {
     set tag $name[join [lmap {key value} $params {format -%s-%s $key $value}] ""]
     figures $tag [with_params [splice [case_text $name.sp]] $params] $names
@@ -136,6 +144,97 @@ proc loop_hand {params {nets 1}} {
     set ugf [expr {sqrt($u)}]
     set pm [expr {180.0 - (atan($ugf / $f1) + atan($ugf / $f2)) * 180.0 / $::pi}]
     dict create ugf_mhz [expr {$ugf / 1e6}] pm_deg $pm
+}
+
+# Band-pass T = A0 (jf/fh1)(jf/fh2)/((1 + jf/fh1)(1 + jf/fh2)(1 + jf/fa)(1 + jf/f2)) of
+# measure_bandpass, fa from ra and ca, f2 from r2 and c2, fh1 and fh2 from the high-pass sections.
+# The crossings of |T| = 1 are found on a grid of 1000 points a decade and bisected.
+proc bandpass_values {params} {
+    dict merge {gm1 1e-3 ra 10e3 ca 15.9e-12 rh1 100e3 ch1 159e-12 gm2 1e-3 r2 10e3 c2 5.3e-12 rh2 1e9 ch2 1} $params
+}
+
+proc bandpass_corners {values} {
+    dict with values {}
+    set highs [list [expr {1.0 / (2.0 * $::pi * $rh1 * $ch1)}] [expr {1.0 / (2.0 * $::pi * $rh2 * $ch2)}]]
+    set lows [list [expr {1.0 / (2.0 * $::pi * $ra * $ca)}] [expr {1.0 / (2.0 * $::pi * $r2 * $c2)}]]
+    list [expr {$gm1 * $ra * $gm2 * $r2}] $highs $lows
+}
+
+proc bandpass_log_gain {corners frequency} {
+    lassign $corners a0 highs lows
+    set gain [expr {log($a0)}]
+    foreach corner $highs {
+        set x [expr {$frequency / $corner}]
+        set gain [expr {$gain + log($x) - 0.5 * log(1.0 + $x * $x)}]
+    }
+    foreach corner $lows {
+        set x [expr {$frequency / $corner}]
+        set gain [expr {$gain - 0.5 * log(1.0 + $x * $x)}]
+    }
+    return $gain
+}
+
+proc bandpass_phase_deg {corners frequency} {
+    lassign $corners a0 highs lows
+    set phase 0.0
+    foreach corner $highs {
+        set phase [expr {$phase + 90.0 - atan($frequency / $corner) * 180.0 / $::pi}]
+    }
+    foreach corner $lows {
+        set phase [expr {$phase - atan($frequency / $corner) * 180.0 / $::pi}]
+    }
+    return $phase
+}
+
+proc bandpass_hand {params} {
+    bandpass_figures_hand [bandpass_corners [bandpass_values $params]]
+}
+
+# corners is the list {A0 {high-pass corners} {low-pass corners}} in Hz
+proc bandpass_figures_hand {corners} {
+    set crossings {}
+    set previous [bandpass_log_gain $corners 1e-3]
+    for {set step 1} {$step <= 15000} {incr step} {
+        set frequency [expr {10.0 ** (-3.0 + $step / 1000.0)}]
+        set gain [bandpass_log_gain $corners $frequency]
+        if {($previous > 0) != ($gain > 0)} {
+            set low [expr {10.0 ** (-3.0 + ($step - 1) / 1000.0)}]
+            set high $frequency
+            for {set halving 0} {$halving < 60} {incr halving} {
+                set middle [expr {sqrt($low * $high)}]
+                if {([bandpass_log_gain $corners $middle] > 0) == ($previous > 0)} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            lappend crossings [expr {sqrt($low * $high)}]
+        }
+        set previous $gain
+    }
+    if {[llength $crossings] != 2} {
+        error "bandpass_hand: [llength $crossings] crossings of 1"
+    }
+    lassign $crossings rise fall
+    set rise_pm [expr {180.0 - [bandpass_phase_deg $corners $rise]}]
+    set fall_pm [expr {180.0 + [bandpass_phase_deg $corners $fall]}]
+    dict create rise_mhz [expr {$rise / 1e6}] ugf_mhz [expr {$fall / 1e6}] \
+        rise_pm_deg $rise_pm fall_pm_deg $fall_pm pm_deg [expr {min($rise_pm, $fall_pm)}]
+}
+
+# every figure of bandpass_margin: phases within 0.5 degree, crossings within 1 %
+proc bandpass_near {label params} {
+    set results [run_netlist measure_bandpass $params {pm_deg ugf_mhz rise_mhz fall_pm_deg rise_pm_deg}]
+    set hand [bandpass_hand $params]
+    set verdicts {}
+    foreach figure {pm_deg fall_pm_deg rise_pm_deg} {
+        lappend verdicts [near "$label $figure" [dict get $results $figure] [dict get $hand $figure] 0.5 deg]
+    }
+    foreach figure {ugf_mhz rise_mhz} {
+        set value [dict get $hand $figure]
+        lappend verdicts [near "$label $figure" [dict get $results $figure] $value [expr {0.01 * $value}] MHz]
+    }
+    return $verdicts
 }
 
 # harmonics given as fractions of the fundamental
@@ -307,6 +406,83 @@ test measure-loop-4 {a loop gain that never reaches 1 fails} -body {
 test measure-loop-5 {a probe turned round fails} -body {
     run_netlist measure_loop_reversed {} {pm_deg ugf_mhz}
 } -returnCodes error -match glob -result {ngspice *Error: the loop gain t is not positive*}
+
+# bandpass_margin on the tian probe
+set bandpass_figures {pm_deg ugf_mhz rise_mhz fall_pm_deg rise_pm_deg}
+
+test measure-bandpass-1 {one zero at DC and two poles: the falling margin is the lesser} -body {
+    bandpass_near "bandpass falling" {}
+} -result {within within within within within}
+
+test measure-bandpass-2 {two zeros at DC and one pole: the rising margin is the lesser} -body {
+    bandpass_near "bandpass rising" {rh2 100e3 ch2 796e-12 c2 1e-18}
+} -result {within within within within within}
+
+test measure-bandpass-3 {a peak of |t| just above 1: both crossings near the peak} -body {
+    bandpass_near "bandpass peak 1.05" {gm1 10.5e-6}
+} -result {within within within within within}
+
+test measure-bandpass-4 {a peak of |t| just below 1 fails} -body {
+    run_netlist measure_bandpass {gm1 9.5e-6} $bandpass_figures
+} -returnCodes error -match glob -result {ngspice *Error: the loop gain t never rises above 1 within the sweep*}
+
+test measure-bandpass-5 {falling crossing at 8 GHz, inside the sweep} -body {
+    bandpass_near "bandpass fall at 8 GHz" {ca 198.9e-15 c2 1e-21}
+} -result {within within within within within}
+
+test measure-bandpass-6 {falling crossing at 12 GHz, past the sweep: fails} -body {
+    run_netlist measure_bandpass {ca 132.6e-15 c2 1e-21} $bandpass_figures
+} -returnCodes error -match glob -result {ngspice *Error: the loop gain t never falls back below 1 within the sweep*}
+
+test measure-bandpass-7 {rising crossing at 1.2 Hz, inside the sweep} -body {
+    bandpass_near "bandpass rise at 1.2 Hz" {ch1 13.26e-9}
+} -result {within within within within within}
+
+test measure-bandpass-8 {rising crossing at 0.8 Hz, below the sweep: fails} -body {
+    run_netlist measure_bandpass {ch1 19.89e-9} $bandpass_figures
+} -returnCodes error -match glob -result {ngspice *Error: the loop gain t is above 1 at the lowest frequency*}
+
+test measure-bandpass-9 {a loop of positive feedback fails} -body {
+    run_netlist measure_bandpass {gm1 -1e-3} $bandpass_figures
+} -returnCodes error -match glob -result {ngspice *Error: the loop gain t does not lead at the lowest frequency*}
+
+test measure-bandpass-10 {two bands above 1, so four crossings: fails} -body {
+    run_case measure_bandpass {} $bandpass_figures
+} -returnCodes error -match glob -result {ngspice *Error: the loop gain t crosses 1 more than twice*}
+
+test measure-bandpass-11 {the upper band alone: both margins within 0.5 degree, crossings within 1 %} -body {
+    set results [run_case measure_bandpass {low 0} $bandpass_figures]
+    set hand [bandpass_figures_hand {3.0 {1e6} {10e6}}]
+    set verdicts {}
+    foreach {figure bound unit} {pm_deg 0.5 deg fall_pm_deg 0.5 deg rise_pm_deg 0.5 deg ugf_mhz 0.01 MHz rise_mhz 0.01 MHz} {
+        set value [dict get $hand $figure]
+        if {$unit eq "MHz"} {
+            set bound [expr {$bound * $value}]
+        }
+        lappend verdicts [near "upper band $figure" [dict get $results $figure] $value $bound $unit]
+    }
+    return $verdicts
+} -result {within within within within within}
+
+test measure-bandpass-12 {a loop gain of zeros fails with an ngspice Error line} -body {
+    set deck [regsub -line {^let t = .*$} [splice [case_text measure_bandpass.sp]] {let t = 0*band_low}]
+    list [catch {figures bandpass-zero $deck $bandpass_figures}] [first_error bandpass-zero]
+} -result {1 {Error: argument out of range for db}}
+
+test measure-bandpass-13 {a run without t fails with an ngspice Error line} -body {
+    set deck [regsub -line {^let t = .*$} [splice [case_text measure_bandpass.sp]] {}]
+    list [catch {figures bandpass-no-t $deck $bandpass_figures}] [first_error bandpass-no-t]
+} -result {1 {Error: RHS "db(t)" invalid}}
+
+test measure-bandpass-14 {a real loop gain fails, as it does not lead} -body {
+    set deck [regsub -line {^let t = (.*)$} [splice [case_text measure_bandpass.sp]] {let t = mag(\1)}]
+    figures bandpass-real $deck $bandpass_figures
+} -returnCodes error -match glob -result {ngspice *Error: the loop gain t does not lead at the lowest frequency*}
+
+test measure-bandpass-15 {a run that prints no rise_pm_deg fails} -body {
+    set deck [string map {"print rise_pm_deg\n" ""} [netlist_case measure_bandpass]]
+    figures bandpass-no-rise $deck $bandpass_figures
+} -returnCodes error -result {ngspice bandpass-no-rise: measurement rise_pm_deg missing}
 
 # settle
 test measure-settle-1 {RC step into a 1 mV band: settling within 1 % of tau ln(1000)} -body {
