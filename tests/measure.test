@@ -130,6 +130,11 @@ proc settle_hand_us {r c band} {
     expr {1e6 * $r * $c * log(1.0 / $band)}
 }
 
+# distance from the target at stop in mV, counted from the middle of the 1 ns ramp at 1 us
+proc settle_miss_hand_mv {r c stop} {
+    expr {1e3 * exp(-($stop - 1.0005e-6) / ($r * $c))}
+}
+
 # T = A0/((1 + jf/f1)(1 + jf/f2)), the first pole from ra || rb and c1, the second from r2 and c2
 proc loop_hand {params {nets 1}} {
     set values [dict merge {gm1 1e-3 ra 200e3 rb 200e3 c1 1.6e-9 gm2 1e-3 r2 10e3 c2 8e-12} $params]
@@ -485,26 +490,66 @@ test measure-bandpass-15 {a run that prints no rise_pm_deg fails} -body {
 } -returnCodes error -result {ngspice bandpass-no-rise: measurement rise_pm_deg missing}
 
 # settle
-test measure-settle-1 {RC step into a 1 mV band: settling within 1 % of tau ln(1000)} -body {
-    set results [run_case measure_settle {band 1e-3} settle_us]
+test measure-settle-1 {RC step into a 1 mV band: settling within 1 % of tau ln(1000), no miss} -body {
+    set results [run_case measure_settle {band 1e-3} {settle_us settle_miss_mv}]
     set hand [settle_hand_us 1e3 1e-9 1e-3]
-    near "settle 1 mV" [dict get $results settle_us] $hand [expr {0.01 * $hand}] us
-} -result within
+    list [near "settle 1 mV" [dict get $results settle_us] $hand [expr {0.01 * $hand}] us] \
+        [dict get $results settle_miss_mv]
+} -result {within 0.000000e+00}
 
-test measure-settle-2 {band reached 0.2 us before the end: settling within 1 %} -body {
+test measure-settle-2 {band reached 0.2 us before the end: settling within 1 %, no miss} -body {
     set band [expr {exp(-6.8)}]
-    set results [run_case measure_settle [list band $band stop 8u] settle_us]
+    set results [run_case measure_settle [list band $band stop 8u] {settle_us settle_miss_mv}]
     set hand [settle_hand_us 1e3 1e-9 $band]
-    near "settle inside at the end" [dict get $results settle_us] $hand [expr {0.01 * $hand}] us
-} -result within
+    list [near "settle inside at the end" [dict get $results settle_us] $hand [expr {0.01 * $hand}] us] \
+        [dict get $results settle_miss_mv]
+} -result {within 0.000000e+00}
 
-test measure-settle-3 {band reached 0.2 us after the end: fails} -body {
-    run_case measure_settle [list band [expr {exp(-7.2)}] stop 8u] settle_us
-} -returnCodes error -match glob -result {ngspice *Error: s is still outside the settling band*}
+test measure-settle-3 {band reached 0.2 us after the end: the run's length from settle_from, the miss within 1 %} -body {
+    set results [run_case measure_settle [list band [expr {exp(-7.2)}] stop 8u] {settle_us settle_miss_mv}]
+    set miss [settle_miss_hand_mv 1e3 1e-9 8e-6]
+    list [near "settle outside at the end" [dict get $results settle_us] 7.0 1e-6 us] \
+        [near "settle miss at the end" [dict get $results settle_miss_mv] $miss [expr {0.01 * $miss}] mV]
+} -result {within within}
 
 test measure-settle-4 {never out of the band after settle_from: zero} -body {
-    dict get [run_case measure_settle {band 1e-3 from 9u} settle_us] settle_us
-} -result 0.000000e+00
+    set results [run_case measure_settle {band 1e-3 from 9u} {settle_us settle_miss_mv}]
+    list [dict get $results settle_us] [dict get $results settle_miss_mv]
+} -result {0.000000e+00 0.000000e+00}
+
+test measure-settle-5 {far outside the band, settle_from at the step: the whole run and the miss within 1 %} -body {
+    set results [run_case measure_settle {band 1e-3 stop 3u} {settle_us settle_miss_mv}]
+    set miss [settle_miss_hand_mv 1e3 1e-9 3e-6]
+    list [near "settle 2 tau" [dict get $results settle_us] 2.0 1e-6 us] \
+        [near "settle miss after 2 tau" [dict get $results settle_miss_mv] $miss [expr {0.01 * $miss}] mV]
+} -result {within within}
+
+test measure-settle-6 {a falling step outside the band at the end: the miss is a distance} -body {
+    set results [run_case measure_settle {low 1 high 0 band 1e-3 stop 3u} {settle_us settle_miss_mv}]
+    set miss [settle_miss_hand_mv 1e3 1e-9 3e-6]
+    list [near "settle falling 2 tau" [dict get $results settle_us] 2.0 1e-6 us] \
+        [near "settle falling miss" [dict get $results settle_miss_mv] $miss [expr {0.01 * $miss}] mV]
+} -result {within within}
+
+test measure-settle-7 {settle_from after the transient fails} -body {
+    run_case measure_settle {band 1e-3 from 13u} {settle_us settle_miss_mv}
+} -returnCodes error -match glob -result {ngspice *Error: the transient ends before settle_from*}
+
+test measure-settle-8 {s of nan fails} -body {
+    set deck [string map {"let s = v(out)\n" "let settle_huge = 1e308*10\nlet s = v(out) + settle_huge - settle_huge\n"} \
+        [splice [case_text measure_settle.sp]]]
+    figures settle-nan $deck {settle_us settle_miss_mv}
+} -returnCodes error -match glob -result {ngspice *Error: s is not a finite number at every time point*}
+
+test measure-settle-9 {a run without s fails with an ngspice Error line} -body {
+    set deck [string map {"let s = v(out)\n" ""} [splice [case_text measure_settle.sp]]]
+    list [catch {figures settle-no-s $deck {settle_us settle_miss_mv}}] [first_error settle-no-s]
+} -result {1 {Error: RHS "abs(s - settle_target)" invalid}}
+
+test measure-settle-10 {a run that prints no settle_miss_mv fails} -body {
+    set deck [string map {"print settle_miss_mv\n" ""} [splice [case_text measure_settle.sp]]]
+    figures no-miss $deck {settle_us settle_miss_mv}
+} -returnCodes error -result {ngspice no-miss: measurement settle_miss_mv missing}
 
 # thd
 test measure-thd-1 {sine with a 3rd harmonic at 1e-3: -60 dB within 0.5 dB} -body {

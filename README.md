@@ -49,7 +49,7 @@ Measurements shared by the benches are written once, as ngspice control fragment
 | `tian` | one loop probe, and no other source with an AC value | nothing, it leaves the loop gain `t` in the current plot |
 | `loop_margin` | the complex loop gain `t`, closed loop T/(1+T) | `pm_deg`, `ugf_mhz` |
 | `bandpass_margin` | a band-pass loop gain `t`, small at both ends of the sweep, closed loop T/(1+T) | `pm_deg` (the lesser margin), `ugf_mhz` (falling crossing), `rise_mhz` (rising crossing), `fall_pm_deg` and `rise_pm_deg` |
-| `settle` | a transient with the real vector `s` and, by `let`, `settle_target`, `settle_band` and `settle_from` (s) | `settle_us`, the last time outside the band less `settle_from` |
+| `settle` | a transient with the real vector `s` and, by `let`, `settle_target`, `settle_band` and `settle_from` (s) | `settle_us`, the last time outside the band less `settle_from`, and `settle_miss_mv`, the distance from the target at the last time point when that is outside the band (0 otherwise) |
 | `overshoot` | `s`, `settle_target` and `settle_from` as for `settle` | `overshoot_mv`, the largest distance of `s` from `settle_target` after `settle_from` |
 | `thd` | a transient with the real vector `s` and, by `let`, `thd_frequency` (Hz), `thd_cycles` (M) and `thd_points` (N) | `thd_db` and `thd_pct`, harmonics 2 to 9 against the fundamental over the last M periods |
 | `noise` | the two plots of `noise v(voutp,voutn) Vdiff dec P 10k 10meg` | `vin_rms_uv`, the input-referred noise integrated over the sweep |
@@ -61,7 +61,9 @@ The `thd` fragment resamples `s` at N even steps over the last M periods, which 
 
 The `bandpass_margin` fragment is for a loop whose gain `t` has zeros at DC, such as a loop closed through coupling capacitors, so `|t|` rises through 1 and falls through 1 again. Its phase is unwrapped from the lowest frequency, where such a loop gain leads by up to 90 degrees with one zero at DC and up to 180 degrees with two. A loop gain with three or more zeros at DC is taken for a reversed one. The closed loop has a pole on the imaginary axis where `t` reaches -1. On the falling side `t` lags towards -180 degrees and the margin there is 180 degrees plus its phase, while on the rising side it leads towards +180 degrees and the margin is 180 degrees less its phase. `pm_deg` is the lesser of the two.
 
-A fragment that cannot measure prints an ngspice `Error:` line, which voids the run: `loop_margin` when `|t|` never falls through 1 or `t` is not positive at the lowest frequency, `ac_response` when `|h|` never falls 3 dB within the sweep, `settle` when `s` is still outside the band at the last time point, and `overshoot` when the transient ends before `settle_from`. `bandpass_margin` prints one when `|t|` is above 1 at the lowest frequency, never rises above 1 or never falls back below 1 within the sweep, crosses 1 more than twice, or does not lead at the lowest frequency (its phase there is outside 0 to 180 degrees, as for a reversed probe or a positive loop). `thd` prints one when the transient is shorter than M periods, when M and N share a factor, when N is 18 M or less and when `s` has nothing at the fundamental. `noise` prints one when its sweep does not run from 10 kHz to 10 MHz, and `slope` when its sweep does not reach ±`slope_span`. `tests/measure.test` runs each fragment on small networks in `tests/cases/` and compares it with the closed forms. A missing `t`, or a `t` of zeros, makes ngspice print its own `Error:` line.
+A run of `settle` that is still outside the band at its last time point reports `settle_us` as the time from `settle_from` to the end of the run, and `settle_miss_mv` as its distance from the target there. That `settle_us` is a lower bound. It fails a row only when the row's limit is shorter than the run after `settle_from`, so every bench that splices `settle` must run for longer than its row's limit after `settle_from`, which `tests/benches.test` checks for the committed decks.
+
+A fragment that cannot measure prints an ngspice `Error:` line, which voids the run: `loop_margin` when `|t|` never falls through 1 or `t` is not positive at the lowest frequency, `ac_response` when `|h|` never falls 3 dB within the sweep, and `settle` and `overshoot` when the transient ends before `settle_from`. `settle` also prints one when `s` is not a finite number at every time point. `bandpass_margin` prints one when `|t|` is above 1 at the lowest frequency, never rises above 1 or never falls back below 1 within the sweep, crosses 1 more than twice, or does not lead at the lowest frequency (its phase there is outside 0 to 180 degrees, as for a reversed probe or a positive loop). `thd` prints one when the transient is shorter than M periods, when M and N share a factor, when N is 18 M or less and when `s` has nothing at the fundamental. `noise` prints one when its sweep does not run from 10 kHz to 10 MHz, and `slope` when its sweep does not reach ±`slope_span`. `tests/measure.test` runs each fragment on small networks in `tests/cases/` and compares it with the closed forms. A missing `t` or `s`, or a `t` of zeros, makes ngspice print its own `Error:` line.
 
 ## Pad buffer
 
