@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {padbuf: fully differential unity-gain pad buffer} 0 -400 0 0 0.4 0.4 {}
-T {The loops of padbuf_core are closed here: the outputs drive the feedback cell and the sense node the common-mode amplifier} 0 -360 0 0 0.25 0.25 {}
+T {The loops of padbuf_core are closed here: the outputs drive the feedback cell, the sense node the common-mode amplifier and the coupling capacitors the fast sinks} 0 -360 0 0 0.25 0.25 {}
 C {ipin.sym} 40 -280 0 0 {name=p1 lab=vinp}
 C {ipin.sym} 40 -250 0 0 {name=p2 lab=vinn}
 C {opin.sym} 40 -220 0 0 {name=p3 lab=voutp}
@@ -36,6 +36,10 @@ N 580 -160 600 -160 {lab=voutn}
 C {lab_pin.sym} 600 -160 0 1 {name=p17 lab=voutn}
 N 580 -140 600 -140 {lab=vcm}
 C {lab_pin.sym} 600 -140 0 1 {name=p18 lab=vcm}
+N 580 -100 600 -100 {lab=kf}
+C {lab_pin.sym} 600 -100 0 1 {name=p21 lab=kf}
+N 580 -80 600 -80 {lab=kf}
+C {lab_pin.sym} 600 -80 0 1 {name=p22 lab=kf}
 N 480 -240 480 -220 {lab=vdd}
 C {lab_pin.sym} 480 -240 0 1 {name=p19 lab=vdd}
 N 480 -20 480 0 {lab=vss}

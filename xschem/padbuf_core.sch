@@ -15,6 +15,7 @@ T {output drivers and sinks} 300 20 0 0 0.3 0.3 {}
 T {Miller compensation and feedforward} 840 20 0 0 0.3 0.3 {}
 T {common-mode sense} 300 420 0 0 0.3 0.3 {}
 T {start-up guard} 1160 420 0 0 0.3 0.3 {}
+T {fast common-mode path} 1760 20 0 0 0.3 0.3 {}
 N 320 -760 340 -760 {lab=ibias}
 N 380 -790 420 -790 {lab=ibias}
 N 380 -730 420 -730 {lab=vbt}
@@ -191,6 +192,29 @@ N 1500 710 1520 710 {lab=vss}
 N 1520 710 1540 710 {lab=vss}
 N 1500 680 1520 680 {lab=vss}
 N 1520 680 1520 710 {lab=vss}
+N 1760 120 1780 120 {lab=kf}
+N 1820 90 1860 90 {lab=voutp}
+N 1820 150 1840 150 {lab=vss}
+N 1840 150 1860 150 {lab=vss}
+N 1820 120 1840 120 {lab=vss}
+N 1840 120 1840 150 {lab=vss}
+N 2000 120 2020 120 {lab=kf}
+N 2060 90 2100 90 {lab=voutn}
+N 2060 150 2080 150 {lab=vss}
+N 2080 150 2100 150 {lab=vss}
+N 2060 120 2080 120 {lab=vss}
+N 2080 120 2080 150 {lab=vss}
+N 1760 300 1780 300 {lab=gs}
+N 1820 270 1860 270 {lab=kf}
+N 1820 330 1860 330 {lab=vbs}
+N 1820 300 1860 300 {lab=vss}
+N 2280 70 2280 90 {lab=vbs}
+N 2280 150 2280 170 {lab=kf_mid}
+N 2280 230 2280 250 {lab=kf}
+N 1800 470 1800 490 {lab=voutp}
+N 1800 550 1800 570 {lab=fcap}
+N 2040 470 2040 490 {lab=voutn}
+N 2040 550 2040 570 {lab=fcap}
 C {ipin.sym} 40 -880 0 0 {name=p1 lab=vinp}
 C {ipin.sym} 40 -850 0 0 {name=p2 lab=vinn}
 C {opin.sym} 40 -820 0 0 {name=p3 lab=voutp}
@@ -203,6 +227,8 @@ C {ipin.sym} 40 -640 0 0 {name=p9 lab=vref}
 C {ipin.sym} 40 -610 0 0 {name=p10 lab=ibias}
 C {iopin.sym} 40 -580 0 1 {name=p11 lab=vdd}
 C {iopin.sym} 40 -550 0 1 {name=p12 lab=vss}
+C {iopin.sym} 40 -520 0 1 {name=p126 lab=fcap}
+C {iopin.sym} 40 -490 0 1 {name=p127 lab=kf}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -760 0 0 {name=MB2
 l=1u
 w=12.45u
@@ -635,3 +661,76 @@ spiceprefix=X
 C {lab_pin.sym} 2000 -120 0 0 {name=p123 lab=xp}
 C {lab_pin.sym} 2100 -150 0 1 {name=p124 lab=vdd}
 C {lab_pin.sym} 2100 -90 0 1 {name=p125 lab=xn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 120 0 0 {name=MF1
+l=4u
+w=20u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1760 120 0 0 {name=p128 lab=kf}
+C {lab_pin.sym} 1860 90 0 1 {name=p129 lab=voutp}
+C {lab_pin.sym} 1860 150 0 1 {name=p130 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 120 0 0 {name=MF2
+l=4u
+w=20u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2000 120 0 0 {name=p131 lab=kf}
+C {lab_pin.sym} 2100 90 0 1 {name=p132 lab=voutn}
+C {lab_pin.sym} 2100 150 0 1 {name=p133 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=MG5
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1760 300 0 0 {name=p134 lab=gs}
+C {lab_pin.sym} 1860 270 0 1 {name=p135 lab=kf}
+C {lab_pin.sym} 1860 300 0 1 {name=p136 lab=vss}
+C {lab_pin.sym} 1860 330 0 1 {name=p137 lab=vbs}
+C {lab_pin.sym} 2280 70 0 1 {name=p138 lab=vbs}
+C {sg13g2_pr/rppd.sym} 2280 120 0 0 {name=RF1
+w=0.5e-6
+l=10e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2280 160 0 1 {name=p139 lab=kf_mid}
+C {sg13g2_pr/rppd.sym} 2280 200 0 0 {name=RF2
+w=0.5e-6
+l=10e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2280 250 0 1 {name=p140 lab=kf}
+C {sg13g2_pr/cap_cmim.sym} 1800 520 0 0 {name=CK1
+model=cap_cmim
+w=13.9e-6
+l=13.9e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 470 0 1 {name=p141 lab=voutp}
+C {lab_pin.sym} 1800 570 0 1 {name=p142 lab=fcap}
+C {sg13g2_pr/cap_cmim.sym} 2040 520 0 0 {name=CK2
+model=cap_cmim
+w=13.9e-6
+l=13.9e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 470 0 1 {name=p143 lab=voutn}
+C {lab_pin.sym} 2040 570 0 1 {name=p144 lab=fcap}

@@ -19,6 +19,8 @@ L 4 80 -40 100 -40 {}
 L 4 -100 -20 -80 -20 {}
 L 4 -100 0 -80 0 {}
 L 4 80 -20 100 -20 {}
+L 4 80 20 100 20 {}
+L 4 80 40 100 40 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
@@ -36,6 +38,8 @@ B 5 -102.5 37.5 -97.5 42.5 {name=vref dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=ibias dir=in}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=fcap dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=kf dir=inout}
 T {vinp} -75 -67 0 0 0.2 0.2 {}
 T {vinn} -75 -47 0 0 0.2 0.2 {}
 T {voutp} 75 -67 0 1 0.2 0.2 {}
@@ -43,6 +47,8 @@ T {voutn} 75 -47 0 1 0.2 0.2 {}
 T {fbp} -75 -27 0 0 0.2 0.2 {}
 T {fbn} -75 -7 0 0 0.2 0.2 {}
 T {vcm} 75 -27 0 1 0.2 0.2 {}
+T {fcap} 75 13 0 1 0.2 0.2 {}
+T {kf} 75 33 0 1 0.2 0.2 {}
 T {cmin} -75 13 0 0 0.2 0.2 {}
 T {vref} -75 33 0 0 0.2 0.2 {}
 T {ibias} -75 53 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {padbuf differential loop gain} 40 -200 0 0 0.4 0.4 {}
-T {The probe pair breaks the outputs from the feedback cell inputs, the common-mode loop stays closed} 40 -160 0 0 0.25 0.25 {}
+T {The probe pair breaks the outputs from the feedback cell inputs, both common-mode loops stay closed} 40 -160 0 0 0.25 0.25 {}
 N 80 -10 80 10 {lab=vdd}
 N 80 70 80 90 {lab=GND}
 N 220 -10 220 10 {lab=vdd}
@@ -48,6 +48,8 @@ C {lab_pin.sym} 200 300 0 0 {name=p17 lab=ibias}
 C {lab_pin.sym} 400 180 0 1 {name=p18 lab=voutp}
 C {lab_pin.sym} 400 200 0 1 {name=p19 lab=voutn}
 C {lab_pin.sym} 400 220 0 1 {name=p20 lab=vcm}
+C {lab_pin.sym} 400 260 0 1 {name=p31 lab=kf}
+C {lab_pin.sym} 400 280 0 1 {name=p32 lab=kf}
 C {lab_pin.sym} 300 140 0 1 {name=p21 lab=vdd}
 C {gnd.sym} 300 340 0 0 {name=l22 lab=GND}
 C {tb/loop_probe_pair.sym} 600 220 0 0 {name=probe}
