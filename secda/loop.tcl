@@ -152,6 +152,35 @@ proc ::secda::loop::margin {freqs values} {
     error "loop gain never falls through 0 dB between [lindex $freqs 0] and [lindex $freqs end] Hz"
 }
 
+# Margins of a band-pass loop gain, which rises through 0 dB and falls through it again: at each
+# crossing the distance of its phase from -180 degrees, either way round, and the lesser of the two
+proc ::secda::loop::band_margin {freqs values} {
+    set phases [unwrapped $values]
+    set crossings {}
+    set previous ""
+    foreach f $freqs value $values p $phases {
+        set db [expr {20.0 * log10([magnitude $value])}]
+        if {$previous ne ""} {
+            lassign $previous f0 db0 p0
+            if {($db0 < 0.0 && $db >= 0.0) || ($db0 >= 0.0 && $db < 0.0)} {
+                set t [expr {$db0 / ($db0 - $db)}]
+                set phase [expr {$p0 + $t * ($p - $p0)}]
+                set wrapped [expr {$phase - 360.0 * round($phase / 360.0)}]
+                lappend crossings [list [expr {$db < 0.0 ? "fall" : "rise"}] [expr {$f0 * ($f / $f0) ** $t}] \
+                    [expr {180.0 - abs($wrapped)}]]
+            }
+        }
+        set previous [list $f $db $p]
+    }
+    set rise [lsearch -inline -index 0 $crossings rise]
+    set fall [lsearch -inline -index 0 [lreverse $crossings] fall]
+    if {$rise eq "" || $fall eq "" || [lindex $fall 1] < [lindex $rise 1]} {
+        error "band-pass loop gain does not rise through 0 dB and fall back between [lindex $freqs 0] and [lindex $freqs end] Hz"
+    }
+    return [dict create pm_deg [expr {min([lindex $rise 2], [lindex $fall 2])}] rise_pm_deg [lindex $rise 2] \
+        fall_pm_deg [lindex $fall 2] rise [lindex $rise 1] ugf [lindex $fall 1]]
+}
+
 # Closed-loop figures of a response H: gain at a frequency (dB), the -3 dB frequency below the
 # lowest-frequency gain, and the peak above the lowest-frequency gain (dB, 0 when monotone)
 proc ::secda::loop::response {freqs values at} {
@@ -289,11 +318,73 @@ proc ::secda::loop::differential {stage what f} {
 #   gms (steered load gm, each side), gfb (current the feedback cell draws from each first-stage
 #   node per volt of output common mode, through its tails' output conductance; 0 for none),
 #   g1 C1 cc rz cgd gm2 g2 C2 as in the differential model
+#   fast path, optional: cf (each output to kf), rf (kf to the sink bias), ck (kf to ground,
+#   the fast sinks' gates and the switch), gmf (fast sink gm, each side)
 # With inner, the loop through the feedback cell alone (cmfb path cut) is returned instead.
 proc ::secda::loop::common {stage f {inner 0}} {
     variable pi
-    dict with stage {}
     set w [expr {2.0 * $pi * $f}]
+    lassign [common_parts $stage $w] divider ix_per_volt y1 y2 yxo
+    dict with stage {}
+    set feedback [sub [list $gfb 0.0] $yxo]
+    set forward [sub [list $gm2 0.0] $yxo]
+    lassign [fast_parts $stage $w] ycf yk gmf
+    set zero {0.0 0.0}
+    set matrix [list [list $y1 $feedback $zero] [list $forward [add $y2 $ycf] [sub [list $gmf 0.0] $ycf]] \
+        [list $zero [mul {-2.0 0.0} $ycf] [add $yk [mul {2.0 0.0} $ycf]]]]
+    if {$inner} {
+        # the feedback cell's draw driven by a unit output, the output left free
+        lset matrix 0 1 [mul {-1.0 0.0} $yxo]
+        lassign [solve $matrix [list [list [expr {-$gfb}] 0.0] $zero $zero]] vx vout
+        return $vout
+    }
+    lassign [solve $matrix [list $ix_per_volt $zero $zero]] vx vout
+    return [mul {-1.0 0.0} [mul $divider $vout]]
+}
+
+# Fast common-mode path, broken between the capacitors' node and the fast sinks' gates, with
+# the slow loop closed. Keys as for common; the gate side loads the capacitors' node as in the
+# circuit, so the result is the loop gain that a Tian probe there reads.
+proc ::secda::loop::fast {stage f} {
+    variable pi
+    set w [expr {2.0 * $pi * $f}]
+    lassign [common_parts $stage $w] divider ix_per_volt y1 y2 yxo
+    dict with stage {}
+    lassign [fast_parts $stage $w] ycf yk gmf
+    # the slow loop's steered current per volt of output common mode
+    set slow [mul $ix_per_volt $divider]
+    set feedback [sub [sub [list $gfb 0.0] $yxo] $slow]
+    set forward [sub [list $gm2 0.0] $yxo]
+    set zero {0.0 0.0}
+    set matrix [list [list $y1 $feedback $zero] [list $forward [add $y2 $ycf] [mul {-1.0 0.0} $ycf]] \
+        [list $zero [mul {-2.0 0.0} $ycf] [add $yk [mul {2.0 0.0} $ycf]]]]
+    lassign [solve $matrix [list $zero [list [expr {-$gmf}] 0.0] $zero]] vx vout vnode
+    return [mul {-1.0 0.0} $vnode]
+}
+
+# Output common mode at f, both loops closed, for 1 A of common-mode current into each first-stage
+# node (at x) or into each output (at out)
+proc ::secda::loop::output_cm {stage f at} {
+    variable pi
+    set w [expr {2.0 * $pi * $f}]
+    lassign [common_parts $stage $w] divider ix_per_volt y1 y2 yxo
+    dict with stage {}
+    lassign [fast_parts $stage $w] ycf yk gmf
+    set slow [mul $ix_per_volt $divider]
+    set feedback [sub [sub [list $gfb 0.0] $yxo] $slow]
+    set forward [sub [list $gm2 0.0] $yxo]
+    set zero {0.0 0.0}
+    set matrix [list [list $y1 $feedback $zero] [list $forward [add $y2 $ycf] [sub [list $gmf 0.0] $ycf]] \
+        [list $zero [mul {-2.0 0.0} $ycf] [add $yk [mul {2.0 0.0} $ycf]]]]
+    set drive [expr {$at eq "x" ? [list {1.0 0.0} $zero $zero] : [list $zero {1.0 0.0} $zero]}]
+    lassign [solve $matrix $drive] vx vout
+    return $vout
+}
+
+# sense divider, steered current per volt at the amplifier input, and the stage admittances
+proc ::secda::loop::common_parts {stage w} {
+    dict with stage {}
+    set f [expr {$w / (2.0 * acos(-1))}]
     set ys [shunt $w [expr {1.0 / $rsense}] $csense]
     set ysense [shunt $w 0 $cs]
     # sense node from the outputs, and the load it puts on each output
@@ -310,16 +401,17 @@ proc ::secda::loop::common {stage f {inner 0}} {
     set yxo [add [series_rc $w $rz $cc] [shunt $w 0 $cgd]]
     set y1 [add [shunt $w $g1 $C1] $yxo]
     set y2 [add [add [shunt $w $g2 $C2] $yxo] $load]
-    set feedback [sub [list $gfb 0.0] $yxo]
-    if {$inner} {
-        # the feedback cell's draw driven by a unit output, the output left free
-        lassign [solve [list [list $y1 [mul {-1.0 0.0} $yxo]] [list [sub [list $gm2 0.0] $yxo] $y2]] \
-            [list [list [expr {-$gfb}] 0.0] {0.0 0.0}]] vx vout
-        return $vout
+    return [list $divider $ix $y1 $y2 $yxo]
+}
+
+# the fast path's coupling capacitor, the gate node's admittance and the fast sinks' gm; without
+# a fast path the gate node is tied to ground and couples nothing
+proc ::secda::loop::fast_parts {stage w} {
+    if {![dict exists $stage cf] || [dict get $stage cf] == 0} {
+        return [list {0.0 0.0} {1.0 0.0} 0.0]
     }
-    lassign [solve [list [list $y1 $feedback] [list [sub [list $gm2 0.0] $yxo] $y2]] \
-        [list $ix {0.0 0.0}]] vx vout
-    return [mul {-1.0 0.0} [mul $divider $vout]]
+    dict with stage {}
+    return [list [shunt $w 0 $cf] [shunt $w [expr {1.0 / $rf}] $ck] $gmf]
 }
 
 proc ::secda::loop::sweep {script freqs} {

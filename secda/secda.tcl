@@ -69,6 +69,9 @@ proc ::secda::size {block} {
     try {
         namespace eval $space [list source [file join blocks $block size.tcl]]
     } on error {message options} {
+        if {[info exists ::env(SECDA_TRACE)]} {
+            puts stderr [dict get $options -errorinfo]
+        }
         error "$file: sizing failed: $message"
     }
     set problems [spec::unused $spec]

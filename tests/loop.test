@@ -195,6 +195,114 @@ test loop-common-1 {common-mode loop: negative feedback, and the gain falls as t
     list [expr {[lindex $low 0] > 0}] [expr {[::secda::loop::magnitude $low] > 100 * [::secda::loop::magnitude $high]}]
 } -result {1 1}
 
+# T = A (s/p1)^n / ((1 + s/p1)^n (1 + s/p2) (1 + s/p3)): band-pass, rising through 0 dB below p1
+proc band_pass {a n p1 p2 p3 f} {
+    set s [list 0.0 [expr {2 * acos(-1) * $f}]]
+    set value [list $a 0.0]
+    for {set i 0} {$i < $n} {incr i} {
+        set value [::secda::loop::mul $value [::secda::loop::div [::secda::loop::mul $s [list [expr {1.0 / $p1}] 0.0]] \
+            [::secda::loop::add {1.0 0.0} [::secda::loop::mul $s [list [expr {1.0 / $p1}] 0.0]]]]]
+    }
+    foreach p [list $p2 $p3] {
+        set value [::secda::loop::div $value [::secda::loop::add {1.0 0.0} [::secda::loop::mul $s [list [expr {1.0 / $p}] 0.0]]]]
+    }
+    return $value
+}
+
+test loop-band-1 {band-pass loop gain A s/p1 / ((1 + s/p1)(1 + s/p2)): both crossings and margins in closed form} -body {
+    set p1 [expr {2 * $pi * 10e3}]
+    set p2 [expr {2 * $pi * 10e6}]
+    set a 100.0
+    set freqs [::secda::loop::frequencies 10 1e10 100]
+    set result [::secda::loop::band_margin $freqs [lmap f $freqs {band_pass $a 1 $p1 $p2 1e30 $f}]]
+    # |T|^2 = a^2 x^2 / ((1 + x^2)(1 + x^2 r^2)), x = w/p1, r = p1/p2: a quadratic in x^2
+    set r [expr {$p1 / $p2}]
+    set qa [expr {$r ** 2}]
+    set qb [expr {1 + $r ** 2 - $a ** 2}]
+    set root [expr {sqrt($qb ** 2 - 4 * $qa)}]
+    set x_rise [expr {sqrt((-$qb - $root) / (2 * $qa))}]
+    set x_fall [expr {sqrt((-$qb + $root) / (2 * $qa))}]
+    set phase_rise [expr {90 - (atan($x_rise) + atan($x_rise * $r)) * 180 / $pi}]
+    set phase_fall [expr {90 - (atan($x_fall) + atan($x_fall * $r)) * 180 / $pi}]
+    list [expr {abs([dict get $result rise] / ($x_rise * $p1 / (2 * $pi)) - 1) < 0.01}] \
+        [expr {abs([dict get $result ugf] / ($x_fall * $p1 / (2 * $pi)) - 1) < 0.01}] \
+        [expr {abs([dict get $result rise_pm_deg] - (180 - abs($phase_rise))) < 0.5}] \
+        [expr {abs([dict get $result fall_pm_deg] - (180 - abs($phase_fall))) < 0.5}] \
+        [expr {[dict get $result pm_deg] == [dict get $result fall_pm_deg]}] [format %.0f [dict get $result fall_pm_deg]]
+} -result {1 1 1 1 1 91}
+
+test loop-band-2 {the lesser margin is taken in both orders: a third pole lowers the falling one, a second zero the rising one} -body {
+    set p1 [expr {2 * $pi * 10e3}]
+    set p2 [expr {2 * $pi * 10e6}]
+    set freqs [::secda::loop::frequencies 10 1e10 100]
+    set late [::secda::loop::band_margin $freqs [lmap f $freqs {band_pass 100.0 1 $p1 $p2 $p2 $f}]]
+    set early [::secda::loop::band_margin $freqs [lmap f $freqs {band_pass 30.0 2 $p1 $p2 1e30 $f}]]
+    list [expr {[dict get $late fall_pm_deg] < [dict get $late rise_pm_deg]}] \
+        [expr {[dict get $late pm_deg] == [dict get $late fall_pm_deg]}] \
+        [expr {[dict get $early rise_pm_deg] < [dict get $early fall_pm_deg]}] \
+        [expr {[dict get $early pm_deg] == [dict get $early rise_pm_deg]}]
+} -result {1 1 1 1}
+
+test loop-band-3 {a band-pass gain that never reaches 0 dB, or starts above it, is an error} -body {
+    set p1 [expr {2 * $pi * 10e3}]
+    set p2 [expr {2 * $pi * 10e6}]
+    set freqs [::secda::loop::frequencies 10 1e10 100]
+    set low [catch {::secda::loop::band_margin $freqs [lmap f $freqs {band_pass 0.5 1 $p1 $p2 1e30 $f}]} one]
+    set above [lrange $freqs 300 end]
+    set high [catch {::secda::loop::band_margin $above [lmap f $above {band_pass 100.0 1 $p1 $p2 1e30 $f}]} two]
+    list $low [string match "*does not rise*" $one] $high [string match "*does not rise*" $two]
+} -result {1 1 1 1}
+
+# a fast path alone: no steered current, no feedback cell and no Miller capacitor, so the output
+# is one node and the loop gain is 2 gmf Ycf / (Yk (Y2 + Ycf) + 2 Ycf Y2)
+proc fast_alone {} {
+    return [dict create rsense 1e6 csense 0.3e-12 cs 0.1e-12 gma 0 pm 100e6 ga 0.6e-6 ca 50e-15 \
+        rlag 8.5e3 clag 7.5e-12 gms 50e-6 gfb 0 g1 2e-6 C1 1.5e-12 cc 0 rz 0 cgd 0 gm2 5e-3 g2 40e-6 C2 5e-12 \
+        cf 1e-12 rf 2e3 ck 20e-12 gmf 1.5e-3]
+}
+
+test loop-fast-1 {fast path against its closed form at three frequencies, and its low-frequency capacitance 2 gmf Rf Cf} -body {
+    set stage [fast_alone]
+    set good 1
+    foreach f {1e4 1e6 1e8} {
+        set w [expr {2 * $pi * $f}]
+        set ycf [list 0.0 [expr {$w * 1e-12}]]
+        set yk [list [expr {1 / 2e3}] [expr {$w * 20e-12}]]
+        set ys [list 1e-6 [expr {$w * 0.3e-12}]]
+        set half [list 0.0 [expr {$w * 0.05e-12}]]
+        set y2 [::secda::loop::add [list 40e-6 [expr {$w * 5e-12}]] \
+            [::secda::loop::div [::secda::loop::mul $ys $half] [::secda::loop::add $ys $half]]]
+        set den [::secda::loop::add [::secda::loop::mul $yk [::secda::loop::add $y2 $ycf]] \
+            [::secda::loop::mul {2.0 0.0} [::secda::loop::mul $ycf $y2]]]
+        set hand [::secda::loop::div [::secda::loop::mul [list [expr {2 * 1.5e-3}] 0.0] $ycf] $den]
+        set model [::secda::loop::fast $stage $f]
+        if {[::secda::loop::magnitude [::secda::loop::sub $model $hand]] > 1e-6 * [::secda::loop::magnitude $hand]} {
+            set good 0
+        }
+    }
+    # far below the corner the fast sinks' current is s 2 gmf Rf Cf per volt of output
+    set w [expr {2 * $pi * 1e3}]
+    set output [::secda::loop::output_cm $stage 1e3 out]
+    set current [::secda::loop::div {1.0 0.0} $output]
+    set c_eff [expr {([lindex $current 1] / $w) - 5e-12 - 1e-12}]
+    list $good [expr {abs($c_eff / (2 * 1.5e-3 * 2e3 * 1e-12) - 1) < 0.05}]
+} -result {1 1}
+
+test loop-fast-2 {without the capacitor the fast path is absent: the common-mode loop and output are as before} -body {
+    set cm [dict create rsense 1e6 csense 0.3e-12 cs 0.1e-12 gma 140e-6 pm 100e6 ga 0.6e-6 ca 50e-15 \
+        rlag 8.5e3 clag 7.5e-12 gms 50e-6 gfb 0 g1 2e-6 C1 1.5e-12 cc 0.5e-12 rz 0 cgd 0 gm2 5e-3 g2 40e-6 C2 5e-12]
+    set none [dict merge $cm {cf 0 rf 1e3 ck 1e-12 gmf 1e-3}]
+    set a [::secda::loop::common $cm 1e5]
+    set b [::secda::loop::common $none 1e5]
+    set fast [::secda::loop::fast $none 1e5]
+    list [expr {[::secda::loop::magnitude [::secda::loop::sub $a $b]] < 1e-12}] [::secda::loop::magnitude $fast]
+} -result {1 0.0}
+
+test loop-fast-3 {a stage that lacks a fast-path key is an error} -body {
+    set stage [dict remove [fast_alone] gmf]
+    ::secda::loop::fast $stage 1e6
+} -returnCodes error -match glob -result {*gmf*}
+
 test loop-solve-1 {complex elimination against a hand-solved pair} -body {
     lassign [::secda::loop::solve {{{1 1} {2 0}} {{0 1} {1 -1}}} {{3 1} {1 0}}] x y
     # check A x = b

@@ -73,6 +73,10 @@ test padbuf-benches-2 {setsizes refuses a bench whose source is named like its .
 # predictions against a signoff run
 source [file join [file dirname [file dirname [file normalize [info script]]]] blocks padbuf compare.tcl]
 
+# the cases hold tt and ss_hot, where the product also compares ss_cold
+set product_corners $::padbuf::compare::corners
+set ::padbuf::compare::corners {tt ss_hot}
+
 proc case_values {} {
     set channel [open [file join [file dirname [info script]] cases padbuf_values.csv] r]
     set text [read $channel]
@@ -82,8 +86,9 @@ proc case_values {} {
 
 proc predictions {} {
     set corner [dict create bw 60e6 gain 0.02 pm 68.0 cm_pm 63.3 idd_ma 1.347 bw_rs 8.6e6 gain_rs -0.53 \
-        thd_dynamic 6e-4 thd_static 8e-4 noise_uv 258.0]
-    return [dict create tt $corner ss_hot [dict replace $corner bw 50e6 pm 72.9 thd_dynamic 7e-4 noise_uv 278.0]]
+        thd_dynamic 6e-4 thd_static 8e-4 noise_uv 258.0 settle_us 2.4 fast_pm 110.0 cm_load_mv -2.0]
+    return [dict create tt $corner ss_hot [dict replace $corner bw 50e6 pm 72.9 thd_dynamic 7e-4 noise_uv 278.0 \
+        settle_us 2.5 fast_pm 112.0]]
 }
 
 proc rounded {rows} {
@@ -221,5 +226,13 @@ test padbuf-compare-8 {a missing THD or noise figure on either side, a repeated 
     list [failure [predictions] $no_noise] [failure [predictions] $no_thd] [failure [predictions] $twice] \
         [failure [predictions] $garbled] [failure $static [case_values]] [failure $dynamic [case_values]]
 } -result {{the signoff run has no noise at ss_hot} {the signoff run has no thd at tt} {the signoff run has 2 values of noise at tt, not 1} {case line 18: '-62.5dB' is not a number} {the sizing has no thd_static at ss_hot} {the sizing has no thd_dynamic at tt}}
+
+test padbuf-compare-9 {start-up, the fast path's margin and the loaded common mode pair with their predictions} -body {
+    concat [compared [case_values] startup] [compared [case_values] fast_phase_margin] [compared [case_values] cm_error_load]
+} -result {{startup tt 2.4 2.9 0.5} {startup ss_hot 2.5 3.1 0.6} {fast_phase_margin tt 110 105 -5} {fast_phase_margin ss_hot 112 108 -4} {cm_error_load tt -2 -3 -1} {cm_error_load ss_hot -2 -4 -2}}
+
+test padbuf-compare-10 {the product compares at tt, ss_cold and ss_hot} -body {
+    set product_corners
+} -result {tt ss_cold ss_hot}
 
 cleanupTests

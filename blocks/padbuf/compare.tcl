@@ -18,8 +18,11 @@ namespace eval ::padbuf::compare {
         thd {thd_dynamic} {20 * log10($thd_dynamic)}
         thd_mismatch {thd_dynamic thd_static} {100 * hypot($thd_dynamic, $thd_static)}
         noise {noise_uv} {$noise_uv}
+        startup {settle_us} {$settle_us}
+        fast_phase_margin {fast_pm} {$fast_pm}
+        cm_error_load {cm_load_mv} {$cm_load_mv}
     }
-    variable corners {tt ss_hot}
+    variable corners {tt ss_cold ss_hot}
 
     # rows over mismatch and the corners where they run
     variable sampled {

@@ -80,5 +80,11 @@ let settle_band = 0.002
 let settle_from = 1e-6
 
 [measure settle]
+
+* output common mode at the end of the run, less the reference
+let vocm = (v(voutp) + v(voutn))/2 - v(vref)
+meas tran vocm_end find vocm at=9.99u
+let vocm_load_mv = 1e3*vocm_end
+print vocm_load_mv
 .endc
 )"}

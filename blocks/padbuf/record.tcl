@@ -1,0 +1,215 @@
+# Pad buffer sizing: devices of padbuf_core, the predicted operating point and the design record
+
+# devices of padbuf_core
+proc mos {model w l} {
+    variable finger_max
+    variable finger_step
+    lassign [::secda::mos::fingers $w $finger_max $finger_step 1] count width
+    return [dict create model $model w $width l $l ng $count]
+}
+
+set rz_width [number $spec compensation rz_width]
+set sense_segments [number $spec sense segments]
+set sense_width [number $spec sense width]
+set l_rz [format %.2f [rppd_length [dict get $design rz] 1 $rz_width]]
+set l_sense [format %.2f [rppd_length [dict get $design r_sense] $sense_segments $sense_width]]
+set fast_segments [number $spec fast segments]
+set fast_width [number $spec fast width]
+set l_rf [format %.2f [rppd_length [dict get $design r_fast] $fast_segments $fast_width]]
+foreach {name value} [list cc [dict get $design cc] cff [dict get $design cff] cs [dict get $design c_sense] \
+        cf [dict get $design c_fast]] {
+    set side($name) [format %.2f [expr {0.05 * round([cmim_side $value] / 0.05)}]]
+}
+set devices [dict create]
+dict with design {
+    foreach {names model w l} [list {ML1 ML2 ML3 ML4} $pmos_model [expr {$w_load / 2.0}] $l_load {MS1 MS2} $pmos_model $w_steer $l_steer \
+            {MD1 MD2} $pmos_model $w_driver $l_driver {MK1 MK2} $nmos_model $w_sink $l_sink \
+            {MF1 MF2} $nmos_model $w_fast $l_fast \
+            {MG1 MG2 MG5} $nmos_model $w_switch $l_switch MG3 $nmos_model $w_sensor $l_sensor MG4 $pmos_model $w_pull $l_bias \
+            MB1 $nmos_model $w_b1 $l_tail MB2 $nmos_model $w_b2 $l_cascode MB3 $nmos_model $w_b3 $l_tail \
+            MB4 $nmos_model $w_b4 $l_cascode MB5 $pmos_model $w_b5 $l_bias MB6 $pmos_model $w_b6 $l_bias \
+            MB7 $nmos_model [dict get $amp_sizes devices M5 w] [dict get $amp_sizes devices M5 l] \
+            MB8 $pmos_model $w_b8 $l_bias MB9 $nmos_model $w_b9 $l_sink] {
+        foreach name $names {
+            dict set devices $name [mos $model $w $l]
+        }
+    }
+}
+foreach name {RZ1 RZ2} {
+    dict set devices $name [dict create model rppd w $rz_width l $l_rz b 0]
+}
+for {set index 1} {$index <= 2 * $sense_segments} {incr index} {
+    dict set devices RS$index [dict create model rppd w $sense_width l $l_sense b 0]
+}
+for {set index 1} {$index <= $fast_segments} {incr index} {
+    dict set devices RF$index [dict create model rppd w $fast_width l $l_rf b 0]
+}
+foreach {names key} {{CC1 CC2} cc {CF1 CF2} cff {CS1 CS2} cs {CK1 CK2} cf} {
+    foreach name $names {
+        dict set devices $name [dict create model cap_cmim w $side($key) l $side($key)]
+    }
+}
+
+# predicted operating point at tt, 27 C, 3.3 V, zero differential input
+set typical [dict get $points tt]
+set predicted [dict create]
+dict for {name device} $devices {
+    if {![string match sg13_* [dict get $device model]]} {
+        continue
+    }
+    set op [dict get $typical devices $name]
+    dict set predicted $name [dict filter $op key vgs vds vsb id gm gds]
+}
+
+# record: budget
+set currents [dict get $typical currents]
+record I_bias {I_bias = the reference current sunk into ibias} {} $ibias A
+formula W_MB1 {fingers * W_finger} [list fingers [dict get $design fingers_b1] \
+    W_finger [expr {[dict get $cell tail_w] / ceil([dict get $cell tail_w] / $finger_max)}]] um \
+    "the tails' diode in whole tail fingers, nearest to W_tail I_bias / I_tail"
+formula I_tail {I_bias * W_tail / W_MB1} [list I_bias $ibias W_tail [dict get $cell tail_w] W_MB1 [dict get $design w_b1]] A \
+    "each of the four tails, a fixed mirror of ibias; the search tried [join [item $spec tail_currents] {, }] A"
+record I_tail_tt {tail current at tt at the tail node, from the pair solver} {} [dict get $currents tail] A
+record I_leg {I_leg = I_bias W_MB3 / W_MB1, cascoded by MB4 from the ibias node} [list W_MB3 [dict get $design w_b3]] [dict get $currents leg] A
+record I_fixed {I_fixed = 2 I_tail - I_steered at tt} [list I_steered [number $spec steered current]] [dict get $design i_fixed] A
+record I_out {I_out = the search's output current a side} {} [dict get $design i_out] A
+record I_sink_tt {sink current at tt at the output common mode} {} [dict get $currents out] A
+set idd_tt [formula I_dd_tt {I_bias + I_leg + I_sink_leg + I_amp_bias + I_amp_tail + I_pull_up + 4 * I_tail + 2 * I_out} \
+    [list I_bias $ibias I_leg [dict get $currents leg] I_sink_leg [dict get $currents sink_leg] \
+    I_amp_bias [dict get $currents amp] I_amp_tail [dict get $currents amp_tail] I_pull_up [dict get $currents pull_up] \
+    I_tail [dict get $currents tail] I_out [dict get $currents out]] A "supply current at tt with the bias reference"]
+
+# record: devices
+dict with design {
+    record W_driver "W = I_out / (ID/W at VSG_load = $vsg_load V), L $l_driver um" {} $w_driver um
+    record W_sink_total "W = I_out / (ID/W at gm/ID [number $spec sink gmid]), L $l_sink um, in fingers of at most $finger_max um" {} \
+        $w_sink_total um
+    formula W_sink {round((1 - share) * W_total / W_finger) * W_finger} [list share $share W_total $w_sink_total \
+        W_finger [expr {[dict get $devices MK1 w] / [dict get $devices MK1 ng]}]] um \
+        "the fixed sinks MK1, MK2 on vbs, in whole fingers like their diode MB9; the search tried shares of [join [item $spec fast shares] {, }]"
+    formula I_fast {I_out * (1 - W_sink / W_total)} [list I_out $i_out W_sink [expr {double($w_sink)}] W_total [expr {double($w_sink_total)}]] A \
+        "the part of each output's sink current that the fast sinks carry"
+    record W_fast "W = I_fast / (ID/W at VGS = vbs = [format %.4g $vbs_tt] V, VDS = vref), L $l_fast um, the fast sinks MF1, MF2 on kf" {} \
+        $w_fast um
+    record W_load "W = I_fixed / (ID/W at gm/ID [number $spec load gmid]), L $l_load um, in four halves ML1 to ML4" {} $w_load um
+    record W_MB5 "W = I_leg / (ID/W at gm/ID [number $spec bias pmos_gmid]), L $l_bias um, the diode of vbp for MB6, MB8 and MG4" {} $w_b5 um
+    record W_steer "W at which I_steered flows at the error amplifier's own VSG $vsg_a3 V, L $l_steer um" \
+        [list I_steered [number $spec steered current]] $w_steer um
+    record W_sensor "W at which the guard sensor carries the pull-up current at vcm = $trip V, L $l_sensor um" \
+        [list I_pull_up [number $spec guard pull_up]] $w_sensor um
+}
+set g_out [dict get $chosen data g_out]
+formula R_sense {1 / (share * g_out_min)} [list share [number $spec sense conductance_share] g_out_min $g_out] ohm \
+    "each side, so that its load stays below the share of the least output conductance over the corners"
+formula l_sense {(R_sense / segments - R_end / w) * (w + dw) / R_sheet} [list R_sense [dict get $design r_sense] \
+    segments $sense_segments R_end [number $spec rppd end_resistance] w $sense_width dw [number $spec rppd width_bias] \
+    R_sheet [number $spec rppd sheet]] um
+formula f_sense {1 / (2 * pi * R_sense / 2 * 2 * C_sense)} [list R_sense [dict get $design r_sense] C_sense [dict get $design c_sense]] Hz \
+    "above this the sense network is capacitive, so it adds no pole to the common-mode loop (DR5)"
+
+# record: fast common-mode path (review FC1)
+dict with design {
+    record C_gate_kf {C_gate = 2 C_gg(MF) at tt, both fast sinks' gates on kf} {} $c_gate F
+    formula R_fast {1 / (2 * pi * f_corner * (2 * C_fast + C_gate))} [list f_corner $f_fast C_fast $c_fast C_gate $c_gate] ohm \
+        "the corner of the high-pass from the outputs to kf; the search tried [join [lmap f [item $spec fast corners] {expr {$f / 1e6}}] {, }] MHz"
+    formula l_rf {(R_fast / segments - R_end / w) * (w + dw) / R_sheet} [list R_fast $r_fast segments $fast_segments \
+        R_end [number $spec rppd end_resistance] w $fast_width dw [number $spec rppd width_bias] R_sheet [number $spec rppd sheet]] um
+}
+set tt_common [dict get $stages tt common]
+formula C_eff_tt {2 * gm_f * R_f * C_f} [list gm_f [dict get $tt_common gmf] R_f [dict get $tt_common rf] C_f [dict get $tt_common cf]] F \
+    "the common-mode capacitance that each output shows below the fast path's corner, which the slow loop must slew at start-up"
+formula I_push_tt {I_steered * gm_driver / gm_loads} [list I_steered [dict get $currents steered] \
+    gm_driver [dict get $tt_common gm2] gm_loads [dict get $tt_common gml]] A \
+    "the common-mode current that each output gets when the steered load of its side turns off"
+
+# record: compensation
+set ff_cold_stage [dict get $stages ff_cold differential]
+record C_c {C_c = least Cc whose phase margin meets the target at every corner (bisection)} \
+    [list PM_target [dict get $spec targets phase_margin min]] [dict get $design cc] F
+record R_z {R_z = k (1 / gm2 + (C1 C2 + Cc (C1 + C2)) / (gm2 Cc^2)) / r_ff_cold, k of the zero on the output pole at ff_cold} \
+    [list k [dict get $design rz_factor] gm2 [dict get $ff_cold_stage gm2] \
+    C1 [expr {[dict get $ff_cold_stage C1] + [dict get $ff_cold_stage cff]}] \
+    C2 [dict get $ff_cold_stage C2] r_ff_cold [dict get $stages ff_cold rscale]] [dict get $design rz] ohm \
+    "k is the factor of [join [item $spec compensation rz_factors] {, }] with the largest least phase margin; C1 counts Cff and its drain, gate and overlap parts (review FF1)"
+formula C_ff {ratio * C_c} [list ratio [dict get $design ff_ratio] C_c [dict get $design cc]] F
+formula l_rz {(R_z - R_end / w) * (w + dw) / R_sheet} [list R_z [dict get $design rz] R_end [number $spec rppd end_resistance] \
+    w $rz_width dw [number $spec rppd width_bias] R_sheet [number $spec rppd sheet]] um
+foreach {name key} {C_c cc C_ff cff C_sense cs C_fast cf} {
+    record side_$name {side s of a square cap_cmim with C_area s^2 + 4 C_perimeter s = C} {} $side($key) um
+}
+record C1_tt {first-stage node capacitance at tt without Cff: cells' drains, loads, guard, driver gate} {} \
+    [dict get $stages tt differential C1] F
+record C_in_tt {input capacitance of one lead at tt, the cell's gates with their source motion} {} [dict get $stages tt c_in] F
+foreach name {tt ff_cold} {
+    set response [dict get $stages $name differential cell]
+    foreach f {1e6 10e6 30e6} {
+        set y [::secda::loop::interpolated $response y $f]
+        record cell_lag_[expr {int($f / 1e6)}]mhz_$name "phase lag of the cells' transadmittance at $name, from an ngspice AC run of gm_cell" \
+            {} [expr {-180.0 / acos(-1) * atan2([lindex $y 1], [lindex $y 0])}] deg
+    }
+}
+
+# record: figures at every corner
+foreach {label key unit scale} {pm pm deg 1 ugf ugf MHz 1e-6 bw bw MHz 1e-6 gain_3mhz gain dB 1 peak peak dB 1 \
+        bw_5k bw_rs MHz 1e-6 gain_3mhz_5k gain_rs dB 1 cm_pm cm_pm deg 1 cm_ugf cm_ugf MHz 1e-6 idd idd_ma mA 1 \
+        noise noise_uv uV 1 cm_systematic cm_systematic_mv mV 1 settle settle_us us 1 \
+        cm_inner inner {} 1 fast_pm fast_pm deg 1 fast_rise fast_rise MHz 1e-6 fast_ugf fast_ugf MHz 1e-6 \
+        fast_gain fast_gain {} 1 cm_hold_6mhz cm_hold {} 1 c_eff c_eff F 1 push push A 1 lift lift_us us 1 \
+        steered steered A 1} {
+    foreach name $corner_names {
+        record ${label}_$name "$label at $name, from the loop models and the tables" {} \
+            [expr {$scale * [dict get $figures $name $key]}] $unit
+    }
+}
+foreach name $corner_names {
+    record thd_dynamic_$name "THD of the cells' error at $name: curve content x |vin_cell - vout| / vin at 3 MHz" \
+        [list content [dict get $figures $name content] error [dict get $figures $name error]] \
+        [expr {20 * log10([dict get $figures $name thd_dynamic])}] dB
+}
+
+# record: range of the steered loads against a load step's common mode and the mirrors' mismatch
+# (DR7, FC4)
+foreach name $corner_names {
+    set point [dict get $points $name]
+    set sigma [steer_sigma $design $point]
+    set common [dict get $stages $name common]
+    formula load_needed_$name {I_step / 2 * gm_loads / gm_driver} [list I_step $load_step gm_loads [dict get $common gml] \
+        gm_driver [dict get $common gm2]] A "the steered current that the load step's common mode takes from each side"
+    formula steer_range_$name {I_steered / (I_needed + 3 * sigma * I_fixed)} [list I_steered [dict get $point currents steered] \
+        I_needed [dict get $figures $name load_needed] sigma $sigma I_fixed [dict get $point currents fixed]] {} \
+        "sigma from the Pelgrom terms of MB9, MB8, MB5, MB3 and MB1 whole and of MK, MF, MD and the loads of one side by half; below 1 the loop runs out of steered current"
+}
+
+# record: the halved output stage
+set expected {}
+dict for {row verdict} $halved_rows {
+    if {[dict get $verdict margin] < 0 && [dict get $chosen rows $row margin] >= 0} {
+        lappend expected $row
+    }
+}
+foreach {label key unit scale} {gain_3mhz gain dB 1 bw bw MHz 1e-6 pm pm deg 1} {
+    foreach name {ss_hot ff_cold} {
+        record halved_${label}_$name "$label at $name with driver and sink widths halved" {} \
+            [expr {$scale * [dict get $halved_figures $name $key]}] $unit
+    }
+}
+foreach name {ss_hot ff_cold} {
+    record halved_thd_$name "THD of the cells' error at $name with driver and sink widths halved" {} \
+        [expr {20 * log10([dict get $halved_figures $name thd_dynamic])}] dB
+}
+
+set verdict [expr {[llength $misses] ? "It misses [join $misses {; }]." : "It meets every target."}]
+set halved_words [expr {[llength $expected] ? "With the driver and sink widths halved, SECDA expects [join $expected {, }] to fail, rows the chosen design meets." : "With the driver and sink widths halved, SECDA expects no row that the chosen design meets to fail, so the planted fault may stand as a listed miss."}]
+set runner_words [join [lmap candidate [lrange $runners 0 2] {
+    format "%s (least margin %.3g, %d rows missed)" [::secda::search::label $candidate] \
+        [::secda::search::least $candidate] [::secda::search::misses $candidate]}] "; "]
+set intro [list "The pad buffer holds two gm_cell transconductors (XIN, XFB), fixed and steered PMOS loads, PMOS drivers with NMOS sinks, Miller capacitors with zero resistors, feedforward capacitors, the fast common-mode path (MF1, MF2 on kf, CK1, CK2, RF and the switch MG5), the sense string, the start-up guard, the bias legs and cmfb_amp (XCM), all in padbuf_core. The search tried [llength $tried] candidates and chose [::secda::search::label $chosen]. $verdict The runners-up are $runner_words. $halved_words Figures come from the tables, an ngspice AC run of gm_cell for the cells' transadmittance, and the loop models at the seven locked corners. The benches' figures against them at tt and ss_hot are in Pad buffer: predictions against the benches."]
+
+set result [dict create devices $devices predicted $predicted intro $intro \
+    bench [dict create iref $ibias cload $cload] \
+    nodes [dict get $typical nodes] \
+    figures [dict create chosen [::secda::search::label $chosen] misses $misses halved_expected $expected \
+        corners [dict map {name values} $figures {dict filter $values key pm ugf bw gain peak bw_rs gain_rs peak_rs cm_pm cm_ugf idd_ma noise_uv thd_dynamic thd_static settle_us \
+            fast_pm fast_ugf fast_rise steered load_needed c_eff}] \
+        halved [dict map {name values} $halved_figures {dict filter $values key pm bw gain thd_dynamic idd_ma}]] \
+    condition [dict create corner tt temp 27 vdd 3.3 vcm $vcm iref $ibias]]

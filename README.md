@@ -67,7 +67,7 @@ A fragment that cannot measure prints an ngspice `Error:` line, which voids the 
 
 ## Pad buffer
 
-`padbuf` is a differential difference amplifier. The input cell `XIN` and the feedback cell `XFB` (both `gm_cell`) meet at the first-stage nodes xp and xn, whose PMOS loads are partly fixed (ML1 to ML4, halves gated by xp and by xn) and partly steered by `cmfb_amp` (MS1, MS2), and PMOS drivers with NMOS sinks drive the outputs. Every device is in `xschem/padbuf_core.sch`, which brings the feedback-cell inputs (fbp, fbn) and the common-mode amplifier input (cmin) out as ports, so a loop bench can break either loop. `xschem/padbuf.sch` is the core with fbp and fbn tied to the outputs and cmin to the sense node vcm. `secda schematic padbuf` writes the sizes into the core schematic, as it does for any block that has an `xschem/BLOCK_core.sch`.
+`padbuf` is a differential difference amplifier. The input cell `XIN` and the feedback cell `XFB` (both `gm_cell`) meet at the first-stage nodes xp and xn, whose PMOS loads are partly fixed (ML1 to ML4, halves gated by xp and by xn) and partly steered by `cmfb_amp` (MS1, MS2), and PMOS drivers with NMOS sinks drive the outputs. Each output's sink is split. The fixed part (MK1, MK2) sits on the bias vbs, and the fast part (MF1, MF2, on a length of its own) sits on kf, which two rppd segments (RF1, RF2) feed from vbs and a cap_cmim from each output (CK1, CK2) drives. The two capacitors meet at one node, so only the output common mode reaches the fast sinks, and this fast common-mode path holds the outputs at twice the signal frequency, where the slow loop through `cmfb_amp` has little gain. Below the high-pass corner at kf the fast path makes each output look like a common-mode capacitance of 2 gm_f R_f C_f, so the switch MG5 holds kf at vbs while the start-up guard is on. Every device is in `xschem/padbuf_core.sch`, which brings the feedback-cell inputs (fbp, fbn), the common-mode amplifier input (cmin), the capacitors' node (fcap) and kf out as ports, so a loop bench can break any of the three loops. `xschem/padbuf.sch` is the core with fbp and fbn tied to the outputs, cmin to the sense node vcm and fcap to kf. `secda schematic padbuf` writes the sizes into the core schematic, as it does for any block that has an `xschem/BLOCK_core.sch`.
 
 Every bench feeds 20 uA into ibias from vdd, holds vref and the input common mode at 1.65 V and loads each output with 5 pF.
 
@@ -78,19 +78,22 @@ Every bench feeds 20 uA into ibias from vdd, holds vref and the input common mod
 | `padbuf_ac_rs` | the same through 5 kOhm in each input lead | `gain_3mhz_db`, `bw_mhz`, `peak_db` |
 | `padbuf_startup` | vdd ramp of 1 us, with the inputs and vref arriving with it and 1 us after it | `settle_us` (the worse of the two) |
 | `padbuf_loop` | loop gain of the differential loop, broken between the outputs and fbp, fbn by a probe pair | `pm_deg`, `ugf_mhz` |
-| `padbuf_cmloop` | loop gain of the common-mode loop, broken between vcm and cmin by one probe | `pm_deg`, `ugf_mhz` |
+| `padbuf_cmloop` | loop gain of the slow common-mode loop, broken between vcm and cmin by one probe, with the fast path closed | `pm_deg`, `ugf_mhz` |
+| `padbuf_fastloop` | loop gain of the fast common-mode path, broken between fcap and kf by one probe, with the slow loop closed | `pm_deg` (the lesser of the two margins of the band-pass gain), its crossings |
 | `padbuf_thd` | transient from the operating point with a 3 MHz sine of 1 V peak, in antiphase on vinp and vinn, and the THD of the last 7 of 13 cycles | `thd_db`, `thd_pct` |
 | `padbuf_thd_rs` | the same through 5 kOhm in each input lead | `thd_db`, `thd_pct` |
 | `padbuf_noise` | `.noise` of v(voutp,voutn) referred to the differential source Vdiff, 10 kHz to 10 MHz | `vin_rms_uv` |
 | `padbuf_dc` | DC sweep of Vdiff over +-1.2 V in 5 mV steps | `slope_min` (over +-1 V), `slope_0` |
 | `padbuf_line` | vdd falls by 300 mV in 1 ns, and the output common mode returns within 2 mV of its operating point | `settle_us`, `overshoot_mv` |
-| `padbuf_load` | 100 uA drawn out of voutp from a 1 ns step, and voutp - voutn returns within 2 mV of its operating point | `settle_us` |
+| `padbuf_load` | 100 uA drawn out of voutp from a 1 ns step, and voutp - voutn returns within 2 mV of its operating point | `settle_us`, `settle_miss_mv`, `vocm_load_mv` (the output common mode less vref at the end of the run) |
 
 The noise and dc benches take vinp and vinn from the 1.65 V common-mode source through two E sources of +0.5 and -0.5 times Vdiff, so that Vdiff alone sets the differential input. The thd benches settle for 6 cycles and sample the last 7 at 1024 points, 2.28 ns apart. A step of at most 0.25 ns and reltol of 1e-5 keep the figure of a linear network far below the limit, and `tests/padbuf.test` runs the deck's sources and control block on an RC network (below -170 dB) and on a cubic one (within 0.001 dB of its hand figure). One run takes about 13 s. The line bench steps vdd down from the corner's supply, or from 3.3 V at the 3.0 V corners, so that both levels stay within 3.0 to 3.6 V. The load bench draws its step from voutp alone, because a step on both outputs would reach the differential output only through mismatch. By symmetry a step on voutn gives the same figure at the nominal corners.
 
 The second state is looked for with a transient rather than `.nodeset`, because `.nodeset` only seeds the first Newton step and can let the solver fall back to the usual state. `settle_us` counts from the end of the vdd ramp to the last time the output common mode is more than 20 mV from vref, and the deck prints an `Error:` line instead when it is still outside at the end of the run. The decks hold their own copies of `padbuf_core`, `gm_cell` and `cmfb_amp`. `signoff` drops only the copy of the cell that a deck instantiates, and ngspice ignores the other copies with a redefinition warning, because the netlist of the cell comes first. The two loop benches instantiate `padbuf_core`, since a closed `padbuf` leaves no loop to break, so `signoff/padbuf.toml` lists `padbuf_core` as a second cell and takes it from the `padbuf` netlist.
 
-`blocks/padbuf/size.tcl` takes the cells' transadmittance and gate admittance over frequency from an ngspice AC run of the sized `gm_cell` at each corner, because the pairs' 10 um devices lag by tens of degrees near the loop's crossover and the tables hold no transcapacitances. `tclsh blocks/padbuf/compare.tcl VALUES.csv RUN` writes `doc/sizing/padbuf_benches.rst` from the `values.csv` of a signoff run, SECDA's predictions of bandwidth, gain at 3 MHz, both phase margins, supply current, THD and noise against the benches at tt and ss_hot. The THD row over mismatch runs at tt only, where the script compares the mean plus 3 sigma of the samples with SECDA's dynamic and 3 sigma static THD added in quadrature, and the table says so at ss_hot. A row or corner missing from the run or from the sizing is an error. `signoff/padbuf.toml` sets `rshunt=1e12` for every run, because without it the DC solution failed at one ss_cold mismatch sample and reached others only through ngspice's transient fallback.
+The design procedure is split along its parts. `blocks/padbuf/size.tcl` reads the inputs and runs the search, `operating_point.tcl` holds the DC solution of every branch, `loops.tcl` the stages and loop figures, `search.tcl` a candidate's design, figures and rows, and `record.tcl` the devices and the sizing record. The common-mode model in `secda/loop.tcl` carries both loops. `common` is the slow loop with the fast path closed, `fast` the fast path broken at kf with the slow loop closed, and `band_margin` reads the margins at both crossings of its band-pass gain. The start-up estimate adds the slew of the slow loop through the 2 gm_f R_f C_f capacitance above the guard's trip level, and the common-mode range is the steered current against what the load step's common mode takes from each side plus 3 sigma of the fixed load current, at every corner. With `SECDA_TRACE` set in the environment, a failed sizing prints the Tcl error trace.
+
+The procedure takes the cells' transadmittance and gate admittance over frequency from an ngspice AC run of the sized `gm_cell` at each corner, because the pairs' 10 um devices lag by tens of degrees near the loop's crossover and the tables hold no transcapacitances. `tclsh blocks/padbuf/compare.tcl VALUES.csv RUN` writes `doc/sizing/padbuf_benches.rst` from the `values.csv` of a signoff run, SECDA's predictions of bandwidth, gain at 3 MHz, the three phase margins, supply current, THD, noise, the start-up time and the output common mode under load against the benches at tt, ss_cold and ss_hot. The THD row over mismatch runs at tt only, where the script compares the mean plus 3 sigma of the samples with SECDA's dynamic and 3 sigma static THD added in quadrature, and the table says so at the other corners. A row or corner missing from the run or from the sizing is an error. `signoff/padbuf.toml` sets `rshunt=1e12` for every run, because without it the DC solution failed at one ss_cold mismatch sample and reached others only through ngspice's transient fallback.
 
 The bias source `Iref_src` takes its current from the deck's `.param iref`, which setsizes writes from the `iref` entry of the sizes, and `ireflate` in `padbuf_startup` reads the same parameter. The source is not named `iref`, because xschem sets the first instance of a name and the `.param` would keep its old value. setsizes refuses a bench in which two instances share the name of an entry.
 
