@@ -235,4 +235,18 @@ test padbuf-compare-10 {the product compares at tt, ss_cold and ss_hot} -body {
     set product_corners
 } -result {tt ss_cold ss_hot}
 
+# SECDA's start-up time against the startup bench of the last sign-off run, whose values file is
+# kept beside the tests. Without the fast path's 2 gm_f R_f C_f the prediction falls about 3 times short.
+test padbuf-startup-1 {the start-up prediction holds within a factor of 1.5 of the startup bench at tt} -body {
+    set file [file join [file dirname [info script]] fixtures padbuf_signoff_values.csv]
+    set channel [open $file r]
+    set measured [::padbuf::compare::values [read $channel] $file]
+    close $channel
+    lassign [::padbuf::compare::measurement $measured startup tt] - bench
+    set predicted [dict get [::secda::read_sizes padbuf] figures corners tt settle_us]
+    puts "| start-up at tt: bench [format %.3g $bench] us, SECDA [format %.3g $predicted] us"
+    set ratio [expr {$bench / $predicted}]
+    expr {$ratio > 1 / 1.5 && $ratio < 1.5}
+} -result 1
+
 cleanupTests

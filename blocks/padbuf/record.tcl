@@ -155,7 +155,7 @@ foreach {label key unit scale} {pm pm deg 1 ugf ugf MHz 1e-6 bw bw MHz 1e-6 gain
         noise noise_uv uV 1 cm_systematic cm_systematic_mv mV 1 settle settle_us us 1 \
         cm_inner inner {} 1 fast_pm fast_pm deg 1 fast_rise fast_rise MHz 1e-6 fast_ugf fast_ugf MHz 1e-6 \
         fast_gain fast_gain {} 1 cm_hold_6mhz cm_hold {} 1 c_eff c_eff F 1 push push A 1 lift lift_us us 1 \
-        steered steered A 1} {
+        steered steered A 1 cm_load cm_load_mv mV 1} {
     foreach name $corner_names {
         record ${label}_$name "$label at $name, from the loop models and the tables" {} \
             [expr {$scale * [dict get $figures $name $key]}] $unit
@@ -203,13 +203,13 @@ set halved_words [expr {[llength $expected] ? "With the driver and sink widths h
 set runner_words [join [lmap candidate [lrange $runners 0 2] {
     format "%s (least margin %.3g, %d rows missed)" [::secda::search::label $candidate] \
         [::secda::search::least $candidate] [::secda::search::misses $candidate]}] "; "]
-set intro [list "The pad buffer holds two gm_cell transconductors (XIN, XFB), fixed and steered PMOS loads, PMOS drivers with NMOS sinks, Miller capacitors with zero resistors, feedforward capacitors, the fast common-mode path (MF1, MF2 on kf, CK1, CK2, RF and the switch MG5), the sense string, the start-up guard, the bias legs and cmfb_amp (XCM), all in padbuf_core. The search tried [llength $tried] candidates and chose [::secda::search::label $chosen]. $verdict The runners-up are $runner_words. $halved_words Figures come from the tables, an ngspice AC run of gm_cell for the cells' transadmittance, and the loop models at the seven locked corners. The benches' figures against them at tt and ss_hot are in Pad buffer: predictions against the benches."]
+set intro [list "The pad buffer holds two gm_cell transconductors (XIN, XFB), fixed and steered PMOS loads, PMOS drivers with NMOS sinks, Miller capacitors with zero resistors, feedforward capacitors, the fast common-mode path (MF1, MF2 on kf, CK1, CK2, RF and the switch MG5), the sense string, the start-up guard, the bias legs and cmfb_amp (XCM), all in padbuf_core. The search tried [llength $tried] candidates and chose [::secda::search::label $chosen]. $verdict The runners-up are $runner_words. $halved_words Figures come from the tables, an ngspice AC run of gm_cell for the cells' transadmittance, and the loop models at the seven locked corners. The benches' figures against them at tt, ss_cold and ss_hot are in Pad buffer: predictions against the benches."]
 
 set result [dict create devices $devices predicted $predicted intro $intro \
     bench [dict create iref $ibias cload $cload] \
     nodes [dict get $typical nodes] \
     figures [dict create chosen [::secda::search::label $chosen] misses $misses halved_expected $expected \
         corners [dict map {name values} $figures {dict filter $values key pm ugf bw gain peak bw_rs gain_rs peak_rs cm_pm cm_ugf idd_ma noise_uv thd_dynamic thd_static settle_us \
-            fast_pm fast_ugf fast_rise steered load_needed c_eff}] \
+            fast_pm fast_ugf fast_rise steered load_needed c_eff cm_load_mv}] \
         halved [dict map {name values} $halved_figures {dict filter $values key pm bw gain thd_dynamic idd_ma}]] \
     condition [dict create corner tt temp 27 vdd 3.3 vcm $vcm iref $ibias]]
