@@ -38,17 +38,36 @@ Pad buffer
 Topology
 --------
 
-``padbuf`` holds one instance of ``padbuf_core`` and closes its two loops. It ties the feedback inputs ``fbp`` and ``fbn`` to the outputs and the sense node ``vcm`` to the error amplifier input ``cmin``. The ``loop`` and ``cmloop`` testbenches use ``padbuf_core`` directly and break one loop with a probe.
+``padbuf`` holds one instance of ``padbuf_core`` and closes its three loops. The core brings out the nets at which each loop can be broken, and ``padbuf`` ties them as in the table. The ``loop``, ``cmloop`` and ``fastloop`` testbenches use ``padbuf_core`` directly and break one loop with a probe, with the other two closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Core ports
+     - Tied in ``padbuf`` to
+     - Loop
+   * - ``fbp``, ``fbn``
+     - ``voutp``, ``voutn``
+     - differential loop, broken by the ``loop`` bench
+   * - ``cmin``
+     - ``vcm``
+     - slow common-mode loop through ``XCM``, broken by the ``cmloop`` bench
+   * - ``fcap``
+     - ``kf``
+     - fast common-mode path, broken by the ``fastloop`` bench
 
 The buffer is a differential difference amplifier with unity feedback. The input cell ``XIN`` sees ``vinp - vinn`` and the feedback cell ``XFB`` sees ``voutp - voutn``. Both are ``gm_cell`` transconductors (described in *Transconductor study*), each with two unbalanced NMOS pairs of L 10 um and two tails biased from ``ibias``. The outputs of ``XFB`` are crossed, and the two currents subtract at the first-stage nodes ``xp`` and ``xn``. The loop drives the outputs until the feedback cell matches the input cell. The gain is therefore set by the match of the two cells, and their nonlinearities cancel to first order.
 
-The first-stage loads come in halves. ``ML1`` and ``ML2`` feed ``xp`` and ``ML3`` and ``ML4`` feed ``xn``, and on each node one half is gated by ``xp`` and the other by ``xn``. A differential signal raises one half as much as it lowers the other, and the loads present no differential conductance. For the common mode they act as a diode and set the level of both nodes. The steered loads ``MS1`` and ``MS2`` add about 15 uA to each node, and their gate ``cmo`` is driven by ``XCM`` (``cmfb_amp``). The fixed halves carry the rest of the two tail currents, about 183 uA a node at tt.
+The first-stage loads come in halves. ``ML1`` and ``ML2`` feed ``xp`` and ``ML3`` and ``ML4`` feed ``xn``, and on each node one half is gated by ``xp`` and the other by ``xn``. A differential signal raises one half as much as it lowers the other, and the loads present no differential conductance. For the common mode they act as a diode and set the level of both nodes. The steered loads ``MS1`` and ``MS2`` add about 50 uA to each node, and their gate ``cmo`` is driven by ``XCM`` (``cmfb_amp``). The fixed halves carry the rest of the two tail currents, about 148 uA a node at tt.
 
-The second stage has PMOS drivers ``MD1`` and ``MD2`` with their gates on ``xp`` and ``xn``, and NMOS sinks ``MK1`` and ``MK2`` at about 400 uA a side. PMOS drivers suit the first-stage nodes, which sit one VSG below ``vdd``. A series ``RZ`` and ``CC`` runs from each first-stage node to its output (``RZ1``, ``CC1`` from ``xp`` to ``voutp``). The feedforward capacitors ``CF1`` (``vinn`` to ``xp``) and ``CF2`` (``vinp`` to ``xn``) inject the Miller current from the input. The cells need not supply it, which keeps their error at 3 MHz small.
+The second stage has PMOS drivers ``MD1`` and ``MD2`` with their gates on ``xp`` and ``xn``, and NMOS sinks at about 400 uA a side. PMOS drivers suit the first-stage nodes, which sit one VSG below ``vdd``. Each output's sink is split in two. The fixed sinks ``MK1`` and ``MK2`` (L 4 um) sit on the bias ``vbs``, and the fast sinks ``MF1`` and ``MF2`` (L 2 um) sit on the node ``kf`` and carry about 281 uA of the 400 uA. A series ``RZ`` and ``CC`` runs from each first-stage node to its output (``RZ1``, ``CC1`` from ``xp`` to ``voutp``). The feedforward capacitors ``CF1`` (``vinn`` to ``xp``) and ``CF2`` (``vinp`` to ``xn``) inject the Miller current from the input. The cells need not supply it, which keeps their error at 3 MHz small.
 
-The sense string averages the outputs. Four rppd segments ``RS1`` to ``RS4`` run from ``voutp`` to ``vcm`` and ``RS5`` to ``RS8`` from ``voutn``, and ``CS1`` and ``CS2`` bridge the two sides. The start-up guard ``MG1`` to ``MG4`` pulls ``xp`` and ``xn`` down while ``vcm`` is low. The bias legs ``MB1`` to ``MB9`` make the bias voltages from the current into ``ibias``.
+The fast sinks form the fast common-mode path. Two rppd segments ``RF1`` and ``RF2`` feed ``kf`` from ``vbs``, so at DC the fast sinks are biased like the fixed ones. ``CK1`` runs from ``voutp`` and ``CK2`` from ``voutn`` to ``fcap``, which ``padbuf`` ties to ``kf``. The two capacitors meet at one node, so a differential signal cancels there and only the output common mode reaches the fast sinks. When both outputs rise, ``kf`` rises with them and the fast sinks pull them back down. The path holds the outputs at twice the signal frequency, where the slow loop through ``XCM`` has little gain. ``RF1`` and ``RF2`` with the two capacitors and the fast sinks' gates set a high-pass corner of 0.5 MHz at ``kf``. Below it the path no longer holds the outputs but makes each of them look like a common-mode capacitance of 2 gm_f R_f C_f, which matters at start-up (see below).
 
-The sizes below are those of the *Sizing record of padbuf*, which SECDA chose from eight candidates (tail current 100 uA, output current 400 uA, driver length 0.45 um, ``CF`` equal to ``CC``).
+The sense string averages the outputs. Four rppd segments ``RS1`` to ``RS4`` run from ``voutp`` to ``vcm`` and ``RS5`` to ``RS8`` from ``voutn``, and ``CS1`` and ``CS2`` bridge the two sides. The start-up guard ``MG1`` to ``MG4`` pulls ``xp`` and ``xn`` down while ``vcm`` is low, and ``MG5``, on the same gate ``gs``, holds ``kf`` at ``vbs`` meanwhile. The bias legs ``MB1`` to ``MB9`` make the bias voltages from the current into ``ibias``.
+
+The sizes below come from the same sizing as the *Sizing record of padbuf*. SECDA chose them from 16 candidates (tail current 100 uA, output current 400 uA, driver length 0.45 um, ``CF`` at 0.85 times ``CC``, a fast share of 0.7 and a fast-path corner of 0.5 MHz).
 
 .. list-table::
    :header-rows: 1
@@ -61,28 +80,37 @@ The sizes below are those of the *Sizing record of padbuf*, which SECDA chose fr
      - ``gm_cell``
      - input and feedback transconductors, four tails of about 100 uA
    * - ``ML1`` to ``ML4``
-     - PMOS 50 / 0.45 um each
+     - PMOS 40.5 / 0.45 um each
      - fixed first-stage loads, common mode only
    * - ``MS1``, ``MS2``
-     - PMOS 40.95 / 2 um
+     - PMOS 137.2 / 2 um
      - steered loads, gate on ``cmo``
    * - ``MD1``, ``MD2``
-     - PMOS 215 / 0.45 um
+     - PMOS 210.7 / 0.45 um
      - output drivers
    * - ``MK1``, ``MK2``
-     - NMOS 705 / 4 um
-     - output sinks, gate on ``vbs``
+     - NMOS 210 / 4 um
+     - fixed output sinks, gate on ``vbs``
+   * - ``MF1``, ``MF2``
+     - NMOS 254.8 / 2 um
+     - fast output sinks, gate on ``kf``
    * - ``RZ1``, ``RZ2``
-     - rppd 1 / 12.66 um, 3.34 kOhm
+     - rppd 1 / 9.81 um, 2.60 kOhm
      - zero resistors
    * - ``CC1``, ``CC2``
-     - cap_cmim 34 x 34 um, 1.76 pF
+     - cap_cmim 34.75 x 34.75 um, 1.84 pF
      - Miller capacitors
    * - ``CF1``, ``CF2``
-     - cap_cmim 34 x 34 um, 1.76 pF
+     - cap_cmim 32.05 x 32.05 um, 1.56 pF
      - feedforward capacitors
+   * - ``RF1``, ``RF2``
+     - rppd 0.5 / 42.8 um each, 44.3 kOhm in series
+     - feed of ``kf`` from ``vbs`` through ``kf_mid``
+   * - ``CK1``, ``CK2``
+     - cap_cmim 36.25 x 36.25 um, 2 pF
+     - coupling capacitors from ``voutp`` and ``voutn`` to ``fcap``
    * - ``RS1`` to ``RS8``
-     - rppd 0.5 / 466.75 um, 960 kOhm a side
+     - rppd 0.5 / 401.1 um, 825 kOhm a side
      - sense string
    * - ``CS1``, ``CS2``
      - cap_cmim 13.9 x 13.9 um, 0.3 pF
@@ -96,6 +124,9 @@ The sizes below are those of the *Sizing record of padbuf*, which SECDA chose fr
    * - ``MG1``, ``MG2``
      - NMOS 2 / 0.45 um
      - guard switches from ``xp`` and ``xn`` to ``vss``
+   * - ``MG5``
+     - NMOS 2 / 0.45 um
+     - guard switch from ``kf`` to ``vbs``
    * - ``MB1``, ``MB2``
      - NMOS 240 / 3 um, 12.45 / 1 um
      - diodes at ``ibias``, giving the tail gate ``vbt`` and the cascode gate
@@ -135,7 +166,10 @@ The table gives SECDA's predicted operating point at tt, 27 C and 3.3 V with 20 
      - the PMOS diode ``MB5`` at 20 uA
    * - ``vbs``
      - 0.799 V
-     - the diode ``MB9``, fed 11.4 uA by ``MB8``, the gate of the sinks
+     - the diode ``MB9``, fed 11.4 uA by ``MB8``, the gate of the fixed sinks
+   * - ``kf``
+     - 0.799 V
+     - ``RF1`` and ``RF2`` from ``vbs``, which carry no DC current, the gate of the fast sinks
    * - ``vbc``
      - 0.799 V
      - the diode ``MB7``, fed by ``MB6``, the tail bias of ``XCM``
@@ -144,10 +178,10 @@ The table gives SECDA's predicted operating point at tt, 27 C and 3.3 V with 20 
      - the common sources of the cells with their gates at 1.65 V
    * - ``xp``, ``xn``
      - 2.482 V
-     - the VSG (0.818 V) at which the drivers carry the 408 uA of the sinks
+     - the VSG (0.818 V) at which the drivers carry the 401 uA of the sinks
    * - ``cmo``
-     - 2.430 V
-     - ``XCM``, which sets ``MS1`` and ``MS2`` to 15.8 uA each
+     - 2.436 V
+     - ``XCM``, which sets ``MS1`` and ``MS2`` to 50.1 uA each
    * - ``nd``
      - 2.435 V
      - the mirror diode inside ``XCM``
@@ -156,44 +190,155 @@ The table gives SECDA's predicted operating point at tt, 27 C and 3.3 V with 20 
      - the tail node of ``XCM`` with its inputs at 1.65 V
    * - ``gs``
      - 0.126 V
-     - ``MG3`` pulling the guard gate down with ``vcm`` at 1.65 V, so ``MG1`` and ``MG2`` are off
+     - ``MG3`` pulling the guard gate down with ``vcm`` at 1.65 V, so ``MG1``, ``MG2`` and ``MG5`` are off
    * - ``voutp``, ``voutn``, ``vcm``
      - 1.650 V
-     - the common-mode loop, which makes ``vcm`` equal to ``vref``
+     - the common-mode loops, which make ``vcm`` equal to ``vref``
 
-SECDA predicts 1.306 mA from ``vdd`` including the 20 uA reference at tt (*Sizing record of padbuf*). The ``op`` bench measures 1.309 mA at tt in the sign-off run of 2026-12-24 (``signoff run signoff/padbuf.toml``, signoff 1.6c, on the schematic).
+SECDA predicts 1.292 mA from ``vdd`` including the 20 uA reference at tt (*Sizing record of padbuf*). The ``op`` bench measures 1.295 mA at tt in signoff run signoff/padbuf.toml of 2026-12-24 with signoff 1.6c, on the schematic, and reads within 5 uA of SECDA at every corner.
 
 Differential loop
 -----------------
 
-SECDA's figures in this section and the next come from the *Sizing record of padbuf*, and the bench figures from the sign-off run of 2026-12-24. The loop is a two-stage Miller amplifier. The feedback cell drives the first-stage capacitance ``C1`` and the drivers drive the load with ``CC`` splitting the poles. The driver width comes from the tables at the VSG of the loads, and ``C1`` counts the gate capacitance of the driver as the tables give it, together with the drains of the cells and the loads, the gates of the loads, the guard switch and ``CF``. SECDA predicts a crossover of 18.0 MHz at tt, between 12.6 MHz at ss_hot and 23.2 MHz at ff_cold.
+SECDA's figures in this section and the next come from the *Sizing record of padbuf*, and the bench figures from the same sign-off run. The loop is a two-stage Miller amplifier. The feedback cell drives the first-stage capacitance ``C1`` and the drivers drive the load with ``CC`` splitting the poles. The driver width comes from the tables at the VSG of the loads, and ``C1`` counts the gate capacitance of the driver as the tables give it, together with the drains of the cells and the loads, the gates of the loads, the guard switch and ``CF``. SECDA predicts a crossover of 14.7 MHz at tt, between 10.6 MHz at ss_hot and 18.9 MHz at ff_cold, and the ``loop`` bench measures 14.9 MHz at tt.
 
-``CC`` is the least value for which the phase margin reaches 61 deg at every corner, found by bisection, which gives 1.76 pF. The target sits 1 deg above the 60 deg stretch row to leave room for the model against the ``loop`` bench. For each ``CC``, ``RZ`` is tried at 0.2 to 1.0 times the value that puts the zero on the output pole at ff_cold, where the poles are closest, and the factor with the largest least margin is kept. A larger ``RZ`` would raise the crossover into the lag of the cells. The factor 1.0 was kept, which makes ``RZ`` 3.34 kOhm. ``CF`` equals ``CC``.
+``CC`` is the least value for which the phase margin reaches 61 deg at every corner, found by bisection, which gives 1.84 pF. The target sits 1 deg above the 60 deg stretch row to leave room for the model against the ``loop`` bench. For each ``CC``, ``RZ`` is tried at 0.2 to 1.0 times the value that puts the zero on the output pole at ff_cold, where the poles are closest, and the factor with the largest least margin is kept. A larger ``RZ`` would raise the crossover into the lag of the cells. The factor 0.7 was kept, which makes ``RZ`` 2.60 kOhm. ``CF`` is 0.85 times ``CC``, or 1.56 pF.
 
-Near the crossover the cells cannot be treated as pure transconductances. Their pair devices are 10 um long, and at tt their transadmittance lags by 4.2 deg at 10 MHz and 18.4 deg at 30 MHz. The tables hold no transcapacitances, so SECDA runs an ngspice AC analysis of the sized ``gm_cell`` at each corner with its drains held at the level of ``xp``, and the loop model takes the transadmittance and the input admittance from it. With that model SECDA predicts 61.1 deg of phase margin at ff_cold, and the ``loop`` bench measures 61.0 deg there in the sign-off run. The page *Pad buffer: predictions against the benches* lists SECDA's figures beside the bench figures at tt and ss_hot. Phase margin agrees within 0.5 deg and bandwidth within 0.7 MHz.
+Near the crossover the cells cannot be treated as pure transconductances. Their pair devices are 10 um long, and at tt their transadmittance lags by 4.2 deg at 10 MHz and 18.4 deg at 30 MHz. The tables hold no transcapacitances, so SECDA runs an ngspice AC analysis of the sized ``gm_cell`` at each corner with its drains held at the level of ``xp``, and the loop model takes the transadmittance and the input admittance from it. With that model SECDA predicts its least phase margin, 61.0 deg, at ff_hot, and the ``loop`` bench measures 60.8 deg there, the least of the seven corners. The page *Pad buffer: predictions against the benches* lists SECDA's figures beside the bench figures at tt, ss_cold and ss_hot. Phase margin agrees within 0.5 deg, bandwidth within 0.5 MHz and the gain at 3 MHz within 0.006 dB.
 
-Common-mode loop
-----------------
+Common-mode loops
+-----------------
 
-``XCM`` compares ``vcm`` with ``vref`` and drives the gates of the steered loads. If ``vcm`` rises, ``cmo`` falls, the steered loads supply more current, ``xp`` and ``xn`` rise and the drivers pull the outputs back down. The loop passes through the error amplifier, the first stage and the output stage, and ``CC`` splits its poles as it does in the differential loop.
+Two loops hold the output common mode. The slow loop through ``XCM`` sets the level at DC, and the fast path through ``CK1`` and ``CK2`` holds it in a band around twice the signal frequency.
 
-The error amplifier has a lag network at its output, a series rppd and cap_cmim to ``vss`` (14.2 kOhm and 11.2 pF in the *Sizing record of cmfb_amp*). Above the 1 MHz zero of that network the amplifier has a proportional gain of 2, and below it the gain rises to the DC gain of the amplifier, which corrects any imbalance between the tails and the loads at DC.
+``XCM`` compares ``vcm`` with ``vref`` and drives the gates of the steered loads. If ``vcm`` rises, ``cmo`` falls, the steered loads supply more current, ``xp`` and ``xn`` rise and the drivers pull the outputs back down. The slow loop passes through the error amplifier, the first stage and the output stage, and ``CC`` splits its poles as it does in the differential loop. The error amplifier has a lag network at its output, a series rppd and cap_cmim to ``vss`` (14.2 kOhm and 11.2 pF in the *Sizing record of cmfb_amp*). Above the 1 MHz zero of that network the amplifier has a proportional gain of 2, and below it the gain rises to the DC gain of the amplifier, which corrects any imbalance between the tails and the loads at DC.
 
-The sense resistors must load the outputs lightly. Each side is 960 kOhm, which keeps its conductance below 5 % of the least output conductance over the corners. Such a resistor would form a pole inside the loop with the gates of the error amplifier and the guard sensor on ``vcm``. ``CS1`` and ``CS2`` (0.3 pF each) make the divider capacitive above about 550 kHz, and SECDA models the whole sense network in its CM loop. It predicts a CM crossover of 4.7 MHz at tt and a phase margin of 58.2 deg at ff_hot, and the ``cmloop`` bench measures 54.6 deg there in the sign-off run, the least of the seven corners. At tt and ss_hot the model reads 1.2 and 1.4 deg high (*Pad buffer: predictions against the benches*).
+The sense resistors must load the outputs lightly. Each side is 825 kOhm, which keeps its conductance below 5 % of the least output conductance over the corners. Such a resistor would form a pole inside the loop with the gates of the error amplifier and the guard sensor on ``vcm``. ``CS1`` and ``CS2`` (0.3 pF each) make the divider capacitive above about 640 kHz, and SECDA includes the whole sense network in its common-mode model.
 
-The steered loads must also have the range to make up for mismatch in the mirrors between ``ibias`` and the outputs. A current error in the tails, the bias legs, the sinks, the drivers or the fixed loads shifts the balance at ``xp`` and ``xn``, and only the steered current can restore it. SECDA sums the Pelgrom terms of those devices (the shared bias devices whole, those of one side by half) and requires the steered current to cover 3 sigma of the fixed load current 1.2 times over. This bound (steer_range in the *Sizing record of padbuf*) is the reason the steered current is 15 uA and the sinks are 4 um long. The least range is 1.41, at ss_cold, where the steered current falls to 10 uA. With this range the ``op`` bench finds the output common mode within 4.1 mV of ``vref`` at 3 sigma over 30 mismatch samples, worst at ss_cold, against the 20 mV row.
+The fast path is a loop of its own, from the outputs through ``CK1`` and ``CK2`` to ``kf``, the fast sinks and back to the outputs. Its loop gain is band-pass. The coupling capacitors block it at DC, so it rises through 1 above the 0.5 MHz corner at ``kf`` and falls through 1 again at 17 to 26 MHz. The ``fastloop`` bench breaks it between ``fcap`` and ``kf`` with the slow loop closed and reads the margin at both crossings. The fast_phase_margin row (at least 45 deg, a row of the project's own) takes the lesser of the two, which is the margin at the falling crossing at every corner of the run. SECDA models both loops together and gives the fast path a peak loop gain of about 4 at tt. At 6 MHz it puts the output common mode at 0.37 of what it would be without the path, for the same common-mode current from the cells (cm_hold_6mhz at tt).
+
+The two loops hand over near the slow loop's crossover. On the benches the fast path's gain rises through 1 close to the slow loop's crossover at every corner (1.05 to 2.10 MHz against 1.05 to 2.33 MHz). The ``cmloop`` bench measures the slow loop with the fast path closed, and the table compares SECDA with the benches at tt, ss_cold and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt SECDA
+     - tt bench
+     - ss_cold SECDA
+     - ss_cold bench
+     - ss_hot SECDA
+     - ss_hot bench
+   * - slow loop crossover (MHz)
+     - 2.68
+     - 1.59
+     - 3.07
+     - 1.64
+     - 1.66
+     - 1.05
+   * - slow loop phase margin (deg)
+     - 109.6
+     - 107.9
+     - 113.3
+     - 115.7
+     - 109.5
+     - 102.7
+   * - fast path, rising crossing (MHz)
+     - 2.43
+     - 1.53
+     - 2.76
+     - 1.59
+     - 1.59
+     - 1.05
+   * - fast path, falling crossing (MHz)
+     - 21.9
+     - 21.9
+     - 26.0
+     - 26.0
+     - 18.2
+     - 18.1
+   * - fast path phase margin (deg)
+     - 109.6
+     - 103.5
+     - 111.3
+     - 105.5
+     - 111.7
+     - 105.5
+   * - output common mode under the load step (mV)
+     - -0.21
+     - -0.25
+     - -0.13
+     - -0.37
+     - -0.28
+     - -0.33
+
+SECDA places both low crossings 1.5 to 1.9 times higher than the benches, while the falling crossing of the fast path agrees within 0.1 MHz. Its slow-loop margin is within 2.4 deg of the bench at tt and ss_cold and 6.8 deg high at ss_hot, and its fast-path margin reads 5.8 to 6.2 deg high. The least margins of the run are both at ff_hot, 96.2 deg for the slow loop (SECDA 100.0 deg) and 101.1 deg for the fast path (SECDA 107.5 deg), against 45 deg.
+
+Below its corner the fast path turns into a capacitance. A slow change of the output common mode drives a current of 2 C_f dv/dt through ``CK1`` and ``CK2`` into ``RF1`` and ``RF2``, and the voltage it makes at ``kf`` turns the fast sinks further on. Each output then shows a common-mode capacitance of C_eff = 2 gm_f R_f C_f, which the slow loop must move. With gm_f 2.33 mS, R_f 44.3 kOhm and C_f 2 pF, C_eff is 412 pF at tt, between 285 pF at ff_hot and 546 pF at ss_cold, or about 80 times the 5 pF load.
+
+The steered loads must have the range for two things. A load step takes common-mode current from the outputs, which the steered loads have to give up (load_needed in the *Sizing record of padbuf*, 18.7 uA a side at tt for the 100 uA step). And a current error in the tails, the bias legs, the sinks, the drivers or the fixed loads shifts the balance at ``xp`` and ``xn``, and only the steered current can restore it. SECDA sums the Pelgrom terms of those devices (the shared bias devices whole, those of one side by half) and divides the steered current by the load step's part plus 3 sigma of the fixed load current (steer_range in the record). Below 1 the loop runs out of steered current. With 50 uA a side, against 15 uA before the fast path, the least range is 1.67, at ss_cold, where the steered current falls to 41.8 uA. With this range the ``op`` bench finds the output common mode within 3.70 mV of ``vref`` at 3 sigma over 30 mismatch samples, worst at ss_cold, against the 20 mV row. Under the load step the ``load`` bench finds it 0.18 to 0.37 mV below ``vref`` at every corner (cm_error_load, a row of the project's own with the same limits), and SECDA predicts 0.13 to 0.30 mV below.
 
 Start-up
 --------
 
 With both outputs at ``vss`` the feedback cell is off and the error amplifier turns the steered loads off. If the fixed loads can out-source the input cell, ``xp`` and ``xn`` then stay at ``vdd`` with the drivers off, which is a second stable state. The guard breaks it. ``MG4`` pulls the gate ``gs`` up with 1 uA and the sensor ``MG3`` pulls it down once ``vcm`` is high, so ``MG1`` and ``MG2`` are on while ``vcm`` is low and off in normal operation. SECDA checks at each corner that the switches sink twice the fixed load current with ``vcm`` at 1.0 V and leak less than 100 nA with ``vcm`` at 1.4 V.
 
-Two benches look for the second state. The ``startup`` bench ramps ``vdd`` from 0 in 1 us for two copies of the buffer. One copy gets its inputs and ``vref`` with the supply, and the other gets them 2 us later. The figure is the time from the end of the ramp until the output common mode of both copies stays within 20 mV of 1.65 V. About 2 us of it is the wait for the late reference. The worst figure in the sign-off run is 3.83 us at ff_hot, against 5 us. The ``op`` bench solves the operating point and then releases both outputs from 0 V in a 10 us transient, and it reports the larger of the two CM errors. No sample of the sign-off run stayed low, as the 4.1 mV above shows.
+``MG5`` is on while the guard is on and holds ``kf`` at ``vbs``. Without it the rising outputs would lift ``kf`` through ``CK1`` and ``CK2``, and the fast sinks would pull against the rise from the start. Once ``vcm`` passes the guard's trip level of 1.2 V, ``MG5`` opens and the slow loop lifts the outputs the rest of the way to ``vref`` through C_eff. SECDA's start-up estimate adds three parts. The first is the 2 us by which the late copy of the ``startup`` bench gets its inputs. The second is the lift from 1.2 V to 1.65 V. The steered load of each side turns off, and the mirror of fixed loads and driver passes that current on to the output, scaled up (I_push, 134 uA at tt), where it charges C_eff, ``CC`` and the output node. The third is the slow loop's settling into the 20 mV band at its crossover.
+
+Two benches look for the second state. The ``startup`` bench ramps ``vdd`` from 0 in 1 us for two copies of the buffer. One copy gets its inputs and ``vref`` with the supply, and the other gets them 2 us later. The figure is the time from the end of the ramp until the output common mode of both copies stays within 20 mV of 1.65 V. About 2 us of it is the wait for the late reference. The ``op`` bench solves the operating point and then releases both outputs from 0 V in a 10 us transient, and it reports the larger of the two common-mode errors. No sample of the sign-off run stayed low, as the 3.70 mV above shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Lift, SECDA (us)
+     - Estimate, SECDA (us)
+     - ``startup`` bench (us)
+     - Bench over estimate
+   * - tt
+     - 1.41
+     - 3.60
+     - 4.54
+     - 1.26
+   * - ss_cold
+     - 2.26
+     - 4.42
+     - 4.93
+     - 1.12
+   * - ss_hot
+     - 1.39
+     - 3.69
+     - 4.46
+     - 1.21
+   * - ff_cold
+     - 1.29
+     - 3.43
+     - 4.67
+     - 1.36
+   * - ff_hot
+     - 0.85
+     - 3.09
+     - 4.36
+     - 1.41
+   * - sf
+     - 1.40
+     - 3.59
+     - 4.35
+     - 1.21
+   * - fs
+     - 1.42
+     - 3.60
+     - 4.73
+     - 1.31
+
+The bench takes 0.5 to 1.3 us longer than the estimate, and ``tests/padbuf.test`` holds the ratio at tt within 1.5. The worst figure of the run is 4.93 us at ss_cold, 0.07 us inside the 5 us row. SECDA's own target for the start-up time is 3 us, and the *Sizing record of padbuf* lists it as missed (4.42 us at ss_cold).
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/padbuf.toml`` on 2026-12-24 with signoff 1.6c. It ran on the schematic netlist at the seven locked corners, with 30 mismatch samples at tt for the thd_mismatch, gain_mismatch and offset rows and at every corner for cm_error, and ended SIGNOFF OPEN. The binding rows are judged on the extracted layout, and a row met here is still open, and each open row stands in ``signoff/pending`` with its schematic figure. The benches run with ``rshunt`` of 1 TOhm on each node, because the DC solution failed at one ss_cold mismatch sample without it. The run notes that at least one operating point of the ``op`` bench converged only through the transient fallback of ngspice.
+The figures below come from signoff run signoff/padbuf.toml of 2026-12-24 with signoff 1.6c, on the schematic. It ran on the schematic netlist at the seven locked corners, with 30 mismatch samples at tt for the thd_mismatch, gain_mismatch and offset rows and at every corner for cm_error. The binding rows are judged on the extracted layout, so a row met here is still open, and each open row stands in ``signoff/pending`` with its schematic figure. The run ended with the verdict FAIL, because the two new rows fast_phase_margin and cm_error_load had no pending row when it ran. Both are in ``signoff/pending`` now. The benches run with ``rshunt`` of 1 TOhm on each node, because the DC solution failed at one ss_cold mismatch sample without it. The run notes that at least one operating point of the ``op`` bench converged only through the transient fallback of ngspice (see the last section).
 
 .. list-table::
    :header-rows: 1
@@ -206,77 +351,87 @@ The figures below come from ``signoff run signoff/padbuf.toml`` on 2026-12-24 wi
      - Status
    * - gain_3mhz
      - -0.1 to 0.1 dB
-     - +0.073 dB
+     - +0.092 dB
      - ff_hot
      - met
    * - bandwidth
      - at least 30 MHz
-     - 54.0 MHz
+     - 38.0 MHz
      - ff_hot
      - met
    * - thd
      - at most -60 dB
-     - -43.9 dB
+     - -47.5 dB
      - ff_cold
      - missed
    * - noise
      - at most 300 uV
-     - 272.2 uV
+     - 272.9 uV
      - ss_hot
      - met
    * - cm_error
      - -20 to 20 mV, 3 sigma
-     - -4.07 mV
+     - -3.70 mV
      - ss_cold
      - met
    * - supply_current
      - at most 1.5 mA
-     - 1.315 mA
-     - ff_hot
+     - 1.310 mA
+     - ff_cold
      - met
    * - cm_phase_margin
      - at least 45 deg
-     - 54.6 deg
+     - 96.2 deg
      - ff_hot
+     - met
+   * - fast_phase_margin
+     - at least 45 deg
+     - 101.1 deg
+     - ff_hot
+     - met
+   * - cm_error_load
+     - -20 to 20 mV
+     - -0.37 mV
+     - ss_cold
      - met
    * - startup
      - at most 5 us
-     - 3.83 us
-     - ff_hot
+     - 4.93 us
+     - ss_cold
      - met
    * - gain_3mhz_5k
      - -0.1 to 0.1 dB
-     - -0.637 dB
+     - -0.568 dB
      - ss_cold
      - missed
    * - bandwidth_5k
      - at least 30 MHz
-     - 7.66 MHz
+     - 8.16 MHz
      - ss_cold
      - missed
    * - thd_5k
      - at most -60 dB
-     - -44.0 dB
+     - -46.3 dB
      - ff_cold
      - missed
    * - thd_mismatch
      - at most 0.1 %, mean plus 3 sigma
-     - 0.433 %
+     - 0.357 %
      - tt
      - missed
    * - gain_mismatch
      - -0.1 to 0.1 dB, 3 sigma
-     - +0.070 dB
+     - +0.080 dB
      - tt
      - met
    * - phase_margin (stretch)
      - at least 60 deg
-     - 61.0 deg
-     - ff_cold
+     - 60.8 deg
+     - ff_hot
      - met
    * - offset (stretch)
      - -5 to 5 mV, 3 sigma
-     - -56.6 mV
+     - +40.4 mV
      - tt
      - missed
    * - area (stretch)
@@ -286,34 +441,34 @@ The figures below come from ``signoff run signoff/padbuf.toml`` on 2026-12-24 wi
      - not measured, no layout
    * - gain_3mhz_175c (stretch)
      - -0.1 to 0.1 dB
-     - +0.094 dB
+     - +0.115 dB
      - ff_hot at 175 C
-     - met
+     - missed
    * - bandwidth_175c (stretch)
      - at least 30 MHz
-     - 48.3 MHz
+     - 33.6 MHz
      - ff_hot at 175 C
      - met
    * - cm_error_175c (stretch)
      - -20 to 20 mV
-     - 0.28 mV, without mismatch
+     - 0.10 mV, without mismatch
      - ff_hot at 175 C
      - met
    * - supply_current_175c (stretch)
      - at most 1.5 mA
-     - 1.317 mA
+     - 1.286 mA
      - ff_hot at 175 C
      - met
    * - thd_175c (stretch)
      - at most -60 dB
-     - -49.3 dB
-     - ff_hot at 175 C
+     - -47.0 dB
+     - ss_hot at 175 C
      - missed
    * - noise_175c (stretch)
      - at most 300 uV
-     - 299.999 uV
+     - 301.1 uV
      - ss_hot at 175 C
-     - met, at the limit
+     - missed
    * - dc_slope (stretch)
      - at least 0.99
      - 0.9970
@@ -321,38 +476,231 @@ The figures below come from ``signoff run signoff/padbuf.toml`` on 2026-12-24 wi
      - met
    * - line_step (stretch)
      - at most 1 us
-     - 1.60 us
+     - 2.09 us
      - ss_hot
      - missed
    * - load_step (stretch)
      - at most 1 us
-     - 1.65 us, the only corner that settles
-     - ff_cold
+     - 9 us or more, the run's lower bound
+     - ss_hot, ff_hot
      - missed
 
-The gain_3mhz_5k, bandwidth_5k and thd_5k rows are added by the project. They repeat the ``ac`` and ``thd`` benches with 5 kOhm in each input lead. The thd_mismatch and gain_mismatch rows are the project's too, with the specification's limits. THD is judged there as a linear figure in percent, because THD in dB is skewed over mismatch. ``make mc SAMPLES=N CORNER=C`` runs the ``thd`` and ``ac`` benches over N samples at any locked corner.
+The next table gives the figures of the run at every locked corner. For cm_error it gives the lower and upper 3 sigma bounds over the 30 samples. A load_step of 9 us or more means that the differential output was still outside its band at the end of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 23 11 11 11 11 11 11 11
+
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf
+     - fs
+   * - gain_3mhz (dB)
+     - +0.034
+     - -0.013
+     - +0.042
+     - +0.033
+     - +0.092
+     - +0.030
+     - +0.038
+   * - bandwidth (MHz)
+     - 49.9
+     - 59.1
+     - 39.7
+     - 57.4
+     - 38.0
+     - 50.4
+     - 49.3
+   * - thd (dB)
+     - -51.2
+     - -50.3
+     - -48.3
+     - -47.5
+     - -48.9
+     - -51.4
+     - -50.9
+   * - noise (uV)
+     - 216.3
+     - 186.1
+     - 272.9
+     - 179.6
+     - 264.8
+     - 219.0
+     - 213.6
+   * - cm_error (mV, 3 sigma)
+     - -3.58, +3.32
+     - -3.70, +3.26
+     - -3.61, +3.37
+     - -3.61, +3.36
+     - -3.52, +3.43
+     - -3.61, +3.34
+     - -3.55, +3.30
+   * - supply_current (mA)
+     - 1.295
+     - 1.304
+     - 1.283
+     - 1.310
+     - 1.288
+     - 1.295
+     - 1.295
+   * - phase_margin (deg)
+     - 66.3
+     - 71.4
+     - 70.3
+     - 61.1
+     - 60.8
+     - 67.2
+     - 65.4
+   * - cm_phase_margin (deg)
+     - 107.9
+     - 115.7
+     - 102.7
+     - 109.0
+     - 96.2
+     - 107.6
+     - 108.3
+   * - fast_phase_margin (deg)
+     - 103.5
+     - 105.5
+     - 105.5
+     - 101.4
+     - 101.1
+     - 103.5
+     - 103.6
+   * - cm_error_load (mV)
+     - -0.25
+     - -0.37
+     - -0.33
+     - -0.20
+     - -0.18
+     - -0.26
+     - -0.25
+   * - startup (us)
+     - 4.54
+     - 4.93
+     - 4.46
+     - 4.67
+     - 4.36
+     - 4.35
+     - 4.73
+   * - gain_3mhz_5k (dB)
+     - -0.488
+     - -0.568
+     - -0.534
+     - -0.448
+     - -0.401
+     - -0.487
+     - -0.490
+   * - bandwidth_5k (MHz)
+     - 9.02
+     - 8.16
+     - 8.64
+     - 9.44
+     - 10.44
+     - 9.02
+     - 9.02
+   * - thd_5k (dB)
+     - -52.5
+     - -49.5
+     - -52.9
+     - -46.3
+     - -52.2
+     - -53.0
+     - -52.0
+   * - dc_slope
+     - 0.9989
+     - 0.9981
+     - 0.9992
+     - 0.9970
+     - 0.9992
+     - 0.9990
+     - 0.9989
+   * - line_step (us)
+     - 1.64
+     - 1.83
+     - 2.09
+     - 1.29
+     - 1.48
+     - 1.65
+     - 1.64
+   * - load_step (us)
+     - 0.053
+     - 0.050
+     - 9 or more
+     - 0.044
+     - 9 or more
+     - 0.054
+     - 0.053
+
+The gain_3mhz_5k, bandwidth_5k and thd_5k rows are added by the project. They repeat the ``ac`` and ``thd`` benches with 5 kOhm in each input lead. The thd_mismatch and gain_mismatch rows are the project's too, with the specification's limits. THD is judged there as a linear figure in percent, because THD in dB is skewed over mismatch. The fast_phase_margin and cm_error_load rows are also the project's. ``make mc SAMPLES=N CORNER=C`` runs the ``thd`` and ``ac`` benches over N samples at any locked corner.
 
 Misses and open work
 --------------------
 
-The layout of ``padbuf`` is not built. DRC, LVS, extraction and the area row wait for it, and ``padbuf_core`` will need its own layout entry in the sign-off configuration. The open sense resistor, the second planted fault, is not built. The halved output stage is planted by ``tests/faults/output_stage_halved.patch``, which halves the drivers and sinks where the sizing emits them and keeps the compensation. SECDA predicts that the gain at 3 MHz, the bandwidth, THD and the phase margin fail with it (0.31 dB and 28.3 MHz at ss_hot, for example, in the *Sizing record of padbuf*). With the fault the ``ac`` bench reads 0.313 dB and 28.4 MHz there on the schematic, so the fault entry on the gain row catches it. The entry on the THD row catches nothing, because the bench reads -43.9 dB at ff_cold without the fault, already past the row's -60 dB. With the fault it reads -42.0 dB there, against SECDA's -57.7 dB for the halved design.
+The layout of ``padbuf`` is not built. DRC, LVS, extraction and the area row wait for it, and ``padbuf_core`` will need its own layout entry in the sign-off configuration. The open sense resistor, the second planted fault, is not built.
 
-Both 5 kOhm rows miss because of the input pole ``Rs (Cff + Cin)``. Each input lead carries the gates of the input cell (1.56 pF at tt in the *Sizing record of padbuf*, with pair devices of L 10 um) and one ``CF`` of 1.76 pF, which puts the pole below 10 MHz. The gate area comes from the sizing of ``gm_cell``, and a smaller ``CF`` would leave more of the Miller current to the cells, which costs THD. SECDA predicted both misses (7.58 MHz and -0.65 dB at ss_cold), and the bench agrees within 0.1 MHz and 0.02 dB.
+THD misses at every corner, by 8.6 to 12.5 dB (-51.2 dB at tt, -47.5 dB at ff_cold), against -43.9 to -50.8 dB before the fast path. SECDA predicts -61.5 dB at tt and -53.6 dB at ff_cold for the cells' dynamic error alone, so its model still misses most of the cause. The DC transfer is flat (dc_slope above), so the distortion is dynamic. Before the fast path the output common mode carried a 6 MHz ripple of about 136 mV peak to peak at tt. The cells' source nodes swing at the signal peaks, and their tails and source capacitance turn that swing into common-mode current at twice the signal frequency, which the slow loop could not hold. The feedback cell saw the ripple on its gates and the input cell did not, so the two cells' currents stopped cancelling. The fast path now holds the outputs at 6 MHz, and the ripple at tt is 33 mV peak to peak. ``tclsh blocks/padbuf/thd_study.tcl`` reruns the tt ``thd`` deck of the run as built, with ideal 100 uA tails in both cells, and with the output common mode added to both inputs so that both cells see it.
 
-THD misses at every corner, by 9 to 16 dB, and almost all of it is the third harmonic. SECDA predicted -64.8 dB at its worst corner, so its model misses the cause. The DC transfer is flat (dc_slope above), so the distortion is dynamic. At tt the output common mode carries a 6 MHz ripple of about 136 mV peak to peak, because the cells' source nodes swing between 0.28 and 0.85 V at the signal peaks and their tails and source capacitance turn that into common-mode current at twice the signal frequency. The common-mode loop crosses over near 5 MHz and cannot hold it. The feedback cell sees the ripple on its gates and the input cell does not, so the two cells' currents stop cancelling. ``tclsh blocks/padbuf/thd_study.tcl`` reruns the tt ``thd`` deck of the sign-off run as built (-48.8 dB, third harmonic -49.0 dB), with ideal 100 uA tails in both cells (-59.2 dB), and with the output common mode added to both inputs so that both cells see it (-57.9 dB). The transconductor study records this as the second attempt on THD, with what a third would change.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 18 24
 
-The line and load stretch rows miss through the common-mode loop. After the 300 mV supply step the output common mode moves by 220 to 261 mV and rings back through the slow loop. A 100 uA step out of ``voutp`` needs about 23 uA more from each steered load, more than their 15 uA, so ``cmo`` runs to ``vdd`` and the differential output does not come back within 2 mV at six corners, which voids those runs.
+   * - Variant
+     - THD
+     - 3rd harmonic
+     - 5th harmonic
+     - Output CM ripple
+     - THD before the fast path
+   * - as built
+     - -51.2 dB
+     - -51.9 dB
+     - -62.0 dB
+     - 33 mVpp
+     - -48.8 dB, with 136 mVpp
+   * - ideal tails
+     - -52.9 dB
+     - -54.5 dB
+     - -60.1 dB
+     - 25 mVpp
+     - -59.2 dB
+   * - output CM on both inputs
+     - -52.2 dB
+     - -53.2 dB
+     - -61.0 dB
+     - 35 mVpp
+     - -57.9 dB
 
-The offset stretch row misses at -56.6 mV at 3 sigma over 30 samples at tt. It is attributed to the first-stage load halves of L 0.45 um. A current error between the halves on ``xp`` and ``xn`` must be balanced by the cells, and the small transconductance of the long pairs refers it to the input as a large voltage. No run has yet split the offset by device group, and SECDA has no offset prediction for the buffer.
+The input cell's common source still swings from 0.28 to 0.86 V at tt, and the third harmonic still makes up most of the distortion. Ideal tails and a shared common mode now gain only 1.7 and 1.0 dB, where before the fast path they gained 10.4 and 9.1 dB, so what those two runs remove is no longer the main limit. What is left is the cells' common-mode current into ``xp`` and ``xn`` and the feedback cell's response to it, which SECDA's THD model does not include yet. The next step re-sizes the cells and the compensation. The *Transconductor study* (Second attempt: the cell in the buffer) records the figures from before the fast path. Over mismatch THD reads 0.357 % at tt (mean plus 3 sigma), where the nominal figure is already 0.275 % and SECDA predicts 0.119 %.
 
-The opening paragraph of the *Sizing record of padbuf* lists the rows that SECDA itself finds missed for the chosen design:
+Both 5 kOhm rows miss because of the input pole ``Rs (Cff + Cin)``. Each input lead carries the gates of the input cell (1.56 pF at tt in the *Sizing record of padbuf*, with pair devices of L 10 um) and one ``CF`` of 1.56 pF, which puts the pole near 10 MHz. The gate area comes from the sizing of ``gm_cell``, and a smaller ``CF`` would leave more of the Miller current to the cells, which costs THD. SECDA predicted both misses (8.08 MHz and -0.58 dB at ss_cold), and the bench reads 8.16 MHz and -0.568 dB there. At tt, ss_cold and ss_hot the two agree within 0.12 MHz and 0.014 dB. THD through 5 kOhm misses as the thd row does, at -46.3 to -53.0 dB.
 
+The line stretch row misses through the slow loop. After the 300 mV supply step the output common mode moves by 121 to 131 mV, and the slow loop, which must move C_eff on each output, pulls it back in 1.29 to 2.09 us (2.09 us at ss_hot). Before the fast path it took 1.08 to 1.60 us.
+
+The load stretch row misses at two corners. The 100 uA step out of ``voutp`` no longer runs the steered loads out of range, and the output common mode holds within 0.4 mV under the step at every corner (cm_error_load). At five corners ``voutp - voutn`` comes back within 2 mV in 0.044 to 0.054 us. At ss_hot and ff_hot it ends 2.53 and 2.71 mV from its operating point at the end of the 10 us run, so settle_us reads its lower bound of 9 us. The remaining error is the differential output's at the two hot corners, not the common mode's.
+
+The offset stretch row misses at 40.4 mV at 3 sigma over 30 samples at tt (-36.7 to +40.4 mV). It is attributed to the first-stage load halves of L 0.45 um. A current error between the halves on ``xp`` and ``xn`` must be balanced by the cells, and the small transconductance of the long pairs refers it to the input as a large voltage. No run has yet split the offset by device group, and SECDA has no offset prediction for the buffer.
+
+Two of the 175 C stretch rows now miss besides THD (-47.0 dB worst, at ss_hot). The gain at 3 MHz reaches +0.115 dB at ff_hot, and the noise reaches 301.1 uV at ss_hot, against 300.0 uV before the fast path. The bandwidth (33.6 MHz), output common mode (0.10 mV) and supply current (1.286 mA) at 175 C stay within their rows.
+
+The halved output stage is planted by ``tests/faults/output_stage_halved.patch``, which halves the drivers and all four sinks (``MK1``, ``MK2``, ``MF1``, ``MF2``) where the sizing emits them and keeps the compensation. SECDA expects the bandwidth and the phase margin to fail with it (19.7 MHz and 54.4 deg at ss_hot, 47.1 deg at ff_cold) and predicts a gain at 3 MHz of 0.416 dB at ss_hot. It does not count the gain row among the rows that the fault breaks, because the chosen design already misses SECDA's own 0.08 dB target for it. The fault entry on the gain row catches the fault. With it the ``ac`` bench reads 0.416 dB at ss_hot, and every corner lies outside the row, at 0.187 to 0.416 dB. The entry on the THD row catches nothing, because the thd row fails without the fault too (-47.5 dB at ff_cold). For the halved design SECDA predicts -50.4 dB at ss_hot and -51.4 dB at ff_cold.
+
+In the ``op`` bench 23 operating points converged only through the transient fallback of ngspice, all of them mismatch samples (13 at ff_cold, 4 at ff_hot, 2 at ss_cold and 4 at ss_hot). A node of such a sample may float or be unsettled. This is open and is being looked at separately.
+
+The opening paragraph of the *Sizing record of padbuf* lists the rows that SECDA itself finds missed for the chosen design. SECDA's targets sit inside the rows, so some of these rows are met on the bench.
+
+- gain_3mhz, 0.092 dB at ff_hot against a target of 0.08 dB
+- thd, -53.6 dB at ff_cold against -62 dB
+- startup, 4.42 us at ss_cold against 3 us
 - bandwidth_rs and gain_3mhz_rs, its predictions of the two 5 kOhm rows above
-- thd_mismatch, 0.145 % at 3 sigma against 0.1 %, and gain_mismatch, 0.104 dB against 0.1 dB, both worst over the corners
-- input_pole, the ratio of the input pole through 5 kOhm to the bandwidth, 0.12 against a least of 5
-- cm_inner_loop, 0.575 at ss_cold against at most 0.5
+- thd_mismatch, 0.248 % at 3 sigma against 0.1 %, and gain_mismatch, 0.124 dB against 0.1 dB, both worst over the corners
+- input_pole, the ratio of the input pole through 5 kOhm to the bandwidth, 0.17 against a least of 5
+- cm_inner_loop, 0.578 at ss_cold against at most 0.5
 
-The inner loop is the positive feedback of the output common mode through the tails of the feedback cell. A higher output common mode raises their common source and with it their current, which pulls ``xp`` and ``xn`` down and turns the drivers further on. SECDA bounds the DC gain of this loop, with the error amplifier path cut, at 0.5, and the chosen design reaches 0.575 at ss_cold.
+The inner loop is the positive feedback of the output common mode through the tails of the feedback cell. A higher output common mode raises their common source and with it their current, which pulls ``xp`` and ``xn`` down and turns the drivers further on. SECDA bounds the DC gain of this loop, with the error amplifier path cut, at 0.5, and the chosen design reaches 0.578 at ss_cold.
 
 Rule for the parts not built yet
 --------------------------------
