@@ -60,6 +60,31 @@ The failing cases and their figures are the review's own, worked by hand and wit
      - The solver checks tail headroom at the signal peaks at every corner, and the steered load fraction covers the mirror error.
      - Partly. The sizing of ``cmfb_amp`` checks its own tail headroom over temperature, supply and input common mode, and the pair solver rejects a cell whose tail falls below VDSAT plus 50 mV at the signal peaks at any corner. The transconductor study found ss_hot decisive, and a tail current that holds the pairs' overdrive keeps the headroom. The buffer's ``dc`` bench reads a least slope of 0.9970 over +-1 V, at ff_cold, in ``signoff run signoff/padbuf.toml`` (2026-12-24, on the schematic), so the tails keep their headroom at the signal peaks on the schematic.
 
+Review of the fast common-mode path
+-----------------------------------
+
+The first build of the buffer missed THD through a 6 MHz ripple of the output common mode, and the plan added a fast common-mode path into split output sinks. This review worked the cases below on it before it was built. The bench figures are those of ``signoff run signoff/padbuf.toml`` of 2026-12-24 with signoff 1.6c, on the schematic at the seven locked corners, and the predictions come from the *Sizing record of padbuf*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - Below its corner the fast path holds ``kf - vbs`` at 2 R C times the slope of the output common mode, so each output carries an apparent common-mode capacitance of 2 gm_f R C, and steered loads of a few uA slew it too slowly for the startup row.
+     - high
+     - Limit the fast path's gain below its corner (a smaller R, or ``kf`` held at ``vbs`` while the start-up guard is on), give the slow loop a range of about 40 uA a side at ss_cold, and carry the 2 gm_f R C term in SECDA's model.
+     - Yes. The switch ``MG5`` holds ``kf`` at ``vbs`` while the guard is on, the steered loads carry 50 uA a side, and SECDA's start-up estimate slews 2 gm_f R_f C_f (0.41 nF at tt, C_eff in the sizing record) from the guard's trip level. The ``startup`` bench reads 4.35 to 4.93 us over the corners, worst at ss_cold, against 5 us, and SECDA predicts 3.60 us at tt against the bench's 4.54 us. ``tests/padbuf.test`` (padbuf-startup-1) holds the prediction within a factor of 1.5 of the bench at tt, and without the C_eff term the prediction would fall to about 2.2 us (the 2 us wait for the late reference and the tail of the slow loop), which the test fails. The ``fastloop`` bench reads the fast path's margin at both crossings of its band-pass gain, 101.1 deg worst at ff_hot, and ``cmloop`` the slow loop's with the fast path closed, 96.2 deg worst at ff_hot. ``tests/loop.test`` checks the band-pass margins against closed forms in both orders and the fast path's capacitance 2 gm_f R_f C_f.
+   * - FC4
+     - 100 uA out of ``voutp`` needs the steered loads to give up about 23 uA a side, more than the first build's 15 uA, so ``cmo`` reaches its rail and the output common mode falls to about 1.3 V.
+     - medium
+     - A steered range of at least the load step's share plus the mirrors' error at every corner.
+     - Yes. SECDA bounds the steered range at every corner (steer_range in the sizing record, the steered current over the load step's 19 uA a side plus 3 sigma of the fixed load current, least 1.67 at ss_cold). The project's row cm_error_load holds the output common mode at the end of the ``load`` bench within the cm_error row's 20 mV, and the bench reads -0.18 to -0.37 mV, worst at ss_cold. The load_step stretch row still misses at ss_hot and ff_hot, where voutp - voutn ends 2.5 and 2.7 mV off, which is the differential loop's DC gain and not the common-mode range (``signoff/pending``).
+
 Cases of the second review
 --------------------------
 

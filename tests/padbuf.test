@@ -236,7 +236,7 @@ test padbuf-compare-10 {the product compares at tt, ss_cold and ss_hot} -body {
 } -result {tt ss_cold ss_hot}
 
 # SECDA's start-up time against the startup bench of the last sign-off run, whose values file is
-# kept beside the tests. Without the fast path's 2 gm_f R_f C_f the prediction falls about 3 times short.
+# kept beside the tests. Without the fast path's 2 gm_f R_f C_f the prediction at tt falls to about 2.2 us, which fails.
 test padbuf-startup-1 {the start-up prediction holds within a factor of 1.5 of the startup bench at tt} -body {
     set file [file join [file dirname [info script]] fixtures padbuf_signoff_values.csv]
     set channel [open $file r]
