@@ -64,6 +64,17 @@ C {param.sym} 40 520 0 0 {name=iref value=iref=2e-05}
 C {param.sym} 240 520 0 0 {name=cload value=cload=5e-12}
 C {code_shown.sym} 40 580 0 0 {name=control only_toplevel=false value="tcleval(
 .param vcm=1.65
+
+* From 0 V Newton fails at every corner, and gmin and source stepping often fail on the
+* way through the start-up region, which leaves ngspice's transient fallback. The seeds
+* are the DC levels of the pad buffer page (SECDA at tt), those set by a PMOS taken down
+* from vdd.
+.nodeset v(ibias)=1.552 v(xdut.xcore.vbt)=0.614 v(xdut.xcore.nl)=0.614 v(xdut.xcore.vbp)=\{vdd-0.864\}
++ v(xdut.xcore.vbs)=0.799 v(xdut.xcore.vbc)=0.799
++ v(xdut.xcore.xin.sa)=0.488 v(xdut.xcore.xin.sb)=0.488 v(xdut.xcore.xfb.sa)=0.488 v(xdut.xcore.xfb.sb)=0.488
++ v(xdut.xcore.xp)=\{vdd-0.818\} v(xdut.xcore.xn)=\{vdd-0.818\}
++ v(xdut.xcore.cmo)=\{vdd-0.870\} v(xdut.xcore.xcm.nd)=\{vdd-0.865\} v(xdut.xcore.xcm.tail)=0.771
++ v(xdut.xcore.gs)=0.126 v(voutp)=\{vcm\} v(voutn)=\{vcm\}
 .control
 set num_threads=1
 ac dec 50 1e3 1e9

@@ -90,7 +90,7 @@ The noise and dc benches take vinp and vinn from the 1.65 V common-mode source t
 
 The second state is looked for with a transient rather than `.nodeset`, because `.nodeset` only seeds the first Newton step and can let the solver fall back to the usual state. `settle_us` counts from the end of the vdd ramp to the last time the output common mode is more than 20 mV from vref, and the deck prints an `Error:` line instead when it is still outside at the end of the run. The decks hold their own copies of `padbuf_core`, `gm_cell` and `cmfb_amp`. `signoff` drops only the copy of the cell that a deck instantiates, and ngspice ignores the other copies with a redefinition warning, because the netlist of the cell comes first. The two loop benches instantiate `padbuf_core`, since a closed `padbuf` leaves no loop to break, so `signoff/padbuf.toml` lists `padbuf_core` as a second cell and takes it from the `padbuf` netlist.
 
-`blocks/padbuf/size.tcl` takes the cells' transadmittance and gate admittance over frequency from an ngspice AC run of the sized `gm_cell` at each corner, because the pairs' 10 um devices lag by tens of degrees near the loop's crossover and the tables hold no transcapacitances. `tclsh blocks/padbuf/compare.tcl VALUES.csv RUN` writes `doc/sizing/padbuf_benches.rst` from the `values.csv` of a signoff run, SECDA's predictions of bandwidth, gain at 3 MHz, both phase margins, supply current, THD and noise against the benches at tt and ss_hot. The THD row over mismatch runs at tt only, where the script compares the mean plus 3 sigma of the samples with SECDA's dynamic and 3 sigma static THD added in quadrature, and the table says so at ss_hot. A row or corner missing from the run or from the sizing is an error. `signoff/padbuf.toml` sets `rshunt=1e12` for every run, because without it the DC solution failed at one ss_cold mismatch sample and reached others only through ngspice's transient fallback. The `op`, `dc` and `thd` decks also give ngspice a start point with `.nodeset`, at the levels of the DC levels table of *Pad buffer* (SECDA at tt), with each level set by a PMOS written as vdd less its VSG. Without it, Newton's method fails from 0 V at every corner, and where gmin and source stepping also failed (some mismatch samples of `op` and `thd`, and the `dc` sweep at ss_hot) the operating point came from ngspice's transient fallback, which is not a settled solution. With the seeds, `signoff run signoff/padbuf.toml --only spec` finds every operating point of the three benches by Newton's method alone, except the start of the `op` transient at 3 of the 30 ss_cold samples, which gmin stepping settles. The `op` deck seeds the outputs but not the sense node `vcm`, because its transient starts from the outputs held at 0 V by `.ic`. A seed on a node that the netlist lacks is ignored with a warning, so the seeds must follow the net names inside `padbuf_core` when they change.
+`blocks/padbuf/size.tcl` takes the cells' transadmittance and gate admittance over frequency from an ngspice AC run of the sized `gm_cell` at each corner, because the pairs' 10 um devices lag by tens of degrees near the loop's crossover and the tables hold no transcapacitances. `tclsh blocks/padbuf/compare.tcl VALUES.csv RUN` writes `doc/sizing/padbuf_benches.rst` from the `values.csv` of a signoff run, SECDA's predictions of bandwidth, gain at 3 MHz, both phase margins, supply current, THD and noise against the benches at tt and ss_hot. The THD row over mismatch runs at tt only, where the script compares the mean plus 3 sigma of the samples with SECDA's dynamic and 3 sigma static THD added in quadrature, and the table says so at ss_hot. A row or corner missing from the run or from the sizing is an error. `signoff/padbuf.toml` sets `rshunt=1e12` for every run, because without it the DC solution failed at one ss_cold mismatch sample and reached others only through ngspice's transient fallback. The `op`, `dc`, `thd` and `ac` decks also give ngspice a start point with `.nodeset`, at the levels of the DC levels table of *Pad buffer* (SECDA at tt), with each level set by a PMOS written as vdd less its VSG. Without it, Newton's method fails from 0 V at every corner, and where gmin and source stepping also failed (some mismatch samples of `op`, `thd` and `ac`, and the `dc` sweep at ss_hot) the operating point came from ngspice's transient fallback, which is not a settled solution. With the seeds, `signoff run signoff/padbuf.toml --only spec` finds every operating point of the four benches by Newton's method alone, with its own mismatch samples and with `--seed 2`. The one exception is the start of the `op` transient, with the outputs held at 0 V, which gmin stepping settles in 3 of its 210 samples (12 with `--seed 2`). The `op` deck seeds the outputs but not the sense node `vcm`, because its transient starts from the outputs held at 0 V by `.ic`. A seed on a node that the netlist lacks is ignored with a warning, so the seeds must follow the net names inside `padbuf_core` when they change.
 
 The bias source `Iref_src` takes its current from the deck's `.param iref`, which setsizes writes from the `iref` entry of the sizes, and `ireflate` in `padbuf_startup` reads the same parameter. The source is not named `iref`, because xschem sets the first instance of a name and the `.param` would keep its old value. setsizes refuses a bench in which two instances share the name of an entry.
 
