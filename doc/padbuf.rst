@@ -688,7 +688,7 @@ Two of the 175 C stretch rows now miss besides THD (-47.0 dB worst, at ss_hot). 
 
 The halved output stage is planted by ``tests/faults/output_stage_halved.patch``, which halves the drivers and all four sinks (``MK1``, ``MK2``, ``MF1``, ``MF2``) where the sizing emits them and keeps the compensation. SECDA expects the bandwidth and the phase margin to fail with it (19.7 MHz and 54.4 deg at ss_hot, 47.1 deg at ff_cold) and predicts a gain at 3 MHz of 0.416 dB at ss_hot. It does not count the gain row among the rows that the fault breaks, because the chosen design already misses SECDA's own 0.08 dB target for it. The fault entry on the gain row catches the fault. With it the ``ac`` bench reads 0.416 dB at ss_hot, and every corner lies outside the row, at 0.187 to 0.416 dB. The entry on the THD row catches nothing, because the thd row fails without the fault too (-47.5 dB at ff_cold). For the halved design SECDA predicts -50.4 dB at ss_hot and -51.4 dB at ff_cold.
 
-In the ``op`` bench 23 operating points converged only through the transient fallback of ngspice, all of them mismatch samples (13 at ff_cold, 4 at ff_hot, 2 at ss_cold and 4 at ss_hot). A node of such a sample may float or be unsettled. This is open and is being looked at separately.
+In that run 23 operating points of the ``op`` bench converged only through the transient fallback of ngspice, all of them mismatch samples (13 at ff_cold, 4 at ff_hot, 2 at ss_cold and 4 at ss_hot), and such a solution need not be settled. The ``op``, ``dc``, ``thd`` and ``ac`` decks now seed ngspice with ``.nodeset`` at the DC levels above, with each PMOS-set level written as vdd less its VSG and ``kf`` at ``vbs``. In ``signoff run signoff/padbuf.toml --only spec`` of 2026-12-24 on the same design every operating point of the four benches converged by Newton's method alone, at the seven corners and in every mismatch sample, and against the earlier run the row figures moved by at most 0.029 mV (cm_error at 3 sigma), 0.006 MHz (bandwidth) and 0.0003 mV (offset), and the rest by less. Gmin stepping still settles the start of the ``op`` transient, with both outputs held at 0 V, in 12 of its 210 samples.
 
 The opening paragraph of the *Sizing record of padbuf* lists the rows that SECDA itself finds missed for the chosen design. SECDA's targets sit inside the rows, so some of these rows are met on the bench.
 
