@@ -53,7 +53,7 @@ The failing cases and their figures are the review's own, worked by hand and wit
      - The plan's benches and mismatch samples would take about 80 minutes on a 2-core machine, past CI's 60.
      - high
      - Short bench forms for sign-off, one row for each fault, and a whole ``signoff run -j 2`` timed with every issue.
-     - Partly. The error amplifier's sign-off is timed on 2 and 8 cores with each issue. With the buffer's DC and loop benches (commit 8dea8b6, 2026-12-24), the whole CI run on a clean clone took 22 min 5 s on 2 cores (pinned with taskset) and 10 min 52 s on 8 cores for the same code, and an edit of the buffer's specification took 3 min 23 s on 4 cores to the sign-off verdict (1 min 52 s of make, most of it the sizing, and 1 min 31 s of ``signoff run``). With every bench of the buffer and the halved-output-stage fault (commit f9d1985, 2026-12-24), the whole CI run on a clean clone took 30 min 28 s on 2 cores, of which the buffer's sign-off took 475 s for the rows and 246 s for the fault entries, and 16 min 33 s on 6 cores (both pinned with taskset, and run at the same time on separate cores). The buffer's layout and the open sense resistor fault are not built, so they are not timed.
+     - Partly. The error amplifier's sign-off is timed on 2 and 8 cores with each issue. With the buffer's DC and loop benches (commit 8dea8b6, 2026-12-24), the whole CI run on a clean clone took 22 min 5 s on 2 cores (pinned with taskset) and 10 min 52 s on 8 cores for the same code, and an edit of the buffer's specification took 3 min 23 s on 4 cores to the sign-off verdict (1 min 52 s of make, most of it the sizing, and 1 min 31 s of ``signoff run``). With every bench of the buffer and the halved-output-stage fault (commit f9d1985, 2026-12-24), the whole CI run on a clean clone took 30 min 28 s on 2 cores, of which the buffer's sign-off took 475 s for the rows and 246 s for the fault entries, and 16 min 33 s on 6 cores (both pinned with taskset, and run at the same time on separate cores). With the fast common-mode path, the fastloop bench and the seeded DC benches (commit 27f8703, 2026-12-24), the whole CI run on a clean clone took 21 min 60 s on 2 cores, of which the buffer's sign-off took 278 s for the rows and 182 s for the fault entries, and 13 min 7 s on 6 cores (both pinned with taskset, and run at the same time on separate cores). The buffer's layout and the open sense resistor fault are not built, so they are not timed.
    * - DR9
      - The tail node falls to 0.17 V at 1 V differential input, just above VDSAT, and the NMOS tails mirror about 4 % low.
      - medium
