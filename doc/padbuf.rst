@@ -279,6 +279,8 @@ Below its corner the fast path turns into a capacitance. A slow change of the ou
 
 The steered loads must have the range for two things. A load step takes common-mode current from the outputs, which the steered loads have to give up (load_needed in the *Sizing record of padbuf*, 18.7 uA a side at tt for the 100 uA step). And a current error in the tails, the bias legs, the sinks, the drivers or the fixed loads shifts the balance at ``xp`` and ``xn``, and only the steered current can restore it. SECDA sums the Pelgrom terms of those devices (the shared bias devices whole, those of one side by half) and divides the steered current by the load step's part plus 3 sigma of the fixed load current (steer_range in the record). Below 1 the loop runs out of steered current. With 50 uA a side, against 15 uA before the fast path, the least range is 1.67, at ss_cold, where the steered current falls to 41.8 uA. With this range the ``op`` bench finds the output common mode within 3.70 mV of ``vref`` at 3 sigma over 30 mismatch samples, worst at ss_cold, against the 20 mV row. Under the load step the ``load`` bench finds it 0.18 to 0.37 mV below ``vref`` at every corner (cm_error_load, a row of the project's own with the same limits), and SECDA predicts 0.13 to 0.30 mV below.
 
+After the load bench's step the output common mode dips and recovers. SECDA estimates the dip as the step's 50 uA a side times the peak of the outputs' common-mode impedance with both loops closed (load_dip in the *Sizing record of padbuf*), and the recovery as the amplifier's slew of its lag capacitor over the steered current's change plus the slow loop's settling from the dip into 2 mV at its crossover (load_recover). With ``signoff sim signoff/padbuf.toml load --schematic`` of 2026-12-24 on this design the bench reads a dip of -28.4 mV at tt and -24.6 mV at ss_cold, against SECDA's -31.4 and -27.4 mV, and a recovery of 0.59 and 0.70 us, against SECDA's 0.19 and 0.16 us. The recovery reads about three times short, in step with the model's slow-loop crossover, which reads 1.7 to 1.9 times high at those corners.
+
 Start-up
 --------
 

@@ -155,7 +155,8 @@ foreach {label key unit scale} {pm pm deg 1 ugf ugf MHz 1e-6 bw bw MHz 1e-6 gain
         noise noise_uv uV 1 cm_systematic cm_systematic_mv mV 1 settle settle_us us 1 \
         cm_inner inner {} 1 fast_pm fast_pm deg 1 fast_rise fast_rise MHz 1e-6 fast_ugf fast_ugf MHz 1e-6 \
         fast_gain fast_gain {} 1 cm_hold_6mhz cm_hold {} 1 c_eff c_eff F 1 push push A 1 lift lift_us us 1 \
-        steered steered A 1 cm_load cm_load_mv mV 1} {
+        steered steered A 1 cm_load cm_load_mv mV 1 load_dip load_dip_mv mV 1 load_slew load_slew_us us 1 \
+        load_recover load_recover_us us 1} {
     foreach name $corner_names {
         record ${label}_$name "$label at $name, from the loop models and the tables" {} \
             [expr {$scale * [dict get $figures $name $key]}] $unit
@@ -210,6 +211,6 @@ set result [dict create devices $devices predicted $predicted intro $intro \
     nodes [dict get $typical nodes] \
     figures [dict create chosen [::secda::search::label $chosen] misses $misses halved_expected $expected \
         corners [dict map {name values} $figures {dict filter $values key pm ugf bw gain peak bw_rs gain_rs peak_rs cm_pm cm_ugf idd_ma noise_uv thd_dynamic thd_static settle_us \
-            fast_pm fast_ugf fast_rise steered load_needed c_eff cm_load_mv}] \
+            fast_pm fast_ugf fast_rise steered load_needed c_eff cm_load_mv load_dip_mv load_recover_us}] \
         halved [dict map {name values} $halved_figures {dict filter $values key pm bw gain thd_dynamic idd_ma}]] \
     condition [dict create corner tt temp 27 vdd 3.3 vcm $vcm iref $ibias]]

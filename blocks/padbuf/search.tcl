@@ -106,6 +106,7 @@ proc design {itail i_out l_driver ff_ratio share corner} {
 
 # every figure of a compensated design at every corner
 proc figures {design points stages} {
+    variable fast_freqs
     variable late
     variable band
     variable load_step
@@ -173,12 +174,27 @@ proc figures {design points stages} {
         set deficit [expr {max(0.0, $needed - [dict get $currents steered]) * [dict get $common gm2] / [dict get $common gml]}]
         set cm_load [expr {$systematic - 1e3 * ($load_step / 2.0 * $z_dc + $deficit / [dict get $common g2])}]
 
+        # After the step the output common mode dips by about the step times the peak of the
+        # outputs' common-mode impedance with both loops closed, which the fast path sets above its
+        # corner and C_eff below it. The amplifier then slews its lag capacitor over the steered
+        # current's change with its tail current, and the loop settles from the dip into the load
+        # bench's 2 mV band.
+        set z_peak 0.0
+        foreach f $fast_freqs {
+            set z_peak [expr {max($z_peak, [::secda::loop::magnitude [::secda::loop::output_cm $common $f out]])}]
+        }
+        set dip [expr {$load_step / 2.0 * $z_peak}]
+        set cmo_step [expr {$needed / [dict get $common gms]}]
+        set load_slew [expr {[dict get $common clag] * $cmo_step / [dict get $currents amp_tail]}]
+        set load_recover [expr {$load_slew + max(0.0, log($dip / 2e-3)) / (2 * acos(-1) * [dict get $loop cm_ugf])}]
+
         dict set result $name [dict merge $loop [dict create thd_dynamic $thd_dynamic \
             thd_static [dict get $values thd_static_3sigma] gain_sigma3 [dict get $values gain_3sigma_db] \
             noise_uv [expr {1e6 * sqrt($sum)}] cells_noise_uv [dict get $values noise_uv] idd_ma [expr {1e3 * $idd}] \
             cm_systematic_mv $systematic cm_random_mv $random settle_us $settle tail_headroom [dict get $values headroom] \
             gm0 $gm0 content [dict get $values content] c_eff $c_eff push $push lift_us [expr {1e6 * $lift}] \
-            steered [dict get $currents steered] load_needed $needed cm_load_mv $cm_load]]
+            steered [dict get $currents steered] load_needed $needed cm_load_mv $cm_load \
+            load_dip_mv [expr {-1e3 * $dip}] load_slew_us [expr {1e6 * $load_slew}] load_recover_us [expr {1e6 * $load_recover}]]]
     }
     return $result
 }

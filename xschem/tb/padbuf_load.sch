@@ -86,5 +86,21 @@ let vocm = (v(voutp) + v(voutn))/2 - v(vref)
 meas tran vocm_end find vocm at=9.99u
 let vocm_load_mv = 1e3*vocm_end
 print vocm_load_mv
+
+* the common mode's dip after the step, from its level before it
+meas tran vocm_before find vocm at=0.5u
+meas tran vocm_low min vocm from=1u to=9.99u
+let vocm_dip_mv = 1e3*(vocm_low - vocm_before)
+print vocm_dip_mv
+
+* and the time until it stays within 2 mV of its level at the end of the run
+let vocm_late = (time ge 1e-6)*abs(vocm - vocm_end)
+if vecmax(vocm_late) gt 0.002
+  meas tran vocm_last when vocm_late=0.002 fall=last
+  let vocm_recover_us = 1e6*(vocm_last - 1e-6)
+else
+  let vocm_recover_us = 0
+end
+print vocm_recover_us
 .endc
 )"}

@@ -85,7 +85,7 @@ Every bench feeds 20 uA into ibias from vdd, holds vref and the input common mod
 | `padbuf_noise` | `.noise` of v(voutp,voutn) referred to the differential source Vdiff, 10 kHz to 10 MHz | `vin_rms_uv` |
 | `padbuf_dc` | DC sweep of Vdiff over +-1.2 V in 5 mV steps | `slope_min` (over +-1 V), `slope_0` |
 | `padbuf_line` | vdd falls by 300 mV in 1 ns, and the output common mode returns within 2 mV of its operating point | `settle_us`, `overshoot_mv` |
-| `padbuf_load` | 100 uA drawn out of voutp from a 1 ns step, and voutp - voutn returns within 2 mV of its operating point | `settle_us`, `settle_miss_mv`, `vocm_load_mv` (the output common mode less vref at the end of the run) |
+| `padbuf_load` | 100 uA drawn out of voutp from a 1 ns step, and voutp - voutn returns within 2 mV of its operating point | `settle_us`, `settle_miss_mv`, `vocm_load_mv` (the output common mode less vref at the end of the run), `vocm_dip_mv` (its dip after the step), `vocm_recover_us` (until it stays within 2 mV of its end level) |
 
 The noise and dc benches take vinp and vinn from the 1.65 V common-mode source through two E sources of +0.5 and -0.5 times Vdiff, so that Vdiff alone sets the differential input. The thd benches settle for 6 cycles and sample the last 7 at 1024 points, 2.28 ns apart. A step of at most 0.25 ns and reltol of 1e-5 keep the figure of a linear network far below the limit, and `tests/padbuf.test` runs the deck's sources and control block on an RC network (below -170 dB) and on a cubic one (within 0.001 dB of its hand figure). One run takes about 13 s. The line bench steps vdd down from the corner's supply, or from 3.3 V at the 3.0 V corners, so that both levels stay within 3.0 to 3.6 V. The load bench draws its step from voutp alone, because a step on both outputs would reach the differential output only through mismatch. By symmetry a step on voutn gives the same figure at the nominal corners.
 
