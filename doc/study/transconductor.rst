@@ -126,6 +126,299 @@ At the signal peaks the source node of each pair follows the gate of its wide de
 
 A third attempt would change these things, in this order. The tails would be cascoded, or drawn with much less drain area, so that the common source does not load the pairs with the tails' junctions. The common-mode path would get a lower impedance at 6 MHz, so the output common mode ripples less, for example with first-stage loads that take the cells' common-mode current without mirroring it into the drivers. And SECDA's THD prediction would include the output common mode acting on the feedback cell, so that the search can see the cause. The ideal-tail run above bounds the first lever near -59 dB at tt, so the first two are needed together.
 
+Third attempt: the mechanism after the fast common-mode path
+------------------------------------------------------------
+
+With the fast common-mode path in place the output common mode ripples by 33 mV peak to peak instead of 136 mV, but THD only moved from -48.8 to -51.2 dB at tt, and ff_cold is the worst corner at -47.5 dB. SECDA predicts -61.5 dB at tt and -53.6 dB at ff_cold for the cells' error alone. The third attempt asks what carries the rest, again by taking one cause away at a time on copies of the sign-off decks.
+
+``blocks/padbuf/thd_study.tcl CORNER`` now takes the corner. It first runs the deck's operating point and reads the current, gm, gds and capacitances of every device it replaces, so that a "linear" device is its own small-signal model about the same operating point (a B source and three capacitors). A "held" common mode is pulled by 1 S on both nodes towards its own level low-pass filtered at 1 ms, which keeps the DC solution and leaves the differential mode free. The variants are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Variant
+     - What it removes
+   * - built
+     - nothing, the deck as signoff ran it
+   * - ideal_tails
+     - the tails' capacitance and output conductance (M5, M6 as ideal sources at their operating current)
+   * - input_cm
+     - the difference in common mode between the cells (the inputs carry the output common mode too)
+   * - output_cm_held
+     - the output common-mode ripple
+   * - first_cm_held
+     - the common-mode ripple of xp and xn
+   * - fb_buffered
+     - the feedback cell's gate current on the outputs (its gates driven by ideal copies of the outputs)
+   * - cells_linear
+     - every nonlinearity of both cells (linear transconductors of the cell's gm0, no capacitance)
+   * - drivers_linear, sinks_linear, output_linear
+     - the nonlinearity of MD1, MD2, of MK1, MK2, MF1, MF2, or of all six
+   * - no_cff, cff_equal_cc
+     - the feedforward capacitors, or Cff drawn as large as Cc instead of 0.85 Cc
+   * - first_held_*
+     - first_cm_held together with the named one
+   * - half_frequency, half_frequency_first_held
+     - the same runs at 1.5 MHz
+
+The figures below come from ``tclsh blocks/padbuf/thd_study.tcl tt`` and ``tclsh blocks/padbuf/thd_study.tcl ff_cold`` at commit 3f552476cfbe (branch thd_study3), whose design is that of commit fa6fe0f. The decks came from ``signoff sim signoff/padbuf.toml thd --corner CORNER --schematic -j 1 --samples 0`` on that design, whose built figures (-51.20 and -47.50 dB) match the sign-off run. "Error" is the peak of vin - vout over the 1 V peak input, and the ripples are peak to peak over the last 7 cycles. THD and h3 are in dB, the ripples in mV.
+
+.. list-table:: tt (cell gm0 0.165 mS, tails 99.2 uA, drivers 403 uA)
+   :header-rows: 1
+
+   * - Variant
+     - THD
+     - h3
+     - Error (%)
+     - Output CM
+     - First-stage CM
+   * - built
+     - -51.20
+     - -51.92
+     - 4.59
+     - 32.7
+     - 13.8
+   * - ideal_tails
+     - -52.79
+     - -54.34
+     - 4.63
+     - 24.7
+     - 9.1
+   * - input_cm
+     - -52.22
+     - -53.21
+     - 4.60
+     - 35.2
+     - 15.1
+   * - output_cm_held
+     - -52.11
+     - -53.31
+     - 4.68
+     - 0.1
+     - 19.4
+   * - first_cm_held
+     - -56.75
+     - -58.49
+     - 4.88
+     - 16.7
+     - 0.5
+   * - fb_buffered
+     - -53.34
+     - -54.05
+     - 4.19
+     - 29.9
+     - 13.9
+   * - cells_linear
+     - -79.13
+     - -79.13
+     - 4.15
+     - 1.0
+     - 1.9
+   * - drivers_linear
+     - -54.35
+     - -54.99
+     - 4.49
+     - 36.5
+     - 14.0
+   * - sinks_linear
+     - -51.52
+     - -52.33
+     - 4.59
+     - 31.8
+     - 13.9
+   * - output_linear
+     - -54.84
+     - -55.59
+     - 4.49
+     - 35.5
+     - 14.0
+   * - no_cff
+     - -45.85
+     - -46.92
+     - 21.43
+     - 31.3
+     - 12.6
+   * - cff_equal_cc
+     - -52.09
+     - -52.76
+     - 2.10
+     - 33.0
+     - 14.0
+   * - first_held_drivers_linear
+     - -56.97
+     - -58.49
+     - 4.48
+     - 6.5
+     - 0.0
+   * - first_held_fb_buffered
+     - -59.39
+     - -60.84
+     - 4.31
+     - 10.7
+     - 0.3
+   * - first_held_tails_ideal
+     - -56.54
+     - -59.28
+     - 5.29
+     - 15.3
+     - 0.6
+   * - first_held_fb_buffered_cff_equal_cc
+     - -67.26
+     - -68.10
+     - 1.48
+     - 10.8
+     - 0.3
+   * - half_frequency
+     - -63.53
+     - -65.90
+     - 2.19
+     - 19.7
+     - 7.6
+   * - half_frequency_first_held
+     - -66.84
+     - -71.66
+     - 2.27
+     - 6.8
+     - 0.3
+
+.. list-table:: ff_cold (cell gm0 0.191 mS, tails 99.3 uA, drivers 410 uA)
+   :header-rows: 1
+
+   * - Variant
+     - THD
+     - h3
+     - Error (%)
+     - Output CM
+     - First-stage CM
+   * - built
+     - -47.50
+     - -48.22
+     - 3.44
+     - 41.9
+     - 15.6
+   * - ideal_tails
+     - -49.26
+     - -50.70
+     - 3.47
+     - 32.2
+     - 11.5
+   * - input_cm
+     - -49.89
+     - -50.64
+     - 3.47
+     - 45.1
+     - 17.1
+   * - output_cm_held
+     - -50.74
+     - -51.59
+     - 3.56
+     - 0.1
+     - 23.0
+   * - first_cm_held
+     - -52.35
+     - -53.93
+     - 4.02
+     - 14.4
+     - 0.7
+   * - fb_buffered
+     - -50.16
+     - -51.11
+     - 3.21
+     - 38.0
+     - 15.8
+   * - cells_linear
+     - -83.68
+     - -83.68
+     - 3.31
+     - 0.9
+     - 1.4
+   * - drivers_linear
+     - -48.93
+     - -50.00
+     - 3.42
+     - 44.5
+     - 16.0
+   * - sinks_linear
+     - -47.82
+     - -48.56
+     - 3.45
+     - 40.8
+     - 15.6
+   * - output_linear
+     - -49.28
+     - -50.40
+     - 3.43
+     - 43.3
+     - 16.0
+   * - no_cff
+     - -42.50
+     - -44.49
+     - 16.75
+     - 41.1
+     - 15.0
+   * - cff_equal_cc
+     - -48.26
+     - -48.77
+     - 2.06
+     - 42.1
+     - 15.7
+   * - first_held_drivers_linear
+     - -51.96
+     - -53.40
+     - 3.43
+     - 8.6
+     - 0.0
+   * - first_held_fb_buffered
+     - -56.78
+     - -59.67
+     - 3.43
+     - 9.0
+     - 0.4
+   * - first_held_tails_ideal
+     - -51.23
+     - -53.55
+     - 4.67
+     - 11.6
+     - 0.8
+   * - first_held_fb_buffered_cff_equal_cc
+     - -61.36
+     - -62.59
+     - 1.16
+     - 9.0
+     - 0.4
+   * - half_frequency
+     - -57.40
+     - -59.77
+     - 1.69
+     - 25.1
+     - 8.6
+   * - half_frequency_first_held
+     - -60.84
+     - -65.34
+     - 1.79
+     - 7.5
+     - 0.4
+
+The second harmonic stays below -120 dB wherever the circuit is symmetric. The hold breaks that symmetry a little, which is why h2 reads -67 to -93 dB in the held runs. The ideal_tails figures differ slightly from the second attempt's because the tails now sit at their own operating current instead of 100 uA.
+
+What the runs show
+~~~~~~~~~~~~~~~~~~
+
+Every part of the distortion comes from the cells. With both cells linear THD falls to -79 dB at tt and -84 dB at ff_cold, and the first-stage and output common-mode ripples nearly vanish. With the output stage linear THD moves by 3.6 dB at tt and 1.8 dB at ff_cold, and once the first-stage common mode is held, linear drivers change nothing (-56.75 against -56.97 dB at tt). So the drivers have no odd-order distortion of their own that counts. What they do is turn a common-mode ripple at xp and xn into a differential third harmonic.
+
+SECDA's loop error is right. The bench's error is 4.59 % at tt and 3.44 % at ff_cold, and the sizing gives 4.45 % and 3.54 %. THD does not scale with it, though. With Cff equal to Cc the error halves, and THD improves by 0.9 dB at tt and gets 0.8 dB worse at ff_cold. A large part of the distortion is therefore independent of the error, so the two cells' curves do not cancel it. Two such parts were found.
+
+- The common mode of xp and xn ripples by 14 to 16 mV peak to peak at 6 MHz, and holding it gains 4.5 dB at tt and 4.9 dB at ff_cold. The cells cause the ripple (1.4 to 1.9 mV with linear cells), and their tails carry a quarter to a third of it (9.1 and 11.5 mV with ideal tails). This fits the source node of every pair rising at both signal peaks (the input cell's swings from 0.28 to 0.86 V at tt), so that the two cells' common-mode currents add instead of cancelling. The drivers carry part of the conversion to the third harmonic (3.2 dB at tt, 1.4 dB at ff_cold, nothing once the ripple is held). These runs do not say where the rest of it is converted.
+- The feedback cell's gate current loads the outputs, and the input cell's comes from the ideal source. Buffering the feedback cell's gates gains 2.1 dB at tt and 2.7 dB at ff_cold alone, and 2.6 dB and 4.4 dB on top of the held first-stage common mode.
+
+With both removed, what is left is -59.4 dB at tt and -56.8 dB at ff_cold, against SECDA's -61.5 and -53.6 dB for the cells' error, and it follows the error. With Cff equal to Cc on top, the error falls by 9.3 dB and THD by 7.9 dB at tt and 4.6 dB at ff_cold. So the present model holds this part within about 3 dB, and the misses at both corners come from the two paths that it lacks. The output common-mode ripple and the difference in input common mode now count for less (0.9 and 1.0 dB at tt, 3.2 and 2.4 dB at ff_cold). The parts add as phasors and not as powers, so a removal can also make THD worse, as with ideal tails under the held first-stage common mode at ff_cold (-51.23 against -52.35 dB). Halving the frequency lowers THD by 12.3 dB at tt and 9.9 dB at ff_cold, while the error falls by 6.4 and 6.2 dB, which fits currents that grow with frequency (the capacitive currents of the source nodes and gates) more than a static curve.
+
+What the model must carry
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To come within 3 dB of the bench at tt and ff_cold, SECDA's THD must add three third-harmonic terms at the output as phasors. The first is today's term, D times the error, with the error's phase. The second is the first-stage common mode. The cells' common-mode current at 2f is the capacitance of each pair's source node times the rate of its swing, i_cm(t) = C_s dv_s(v_d(t))/dt. The swing v_s(v_d) is the ``vs`` list of ``::secda::pair::curve``, and C_s is the tail's drain capacitance plus the pair devices' source-side capacitance from the tables. The four pairs of the two cells add on each node. That current times the first-stage common-mode impedance at 2f gives the ripple v_cx. This impedance is the response at x of the matrix that ``::secda::loop::output_cm`` already solves from the stage's ``common`` dict (``gml``, ``gms``, ``gm2``, ``C1``, ``cc``, ``cf``, ``rf``, ``gmf``). The drivers turn it into i_3 = (dgm2/dvsg) v_cx v_xd / 2 at 3f, where v_xd is the differential swing of xp and xn (the driver's signal current over ``gm2``) and dgm2/dvsg comes from the tables at MD1's operating point. The third is the feedback cell's gate current at 3f, from the gate charge of the four pair devices over the pair curve, with ``cgg`` of the ``w`` and ``n`` devices at each grid point. The second and third terms reach the output through the closed differential loop's output impedance at 3f, which ``::secda::loop::differential`` can give with the drive on its output row. The part of the first-stage ripple that is not converted in the drivers is not located yet, so the second term will read low until a run finds that path. Until then this sketch is a plan and not a checked model.
+
 Comparison with the plan's prototype
 ------------------------------------
 
