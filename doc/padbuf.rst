@@ -645,38 +645,34 @@ Misses and open work
 
 The layout of ``padbuf`` is not built. DRC, LVS, extraction and the area row wait for it, and ``padbuf_core`` will need its own layout entry in the sign-off configuration. The open sense resistor, the second planted fault, is not built.
 
-THD misses at every corner, by 8.6 to 12.5 dB (-51.2 dB at tt, -47.5 dB at ff_cold), against -43.9 to -50.8 dB before the fast path. SECDA predicts -61.5 dB at tt and -53.6 dB at ff_cold for the cells' dynamic error alone, so its model still misses most of the cause. The DC transfer is flat (dc_slope above), so the distortion is dynamic. Before the fast path the output common mode carried a 6 MHz ripple of about 136 mV peak to peak at tt. The cells' source nodes swing at the signal peaks, and their tails and source capacitance turn that swing into common-mode current at twice the signal frequency, which the slow loop could not hold. The feedback cell saw the ripple on its gates and the input cell did not, so the two cells' currents stopped cancelling. The fast path now holds the outputs at 6 MHz, and the ripple at tt is 33 mV peak to peak. ``tclsh blocks/padbuf/thd_study.tcl`` reruns the tt ``thd`` deck of the run as built, with ideal 100 uA tails in both cells, and with the output common mode added to both inputs so that both cells see it.
+THD misses at every corner, by 8.6 to 12.5 dB (-51.2 dB at tt, -47.5 dB at ff_cold), against -43.9 to -50.8 dB before the fast path. SECDA predicts -61.5 dB at tt and -53.6 dB at ff_cold for the cells' dynamic error alone, so its model still misses most of the cause. The DC transfer is flat (dc_slope above), so the distortion is dynamic. Before the fast path the output common mode carried a 6 MHz ripple of about 136 mV peak to peak at tt. The cells' source nodes swing at the signal peaks, and their tails and source capacitance turn that swing into common-mode current at twice the signal frequency, which the slow loop could not hold. The feedback cell saw the ripple on its gates and the input cell did not, so the two cells' currents stopped cancelling. The fast path now holds the outputs at 6 MHz, and the ripple at tt is 33 mV peak to peak. ``tclsh blocks/padbuf/thd_study.tcl CORNER`` reruns the ``thd`` deck of a corner as built and with one cause taken away at a time, and the *Transconductor study* (Third attempt: the mechanism after the fast common-mode path) gives its tables at tt and ff_cold. The table below keeps the three variants that the study ran before the fast path as well.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 18 24
+   :widths: 28 18 18 18 18
 
-   * - Variant
+   * - Variant at tt
      - THD
-     - 3rd harmonic
-     - 5th harmonic
      - Output CM ripple
      - THD before the fast path
+     - Ripple before
    * - as built
      - -51.2 dB
-     - -51.9 dB
-     - -62.0 dB
      - 33 mVpp
-     - -48.8 dB, with 136 mVpp
+     - -48.8 dB
+     - 136 mVpp
    * - ideal tails
-     - -52.9 dB
-     - -54.5 dB
-     - -60.1 dB
+     - -52.8 dB
      - 25 mVpp
      - -59.2 dB
+     - 83 mVpp
    * - output CM on both inputs
      - -52.2 dB
-     - -53.2 dB
-     - -61.0 dB
      - 35 mVpp
      - -57.9 dB
+     - 121 mVpp
 
-The input cell's common source still swings from 0.28 to 0.86 V at tt, and the third harmonic still makes up most of the distortion. Ideal tails and a shared common mode now gain only 1.7 and 1.0 dB, where before the fast path they gained 10.4 and 9.1 dB, so what those two runs remove is no longer the main limit. What is left is the cells' common-mode current into ``xp`` and ``xn`` and the feedback cell's response to it, which SECDA's THD model does not include yet. The next step re-sizes the cells and the compensation. The *Transconductor study* (Second attempt: the cell in the buffer) records the figures from before the fast path. Over mismatch THD reads 0.357 % at tt (mean plus 3 sigma), where the nominal figure is already 0.275 % and SECDA predicts 0.119 %.
+Ideal tails and a shared common mode now gain only 1.6 and 1.0 dB, where before the fast path they gained 10.4 and 9.1 dB. With both cells made linear THD falls to -79 dB at tt, so the cells are still the only source, and the output stage adds nothing of its own. The study's runs split what is left in three. The cells' common-mode current at 6 MHz ripples ``xp`` and ``xn`` by about 14 mV peak to peak, and holding that ripple gains 4.5 dB at tt and 4.9 dB at ff_cold. The feedback cell's gate current on the outputs is worth another 2 to 4 dB. What remains with both removed (-59.4 dB at tt, -56.8 dB at ff_cold) follows the loop error that SECDA's THD model carries (-61.5 and -53.6 dB). The parts add as phasors, so removing one alone can make THD worse. SECDA's THD model has neither of the first two terms yet, and the next step adds them and re-sizes the cells and the compensation. Over mismatch THD reads 0.357 % at tt (mean plus 3 sigma), where the nominal figure is already 0.275 % and SECDA predicts 0.119 %.
 
 Both 5 kOhm rows miss because of the input pole ``Rs (Cff + Cin)``. Each input lead carries the gates of the input cell (1.56 pF at tt in the *Sizing record of padbuf*, with pair devices of L 10 um) and one ``CF`` of 1.56 pF, which puts the pole near 10 MHz. The gate area comes from the sizing of ``gm_cell``, and a smaller ``CF`` would leave more of the Miller current to the cells, which costs THD. SECDA predicted both misses (8.08 MHz and -0.58 dB at ss_cold), and the bench reads 8.16 MHz and -0.568 dB there. At tt, ss_cold and ss_hot the two agree within 0.12 MHz and 0.014 dB. THD through 5 kOhm misses as the thd row does, at -46.3 to -53.0 dB.
 
