@@ -645,7 +645,7 @@ Misses and open work
 
 The layout of ``padbuf`` is not built. DRC, LVS, extraction and the area row wait for it, and ``padbuf_core`` will need its own layout entry in the sign-off configuration. The open sense resistor, the second planted fault, is not built.
 
-THD misses at every corner, by 8.6 to 12.5 dB (-51.2 dB at tt, -47.5 dB at ff_cold), against -43.9 to -50.8 dB before the fast path. SECDA predicts -61.5 dB at tt and -53.6 dB at ff_cold for the cells' dynamic error alone, so its model still misses most of the cause. The DC transfer is flat (dc_slope above), so the distortion is dynamic. Before the fast path the output common mode carried a 6 MHz ripple of about 136 mV peak to peak at tt. The cells' source nodes swing at the signal peaks, and their tails and source capacitance turn that swing into common-mode current at twice the signal frequency, which the slow loop could not hold. The feedback cell saw the ripple on its gates and the input cell did not, so the two cells' currents stopped cancelling. The fast path now holds the outputs at 6 MHz, and the ripple at tt is 33 mV peak to peak. ``tclsh blocks/padbuf/thd_study.tcl CORNER`` reruns the ``thd`` deck of a corner as built and with one cause taken away at a time, and the *Transconductor study* (Third attempt: the mechanism after the fast common-mode path) gives its tables at tt and ff_cold. The table below keeps the three variants that the study ran before the fast path as well.
+THD misses at every corner, by 8.6 to 12.5 dB (-51.2 dB at tt, -47.5 dB at ff_cold), against -43.9 to -50.8 dB before the fast path. SECDA predicts -61.5 dB at tt and -53.6 dB at ff_cold for the cells' dynamic error alone, so its model still misses most of the cause. The DC transfer is flat (dc_slope above), so the distortion is dynamic. Before the fast path the output common mode carried a 6 MHz ripple of about 136 mV peak to peak at tt. The cells' source nodes swing at the signal peaks, and their tails and source capacitance turn that swing into common-mode current at twice the signal frequency, which the slow loop could not hold. The feedback cell saw the ripple on its gates and the input cell did not, so the two cells' currents stopped cancelling. The fast path now holds the outputs at 6 MHz, and the ripple at tt is 33 mV peak to peak. ``tclsh blocks/padbuf/thd_study.tcl CORNER`` reruns the ``thd`` deck of a corner as built and with one cause taken away at a time, and the *Transconductor study* (Third attempt: the mechanism after the fast common-mode path) gives its tables at tt and ff_cold. The table below keeps the three variants that the study ran before the fast path as well, with the figures before it from the same script on the design of commit d75bfa1 (2026-12-24, on the schematic).
 
 .. list-table::
    :header-rows: 1
