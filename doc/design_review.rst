@@ -79,6 +79,16 @@ The first build of the buffer missed THD through a 6 MHz ripple of the output co
      - high
      - Limit the fast path's gain below its corner (a smaller R, or ``kf`` held at ``vbs`` while the start-up guard is on), give the slow loop a range of about 40 uA a side at ss_cold, and carry the 2 gm_f R C term in SECDA's model.
      - Yes. The switch ``MG5`` holds ``kf`` at ``vbs`` while the guard is on, the steered loads carry 50 uA a side, and SECDA's start-up estimate slews 2 gm_f R_f C_f (0.41 nF at tt, C_eff in the sizing record) from the guard's trip level. The ``startup`` bench reads 4.35 to 4.93 us over the corners, worst at ss_cold, against 5 us, and SECDA predicts 3.60 us at tt against the bench's 4.54 us. ``tests/padbuf.test`` (padbuf-startup-1) holds the prediction within a factor of 1.5 of the bench at tt, and without the C_eff term the prediction would fall to about 2.2 us (the 2 us wait for the late reference and the tail of the slow loop), which the test fails. The ``fastloop`` bench reads the fast path's margin at both crossings of its band-pass gain, 101.1 deg worst at ff_hot, and ``cmloop`` the slow loop's with the fast path closed, 96.2 deg worst at ff_hot. ``tests/loop.test`` checks the band-pass margins against closed forms in both orders and the fast path's capacitance 2 gm_f R_f C_f.
+   * - FC2
+     - Through 5 kOhm the input pole ``1 / (2 pi Rs (Cff + Cin))`` sits near the 3 MHz band, so the gain and bandwidth rows with the source resistance miss, and Cff cannot shrink alone because it carries the Miller current and costs THD.
+     - high
+     - The input pole with worst-case capacitors is a constraint of the search, Cc and Cff shrink together with the crossover held, and ``ac_rs`` and ``thd_rs`` run on the best candidates at ss_cold. A hand bound: -0.1 dB at 3 MHz from the input pole alone needs it above 19.6 MHz, or at most 1.6 pF a lead.
+     - Not yet covered. SECDA judges the input pole against five times the bandwidth (input_pole in the sizing record, the pole over the bandwidth, 0.17 for the chosen design), and the bench reads -0.568 dB at 3 MHz and 8.16 MHz through 5 kOhm at ss_cold. Cc and Cff do not yet shrink together in the search, and the short runs of ``ac_rs`` and ``thd_rs`` on the best candidates are not built. The rows gain_3mhz_5k and bandwidth_5k stand in ``signoff/pending``.
+   * - FC3
+     - Smaller pair devices cut the common-mode current and the input capacitance but match worse, so the static THD at 3 sigma breaks the 0.1 % row.
+     - high
+     - The static 3 sigma THD at tt and ss_cold is a constraint of the pair search beside the nominal THD. Degeneration sized for matching, the constant-gm bias and a smaller common-source swing are the untried levers. An own row takes the out-of-reach route only after three recorded attempts.
+     - Not yet covered. SECDA judges thd_mismatch (the dynamic and static THD at 3 sigma, from the pair solver) against 0.1 % on the buffer's search, but the pair length and the narrow devices' area are not axes of that search yet. The sign-off run reads 0.357 % at tt over 30 samples, with 0.275 % of it nominal, so the row thd_mismatch stands in ``signoff/pending``.
    * - FC4
      - 100 uA out of ``voutp`` needs the steered loads to give up about 23 uA a side, more than the first build's 15 uA, so ``cmo`` reaches its rail and the output common mode falls to about 1.3 V.
      - medium
