@@ -262,6 +262,32 @@ proc ::secda::loop::cell_table {results source f_end gm0} {
     return [dict create freqs $freqs y $y yin $yin]
 }
 
+# The cell under a common-mode drive from the name = value pairs of its AC run (fc_K, cr_K, ci_K,
+# hr_K, hi_K): the current it draws from each drain node and the admittance of one lead, both per
+# volt on both gates. The run must reach f_end.
+proc ::secda::loop::cell_common_table {results source f_end} {
+    set freqs {}
+    set y {}
+    set yin {}
+    for {set k 0} {[dict exists $results fc_$k]} {incr k} {
+        foreach name [list cr_$k ci_$k hr_$k hi_$k] {
+            if {![dict exists $results $name]} {
+                error "$source: $name missing"
+            }
+            if {![string is double -strict [dict get $results $name]]} {
+                error "$source: $name is not a number"
+            }
+        }
+        lappend freqs [dict get $results fc_$k]
+        lappend y [list [dict get $results cr_$k] [dict get $results ci_$k]]
+        lappend yin [list [dict get $results hr_$k] [dict get $results hi_$k]]
+    }
+    if {[llength $freqs] < 2 || [lindex $freqs end] < 0.9 * $f_end} {
+        error "$source: [llength $freqs] common-mode points up to [lindex $freqs end] Hz, the run stopped short of $f_end Hz"
+    }
+    return [dict create common_freqs $freqs common_y $y common_yin $yin]
+}
+
 # Differential half of the buffer in differential voltages. Keys:
 #   gm0 (the cells' d(i_outp - i_outn)/dvd), g1 C1 (first-stage node to ground, without Cff),
 #   cff, cc rz (Miller branch), cgd (driver gate-drain), gm2 g2 C2 (output), rs cin (source
@@ -312,54 +338,150 @@ proc ::secda::loop::differential {stage what f} {
     return $vout
 }
 
+# Loop gain by Tian's double injection, as the loop benches read it. The matrix holds the node
+# admittances of the circuit with the loop split at a probe: a voltage source from node a to node b
+# (v(a) - v(b) = injected voltage) and a current injected into node b. Returns
+# T = -(D + L) / (D + 1 + L), with D the voltage at b for a unit voltage and L the current from b
+# through the probe towards a for a unit current.
+proc ::secda::loop::tian {matrix a b} {
+    set n [llength $matrix]
+    if {$a == $b || $a < 0 || $b < 0 || $a >= $n || $b >= $n} {
+        error "loop: the probe needs two different nodes of the $n, not $a and $b"
+    }
+    set zero {0.0 0.0}
+
+    # the probe's current as one more unknown, leaving a and entering b
+    set rows {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row [lindex $matrix $i]
+        if {[llength $row] != $n} {
+            error "loop: row $i of the node matrix has [llength $row] entries, not $n"
+        }
+        lappend row [expr {$i == $a ? {1.0 0.0} : $i == $b ? {-1.0 0.0} : $zero}]
+        lappend rows $row
+    }
+    set constraint [lrepeat [expr {$n + 1}] $zero]
+    lset constraint $a {1.0 0.0}
+    lset constraint $b {-1.0 0.0}
+    lappend rows $constraint
+
+    set vector [lrepeat [expr {$n + 1}] $zero]
+    lset vector end {1.0 0.0}
+    set drive [lindex [solve $rows $vector] $b]
+    set vector [lrepeat [expr {$n + 1}] $zero]
+    lset vector $b {1.0 0.0}
+    set load [mul {-1.0 0.0} [lindex [solve $rows $vector] end]]
+    set sum [add $drive $load]
+    return [div [mul {-1.0 0.0} $sum] [add $sum {1.0 0.0}]]
+}
+
 # Common-mode loop, broken at the error amplifier's input. Keys:
-#   sense: rsense csense (each side), cs (sense node to ground, the amplifier and guard gates)
+#   sense: rsense csense (each side), cs (sense node to ground, the gates on it that stay still),
+#     optional segments csub (the string of each side is so many rppd segments in series, each
+#     with csub to the substrate, half at either end) and cgda (gate-drain capacitance of the
+#     amplifier's input device, whose drain is the amplifier output)
 #   amplifier: gma (its pair), pm (its mirror pole, Hz), ga ca (output node), rlag clag
 #   gms (steered load gm, each side), gfb (current the feedback cell draws from each first-stage
 #   node per volt of output common mode, through its tails' output conductance; 0 for none),
 #   g1 C1 cc rz cgd gm2 g2 C2 as in the differential model
 #   fast path, optional: cf (each output to kf), rf (kf to the sink bias), ck (kf to ground,
-#   the fast sinks' gates and the switch), gmf (fast sink gm, each side)
+#   the fast sinks' gates and the switch), gmf (fast sink gm, each side), cgf (fast sink
+#   gate-drain, each side)
+#   sink bias, optional: gb cb (vbs to ground), gmk (fixed sink gm, each side), cgk (fixed sink
+#   gate-drain, each side); without gb the sink bias is an AC ground
+#   cell, optional: the cells measured over frequency as cell_table and cell_common_table give
+#   them; the common-mode draw stands in for gfb and the lead admittance is added to C2, so C2
+#   must then leave the feedback cell's gates out
 # With inner, the loop through the feedback cell alone (cmfb path cut) is returned instead.
 proc ::secda::loop::common {stage f {inner 0}} {
     variable pi
     set w [expr {2.0 * $pi * $f}]
-    lassign [common_parts $stage $w] divider ix_per_volt y1 y2 yxo
+    lassign [common_parts $stage $w] divider ix_per_volt y1 y2 yxo yfb
     dict with stage {}
-    set feedback [sub [list $gfb 0.0] $yxo]
-    set forward [sub [list $gm2 0.0] $yxo]
-    lassign [fast_parts $stage $w] ycf yk gmf
+    set matrix [cm_matrix $stage $w $y1 $y2 $yxo [sub $yfb $yxo]]
     set zero {0.0 0.0}
-    set matrix [list [list $y1 $feedback $zero] [list $forward [add $y2 $ycf] [sub [list $gmf 0.0] $ycf]] \
-        [list $zero [mul {-2.0 0.0} $ycf] [add $yk [mul {2.0 0.0} $ycf]]]]
+    set drive [lrepeat [llength $matrix] $zero]
     if {$inner} {
         # the feedback cell's draw driven by a unit output, the output left free
         lset matrix 0 1 [mul {-1.0 0.0} $yxo]
-        lassign [solve $matrix [list [list [expr {-$gfb}] 0.0] $zero $zero]] vx vout
-        return $vout
+        lset drive 0 [list [expr {-$gfb}] 0.0]
+        return [lindex [solve $matrix $drive] 1]
     }
-    lassign [solve $matrix [list $ix_per_volt $zero $zero]] vx vout
+    lset drive 0 $ix_per_volt
+    set vout [lindex [solve $matrix $drive] 1]
     return [mul {-1.0 0.0} [mul $divider $vout]]
 }
 
-# Fast common-mode path, broken between the capacitors' node and the fast sinks' gates, with
-# the slow loop closed. Keys as for common; the gate side loads the capacitors' node as in the
-# circuit, so the result is the loop gain that a Tian probe there reads.
+# Node equations of the output common mode, per side: the first-stage node (0), the output (1),
+# kf (2), then with split the capacitors' node apart from kf, then vbs where the stage has it.
+# feedback is the current drawn from the first-stage node per volt of output.
+proc ::secda::loop::cm_matrix {stage w y1 y2 yxo feedback {split 0}} {
+    lassign [fast_parts $stage $w] ycf yk gmf ycgf
+    lassign [bias_parts $stage $w] yb gmk ycgk
+    set zero {0.0 0.0}
+    set k 2
+    set c [expr {$split ? 3 : 2}]
+    set b [expr {$yb eq "" ? -1 : $c + 1}]
+    set n [expr {$b < 0 ? $c + 1 : $b + 1}]
+    set matrix [lrepeat $n [lrepeat $n $zero]]
+    set stamp [list apply {{matrix i j y} {
+        lset matrix $i $j [::secda::loop::add [lindex $matrix $i $j] $y]
+        return $matrix
+    }}]
+    # a two-terminal admittance, y per side between an output and a node common to both sides
+    set bridge [list apply {{stamp matrix out node y} {
+        set matrix [{*}$stamp $matrix $out $out $y]
+        set matrix [{*}$stamp $matrix $out $node [::secda::loop::mul {-1.0 0.0} $y]]
+        set matrix [{*}$stamp $matrix $node $out [::secda::loop::mul {-2.0 0.0} $y]]
+        return [{*}$stamp $matrix $node $node [::secda::loop::mul {2.0 0.0} $y]]
+    }} $stamp]
+
+    # first stage and output
+    set matrix [{*}$stamp $matrix 0 0 $y1]
+    set matrix [{*}$stamp $matrix 0 1 $feedback]
+    set matrix [{*}$stamp $matrix 1 0 [sub [list [dict get $stage gm2] 0.0] $yxo]]
+    set matrix [{*}$stamp $matrix 1 1 $y2]
+
+    # fast path: the capacitors, the gates with their gate-drain capacitance, the sinks
+    set matrix [{*}$bridge $matrix 1 $c $ycf]
+    set matrix [{*}$bridge $matrix 1 $k $ycgf]
+    set matrix [{*}$stamp $matrix 1 $k [list $gmf 0.0]]
+    set matrix [{*}$stamp $matrix $k $k $yk]
+
+    # vbs with the fixed sinks on it
+    if {$b >= 0} {
+        set matrix [{*}$stamp $matrix $b $b $yb]
+        set matrix [{*}$bridge $matrix 1 $b $ycgk]
+        set matrix [{*}$stamp $matrix 1 $b [list $gmk 0.0]]
+    }
+
+    # Rf from kf to vbs, or to ground where vbs is still
+    if {[has_fast $stage]} {
+        set yf [list [expr {1.0 / [dict get $stage rf]}] 0.0]
+        set matrix [{*}$stamp $matrix $k $k $yf]
+        if {$b >= 0} {
+            set matrix [{*}$stamp $matrix $k $b [mul {-1.0 0.0} $yf]]
+            set matrix [{*}$stamp $matrix $b $k [mul {-1.0 0.0} $yf]]
+            set matrix [{*}$stamp $matrix $b $b $yf]
+        }
+    }
+    return $matrix
+}
+
+# Fast common-mode path, broken between the capacitors' node and the fast sinks' gates (kf) with
+# the slow loop closed, read by Tian's double injection as the fastloop bench does. Keys as for
+# common.
 proc ::secda::loop::fast {stage f} {
     variable pi
     set w [expr {2.0 * $pi * $f}]
-    lassign [common_parts $stage $w] divider ix_per_volt y1 y2 yxo
-    dict with stage {}
-    lassign [fast_parts $stage $w] ycf yk gmf
+    lassign [common_parts $stage $w] divider ix_per_volt y1 y2 yxo yfb
+    if {![has_fast $stage]} {
+        return {0.0 0.0}
+    }
     # the slow loop's steered current per volt of output common mode
     set slow [mul $ix_per_volt $divider]
-    set feedback [sub [sub [list $gfb 0.0] $yxo] $slow]
-    set forward [sub [list $gm2 0.0] $yxo]
-    set zero {0.0 0.0}
-    set matrix [list [list $y1 $feedback $zero] [list $forward [add $y2 $ycf] [mul {-1.0 0.0} $ycf]] \
-        [list $zero [mul {-2.0 0.0} $ycf] [add $yk [mul {2.0 0.0} $ycf]]]]
-    lassign [solve $matrix [list $zero [list [expr {-$gmf}] 0.0] $zero]] vx vout vnode
-    return [mul {-1.0 0.0} $vnode]
+    set feedback [sub [sub $yfb $yxo] $slow]
+    return [tian [cm_matrix $stage $w $y1 $y2 $yxo $feedback 1] 2 3]
 }
 
 # Output common mode at f, both loops closed, for 1 A of common-mode current into each first-stage
@@ -367,51 +489,125 @@ proc ::secda::loop::fast {stage f} {
 proc ::secda::loop::output_cm {stage f at} {
     variable pi
     set w [expr {2.0 * $pi * $f}]
-    lassign [common_parts $stage $w] divider ix_per_volt y1 y2 yxo
-    dict with stage {}
-    lassign [fast_parts $stage $w] ycf yk gmf
+    lassign [common_parts $stage $w] divider ix_per_volt y1 y2 yxo yfb
     set slow [mul $ix_per_volt $divider]
-    set feedback [sub [sub [list $gfb 0.0] $yxo] $slow]
-    set forward [sub [list $gm2 0.0] $yxo]
-    set zero {0.0 0.0}
-    set matrix [list [list $y1 $feedback $zero] [list $forward [add $y2 $ycf] [sub [list $gmf 0.0] $ycf]] \
-        [list $zero [mul {-2.0 0.0} $ycf] [add $yk [mul {2.0 0.0} $ycf]]]]
-    set drive [expr {$at eq "x" ? [list {1.0 0.0} $zero $zero] : [list $zero {1.0 0.0} $zero]}]
-    lassign [solve $matrix $drive] vx vout
-    return $vout
+    set matrix [cm_matrix $stage $w $y1 $y2 $yxo [sub [sub $yfb $yxo] $slow]]
+    set drive [lrepeat [llength $matrix] {0.0 0.0}]
+    lset drive [expr {$at eq "x" ? 0 : 1}] {1.0 0.0}
+    return [lindex [solve $matrix $drive] 1]
+}
+
+# Two-port admittances {y11 y12 y21 y22} of a string of rppd segments of total resistance r, each
+# segment with csub to the substrate split between its ends, bridged by a capacitance c
+proc ::secda::loop::string_ports {w r c segments csub} {
+    if {![string is integer -strict $segments] || $segments < 1 || $r <= 0 || $csub < 0} {
+        error "loop: a string needs one or more segments, a positive resistance and no negative capacitance, not $segments, $r, $csub"
+    }
+    # chain matrix of one segment: shunt, series, shunt
+    set yend [list 0.0 [expr {$w * $csub / 2.0}]]
+    set zseg [list [expr {double($r) / $segments}] 0.0]
+    set one [add {1.0 0.0} [mul $zseg $yend]]
+    set section [list $one $zseg [mul $yend [add {2.0 0.0} [mul $zseg $yend]]] $one]
+    set chain {{1.0 0.0} {0.0 0.0} {0.0 0.0} {1.0 0.0}}
+    for {set i 0} {$i < $segments} {incr i} {
+        lassign $chain a b cc d
+        lassign $section e f g h
+        set chain [list [add [mul $a $e] [mul $b $g]] [add [mul $a $f] [mul $b $h]] \
+            [add [mul $cc $e] [mul $d $g]] [add [mul $cc $f] [mul $d $h]]]
+    }
+    lassign $chain a b cc d
+    set bridge [list 0.0 [expr {$w * $c}]]
+    set y11 [add [div $d $b] $bridge]
+    set y22 [add [div $a $b] $bridge]
+    set y12 [sub [div [sub [mul $b $cc] [mul $a $d]] $b] $bridge]
+    set y21 [sub [div {-1.0 0.0} $b] $bridge]
+    return [list $y11 $y12 $y21 $y22]
 }
 
 # sense divider, steered current per volt at the amplifier input, and the stage admittances
 proc ::secda::loop::common_parts {stage w} {
     dict with stage {}
     set f [expr {$w / (2.0 * acos(-1))}]
-    set ys [shunt $w [expr {1.0 / $rsense}] $csense]
-    set ysense [shunt $w 0 $cs]
-    # sense node from the outputs, and the load it puts on each output
-    set divider [div [mul {2.0 0.0} $ys] [add [mul {2.0 0.0} $ys] $ysense]]
-    set half [shunt $w 0 [expr {$cs / 2.0}]]
-    set load [div [mul $ys $half] [add $ys $half]]
     # amplifier output for 1 V at its input, with the mirror's pole and zero
     set mirror [div {1.0 0.0} [list 1.0 [expr {$f / $pm}]]]
     set current [mul [list [expr {-$gma / 2.0}] 0.0] [add {1.0 0.0} $mirror]]
     set ya [add [shunt $w $ga $ca] [series_rc $w $rlag $clag]]
     set va [div $current $ya]
+
+    # sense node from the outputs, and the load it puts on each output; the amplifier's input
+    # device carries its own output back onto the sense node through its gate-drain capacitance
+    set segments [expr {[info exists segments] ? $segments : 1}]
+    set csub [expr {[info exists csub] ? $csub : 0.0}]
+    set cgda [expr {[info exists cgda] ? $cgda : 0.0}]
+    lassign [string_ports $w $rsense $csense $segments $csub] y11 y12 y21 y22
+    set ysense [add [shunt $w 0 $cs] [mul [shunt $w 0 $cgda] [sub {1.0 0.0} $va]]]
+    set divider [div [mul {-2.0 0.0} $y21] [add [mul {2.0 0.0} $y22] $ysense]]
+    set load [add $y11 [mul $y12 $divider]]
+
     # steered current into each first-stage node, then the second stage
     set ix [mul [list [expr {-$gms}] 0.0] $va]
     set yxo [add [series_rc $w $rz $cc] [shunt $w 0 $cgd]]
     set y1 [add [shunt $w $g1 $C1] $yxo]
     set y2 [add [add [shunt $w $g2 $C2] $yxo] $load]
-    return [list $divider $ix $y1 $y2 $yxo]
+    if {[info exists cell] && [dict exists $cell common_freqs]} {
+        lassign [common_cell $cell $f] yfb yin
+        set y2 [add $y2 $yin]
+    } else {
+        set yfb [list [expr {double($gfb)}] 0.0]
+    }
+    return [list $divider $ix $y1 $y2 $yxo $yfb]
 }
 
-# the fast path's coupling capacitor, the gate node's admittance and the fast sinks' gm; without
-# a fast path the gate node is tied to ground and couples nothing
+# The feedback cell's common-mode draw from each first-stage node and one lead's admittance at f.
+# Below the run's first frequency each is a conductance and a capacitance, as there.
+proc ::secda::loop::common_cell {cell f} {
+    set table [dict create freqs [dict get $cell common_freqs] y [dict get $cell common_y] yin [dict get $cell common_yin]]
+    set first [lindex [dict get $table freqs] 0]
+    if {$f >= $first} {
+        return [list [interpolated $table y $f] [interpolated $table yin $f]]
+    }
+    set result {}
+    foreach key {y yin} {
+        lassign [lindex [dict get $table $key] 0] re im
+        lappend result [list $re [expr {$im * $f / $first}]]
+    }
+    return $result
+}
+
+# the fast path's coupling capacitor, the gate node's admittance, the fast sinks' gm and their
+# gate-drain capacitance; without a fast path the gate node is tied to ground and couples nothing.
+# Rf is left out of the gate node here, because it runs to vbs where the stage has that node.
 proc ::secda::loop::fast_parts {stage w} {
-    if {![dict exists $stage cf] || [dict get $stage cf] == 0} {
-        return [list {0.0 0.0} {1.0 0.0} 0.0]
+    if {![has_fast $stage]} {
+        return [list {0.0 0.0} {1.0 0.0} 0.0 {0.0 0.0}]
     }
     dict with stage {}
-    return [list [shunt $w 0 $cf] [shunt $w [expr {1.0 / $rf}] $ck] $gmf]
+    set cgf [expr {[info exists cgf] ? $cgf : 0.0}]
+    foreach key {rf ck gmf} {
+        if {![info exists $key]} {
+            error "loop: the fast path needs $key"
+        }
+    }
+    return [list [shunt $w 0 $cf] [shunt $w 0 $ck] $gmf [shunt $w 0 $cgf]]
+}
+
+proc ::secda::loop::has_fast {stage} {
+    return [expr {[dict exists $stage cf] && [dict get $stage cf] != 0}]
+}
+
+# vbs as a node: its admittance to ground, the fixed sinks' gm and gate-drain capacitance; an
+# empty admittance where the stage holds vbs still
+proc ::secda::loop::bias_parts {stage w} {
+    if {![dict exists $stage gb]} {
+        return [list "" 0.0 {0.0 0.0}]
+    }
+    dict with stage {}
+    foreach key {cb gmk cgk} {
+        if {![info exists $key]} {
+            error "loop: the sink bias node needs $key"
+        }
+    }
+    return [list [shunt $w $gb $cb] $gmk [shunt $w 0 $cgk]]
 }
 
 proc ::secda::loop::sweep {script freqs} {

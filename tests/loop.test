@@ -303,6 +303,122 @@ test loop-fast-3 {a stage that lacks a fast-path key is an error} -body {
     ::secda::loop::fast $stage 1e6
 } -returnCodes error -match glob -result {*gmf*}
 
+# a gate node k (admittance yg) whose transconductance gm pulls on node c (admittance yo); the
+# loop gain at the split between k and c is gm / (yo + yg), whatever the gate loads
+proc split_pair {gm yo yg} {
+    return [list [list $yg {0.0 0.0}] [list [list $gm 0.0] $yo]]
+}
+
+test loop-tian-1 {double injection on a split node: gm / (yo + yg) with the gate's load, and a probe the wrong way round reads another gain} -body {
+    set yo {40e-6 30e-6}
+    set yg {5e-6 20e-6}
+    set hand [::secda::loop::div {1e-3 0.0} [::secda::loop::add $yo $yg]]
+    set right [::secda::loop::tian [split_pair 1e-3 $yo $yg] 0 1]
+    set unloaded [::secda::loop::tian [split_pair 1e-3 $yo {0.0 0.0}] 0 1]
+    set reversed [::secda::loop::tian [split_pair 1e-3 $yo $yg] 1 0]
+    list [expr {[::secda::loop::magnitude [::secda::loop::sub $right $hand]] < 1e-9 * [::secda::loop::magnitude $hand]}] \
+        [expr {abs([::secda::loop::magnitude $unloaded] - 1e-3 / [::secda::loop::magnitude $yo]) < 1e-9}] \
+        [expr {[::secda::loop::magnitude [::secda::loop::sub $reversed $hand]] > 0.1 * [::secda::loop::magnitude $hand]}]
+} -result {1 1 1}
+
+test loop-tian-2 {a probe on one node, a node outside the matrix or a short row is an error} -body {
+    set matrix [split_pair 1e-3 {1e-4 0.0} {1e-5 0.0}]
+    list [catch {::secda::loop::tian $matrix 1 1} one] $one [catch {::secda::loop::tian $matrix 0 2} two] $two \
+        [catch {::secda::loop::tian [list {{1e-5 0.0}} [lindex $matrix 1]] 0 1} three] $three
+} -result {1 {loop: the probe needs two different nodes of the 2, not 1 and 1} 1 {loop: the probe needs two different nodes of the 2, not 0 and 2} 1 {loop: row 0 of the node matrix has 1 entries, not 2}}
+
+test loop-string-1 {one rppd segment is a pi of csub / 2 at each end; many approach the RC line (g / R) coth g, with g = sqrt(s R C)} -body {
+    set w [expr {2 * $pi * 1e6}]
+    lassign [::secda::loop::string_ports $w 800e3 0.3e-12 1 0.1e-12] y11 y12 y21 y22
+    set series [list [expr {1 / 800e3}] [expr {$w * 0.3e-12}]]
+    set end [::secda::loop::add $series [list 0.0 [expr {$w * 0.05e-12}]]]
+    set pi_ok [expr {[::secda::loop::magnitude [::secda::loop::sub $y11 $end]] < 1e-9 * [::secda::loop::magnitude $end]
+        && [::secda::loop::magnitude [::secda::loop::add $y21 $series]] < 1e-9 * [::secda::loop::magnitude $series]
+        && $y12 eq $y21 && $y11 eq $y22}]
+
+    # the line alone, without the bridge, from the product of sR and sC over its whole length
+    lassign [::secda::loop::string_ports $w 800e3 0.0 400 [expr {0.6e-12 / 400}]] l11 l12 l21 l22
+    set x [expr {sqrt($w * 800e3 * 0.6e-12 / 2)}]
+    set g [list $x $x]
+    set e [list [expr {exp($x) * cos($x)}] [expr {exp($x) * sin($x)}]]
+    set einv [::secda::loop::div {1.0 0.0} $e]
+    set cosh [::secda::loop::mul {0.5 0.0} [::secda::loop::add $e $einv]]
+    set sinh [::secda::loop::mul {0.5 0.0} [::secda::loop::sub $e $einv]]
+    set y0 [::secda::loop::div $g {800e3 0.0}]
+    set line11 [::secda::loop::div [::secda::loop::mul $y0 $cosh] $sinh]
+    set line21 [::secda::loop::div [::secda::loop::mul {-1.0 0.0} $y0] $sinh]
+    list $pi_ok [expr {[::secda::loop::magnitude [::secda::loop::sub $l11 $line11]] < 1e-3 * [::secda::loop::magnitude $line11]}] \
+        [expr {[::secda::loop::magnitude [::secda::loop::sub $l21 $line21]] < 1e-3 * [::secda::loop::magnitude $line21]}] \
+        [format %.2f $x]
+} -result {1 1 1 1.23}
+
+test loop-string-2 {a string of no segments, a fraction of one or a negative capacitance is an error} -body {
+    set w [expr {2 * $pi * 1e6}]
+    list [catch {::secda::loop::string_ports $w 800e3 0.3e-12 0 1e-15}] [catch {::secda::loop::string_ports $w 800e3 0.3e-12 2.5 1e-15}] \
+        [catch {::secda::loop::string_ports $w 800e3 0.3e-12 4 -1e-15} message] $message
+} -result {1 1 1 {loop: a string needs one or more segments, a positive resistance and no negative capacitance, not 4, 800e3, -1e-15}}
+
+test loop-bias-1 {Rf into a live vbs: far below the corners each output carries 2 Cf (gmf (Rf + 1/gb) + gmk / gb); a stiff vbs is a ground} -body {
+    set stage [dict merge [fast_alone] {gb 100e-6 cb 0 gmk 1e-3 cgk 0}]
+    set w [expr {2 * $pi * 100.0}]
+    set current [::secda::loop::div {1.0 0.0} [::secda::loop::output_cm $stage 100.0 out]]
+    set c_eff [expr {[lindex $current 1] / $w - 5e-12 - 1e-12}]
+    set hand [expr {2 * 1e-12 * (1.5e-3 * (2e3 + 1 / 100e-6) + 1e-3 / 100e-6)}]
+    set stiff [dict replace $stage gb 1e6]
+    set grounded [fast_alone]
+    set same 1
+    foreach f {1e4 1e6 1e8} {
+        foreach what {fast common} {
+            set a [::secda::loop::$what $stiff $f]
+            set b [::secda::loop::$what $grounded $f]
+            if {[::secda::loop::magnitude [::secda::loop::sub $a $b]] > 1e-4 * [::secda::loop::magnitude $b]} {
+                set same 0
+            }
+        }
+    }
+    list [expr {abs($c_eff / $hand - 1) < 0.02}] $same [catch {::secda::loop::fast [dict remove $stage gmk] 1e6} message] $message
+} -result {1 1 1 {loop: the sink bias node needs gmk}}
+
+# name = value pairs as the cell's common-mode run prints them: a draw of g + s c from each node
+proc cell_common_results {count f_end g c} {
+    set results [dict create]
+    for {set k 0} {$k < $count} {incr k} {
+        set f [expr {1e3 * ($f_end / 1e3) ** (double($k) / ($count - 1))}]
+        dict set results fc_$k $f
+        dict set results cr_$k $g
+        dict set results ci_$k [expr {2 * acos(-1) * $f * $c}]
+        dict set results hr_$k 0.0
+        dict set results hi_$k [expr {2 * acos(-1) * $f * 1e-12}]
+    }
+    return $results
+}
+
+test loop-cell-common-1 {the measured common-mode cell is taken over gfb, and gfb counts without it; a table of a pure gfb and gate capacitance gives the scalar model, also below its first frequency} -body {
+    set base [dict create rsense 1e6 csense 0.3e-12 cs 0.1e-12 gma 140e-6 pm 100e6 ga 0.6e-6 ca 50e-15 \
+        rlag 8.5e3 clag 7.5e-12 gms 50e-6 gfb 3e-6 g1 2e-6 C1 1.5e-12 cc 0.5e-12 rz 0 cgd 0 gm2 5e-3 g2 40e-6 C2 5e-12]
+    set table [::secda::loop::cell_common_table [cell_common_results 60 1e10 3e-6 0] run 1e10]
+    set measured [dict replace $base C2 4e-12 cell $table]
+    set freqs [dict get $table common_freqs]
+    set result {}
+    foreach f [list 3e2 [lindex $freqs 20] [lindex $freqs 30]] {
+        set a [::secda::loop::common $base $f]
+        set b [::secda::loop::common $measured $f]
+        set c [::secda::loop::common [dict replace $measured gfb 30e-6] $f]
+        set d [::secda::loop::common [dict replace $base gfb 30e-6] $f]
+        lappend result [expr {[::secda::loop::magnitude [::secda::loop::sub $a $b]] < 1e-9 * [::secda::loop::magnitude $a]
+            && $b eq $c && [::secda::loop::magnitude [::secda::loop::sub $a $d]] > 1e-6 * [::secda::loop::magnitude $a]}]
+    }
+    set result
+} -result {1 1 1}
+
+test loop-cell-common-2 {a common-mode run that stops short, lacks a value or prints a word for one fails} -body {
+    set short [catch {::secda::loop::cell_common_table [cell_common_results 50 1e9 3e-6 0] run 1e10} one]
+    set results [dict remove [cell_common_results 50 1e10 3e-6 0] hi_7]
+    set missing [catch {::secda::loop::cell_common_table $results run 1e10} two]
+    set garbled [catch {::secda::loop::cell_common_table [dict replace [cell_common_results 50 1e10 3e-6 0] cr_3 x1.2] run 1e10} three]
+    list $short [string match "*stopped short*" $one] $missing $two $garbled $three
+} -result {1 1 1 {run: hi_7 missing} 1 {run: cr_3 is not a number}}
+
 test loop-solve-1 {complex elimination against a hand-solved pair} -body {
     lassign [::secda::loop::solve {{{1 1} {2 0}} {{0 1} {1 -1}}} {{3 1} {1 0}}] x y
     # check A x = b

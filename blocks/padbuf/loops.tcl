@@ -3,7 +3,8 @@
 # The cells over frequency at one corner, by an ngspice AC run of the sized gm_cell with its
 # drains held at xp. The loop models take the transadmittance and the input admittance from it,
 # because the cells' long pair devices lag well inside the loop's crossover and the tables hold
-# no transcapacitances.
+# no transcapacitances. A second run drives both gates together for the common-mode loops, where
+# the feedback cell's sources follow the outputs and their capacitance draws current from xp and xn.
 proc cell_response {corner op gm0} {
     variable cell_sizes
     variable vcm
@@ -26,18 +27,70 @@ proc cell_response {corner op gm0} {
             [dict get $size w] [dict get $size l] [dict get $size ng]]
     }
     lappend lines ".control" "set num_threads=1" "ac dec 20 1e3 1e10" \
-        "let y = i(Von) - i(Vop)" "let yin = -2 * i(Vp)" "let n = length(frequency)" "let k = 0" "echo SECDA-BEGIN" \
+        "let y = i(Von) - i(Vop)" "let yin = -2 * i(Vp)" "set differential = \$curplot" \
+        "alter @Vn\[acphase\] = 0" "alter @Vn\[acmag\] = 1" "alter @Vp\[acmag\] = 1" "ac dec 20 1e3 1e10" \
+        "let ycm = -(i(Vop) + i(Von)) / 2" "let yincm = -i(Vp)" "set common_run = \$curplot" "setplot \$differential" \
+        "let n = length(frequency)" "let k = 0" "echo SECDA-BEGIN" \
         "while k < n" "let fk = real(frequency\[k\])" "let a = real(y\[k\])" "let b = imag(y\[k\])" \
         "let c = real(yin\[k\])" "let d = imag(yin\[k\])" \
         "echo f_\$&k = \$&fk" "echo yr_\$&k = \$&a" "echo yi_\$&k = \$&b" "echo gr_\$&k = \$&c" "echo gi_\$&k = \$&d" \
+        "let k = k + 1" "end" "setplot \$common_run" "let n = length(frequency)" "let k = 0" \
+        "while k < n" "let fk = real(frequency\[k\])" "let a = real(ycm\[k\])" "let b = imag(ycm\[k\])" \
+        "let c = real(yincm\[k\])" "let d = imag(yincm\[k\])" \
+        "echo fc_\$&k = \$&fk" "echo cr_\$&k = \$&a" "echo ci_\$&k = \$&b" "echo hr_\$&k = \$&c" "echo hi_\$&k = \$&d" \
         "let k = k + 1" "end" "echo SECDA-END" ".endc" ".end"
     set results [::secda::ngspice::run $folder cell_$name [join $lines \n]\n]
-    set response_cache($key) [::secda::loop::cell_table $results "cell response at $name" 1e10 $gm0]
+    set response_cache($key) [dict merge [::secda::loop::cell_table $results "cell response at $name" 1e10 $gm0] \
+        [::secda::loop::cell_common_table $results "cell response at $name" 1e10]]
     return $response_cache($key)
+}
+
+# Gate capacitances of the output sinks as drawn, by an ngspice AC run at the corner: each
+# device's gate-drain capacitance with the drain driven, and its whole gate capacitance with the
+# gate driven. The tables come from single-finger devices and put the gate-drain overlap of these
+# many-finger sinks about half as high again, which the fast path's gates feel as Miller load.
+proc sink_caps {corner op design} {
+    variable nmos_model
+    variable finger_max
+    variable finger_step
+    variable vref
+    variable folder
+    variable sink_cache
+    set name [dict get $corner name]
+    set vbs [dict get $op nodes vbs]
+    set key [format "%s %.4f %s" $name $vbs [dict filter $design key w_fast l_fast w_sink l_sink]]
+    if {[info exists sink_cache($key)]} {
+        return $sink_cache($key)
+    }
+    set lines [list "output sinks at $name" ".lib cornerMOShv.lib mos_[dict get $corner process]" \
+        ".temp [dict get $corner temp]"]
+    foreach {device w l} [list fast [dict get $design w_fast] [dict get $design l_fast] \
+            sink [dict get $design w_sink] [dict get $design l_sink]] {
+        lassign [::secda::mos::fingers $w $finger_max $finger_step 1] count width
+        foreach {copy gate_ac drain_ac} {d 0 1 g 1 0} {
+            lappend lines "Vg$device$copy g$device$copy 0 dc $vbs ac $gate_ac" \
+                "Vd$device$copy d$device$copy 0 dc $vref ac $drain_ac" \
+                [format "X%s%s d%s%s g%s%s 0 0 %s w=%gu l=%gu ng=%d m=1" $device $copy $device $copy $device $copy \
+                    $nmos_model $width $l $count]
+        }
+    }
+    lappend lines ".control" "set num_threads=1" "ac lin 1 1e6 1e6" \
+        "let cgd_fast = imag(i(Vgfastd)) / (2 * pi * 1e6)" "let cgg_fast = imag(-i(Vgfastg)) / (2 * pi * 1e6)" \
+        "let cgd_sink = imag(i(Vgsinkd)) / (2 * pi * 1e6)" "let cgg_sink = imag(-i(Vgsinkg)) / (2 * pi * 1e6)" \
+        "echo SECDA-BEGIN" "print cgd_fast" "print cgg_fast" "print cgd_sink" "print cgg_sink" "echo SECDA-END" ".endc" ".end"
+    set results [::secda::ngspice::run $folder sinks_$name [join $lines \n]\n]
+    foreach quantity {cgd_fast cgg_fast cgd_sink cgg_sink} {
+        if {![dict exists $results $quantity] || [dict get $results $quantity] <= 0} {
+            error "sinks at $name: no positive $quantity in the run"
+        }
+    }
+    set sink_cache($key) $results
+    return $results
 }
 
 # small-signal stage of both loops at one corner
 proc stage {design corner op} {
+    variable spec
     variable cell
     variable cload
     variable rsource
@@ -114,16 +167,37 @@ proc stage {design corner op} {
     # For the common mode the two fast capacitors meet at kf, which the fast sinks' gates, the
     # switch to vbs and the rppd load; for the difference kf is still and each is a capacitor
     # to ground.
-    set c_kf [expr {2.0 * [dict get $fast cgg] + [drain_cap $nmos [dict get $devices MG5] $w_switch $l_switch]}]
+    set caps [sink_caps $corner $op $design]
+    set c_kf [expr {2.0 * ([dict get $caps cgg_fast] - [dict get $caps cgd_fast])
+        + [drain_cap $nmos [dict get $devices MG5] $w_switch $l_switch]}]
+
+    # vbs is the diode MB9 with the gates of the fixed sinks, and Rf brings kf's current to it
+    set diode [dict get $devices MB9]
+    set c_vbs [expr {2.0 * ([dict get $caps cgg_sink] - [dict get $caps cgd_sink]) + [dict get $diode cgg]
+        + [drain_cap $nmos $diode $w_b9 $l_sink] + [drain_cap $pmos [dict get $devices MB8] $w_b8 $l_bias]}]
+    set g_vbs [expr {[dict get $diode gm] + [dict get $diode gds] + [dict get $devices MB8 gds]}]
+
+    # the sense string's substrate capacitance, and the error amplifier's input, whose source
+    # follows the gate by about half
+    set segments [number $spec sense segments]
+    set width [number $spec sense width]
+    set csub [rppd_substrate [dict get $corner res] $width [rppd_length $r_sense $segments $width]]
+    set input [dict get $amp M2]
+    set c_sense_node [expr {[dict get $input cgg] - ([dict get $input cgs] + [dict get $input cgsol]) / 2.0
+        - [dict get $input cgdol] + [dict get $devices MG3 cgg]}]
+
+    # The feedback cell's common-mode draw and gates come from its AC run, and the sinks'
+    # gate-drain capacitances bridge the outputs to kf and vbs.
     set cm [dict merge $common [dict create g1 [expr {$g1 + [dict get $load gm]}] C1 [expr {$c1 + $cff * $cscale}] \
-        g2 $g2_common C2 $c2_common \
-        rsense [expr {$r_sense * $rscale}] csense [expr {$c_sense * $cscale}] \
-        cs [expr {[dict get $amp M2 cgg] + [dict get $devices MG3 cgg]}] \
+        g2 $g2_common C2 [expr {$c2_common - $c_in - [dict get $sink cgdol] - [dict get $fast cgdol]}] cell $response \
+        rsense [expr {$r_sense * $rscale}] csense [expr {$c_sense * $cscale}] segments $segments csub $csub \
+        cs $c_sense_node cgda [dict get $input cgdol] \
         gma [dict get $amp M2 gm] pm [expr {[dict get $amp M3 gm] / (2 * acos(-1) * $c_nd)}] \
         ga [expr {[dict get $amp M2 gds] + [dict get $amp M4 gds]}] ca $c_a \
         rlag [expr {[dict get $amp_figures R_lag] * $rscale}] clag [expr {[dict get $amp_figures C_lag] * $cscale}] \
         gms [dict get $steer gm] gfb $gfb \
-        gml [dict get $load gm] cf [expr {$c_fast * $cscale}] rf [expr {$r_fast * $rscale}] ck $c_kf gmf [dict get $fast gm]]]
+        gml [dict get $load gm] cf [expr {$c_fast * $cscale}] rf [expr {$r_fast * $rscale}] ck $c_kf gmf [dict get $fast gm] \
+        cgf [dict get $caps cgd_fast] gb $g_vbs cb $c_vbs gmk [dict get $sink gm] cgk [dict get $caps cgd_sink]]]
     return [dict create differential $differential common $cm rscale $rscale cscale $cscale c_in $c_in]
 }
 

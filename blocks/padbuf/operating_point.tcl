@@ -20,6 +20,26 @@ proc cap_ratio {cap} {
     return $cap_cache($cap)
 }
 
+# Capacitance of one rppd segment to the substrate, both ends together, at a corner's section
+# and the output common mode. The model spreads it along the resistor, so the sense string of
+# 825 kOhm carries about half of the sense capacitors' value to the substrate.
+proc rppd_substrate {res w l} {
+    variable folder
+    variable vref
+    variable substrate_cache
+    set key [format "%s %.3f %.3f" $res $w $l]
+    if {[info exists substrate_cache($key)]} {
+        return $substrate_cache($key)
+    }
+    set deck [join [list "rppd to substrate at res_$res" ".lib cornerRES.lib res_$res" \
+        "V1 a 0 dc $vref ac 1" [format "XR1 a a 0 rppd w=%ge-6 l=%ge-6 m=1 b=0" $w $l] \
+        ".control" "set num_threads=1" "ac lin 1 1e6 1e6" "let csub = imag(-i(V1)) / (2 * pi * 1e6)" "echo SECDA-BEGIN" "print csub" \
+        "echo SECDA-END" ".endc" ".end"] \n]
+    set results [::secda::ngspice::run $folder substrate_$res $deck\n]
+    set substrate_cache($key) [lindex [dict values $results] 0]
+    return $substrate_cache($key)
+}
+
 proc tables {corner} {
     variable nmos_model
     variable pmos_model
