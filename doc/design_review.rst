@@ -78,7 +78,7 @@ The first build of the buffer missed THD through a 6 MHz ripple of the output co
      - Below its corner the fast path holds ``kf - vbs`` at 2 R C times the slope of the output common mode, so each output carries an apparent common-mode capacitance of 2 gm_f R C, and steered loads of a few uA slew it too slowly for the startup row.
      - high
      - Limit the fast path's gain below its corner (a smaller R, or ``kf`` held at ``vbs`` while the start-up guard is on), give the slow loop a range of about 40 uA a side at ss_cold, and carry the 2 gm_f R C term in SECDA's model.
-     - Yes. The switch ``MG5`` holds ``kf`` at ``vbs`` while the guard is on, the steered loads carry 50 uA a side, and SECDA's start-up estimate slews 2 gm_f R_f C_f (0.41 nF at tt, C_eff in the sizing record) from the guard's trip level. The ``startup`` bench reads 4.35 to 4.93 us over the corners, worst at ss_cold, against 5 us, and SECDA predicts 3.60 us at tt against the bench's 4.54 us. ``tests/padbuf.test`` (padbuf-startup-1) holds the prediction within a factor of 1.5 of the bench at tt, and without the C_eff term the prediction would fall to about 2.2 us (the 2 us wait for the late reference and the tail of the slow loop), which the test fails. The ``fastloop`` bench reads the fast path's margin at both crossings of its band-pass gain, 101.1 deg worst at ff_hot, and ``cmloop`` the slow loop's with the fast path closed, 96.2 deg worst at ff_hot. ``tests/loop.test`` checks the band-pass margins against closed forms in both orders and the fast path's capacitance 2 gm_f R_f C_f.
+     - Yes. The switch ``MG5`` holds ``kf`` at ``vbs`` while the guard is on, the steered loads carry 50 uA a side, and SECDA's start-up estimate slews 2 gm_f R_f C_f (0.41 nF at tt, C_eff in the sizing record) from the guard's trip level. The ``startup`` bench reads 4.35 to 4.93 us over the corners, worst at ss_cold, against 5 us, and SECDA predicts 3.72 us at tt against the bench's 4.54 us. ``tests/padbuf.test`` (padbuf-startup-1) holds the prediction within a factor of 1.5 of the bench at tt, and without the C_eff term the prediction would fall to about 2.2 us (the 2 us wait for the late reference and the tail of the slow loop), which the test fails. The ``fastloop`` bench reads the fast path's margin at both crossings of its band-pass gain, 101.1 deg worst at ff_hot, and ``cmloop`` the slow loop's with the fast path closed, 96.2 deg worst at ff_hot. ``tests/loop.test`` checks the band-pass margins against closed forms in both orders and the fast path's capacitance 2 gm_f R_f C_f.
    * - FC4
      - 100 uA out of ``voutp`` needs the steered loads to give up about 23 uA a side, more than the first build's 15 uA, so ``cmo`` reaches its rail and the output common mode falls to about 1.3 V.
      - medium

@@ -231,39 +231,39 @@ The two loops hand over near the slow loop's crossover. On the benches the fast 
      - ss_hot SECDA
      - ss_hot bench
    * - slow loop crossover (MHz)
-     - 2.68
+     - 1.57
      - 1.59
-     - 3.07
+     - 1.67
      - 1.64
-     - 1.66
+     - 1.05
      - 1.05
    * - slow loop phase margin (deg)
-     - 109.6
+     - 108.2
      - 107.9
-     - 113.3
+     - 116.5
      - 115.7
-     - 109.5
+     - 103.3
      - 102.7
    * - fast path, rising crossing (MHz)
-     - 2.43
+     - 1.66
      - 1.53
-     - 2.76
+     - 1.82
      - 1.59
-     - 1.59
+     - 1.10
      - 1.05
    * - fast path, falling crossing (MHz)
+     - 23.2
      - 21.9
-     - 21.9
+     - 27.8
      - 26.0
-     - 26.0
-     - 18.2
+     - 19.2
      - 18.1
    * - fast path phase margin (deg)
-     - 109.6
+     - 108.6
      - 103.5
-     - 111.3
+     - 109.9
      - 105.5
-     - 111.7
+     - 110.3
      - 105.5
    * - output common mode under the load step (mV)
      - -0.21
@@ -273,13 +273,15 @@ The two loops hand over near the slow loop's crossover. On the benches the fast 
      - -0.28
      - -0.33
 
-SECDA places both low crossings 1.5 to 1.9 times higher than the benches, while the falling crossing of the fast path agrees within 0.1 MHz. Its slow-loop margin is within 2.4 deg of the bench at tt and ss_cold and 6.8 deg high at ss_hot, and its fast-path margin reads 5.8 to 6.2 deg high. The least margins of the run are both at ff_hot, 96.2 deg for the slow loop (SECDA 100.0 deg) and 101.1 deg for the fast path (SECDA 107.5 deg), against 45 deg.
+SECDA places the slow loop's crossover within 0.03 MHz of the bench at tt, ss_cold and ss_hot and its margin within 0.8 deg. The fast path's rising crossing reads 5 to 14 % high, its falling crossing 6 to 7 % high and its margin 4.4 to 5.1 deg high. The least margins of the run are both at ff_hot, 96.2 deg for the slow loop (SECDA 96.1 deg) and 101.1 deg for the fast path (SECDA 106.5 deg), against 45 deg.
+
+An earlier model put both low crossings 1.5 to 1.9 times higher than the benches. Five parts it lacked pull them down, and the model now carries each of them. ``vbs`` is a node of its own (the diode ``MB9`` with the fixed sinks' gates), so that ``RF1`` and ``RF2`` feed the fast path's current into it and not into a ground. The sense string's rppd has a substrate capacitance of about half the sense capacitors' value, which an ngspice AC run of one segment at each corner gives and the model spreads along the string. In common mode the feedback cell's sources follow the outputs, and the cell draws current from ``xp`` and ``xn`` through its source capacitance. A second AC run of the sized ``gm_cell`` with both gates driven gives that draw over frequency. The sinks' gate-drain capacitance bridges each output to ``kf`` and ``vbs``, and an AC run of the drawn many-finger sinks reads it about half as high again as the single-finger tables. The fast path's loop gain is taken by double injection (Tian's method) between the capacitors' node and the fast sinks' gates, as the ``fastloop`` bench reads it, because a break that leaves out the gates' load reads another gain. ``tests/loop.test`` checks the double injection against gm / (yo + yg) on a two-node network with the probe both ways round, the rppd string against the closed form of an RC line, and the feedback cell's measured common-mode draw against the scalar model it replaces.
 
 Below its corner the fast path turns into a capacitance. A slow change of the output common mode drives a current of 2 C_f dv/dt through ``CK1`` and ``CK2`` into ``RF1`` and ``RF2``, and the voltage it makes at ``kf`` turns the fast sinks further on. Each output then shows a common-mode capacitance of C_eff = 2 gm_f R_f C_f, which the slow loop must move. With gm_f 2.33 mS, R_f 44.3 kOhm and C_f 2 pF, C_eff is 412 pF at tt, between 285 pF at ff_hot and 546 pF at ss_cold, or about 80 times the 5 pF load.
 
 The steered loads must have the range for two things. A load step takes common-mode current from the outputs, which the steered loads have to give up (load_needed in the *Sizing record of padbuf*, 18.7 uA a side at tt for the 100 uA step). And a current error in the tails, the bias legs, the sinks, the drivers or the fixed loads shifts the balance at ``xp`` and ``xn``, and only the steered current can restore it. SECDA sums the Pelgrom terms of those devices (the shared bias devices whole, those of one side by half) and divides the steered current by the load step's part plus 3 sigma of the fixed load current (steer_range in the record). Below 1 the loop runs out of steered current. With 50 uA a side, against 15 uA before the fast path, the least range is 1.67, at ss_cold, where the steered current falls to 41.8 uA. With this range the ``op`` bench finds the output common mode within 3.70 mV of ``vref`` at 3 sigma over 30 mismatch samples, worst at ss_cold, against the 20 mV row. Under the load step the ``load`` bench finds it 0.18 to 0.37 mV below ``vref`` at every corner (cm_error_load, a row of the project's own with the same limits), and SECDA predicts 0.13 to 0.30 mV below.
 
-After the load bench's step the output common mode dips and recovers. SECDA estimates the dip as the step's 50 uA a side times the peak of the outputs' common-mode impedance with both loops closed (load_dip in the *Sizing record of padbuf*), and the recovery as the amplifier's slew of its lag capacitor over the steered current's change plus the slow loop's settling from the dip into 2 mV at its crossover (load_recover). With ``signoff sim signoff/padbuf.toml load --schematic`` of 2026-12-24 on this design the bench reads a dip of -28.4 mV at tt and -24.6 mV at ss_cold, against SECDA's -31.4 and -27.4 mV, and a recovery of 0.59 and 0.70 us, against SECDA's 0.19 and 0.16 us. The recovery reads about three times short, in step with the model's slow-loop crossover, which reads 1.7 to 1.9 times high at those corners.
+After the load bench's step the output common mode dips and recovers. SECDA estimates the dip as the step's 50 uA a side times the peak of the outputs' common-mode impedance with both loops closed (load_dip in the *Sizing record of padbuf*), and the recovery as the amplifier's slew of its lag capacitor over the steered current's change plus the slow loop's settling from the dip into 2 mV at its crossover (load_recover). With ``signoff sim signoff/padbuf.toml load --schematic`` of 2026-12-24 on this design the bench reads a dip of -28.4 mV at tt and -24.6 mV at ss_cold, against SECDA's -30.1 and -26.2 mV, and a recovery of 0.59 and 0.70 us, against SECDA's 0.30 and 0.27 us. The recovery still reads 2.0 to 2.6 times short. With the slow loop's crossover now within 2 % of the bench, that crossover no longer explains it, and the missing part of the recovery is not located yet.
 
 Start-up
 --------
@@ -301,41 +303,41 @@ Two benches look for the second state. The ``startup`` bench ramps ``vdd`` from 
      - Bench over estimate
    * - tt
      - 1.41
-     - 3.60
+     - 3.72
      - 4.54
-     - 1.26
+     - 1.22
    * - ss_cold
-     - 2.26
-     - 4.42
+     - 2.25
+     - 4.55
      - 4.93
-     - 1.12
+     - 1.08
    * - ss_hot
      - 1.39
-     - 3.69
+     - 3.86
      - 4.46
-     - 1.21
+     - 1.16
    * - ff_cold
      - 1.29
-     - 3.43
+     - 3.51
      - 4.67
-     - 1.36
+     - 1.33
    * - ff_hot
-     - 0.85
-     - 3.09
+     - 0.84
+     - 3.20
      - 4.36
-     - 1.41
+     - 1.36
    * - sf
      - 1.40
-     - 3.59
+     - 3.71
      - 4.35
-     - 1.21
+     - 1.17
    * - fs
-     - 1.42
-     - 3.60
+     - 1.41
+     - 3.73
      - 4.73
-     - 1.31
+     - 1.27
 
-The bench takes 0.5 to 1.3 us longer than the estimate, and ``tests/padbuf.test`` holds the ratio at tt within 1.5. The worst figure of the run is 4.93 us at ss_cold, 0.07 us inside the 5 us row. SECDA's own target for the start-up time is 3 us, and the *Sizing record of padbuf* lists it as missed (4.42 us at ss_cold).
+The bench takes 0.4 to 1.2 us longer than the estimate, and ``tests/padbuf.test`` holds the ratio at tt within 1.5. The worst figure of the run is 4.93 us at ss_cold, 0.07 us inside the 5 us row. SECDA's own target for the start-up time is 3 us, and the *Sizing record of padbuf* lists it as missed (4.55 us at ss_cold).
 
 Results
 -------
@@ -692,7 +694,7 @@ The opening paragraph of the *Sizing record of padbuf* lists the rows that SECDA
 
 - gain_3mhz, 0.092 dB at ff_hot against a target of 0.08 dB
 - thd, -53.6 dB at ff_cold against -62 dB
-- startup, 4.42 us at ss_cold against 3 us
+- startup, 4.55 us at ss_cold against 3 us
 - bandwidth_rs and gain_3mhz_rs, its predictions of the two 5 kOhm rows above
 - thd_mismatch, 0.248 % at 3 sigma against 0.1 %, and gain_mismatch, 0.124 dB against 0.1 dB, both worst over the corners
 - input_pole, the ratio of the input pole through 5 kOhm to the bandwidth, 0.17 against a least of 5

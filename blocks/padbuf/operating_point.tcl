@@ -36,7 +36,11 @@ proc rppd_substrate {res w l} {
         ".control" "set num_threads=1" "ac lin 1 1e6 1e6" "let csub = imag(-i(V1)) / (2 * pi * 1e6)" "echo SECDA-BEGIN" "print csub" \
         "echo SECDA-END" ".endc" ".end"] \n]
     set results [::secda::ngspice::run $folder substrate_$res $deck\n]
-    set substrate_cache($key) [lindex [dict values $results] 0]
+    if {![dict exists $results csub] || ![string is double -strict [dict get $results csub]]
+            || [dict get $results csub] <= 0} {
+        error "rppd to substrate at res_$res: no positive csub in the run"
+    }
+    set substrate_cache($key) [dict get $results csub]
     return $substrate_cache($key)
 }
 
