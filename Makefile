@@ -52,14 +52,14 @@ size: $(foreach b,$(BLOCKS),build/secda/$(b)/sizes.tcl)
 build/secda/%/sizes.tcl: blocks/$$*/$$*.spec blocks/$$*/size.tcl signoff/$$*.limits.toml $(SECDA_SOURCES) build/tables/tt.stamp
 	$(SECDA) size $*
 
-# The transconductor is solved at the pad buffer's corners, with their device and noise tables
-build/secda/gm_cell/sizes.tcl: signoff/padbuf.limits.toml build/tables/others.stamp build/tables/noise-tt.stamp \
-	build/tables/noise-others.stamp
+# The pad buffer is sized around its error amplifier at every locked corner, and chooses its
+# cell among the transconductor's candidates. The transconductor then draws the chosen one.
+build/secda/padbuf/sizes.tcl: build/secda/cmfb_amp/sizes.tcl build/tables/others.stamp \
+	build/tables/noise-tt.stamp build/tables/noise-others.stamp blocks/gm_cell/gm_cell.spec blocks/gm_cell/cell.tcl \
+	signoff/gm_cell.limits.toml $(addprefix blocks/padbuf/,operating_point.tcl loops.tcl search.tcl record.tcl)
 
-# The pad buffer is sized around its cells and error amplifier, at every locked corner
-build/secda/padbuf/sizes.tcl: build/secda/gm_cell/sizes.tcl build/secda/cmfb_amp/sizes.tcl build/tables/others.stamp \
-	build/tables/noise-tt.stamp build/tables/noise-others.stamp \
-	$(addprefix blocks/padbuf/,operating_point.tcl loops.tcl search.tcl record.tcl)
+build/secda/gm_cell/sizes.tcl: build/secda/padbuf/sizes.tcl blocks/gm_cell/cell.tcl signoff/padbuf.limits.toml \
+	build/tables/others.stamp build/tables/noise-tt.stamp build/tables/noise-others.stamp
 
 # schematics, written in place by xschem's setprop
 schematic: $(foreach b,$(BLOCKS),build/secda/$(b)/schematic.stamp)

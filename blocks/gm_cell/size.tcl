@@ -7,21 +7,15 @@
 namespace import ::secda::record::record ::secda::record::formula ::secda::spec::item ::secda::spec::number \
     ::secda::spec::judge
 
+source [file join blocks gm_cell cell.tcl]
 set model [item $spec model]
-set length [number $spec length]
-set narrow [number $spec narrow]
 set ratio [number $spec ratio]
-set tail_w [number $spec tail width]
 set tail_l [number $spec tail length]
 set itail [number $spec tail_current]
 set bias [item $spec bias]
 set finger_max [number $spec finger_max]
 set unit_fingers [number $spec unit_fingers]
 set amplitude [number $spec amplitude]
-
-if {$ratio != round($ratio)} {
-    error "[dict get $spec _file]: ratio $ratio is not a whole number of narrow devices"
-}
 
 # the pad buffer's locked corners
 set corners {}
@@ -31,47 +25,33 @@ foreach corner [dict get [::secda::spec::limits signoff/padbuf.limits.toml] corn
         vdd [dict get $corner vdd] temp [dict get $corner temp] res $res]
 }
 
-set cell [dict create model $model l $length ratio [expr {int($ratio)}] narrow $narrow \
-    tail_model $model tail_w $tail_w tail_l $tail_l mismatch [item $spec mismatch]]
-set options [dict create corners $corners vcm [number $spec input_cm] vdd [number $spec supply_typical] \
-    drop [number $spec drain_drop] amplitude $amplitude headroom [number $spec headroom] \
-    draws [number $spec draws] seed [number $spec seed] itail $itail bias $bias \
-    cc 0.52e-12 frequency 3e6 residual 0.25 folder [file join build secda gm_cell runs]]
-set figures [::secda::pair::evaluate $cell $options]
-
-# one cell's noise is 1/sqrt(2) of the two cells' that the solver gives
-set gm0 [lmap {name values} $figures {expr {1e6 * [dict get $values gm0]}}]
-set ripple [lmap {name values} $figures {dict get $values ripple_pct}]
-set noise [lmap {name values} $figures {expr {[dict get $values noise_uv] / sqrt(2.0)}}]
-set sampled {}
-set gains {}
-foreach name {tt ss_cold} {
-    lappend sampled [expr {100.0 * [dict get $figures $name thd_static_3sigma]}]
-    lappend gains [dict get $figures $name gain_3sigma_db] [expr {-[dict get $figures $name gain_3sigma_db]}]
+# The pad buffer's sizing chose the cell among the candidates, with the buffer's rows and the
+# cell's own; it must be one of them as this .spec lists them now.
+set chosen_cell [dict get [::secda::read_sizes padbuf] figures cell]
+set cell ""
+foreach candidate [cell_candidates $spec] {
+    if {[dict get $candidate l] == [dict get $chosen_cell l] && [dict get $candidate narrow] == [dict get $chosen_cell narrow]
+            && [dict get $candidate tail_w] == [dict get $chosen_cell tail_w]} {
+        set cell $candidate
+    }
 }
-set spans [lmap {name values} $figures {expr {[dict get $values headroom] + [number $spec headroom]}}]
-set candidate [dict create parameters [list L $length ratio $ratio] units {L um} cost 0 data {} rows [dict create \
-    gm0 [judge $spec gm0 $gm0] ripple [judge $spec ripple $ripple] noise [judge $spec noise $noise] \
-    thd_mismatch [judge $spec thd_mismatch $sampled] gain_mismatch [judge $spec gain_mismatch $gains] \
-    tail_headroom [::secda::search::bound tail_headroom $spans min [number $spec headroom] V]]]
+if {$cell eq ""} {
+    error "the pad buffer's sizes chose L [dict get $chosen_cell l] um, narrow [dict get $chosen_cell narrow] um,\
+        tail [dict get $chosen_cell tail_w] um, which is no candidate of [dict get $spec _file]; size padbuf again"
+}
+set length [dict get $cell l]
+set narrow [dict get $cell narrow]
+set tail_w [dict get $cell tail_w]
+
+set options [cell_own_options $spec $corners [file join build secda gm_cell runs]]
+set figures [::secda::pair::evaluate $cell $options]
+lassign [cell_parameters $cell] parameters units
+set candidate [dict create parameters $parameters units $units cost 0 data {} rows [cell_rows $spec $figures]]
 ::secda::search::choose [list $candidate] $candidates_file
 
-# devices: unit devices of unit_fingers fingers, the narrow device two units
+set devices [cell_devices $cell $finger_max $unit_fingers]
 set unit_width [expr {$narrow / 2.0}]
-set finger [expr {$unit_width / $unit_fingers}]
-if {$finger > $finger_max} {
-    error "[dict get $spec _file]: a finger of $finger um is wider than finger_max $finger_max um"
-}
-set wide [expr {$narrow * $ratio}]
-set tail_fingers [expr {int(ceil($tail_w / $finger_max))}]
-set devices [dict create]
-foreach {name width fingers} [list M1 $wide [expr {2 * $unit_fingers * int($ratio)}] M2 $narrow [expr {2 * $unit_fingers}] \
-        M3 $wide [expr {2 * $unit_fingers * int($ratio)}] M4 $narrow [expr {2 * $unit_fingers}]] {
-    dict set devices $name [dict create model $model w [format %.6g $width] l $length ng $fingers]
-}
-foreach name {M5 M6} {
-    dict set devices $name [dict create model $model w [format %.6g $tail_w] l $tail_l ng $tail_fingers]
-}
+set tail_fingers [dict get $devices M5 ng]
 
 # operating point at tt, 27 C, zero differential input, from the solver's centre point
 set typical [dict create corner tt temp 27 vdd [number $spec supply_typical] vcm [number $spec input_cm] \
@@ -89,7 +69,7 @@ foreach {names key} {{M1 M3} w {M2 M4} n {M5 M6} t} {
 }
 
 # record
-record L {L = the study's best candidate} {} $length um
+record L {L = the pad buffer's choice among the candidates} {} $length um
 formula W_wide {ratio * W_narrow} [list ratio $ratio W_narrow $narrow] um
 formula W_unit {W_narrow / 2} [list W_narrow $narrow] um "the narrow device is two units"
 formula W_finger {W_unit / fingers} [list W_unit $unit_width fingers $unit_fingers] um
@@ -115,7 +95,7 @@ foreach {label key unit scale sense} {gm0 gm0 uS 1e6 least ripple ripple_pct % 1
     record ${label}_$sense "$sense $label over the corners, at $where, from the pair solver" {} $extreme $unit
 }
 
-set intro [list "The transconductor cell holds two unbalanced NMOS pairs with crossed outputs (M1 to M4) and their tails (M5, M6). The sizes are the best candidate of the transconductor study at L = $length um, with the width ratio rounded to $ratio. The figures come from the pair solver at the pad buffer's seven corners, with the tail current of a $bias bias."]
+set intro [list "The transconductor cell holds two unbalanced NMOS pairs with crossed outputs (M1 to M4) and their tails (M5, M6). The pad buffer's sizing chose this candidate, L = $length um with a narrow device of $narrow um and tails of $tail_w um, among the [llength [cell_candidates $spec]] of the cell's .spec, with the width ratio $ratio. The figures come from the pair solver at the pad buffer's seven corners, with the tail current of a $bias bias."]
 set result [dict create devices $devices predicted $predicted intro $intro \
     bench [dict create Mbias [dict create model $model w [format %.6g $tail_w] l $tail_l ng $tail_fingers] itail $itails] \
     nodes [dict create vbn $vb tail [dict get $point vs]] \

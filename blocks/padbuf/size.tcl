@@ -13,7 +13,6 @@ namespace import ::secda::record::record ::secda::record::formula ::secda::spec:
     ::secda::spec::judge
 
 # inputs
-set cell_sizes [::secda::read_sizes [item $spec cell]]
 set amp_sizes [::secda::read_sizes [item $spec error_amplifier]]
 set ibias [number $spec ibias]
 set vcm [number $spec input_cm]
@@ -55,34 +54,74 @@ foreach corner [dict get [::secda::spec::limits [item $spec limits]] corner] {
 }
 set corner_names [lmap corner $corners {dict get $corner name}]
 
-# the cell as the pair solver takes it
-set cell_devices [dict get $cell_sizes devices]
-set wide [dict get $cell_devices M1 w]
-set narrow [dict get $cell_devices M2 w]
-set cell [dict create model [dict get $cell_devices M1 model] l [dict get $cell_devices M1 l] \
-    ratio [expr {int(round($wide / $narrow))}] narrow $narrow \
-    tail_model [dict get $cell_devices M5 model] tail_w [dict get $cell_devices M5 w] tail_l [dict get $cell_devices M5 l]]
+# The cell's candidates from its own .spec. Each is judged first on the cell's own rows, with the
+# cell's bias, and those that meet them go into the buffer's search with every buffer candidate.
 set gm_spec [::secda::spec::read [file join blocks [item $spec cell] [item $spec cell].spec]]
-dict set cell mismatch [dict get $gm_spec mismatch]
+source [file join blocks [item $spec cell] cell.tcl]
+set cell_list [cell_candidates $gm_spec]
+set cell_finger_max [number $gm_spec finger_max]
+set cell_unit_fingers [number $gm_spec unit_fingers]
 set cell_options [dict create vcm $vcm vdd 3.3 drop [dict get $gm_spec drain_drop] amplitude [dict get $gm_spec amplitude] \
     headroom [dict get $gm_spec headroom] draws [dict get $gm_spec draws] seed [dict get $gm_spec seed] bias fixed \
     cc 1e-12 frequency $frequency residual 1.0 folder $folder]
+
+# The cell in use: the pair solver's dict, its devices, and the caches that hold its figures
+proc use_cell {candidate} {
+    variable cell
+    variable cell_sizes
+    variable cell_finger_max
+    variable cell_unit_fingers
+    foreach cache {cell_cache response_cache dynamics_cache} {
+        variable $cache
+        array unset $cache
+    }
+    set cell $candidate
+    set cell_sizes [dict create devices [cell_devices $candidate $cell_finger_max $cell_unit_fingers]]
+}
 
 foreach part {operating_point loops search} {
     source [file join blocks padbuf $part.tcl]
 }
 
-# candidate search: the cheapest in supply current that meets every row, or the best near miss
+# the cells on their own rows, at the buffer's corners
+set own_corners [lmap corner $corners {dict create name [dict get $corner name] process [dict get $corner process] \
+    vdd [dict get $corner vdd] temp [dict get $corner temp] res [dict get $corner res]}]
+set own_options [cell_own_options $gm_spec $own_corners [file join $folder cell]]
+set cells_tried {}
+foreach candidate $cell_list {
+    lassign [cell_parameters $candidate] parameters units
+    lappend cells_tried [dict create parameters $parameters units $units cost 0 data $candidate \
+        rows [cell_rows $gm_spec [::secda::pair::evaluate $candidate $own_options]]]
+}
+set cells_kept [lmap tried $cells_tried {expr {[::secda::search::least $tried] >= 0 ? $tried : [continue]}}]
+if {![llength $cells_kept]} {
+    set cells_kept [list [::secda::search::best $cells_tried [file join build secda padbuf cells.csv]]]
+}
+
+# Candidate search over the kept cells and the buffer's own parameters: the cheapest in supply
+# current that meets every row, the cell's own rows with the buffer's, or the best near miss
 set tried {}
-foreach itail [item $spec tail_currents] {
-    foreach i_out [item $spec output_currents] {
-        foreach l_driver [item $spec driver lengths] {
-            foreach ratio [item $spec feedforward_ratios] {
-                foreach share [item $spec fast shares] {
-                    foreach corner [item $spec fast corners] {
-                        set arguments [list $itail $i_out $l_driver $ratio $share $corner]
-                        lappend tried [::secda::search::try_candidate {*}[parameters {*}$arguments] \
-                            [list evaluate {*}$arguments]]
+foreach kept $cells_kept {
+    use_cell [dict get $kept data]
+    foreach itail [item $spec tail_currents] {
+        foreach i_out [item $spec output_currents] {
+            foreach l_driver [item $spec driver lengths] {
+                foreach ratio [item $spec feedforward_ratios] {
+                    foreach share [item $spec fast shares] {
+                        foreach corner [item $spec fast corners] {
+                            set arguments [list $itail $i_out $l_driver $ratio $share $corner]
+                            lassign [parameters {*}$arguments] parameters units
+                            set candidate [::secda::search::try_candidate $parameters $units [list evaluate {*}$arguments]]
+                            dict set candidate parameters [concat [dict get $kept parameters] [dict get $candidate parameters]]
+                            dict set candidate units [dict merge [dict get $kept units] [dict get $candidate units]]
+                            if {![dict exists $candidate failure]} {
+                                dict set candidate data cell [dict get $kept data]
+                                dict for {row verdict} [dict get $kept rows] {
+                                    dict set candidate rows cell_$row $verdict
+                                }
+                            }
+                            lappend tried $candidate
+                        }
                     }
                 }
             }
@@ -90,6 +129,7 @@ foreach itail [item $spec tail_currents] {
     }
 }
 set chosen [::secda::search::best $tried $candidates_file]
+use_cell [dict get $chosen data cell]
 set design [dict get $chosen data design]
 set points [dict get $chosen data points]
 set figures [dict get $chosen data figures]
