@@ -24,18 +24,22 @@ proc ::secda::pair::tables {cell condition} {
     return [list [::secda::table::get $model $corner $temp] [::secda::table::get $tail_model $corner $temp]]
 }
 
-# drain current and conductances of width w (um), with a series source resistor r
+# Drain current and conductances of width w (um), with a series source resistor r. A device
+# driven below the table's lowest VGS is off, and it is read at that VGS, which overstates its
+# leakage but keeps the device that turns off at a signal peak from rejecting the candidate.
 proc ::secda::pair::device {table w l vg vd vs r} {
     set scale [expr {$w * 1e-6 / [dict get $table width]}]
+    set floor [lindex [dict get $table axis vgs] 0]
     set current 0.0
     for {set step 0} {$step < 40} {incr step} {
         set source [expr {$vs + $current * $r}]
         set vgs [expr {$vg - $source}]
         set vds [expr {$vd - $source}]
-        set id [expr {[::secda::table::value $table id $l $source $vds $vgs] * $scale}]
-        set gm [expr {[::secda::table::value $table gm $l $source $vds $vgs] * $scale}]
-        set gmb [expr {[::secda::table::value $table gmb $l $source $vds $vgs] * $scale}]
-        set gds [expr {[::secda::table::value $table gds $l $source $vds $vgs] * $scale}]
+        set read [expr {max($vgs, $floor)}]
+        set id [expr {[::secda::table::value $table id $l $source $vds $read] * $scale}]
+        set gm [expr {[::secda::table::value $table gm $l $source $vds $read] * $scale}]
+        set gmb [expr {[::secda::table::value $table gmb $l $source $vds $read] * $scale}]
+        set gds [expr {[::secda::table::value $table gds $l $source $vds $read] * $scale}]
         set gs [expr {$gm + $gmb + $gds}]
         if {$r == 0} {
             set current $id

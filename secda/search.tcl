@@ -71,8 +71,18 @@ proc ::secda::search::label {candidate} {
     return [join $words ", "]
 }
 
-# whether candidate a is a better near miss than b: fewer rows missed, then the larger least relative margin
-proc ::secda::search::better {a b} {
+# Whether candidate a is a better near miss than b: fewer rows missed, then the larger least
+# relative margin. Rows named in yield count only between candidates that tie on the others.
+proc ::secda::search::better {a b {yield {}}} {
+    if {[llength $yield]} {
+        set kept_a [dict filter [dict get $a rows] script {name verdict} {expr {$name ni $yield}}]
+        set kept_b [dict filter [dict get $b rows] script {name verdict} {expr {$name ni $yield}}]
+        set first_a [dict replace $a rows $kept_a]
+        set first_b [dict replace $b rows $kept_b]
+        if {[misses $first_a] != [misses $first_b] || [least $first_a] != [least $first_b]} {
+            return [better $first_a $first_b]
+        }
+    }
     set misses_a [misses $a]
     set misses_b [misses $b]
     if {$misses_a != $misses_b} {
@@ -94,8 +104,9 @@ proc ::secda::search::choose {candidates table} {
 
 # The cheapest candidate that meets every row, or else the best near miss, without an error: for a
 # block whose procedure must still deliver a design when a row is out of reach. The caller records
-# the misses, which misses_of lists; choose turns them into an error.
-proc ::secda::search::best {candidates table} {
+# the misses, which misses_of lists; choose turns them into an error. The rows named in yield are
+# those that the block gives up first, so they weigh in a near miss only as better says.
+proc ::secda::search::best {candidates table {yield {}}} {
     if {![llength $candidates]} {
         error "no candidate to choose from"
     }
@@ -109,7 +120,7 @@ proc ::secda::search::best {candidates table} {
         if {[least $candidate] >= 0 && ($chosen eq "" || [dict get $candidate cost] < [dict get $chosen cost])} {
             set chosen $candidate
         }
-        if {$near eq "" || [better $candidate $near]} {
+        if {$near eq "" || [better $candidate $near $yield]} {
             set near $candidate
         }
     }

@@ -323,4 +323,14 @@ test cells-harmonics-2 {a sweep coarser than 5 mV fails} -body {
     ::cells::harmonics {-1.0 -0.99 -0.98} {-1.0 -0.99 -0.98} 1.0
 } -returnCodes error -match glob -result {cells: sweep step * V at -1.0 V, where 0.005 V or finer is needed}
 
+test pair-off-1 {a device driven below the table's lowest VGS is read there, a garbled table still fails} -body {
+    set table [::secda::table::get sg13_hv_nmos tt 27]
+    set at_floor [::secda::pair::device $table 10 2 1.0 2.4 1.0 0]
+    set below [::secda::pair::device $table 10 2 0.95 2.4 1.0 0]
+    set on [::secda::pair::device $table 10 2 1.8 2.4 1.0 0]
+    list [expr {[dict get $below id] == [dict get $at_floor id]}] [expr {[dict get $below id] < 1e-3 * [dict get $on id]}] \
+        [format %.2f [dict get $below vgs]] \
+        [catch {::secda::pair::device [dict replace $table axis [dict create vgs {}]] 10 2 0.95 2.4 1.0 0}]
+} -result {1 1 -0.05 1}
+
 cleanupTests

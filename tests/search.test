@@ -50,6 +50,15 @@ test search-choose-4 {the near miss with fewer rows missed is the better one, wh
         [string match "*the best, L 1,*" $first] [string match "*the best, L 1,*" $second]
 } -result {1 1 1 1}
 
+test search-choose-9 {a row given up first weighs only between near misses that tie on the others, in both orders} -body {
+    set one [dict create parameters {L 1} rows [dict create gain [verdict gain 43 min 44] pole [verdict pole 1 min 5]] cost 1]
+    set two [dict create parameters {L 2} rows [dict create gain [verdict gain 42 min 44] pole [verdict pole 4.9 min 5]] cost 1]
+    set three [dict create parameters {L 3} rows [dict create gain [verdict gain 43 min 44] pole [verdict pole 2 min 5]] cost 1]
+    lmap pair [list [list $one $two] [list $two $one] [list $one $three] [list $three $one]] {
+        list [dict get [::secda::search::best $pair $::table pole] parameters L] [dict get [::secda::search::best $pair $::table] parameters L]
+    }
+} -result {{1 2} {1 2} {3 3} {3 3}}
+
 test search-choose-5 {a candidate outside the tables is rejected, and the search goes on} -body {
     set outside [::secda::search::try_candidate {L 20} {L um} {error "lookup outside the table sg13_hv_nmos tt 27 C: l = 20 um"}]
     dict get [::secda::search::choose [list $outside [candidate 2 45 100]] $table] parameters

@@ -94,12 +94,12 @@ proc cell_rows {spec figures} {
         tail_headroom [::secda::search::bound tail_headroom $spans min $headroom V]]
 }
 
-# the options with which the cell is judged on its own, at the given corners
-proc cell_own_options {spec corners folder} {
+# the options with which the cell is judged on its own, at the given corners and tail current
+proc cell_own_options {spec corners itail folder} {
     return [dict create corners $corners vcm [::secda::spec::number $spec input_cm] \
         vdd [::secda::spec::number $spec supply_typical] drop [::secda::spec::number $spec drain_drop] \
         amplitude [::secda::spec::number $spec amplitude] headroom [::secda::spec::number $spec headroom] \
         draws [::secda::spec::number $spec draws] seed [::secda::spec::number $spec seed] \
-        itail [::secda::spec::number $spec tail_current] bias [::secda::spec::item $spec bias] \
+        itail $itail bias [::secda::spec::item $spec bias] \
         cc 0.52e-12 frequency 3e6 residual 0.25 folder $folder]
 }

@@ -11,7 +11,6 @@ source [file join blocks gm_cell cell.tcl]
 set model [item $spec model]
 set ratio [number $spec ratio]
 set tail_l [number $spec tail length]
-set itail [number $spec tail_current]
 set bias [item $spec bias]
 set finger_max [number $spec finger_max]
 set unit_fingers [number $spec unit_fingers]
@@ -26,7 +25,8 @@ foreach corner [dict get [::secda::spec::limits signoff/padbuf.limits.toml] corn
 }
 
 # The pad buffer's sizing chose the cell among the candidates, with the buffer's rows and the
-# cell's own; it must be one of them as this .spec lists them now.
+# cell's own, and its tail current; the cell must be one of the candidates as this .spec lists
+# them now.
 set chosen_cell [dict get [::secda::read_sizes padbuf] figures cell]
 set cell ""
 foreach candidate [cell_candidates $spec] {
@@ -43,11 +43,13 @@ set length [dict get $cell l]
 set narrow [dict get $cell narrow]
 set tail_w [dict get $cell tail_w]
 
-set options [cell_own_options $spec $corners [file join build secda gm_cell runs]]
+set itail [dict get $chosen_cell itail]
+set options [cell_own_options $spec $corners $itail [file join build secda gm_cell runs]]
 set figures [::secda::pair::evaluate $cell $options]
 lassign [cell_parameters $cell] parameters units
 set candidate [dict create parameters $parameters units $units cost 0 data {} rows [cell_rows $spec $figures]]
-::secda::search::choose [list $candidate] $candidates_file
+set chosen [::secda::search::best [list $candidate] $candidates_file]
+set misses [::secda::search::misses_of $chosen]
 
 set devices [cell_devices $cell $finger_max $unit_fingers]
 set unit_width [expr {$narrow / 2.0}]
@@ -95,7 +97,7 @@ foreach {label key unit scale sense} {gm0 gm0 uS 1e6 least ripple ripple_pct % 1
     record ${label}_$sense "$sense $label over the corners, at $where, from the pair solver" {} $extreme $unit
 }
 
-set intro [list "The transconductor cell holds two unbalanced NMOS pairs with crossed outputs (M1 to M4) and their tails (M5, M6). The pad buffer's sizing chose this candidate, L = $length um with a narrow device of $narrow um and tails of $tail_w um, among the [llength [cell_candidates $spec]] of the cell's .spec, with the width ratio $ratio. The figures come from the pair solver at the pad buffer's seven corners, with the tail current of a $bias bias."]
+set intro [list "The transconductor cell holds two unbalanced NMOS pairs with crossed outputs (M1 to M4) and their tails (M5, M6). The pad buffer's sizing chose this candidate, L = $length um with a narrow device of $narrow um and tails of $tail_w um, among the [llength [cell_candidates $spec]] of the cell's .spec, with the width ratio $ratio. The figures come from the pair solver at the pad buffer's seven corners, with the tail current of a $bias bias. [expr {[llength $misses] ? "It misses [join $misses {; }]." : "It meets every target."}]"]
 set result [dict create devices $devices predicted $predicted intro $intro \
     bench [dict create Mbias [dict create model $model w [format %.6g $tail_w] l $tail_l ng $tail_fingers] itail $itails] \
     nodes [dict create vbn $vb tail [dict get $point vs]] \

@@ -199,14 +199,20 @@ foreach name {ss_hot ff_cold} {
         [expr {20 * log10([dict get $halved_figures $name thd_dynamic])}] dB
 }
 
-# the cells on their own rows
+# the cells on their own rows, at each tail current
 foreach cell_tried $cells_tried {
-    set label [::secda::search::label $cell_tried]
+    if {[dict exists $cell_tried failure]} {
+        set data [dict get $cell_tried data]
+        record [format "cell_margin_L%g_W%g_T%g_I%g" [dict get $data l] [dict get $data narrow] [dict get $data tail_w] \
+                [dict get $cell_tried parameters I_tail]] \
+            "the cell with [::secda::search::label $cell_tried] could not be solved: [dict get $cell_tried failure]" {} -Inf ""
+        continue
+    }
     set missed [::secda::search::misses_of $cell_tried]
-    set kept [expr {[lsearch -exact [lmap k $cells_kept {dict get $k parameters}] [dict get $cell_tried parameters]] >= 0}]
     set data [dict get $cell_tried data]
-    record [format "cell_margin_L%g_W%g_T%g" [dict get $data l] [dict get $data narrow] [dict get $data tail_w]] \
-        "least relative margin of the cell's own rows with $label: [expr {[llength $missed] ? "misses [join $missed {; }]" : "meets every row"}][expr {$kept ? ", so the buffer's search tried it" : ""}]" \
+    record [format "cell_margin_L%g_W%g_T%g_I%g" [dict get $data l] [dict get $data narrow] [dict get $data tail_w] \
+            [dict get $cell_tried parameters I_tail]] \
+        "least relative margin of the cell's own rows with [::secda::search::label $cell_tried]: [expr {[llength $missed] ? "misses [join $missed {; }]" : "meets every row"}]" \
         {} [::secda::search::least $cell_tried] ""
 }
 
@@ -221,7 +227,7 @@ set result [dict create devices $devices predicted $predicted intro $intro \
     bench [dict create iref $ibias cload $cload] \
     nodes [dict get $typical nodes] \
     figures [dict create chosen [::secda::search::label $chosen] misses $misses halved_expected $expected \
-        cell [dict filter $cell key l narrow ratio tail_w tail_l] \
+        cell [dict merge [dict filter $cell key l narrow ratio tail_w tail_l] [dict create itail [dict get $design itail]]] \
         corners [dict map {name values} $figures {dict filter $values key pm ugf bw gain peak bw_rs gain_rs peak_rs cm_pm cm_ugf idd_ma noise_uv thd_dynamic thd_static settle_us \
             fast_pm fast_ugf fast_rise steered load_needed c_eff cm_load_mv load_dip_mv load_recover_us}] \
         halved [dict map {name values} $halved_figures {dict filter $values key pm bw gain thd_dynamic idd_ma}]] \

@@ -54,8 +54,7 @@ foreach corner [dict get [::secda::spec::limits [item $spec limits]] corner] {
 }
 set corner_names [lmap corner $corners {dict get $corner name}]
 
-# The cell's candidates from its own .spec. Each is judged first on the cell's own rows, with the
-# cell's bias, and those that meet them go into the buffer's search with every buffer candidate.
+# the cell's candidates from its own .spec
 set gm_spec [::secda::spec::read [file join blocks [item $spec cell] [item $spec cell].spec]]
 source [file join blocks [item $spec cell] cell.tcl]
 set cell_list [cell_candidates $gm_spec]
@@ -83,27 +82,23 @@ foreach part {operating_point loops search} {
     source [file join blocks padbuf $part.tcl]
 }
 
-# the cells on their own rows, at the buffer's corners
-set own_corners [lmap corner $corners {dict create name [dict get $corner name] process [dict get $corner process] \
-    vdd [dict get $corner vdd] temp [dict get $corner temp] res [dict get $corner res]}]
-set own_options [cell_own_options $gm_spec $own_corners [file join $folder cell]]
-set cells_tried {}
-foreach candidate $cell_list {
-    lassign [cell_parameters $candidate] parameters units
-    lappend cells_tried [dict create parameters $parameters units $units cost 0 data $candidate \
-        rows [cell_rows $gm_spec [::secda::pair::evaluate $candidate $own_options]]]
-}
-set cells_kept [lmap tried $cells_tried {expr {[::secda::search::least $tried] >= 0 ? $tried : [continue]}}]
-if {![llength $cells_kept]} {
-    set cells_kept [list [::secda::search::best $cells_tried [file join build secda padbuf cells.csv]]]
-}
-
-# Candidate search over the kept cells and the buffer's own parameters: the cheapest in supply
-# current that meets every row, the cell's own rows with the buffer's, or the best near miss
+# Candidate search over the cells and the buffer's own parameters: the cheapest in supply current
+# that meets every row, or the best near miss. The cell's own rows are judged at the buffer's tail
+# current, from the same solver figures as the buffer's, so that cell and buffer agree.
 set tried {}
-foreach kept $cells_kept {
-    use_cell [dict get $kept data]
+set cells_tried {}
+foreach cell_candidate $cell_list {
+    use_cell $cell_candidate
+    lassign [cell_parameters $cell_candidate] cell_words cell_units
     foreach itail [item $spec tail_currents] {
+        set words [concat $cell_words [list I_tail [expr {1e6 * $itail}]]]
+        set own [::secda::search::try_candidate $words $cell_units {cell_rows $gm_spec [cell_figures $itail]}]
+        if {[dict exists $own failure]} {
+            lappend cells_tried [dict replace $own data $cell_candidate]
+            continue
+        }
+        lappend cells_tried [dict create parameters $words units [dict merge $cell_units {I_tail uA}] cost 0 rows $own \
+            data $cell_candidate]
         foreach i_out [item $spec output_currents] {
             foreach l_driver [item $spec driver lengths] {
                 foreach ratio [item $spec feedforward_ratios] {
@@ -112,11 +107,11 @@ foreach kept $cells_kept {
                             set arguments [list $itail $i_out $l_driver $ratio $share $corner]
                             lassign [parameters {*}$arguments] parameters units
                             set candidate [::secda::search::try_candidate $parameters $units [list evaluate {*}$arguments]]
-                            dict set candidate parameters [concat [dict get $kept parameters] [dict get $candidate parameters]]
-                            dict set candidate units [dict merge [dict get $kept units] [dict get $candidate units]]
+                            dict set candidate parameters [concat $cell_words [dict get $candidate parameters]]
+                            dict set candidate units [dict merge $cell_units [dict get $candidate units]]
                             if {![dict exists $candidate failure]} {
-                                dict set candidate data cell [dict get $kept data]
-                                dict for {row verdict} [dict get $kept rows] {
+                                dict set candidate data cell $cell_candidate
+                                dict for {row verdict} $own {
                                     dict set candidate rows cell_$row $verdict
                                 }
                             }
@@ -128,14 +123,14 @@ foreach kept $cells_kept {
         }
     }
 }
-set chosen [::secda::search::best $tried $candidates_file]
+set chosen [::secda::search::best $tried $candidates_file [item $spec rows_last]]
 use_cell [dict get $chosen data cell]
 set design [dict get $chosen data design]
 set points [dict get $chosen data points]
 set figures [dict get $chosen data figures]
 set stages [dict get $chosen data stages]
 set misses [::secda::search::misses_of $chosen]
-set runners [lsort -command {apply {{a b} {expr {[::secda::search::better $a $b] ? -1 : 1}}}} \
+set runners [lsort -command [list apply {{yield a b} {expr {[::secda::search::better $a $b $yield] ? -1 : 1}}} [item $spec rows_last]] \
     [lmap candidate $tried {expr {[dict exists $candidate failure] || $candidate eq $chosen ? [continue] : $candidate}}]]
 
 # the planted fault's design: driver and sink widths halved, compensation kept (review DR4, FF3)
