@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
+export JOBS
 
 BLOCKS := cmfb_amp gm_cell padbuf
 LAYOUT_BLOCKS := cmfb_amp gm_cell
@@ -16,7 +17,7 @@ TEMPS := -40 27 125 175
 TT_TABLES := $(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_tt_$(t).tbl))
 OTHER_TABLES := $(foreach c,ss ff sf fs,$(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_$(c)_$(t).tbl)))
 
-.PHONY: all tables tables-all noise-tables noise-tables-all size schematic netlist benches layout corners check-prediction check-matching study mc test clean
+.PHONY: all tables tables-all noise-tables noise-tables-all size short schematic netlist benches layout corners check-prediction check-matching study mc test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -56,10 +57,19 @@ build/secda/%/sizes.tcl: blocks/$$*/$$*.spec blocks/$$*/size.tcl signoff/$$*.lim
 build/secda/gm_cell/sizes.tcl: signoff/padbuf.limits.toml build/tables/others.stamp build/tables/noise-tt.stamp \
 	build/tables/noise-others.stamp
 
-# The pad buffer is sized around its cells and error amplifier, at every locked corner
+# The pad buffer is sized around its cells and error amplifier, at every locked corner. Its short
+# runs netlist its schematic with the cells' sizes in place.
 build/secda/padbuf/sizes.tcl: build/secda/gm_cell/sizes.tcl build/secda/cmfb_amp/sizes.tcl build/tables/others.stamp \
 	build/tables/noise-tt.stamp build/tables/noise-others.stamp \
-	$(addprefix blocks/padbuf/,operating_point.tcl loops.tcl search.tcl record.tcl)
+	build/secda/gm_cell/schematic.stamp build/secda/cmfb_amp/schematic.stamp benches/netlist.sh \
+	$(addprefix blocks/padbuf/,operating_point.tcl loops.tcl search.tcl record.tcl short.tcl short_runs.txt)
+
+# Every short run of the pad buffer again: the committed figures are dropped and the sizing
+# runs them all. make then builds what follows from the sizes.
+short: build/secda/gm_cell/schematic.stamp build/secda/cmfb_amp/schematic.stamp build/tables/others.stamp \
+	build/tables/noise-tt.stamp build/tables/noise-others.stamp
+	rm -f blocks/padbuf/short_runs.txt
+	$(SECDA) size padbuf
 
 # schematics, written in place by xschem's setprop
 schematic: $(foreach b,$(BLOCKS),build/secda/$(b)/schematic.stamp)
@@ -141,7 +151,7 @@ check-matching: $(foreach b,$(MATCHING_BLOCKS),build/layout/$(b).gds $(if $(wild
 
 # The committed schematics, decks and sizing records must be the ones just built. After a
 # retarget they differ, and the new ones are committed with the .spec that made them.
-GENERATED := xschem benches doc/sizing signoff/gm_cell.corners.toml
+GENERATED := xschem benches doc/sizing signoff/gm_cell.corners.toml blocks/padbuf/short_runs.txt
 
 test: all
 	@changed=$$(git status --porcelain -- $(GENERATED)); \

@@ -1,5 +1,5 @@
 #!/bin/sh
-# xschem netlists: block BLOCK... (build/xschem/BLOCK.spice), benches BLOCK... or bench NAME... (benches/NAME.sp)
+# xschem netlists: block BLOCK... (build/xschem/BLOCK.spice, or in $NETLIST_DIR), benches BLOCK... or bench NAME... (benches/NAME.sp)
 set -eu
 cd "$(dirname "$0")/.."
 export PDK=ihp-sg13g2
@@ -31,13 +31,15 @@ netlist_block() {
     block=$1
     schematic=xschem/$block.sch
     symbol=xschem/$block.sym
-    netlist=build/xschem/$block.spice
-    log=build/xschem/$block.log
+    folder=${NETLIST_DIR:-build/xschem}
+    netlist=$folder/$block.spice
+    log=$folder/$block.log
     [ -f "$schematic" ] || fail "no $schematic"
     [ -f "$symbol" ] || fail "no $symbol, so the port order is unknown"
     rm -f "$netlist"
 
-    run_xschem "$log" --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem "$schematic" ||
+    mkdir -p "$folder"
+    run_xschem "$log" --tcl 'set top_is_subckt 1; set undo_type memory' -o "$folder" "$schematic" ||
         fail "xschem failed on $schematic, see $log"
     [ -s "$netlist" ] || fail "xschem wrote no $netlist, see $log"
     check_symbols "$netlist"

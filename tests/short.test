@@ -94,12 +94,24 @@ test short-fixture-2 {what is written reads back, and only an unknown key or cha
     set fixture [::short::short_fixture_read $path]
     set jobs [list [dict create key $one label {thd ss_cold} names {thd_db thd_pct}] \
         [dict create key $two label {thd ss_hot} names {thd_db thd_pct}]]
-    lassign [::short::short_figures $jobs $fixture 0 {apply {{jobs} {
+    lassign [::short::short_figures $jobs $fixture {apply {{jobs} {
         set out {}
         foreach job $jobs {dict set out [dict get $job key] {thd_db -70 thd_pct 0.03}}
-        return $out}}}] results ran
+        return [list $out {}]}}}] results ran
     list [dict get $results $one thd_db] [expr {$ran eq [list $two]}] [dict get $results $two thd_db]
 } -result {-61.25 1 -70}
+
+test short-fixture-4 {with every key known nothing runs} -body {
+    set key [string repeat 4 64]
+    ::short::short_figures [list [dict create key $key label {thd tt} names thd_db]] \
+        [dict create $key {label {thd tt} figures {thd_db -61}}] {apply {{jobs} {error "ran"}}}
+} -result [list [dict create [string repeat 4 64] {thd_db -61}] {} {}]
+
+test short-fixture-3 {a runner that gives no figures and reports no failure is an error, one that reports it passes it on} -body {
+    set jobs [list [dict create key [string repeat 3 64] label {thd tt} names thd_db]]
+    list [catch {::short::short_figures $jobs {} {apply {{jobs} {list {} {}}}}}] \
+        [lindex [::short::short_figures $jobs {} {apply {{jobs} {list {} {{thd tt: no thd_db in the run}}}}}] 2]
+} -result {1 {{thd tt: no thd_db in the run}}}
 
 # the pick
 
@@ -154,9 +166,20 @@ test short-source-3 {a resistance past a miss does not count, and a miss at the 
         [::short::short_largest_source {{0 -59.5} {1000 -61}} -60]
 } -result {0 {}}
 
+test short-source-5 {THD at 5 kOhm is found whether the resistance is written 5e3 or 5000.0, and a missing one is an error} -body {
+    list [::short::short_at {{0 -66} {5e3 -58}} 5000.0] [::short::short_at {{0 -66} {5000.0 -58}} 5e3] \
+        [catch {::short::short_at {{0 -66}} 5e3}]
+} -result {-58 -58 1}
+
 test short-source-4 {no point or a garbled THD is an error} -body {
     list [catch {::short::short_largest_source {} -60}] [catch {::short::short_largest_source {{0 -6x}} -60}]
 } -result {1 1}
+
+test short-agree-1 {THD through 0 ohm must match the thd deck at the same corner within 0.1 dB} -body {
+    list [catch {::short::short_agree {thd {ss_cold -50.31} thd_rs {ss_cold {{0 -50.30} {5e3 -49.5}}}} ss_cold}] \
+        [catch {::short::short_agree {thd {ss_cold -50.31} thd_rs {ss_cold {{0 -50.45} {5e3 -49.5}}}} ss_cold}] \
+        [catch {::short::short_agree {thd {ss_cold -50.45} thd_rs {ss_cold {{0 -50.31} {5e3 -49.5}}}} ss_cold}]
+} -result {0 1 1}
 
 # static figures against a hand calculation: THD 0.1, 0.2, 0.3 % has mean 0.2 and sigma 0.1, so
 # 0.5 at 3 sigma; gain -0.01, -0.03, -0.02 dB has mean -0.02 and sigma 0.01, so 0.05
@@ -194,5 +217,25 @@ test short-netlist-1 {every drawn kit device takes its size, and a device withou
     list [::short::short_netlist $template $sizes] [catch {::short::short_netlist $template [dict remove $sizes R1]}] \
         [catch {::short::short_netlist $template [dict set sizes M9 {model sg13_hv_nmos w 1 l 1 ng 1}]}]
 } -result [list ".subckt padbuf_core a b\nXM1 a b a a sg13_hv_nmos w=10u l=2u ng=4 m=1\nXR1 a b rppd w=0.5e-6 l=12.3e-6 b=0 m=1\n.ends" 1 1]
+
+# Deliberate test bug, in a copy of the procedures only: short_source leaves the resistors at
+# the deck's own 5 kOhm. The 0 ohm run then reads the THD of the 5 kOhm run, here taken from the
+# figures of one design, and the agreement check must catch it.
+test short-agree-2 {a source setting that does nothing is caught by the agreement with the thd deck} -body {
+    namespace eval ::planted {
+        source [file join $::root blocks padbuf short.tcl]
+        proc short_source {text resistance} {
+            return $text
+        }
+    }
+    set deck "t\nRinp srcp vinp 5k m=1\nRinn srcn vinn 5k m=1\n.end"
+    set thd [dict create 0 -50.31 5000 -49.53]
+    set points [lmap resistance {0 5000} {
+        set text [::planted::short_source $deck $resistance]
+        regexp {Rinp \S+ \S+ (\S+)} $text -> written
+        list $resistance [dict get $thd [expr {$written eq "5k" ? 5000 : $resistance}]]
+    }]
+    catch {::planted::short_agree [dict create thd {ss_cold -50.31} thd_rs [dict create ss_cold $points]] ss_cold}
+} -result 1
 
 cleanupTests

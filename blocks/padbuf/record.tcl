@@ -1,54 +1,12 @@
 # Pad buffer sizing: devices of padbuf_core, the predicted operating point and the design record
 
 # devices of padbuf_core
-proc mos {model w l} {
-    variable finger_max
-    variable finger_step
-    lassign [::secda::mos::fingers $w $finger_max $finger_step 1] count width
-    return [dict create model $model w $width l $l ng $count]
-}
-
 set rz_width [number $spec compensation rz_width]
 set sense_segments [number $spec sense segments]
 set sense_width [number $spec sense width]
-set l_rz [format %.2f [rppd_length [dict get $design rz] 1 $rz_width]]
-set l_sense [format %.2f [rppd_length [dict get $design r_sense] $sense_segments $sense_width]]
 set fast_segments [number $spec fast segments]
 set fast_width [number $spec fast width]
-set l_rf [format %.2f [rppd_length [dict get $design r_fast] $fast_segments $fast_width]]
-foreach {name value} [list cc [dict get $design cc] cff [dict get $design cff] cs [dict get $design c_sense] \
-        cf [dict get $design c_fast]] {
-    set side($name) [format %.2f [expr {0.05 * round([cmim_side $value] / 0.05)}]]
-}
-set devices [dict create]
-dict with design {
-    foreach {names model w l} [list {ML1 ML2 ML3 ML4} $pmos_model [expr {$w_load / 2.0}] $l_load {MS1 MS2} $pmos_model $w_steer $l_steer \
-            {MD1 MD2} $pmos_model $w_driver $l_driver {MK1 MK2} $nmos_model $w_sink $l_sink \
-            {MF1 MF2} $nmos_model $w_fast $l_fast \
-            {MG1 MG2 MG5} $nmos_model $w_switch $l_switch MG3 $nmos_model $w_sensor $l_sensor MG4 $pmos_model $w_pull $l_bias \
-            MB1 $nmos_model $w_b1 $l_tail MB2 $nmos_model $w_b2 $l_cascode MB3 $nmos_model $w_b3 $l_tail \
-            MB4 $nmos_model $w_b4 $l_cascode MB5 $pmos_model $w_b5 $l_bias MB6 $pmos_model $w_b6 $l_bias \
-            MB7 $nmos_model [dict get $amp_sizes devices M5 w] [dict get $amp_sizes devices M5 l] \
-            MB8 $pmos_model $w_b8 $l_bias MB9 $nmos_model $w_b9 $l_sink] {
-        foreach name $names {
-            dict set devices $name [mos $model $w $l]
-        }
-    }
-}
-foreach name {RZ1 RZ2} {
-    dict set devices $name [dict create model rppd w $rz_width l $l_rz b 0]
-}
-for {set index 1} {$index <= 2 * $sense_segments} {incr index} {
-    dict set devices RS$index [dict create model rppd w $sense_width l $l_sense b 0]
-}
-for {set index 1} {$index <= $fast_segments} {incr index} {
-    dict set devices RF$index [dict create model rppd w $fast_width l $l_rf b 0]
-}
-foreach {names key} {{CC1 CC2} cc {CF1 CF2} cff {CS1 CS2} cs {CK1 CK2} cf} {
-    foreach name $names {
-        dict set devices $name [dict create model cap_cmim w $side($key) l $side($key)]
-    }
-}
+set devices [devices_of $design]
 
 # predicted operating point at tt, 27 C, 3.3 V, zero differential input
 set typical [dict get $points tt]
@@ -134,8 +92,8 @@ record R_z {R_z = k (1 / gm2 + (C1 C2 + Cc (C1 + C2)) / (gm2 Cc^2)) / r_ff_cold,
 formula C_ff {ratio * C_c} [list ratio [dict get $design ff_ratio] C_c [dict get $design cc]] F
 formula l_rz {(R_z - R_end / w) * (w + dw) / R_sheet} [list R_z [dict get $design rz] R_end [number $spec rppd end_resistance] \
     w $rz_width dw [number $spec rppd width_bias] R_sheet [number $spec rppd sheet]] um
-foreach {name key} {C_c cc C_ff cff C_sense cs C_fast cf} {
-    record side_$name {side s of a square cap_cmim with C_area s^2 + 4 C_perimeter s = C} {} $side($key) um
+foreach {name device} {C_c CC1 C_ff CF1 C_sense CS1 C_fast CK1} {
+    record side_$name {side s of a square cap_cmim with C_area s^2 + 4 C_perimeter s = C} {} [dict get $devices $device w] um
 }
 record C1_tt {first-stage node capacitance at tt without Cff: cells' drains, loads, guard, driver gate} {} \
     [dict get $stages tt differential C1] F
@@ -199,12 +157,56 @@ foreach name {ss_hot ff_cold} {
         [expr {20 * log10([dict get $halved_figures $name thd_dynamic])}] dB
 }
 
+# record: short bench runs on the chosen design
+set short_chosen [dict get $short chosen]
+set short_bench [dict get $short_chosen bench]
+set short_corner [dict get $short rs_corner]
+dict for {name value} [dict get $short_bench thd] {
+    record thd_bench_$name "THD at $name from the thd deck on this design's netlist" {} $value dB
+}
+dict for {name value} [dict get $short_bench startup] {
+    record settle_bench_$name "start-up at $name from the startup deck on this design's netlist" {} $value us
+}
+record gain_3mhz_5k_bench_$short_corner "gain at 3 MHz through [format %g $rsource] ohm a lead at $short_corner, ac_rs deck" {} \
+    [dict get $short_bench ac_rs $short_corner gain_3mhz_db] dB
+record bw_5k_bench_$short_corner "bandwidth through [format %g $rsource] ohm a lead at $short_corner, ac_rs deck" {} \
+    [dict get $short_bench ac_rs $short_corner bw_mhz] MHz
+set static [dict get $short_bench static]
+formula thd_static_3sigma_bench_tt {mean + 3 * sigma} [list mean [dict get $static thd_mean] sigma [dict get $static thd_sigma]] % \
+    "static THD of the two-cell deck over [dict get $static samples] mismatch samples at tt, one seed a deck"
+formula gain_static_3sigma_bench_tt {abs(mean) + 3 * sigma} [list mean [dict get $static gain_mean] sigma [dict get $static gain_sigma]] dB \
+    "static gain error of the same samples"
+foreach point [dict get $short points] {
+    lassign $point resistance value
+    record thd_rs_[format %g $resistance]ohm_$short_corner "THD at $short_corner through [format %g $resistance] ohm a lead, thd_rs deck" \
+        {} $value dB
+}
+set largest [dict get $short largest]
+set limit [dict get $short limit]
+set point_words [join [lmap point [dict get $short points] {format "%.2f dB at %g ohm" [lindex $point 1] [lindex $point 0]}] ", "]
+if {$largest eq ""} {
+    set source_words "No source resistance tried holds THD at $limit dB at $short_corner: the chosen design gives $point_words."
+} else {
+    record R_source_max_$short_corner "largest source resistance tried at which THD holds $limit dB at $short_corner" {} $largest ohm
+    set source_words "THD holds $limit dB at $short_corner up to a source resistance of [format %g $largest] ohm a lead of those tried ($point_words)."
+}
+
+# the short runs in words, and the trade table
+set short_candidates [dict get $short candidates]
+set candidate_words [join [lmap candidate $short_candidates {format "%s is %s" [dict get $candidate name] [dict get $candidate label]}] "; "]
+set step_words [join [lmap {step outcome} [dict get $short steps] {format "The %s step chose %s" $step [dict get $outcome reason]}] ". "]
+set settings [dict get $short settings]
+set short_words "The short decks ran on the search's [llength $short_candidates] best candidates, each on the schematic's netlist with the candidate's sizes: thd at [join [dict get $settings thd_corners] {, }], startup at every corner, ac_rs and thd_rs at $short_corner, thd_rs at [join [lmap r [dict get $settings resistances] {format %g $r}] {, }] ohm a lead, and the two-cell deck over [dict get $settings samples] mismatch samples at tt with seeds [dict get $settings seed] to [expr {[dict get $settings seed] + [dict get $settings samples] - 1}]. Their figures take the model's place in the rows where they ran, and THD through [format %g $rsource] ohm becomes a row of its own. $candidate_words. $step_words. Over all rows with the benches' figures [dict get $short pick reason]."
+set bench_misses [::secda::search::misses_of $short_chosen]
+set bench_verdict [expr {[llength $bench_misses] ? "With the benches' figures it misses [join $bench_misses {; }]." : "With the benches' figures it meets every row."}]
+set trade [short_rst [short_trade $short]]
+
 set verdict [expr {[llength $misses] ? "It misses [join $misses {; }]." : "It meets every target."}]
 set halved_words [expr {[llength $expected] ? "With the driver and sink widths halved, SECDA expects [join $expected {, }] to fail, rows the chosen design meets." : "With the driver and sink widths halved, SECDA expects no row that the chosen design meets to fail, so the planted fault may stand as a listed miss."}]
 set runner_words [join [lmap candidate [lrange $runners 0 2] {
     format "%s (least margin %.3g, %d rows missed)" [::secda::search::label $candidate] \
         [::secda::search::least $candidate] [::secda::search::misses $candidate]}] "; "]
-set intro [list "The pad buffer holds two gm_cell transconductors (XIN, XFB), fixed and steered PMOS loads, PMOS drivers with NMOS sinks, Miller capacitors with zero resistors, feedforward capacitors, the fast common-mode path (MF1, MF2 on kf, CK1, CK2, RF and the switch MG5), the sense string, the start-up guard, the bias legs and cmfb_amp (XCM), all in padbuf_core. The search tried [llength $tried] candidates and chose [::secda::search::label $chosen]. $verdict The runners-up are $runner_words. $halved_words Figures come from the tables, an ngspice AC run of gm_cell for the cells' transadmittance, and the loop models at the seven locked corners. The benches' figures against them at tt, ss_cold and ss_hot are in Pad buffer: predictions against the benches."]
+set intro [list "The pad buffer holds two gm_cell transconductors (XIN, XFB), fixed and steered PMOS loads, PMOS drivers with NMOS sinks, Miller capacitors with zero resistors, feedforward capacitors, the fast common-mode path (MF1, MF2 on kf, CK1, CK2, RF and the switch MG5), the sense string, the start-up guard, the bias legs and cmfb_amp (XCM), all in padbuf_core. The search tried [llength $tried] candidates and chose [::secda::search::label $chosen]. $verdict The runners-up are $runner_words. $halved_words $bench_verdict Figures come from the tables, an ngspice AC run of gm_cell for the cells' transadmittance, and the loop models at the seven locked corners. The benches' figures against them at tt, ss_cold and ss_hot are in Pad buffer: predictions against the benches." $short_words $trade $source_words]
 
 set result [dict create devices $devices predicted $predicted intro $intro \
     bench [dict create iref $ibias cload $cload] \
@@ -212,5 +214,7 @@ set result [dict create devices $devices predicted $predicted intro $intro \
     figures [dict create chosen [::secda::search::label $chosen] misses $misses halved_expected $expected \
         corners [dict map {name values} $figures {dict filter $values key pm ugf bw gain peak bw_rs gain_rs peak_rs cm_pm cm_ugf idd_ma noise_uv thd_dynamic thd_static settle_us \
             fast_pm fast_ugf fast_rise steered load_needed c_eff cm_load_mv load_dip_mv load_recover_us}] \
+        short_chosen [dict get $short_chosen name] source_resistance [dict create corner $short_corner limit $limit \
+            points [dict get $short points] largest $largest] \
         halved [dict map {name values} $halved_figures {dict filter $values key pm bw gain thd_dynamic idd_ma}]] \
     condition [dict create corner tt temp 27 vdd 3.3 vcm $vcm iref $ibias]]

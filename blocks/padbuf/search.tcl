@@ -104,6 +104,63 @@ proc design {itail i_out l_driver ff_ratio share corner} {
         cc 0 rz 0 cff 0 r_sense 1e6 c_sense [number $spec sense cap]]
 }
 
+# devices of padbuf_core for one design
+proc mos {model w l} {
+    variable finger_max
+    variable finger_step
+    lassign [::secda::mos::fingers $w $finger_max $finger_step 1] count width
+    return [dict create model $model w $width l $l ng $count]
+}
+
+proc devices_of {design} {
+    variable spec
+    variable nmos_model
+    variable pmos_model
+    variable amp_sizes
+    set rz_width [number $spec compensation rz_width]
+    set sense_segments [number $spec sense segments]
+    set sense_width [number $spec sense width]
+    set fast_segments [number $spec fast segments]
+    set fast_width [number $spec fast width]
+    set l_rz [format %.2f [rppd_length [dict get $design rz] 1 $rz_width]]
+    set l_sense [format %.2f [rppd_length [dict get $design r_sense] $sense_segments $sense_width]]
+    set l_rf [format %.2f [rppd_length [dict get $design r_fast] $fast_segments $fast_width]]
+    foreach {name value} [list cc [dict get $design cc] cff [dict get $design cff] cs [dict get $design c_sense] \
+            cf [dict get $design c_fast]] {
+        set side($name) [format %.2f [expr {0.05 * round([cmim_side $value] / 0.05)}]]
+    }
+    set devices [dict create]
+    dict with design {
+        foreach {names model w l} [list {ML1 ML2 ML3 ML4} $pmos_model [expr {$w_load / 2.0}] $l_load {MS1 MS2} $pmos_model $w_steer $l_steer \
+                {MD1 MD2} $pmos_model $w_driver $l_driver {MK1 MK2} $nmos_model $w_sink $l_sink \
+                {MF1 MF2} $nmos_model $w_fast $l_fast \
+                {MG1 MG2 MG5} $nmos_model $w_switch $l_switch MG3 $nmos_model $w_sensor $l_sensor MG4 $pmos_model $w_pull $l_bias \
+                MB1 $nmos_model $w_b1 $l_tail MB2 $nmos_model $w_b2 $l_cascode MB3 $nmos_model $w_b3 $l_tail \
+                MB4 $nmos_model $w_b4 $l_cascode MB5 $pmos_model $w_b5 $l_bias MB6 $pmos_model $w_b6 $l_bias \
+                MB7 $nmos_model [dict get $amp_sizes devices M5 w] [dict get $amp_sizes devices M5 l] \
+                MB8 $pmos_model $w_b8 $l_bias MB9 $nmos_model $w_b9 $l_sink] {
+            foreach name $names {
+                dict set devices $name [mos $model $w $l]
+            }
+        }
+    }
+    foreach name {RZ1 RZ2} {
+        dict set devices $name [dict create model rppd w $rz_width l $l_rz b 0]
+    }
+    for {set index 1} {$index <= 2 * $sense_segments} {incr index} {
+        dict set devices RS$index [dict create model rppd w $sense_width l $l_sense b 0]
+    }
+    for {set index 1} {$index <= $fast_segments} {incr index} {
+        dict set devices RF$index [dict create model rppd w $fast_width l $l_rf b 0]
+    }
+    foreach {names key} {{CC1 CC2} cc {CF1 CF2} cff {CS1 CS2} cs {CK1 CK2} cf} {
+        foreach name $names {
+            dict set devices $name [dict create model cap_cmim w $side($key) l $side($key)]
+        }
+    }
+    return $devices
+}
+
 # every figure of a compensated design at every corner
 proc figures {design points stages} {
     variable fast_freqs

@@ -89,7 +89,17 @@ foreach itail [item $spec tail_currents] {
         }
     }
 }
-set chosen [::secda::search::best $tried $candidates_file]
+set model_chosen [::secda::search::best $tried $candidates_file]
+
+# short bench runs on the best candidates, whose figures decide where they and the model disagree
+source [file join blocks padbuf short.tcl]
+set ranked [short_ranked $tried]
+if {[lindex $ranked 0] ne $model_chosen} {
+    error "short runs: the search's order does not start with its choice"
+}
+set short [short_stage $ranked]
+set chosen [dict get $short chosen candidate]
+puts "secda: trade of the short runs' candidates\n[short_text [short_trade $short]]"
 set design [dict get $chosen data design]
 set points [dict get $chosen data points]
 set figures [dict get $chosen data figures]
