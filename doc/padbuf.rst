@@ -642,6 +642,120 @@ The next table gives the figures of the run at every locked corner. For cm_error
 
 The gain_3mhz_5k, bandwidth_5k and thd_5k rows are added by the project. They repeat the ``ac`` and ``thd`` benches with 5 kOhm in each input lead. The thd_mismatch and gain_mismatch rows are the project's too, with the specification's limits. THD is judged there as a linear figure in percent, because THD in dB is skewed over mismatch. The fast_phase_margin and cm_error_load rows are also the project's. ``make mc SAMPLES=N CORNER=C`` runs the ``thd`` and ``ac`` benches over N samples at any locked corner.
 
+Short runs on the best candidates
+---------------------------------
+
+The model alone does not pick the design, because its THD still reads several dB better than the bench. After the search, SECDA sets the sizes of its three best candidates (A, B and C, in the search's order) into the schematic's netlist of ``padbuf_core`` and runs the short bench decks on each. These are ``thd`` at ff_cold, ss_cold and ss_hot, ``startup`` at all seven corners, ``ac_rs`` at ss_cold, ``thd_rs`` at ss_cold through 0, 1, 2 and 5 kOhm a lead, and the two-cell deck of ``gm_cell`` over 30 mismatch samples at tt. Each two-cell deck sets its own seed (``.options seed=1`` to ``30``), so the draws repeat from run to run. A seed set in ``.spiceinit`` would leave them free. The benches' figures then take the model's place in the rows where they ran, THD through 5 kOhm becomes a row of its own, and the pick runs over the rows again. The *Sizing record of padbuf* says which candidate each step (THD, start-up, 5 kOhm, static mismatch) would choose and why, and which one the pick takes.
+
+Every run goes to ngspice on one thread, as many at once as ``JOBS``, and prints its figures as ``name = value`` lines. A run that prints an ngspice error, lacks a figure or prints one that is not a number fails the sizing. Each transient is stopped after 100000 accepted time points with ngspice's ``stop after``, which the parse takes as a failure, so a run that would not finish ends as an error and never as a pass. The ``thd`` deck needs about 17,300 points and the ``startup`` deck about 1,000 (counted once on candidate A at ff_cold and ss_cold). The figures are committed with the sources, one line a run, under the SHA-256 of the deck and the netlist it includes, and a sizing runs only the decks whose hash is not there. A clean clone with unchanged sizes therefore runs none, and ``make short`` drops the committed figures and runs them all. The three candidates need 75 distinct runs, because they have the same tails and so share the two-cell decks, and all 75 took 166 s with two at once on this machine.
+
+The table gives the trade of the three candidates in the sizing of this design, as the procedure prints it. A is the chosen design. The three differ only in the feedforward ratio and the fast-path corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - A
+     - B
+     - C
+   * - worst nominal THD, model at every corner (dB)
+     - -53.58 (ff_cold)
+     - -53.58 (ff_cold)
+     - -61.25 (ss_hot)
+   * - worst nominal THD, thd deck at its corners (dB)
+     - -47.50 (ff_cold)
+     - -47.39 (ff_cold)
+     - -48.39 (ff_cold)
+   * - static THD at 3 sigma at tt, solver (%)
+     - 0.084
+     - 0.084
+     - 0.084
+   * - static THD at 3 sigma at tt, two-cell bench (%)
+     - 0.115
+     - 0.115
+     - 0.115
+   * - static gain error at 3 sigma at tt, solver (dB)
+     - 0.0378
+     - 0.0378
+     - 0.0378
+   * - static gain error at 3 sigma at tt, two-cell bench (dB)
+     - 0.0374
+     - 0.0374
+     - 0.0374
+   * - input capacitance a lead, Cff and the cell's gates, worst corner (pF)
+     - 3.257
+     - 3.257
+     - 3.648
+   * - gain at 3 MHz through 5 kOhm, model (dB)
+     - -0.580
+     - -0.580
+     - -0.647
+   * - gain at 3 MHz through 5 kOhm, bench (dB)
+     - -0.568
+     - -0.568
+     - -0.634
+   * - bandwidth through 5 kOhm, model (MHz)
+     - 8.1
+     - 8.1
+     - 7.7
+   * - bandwidth through 5 kOhm, bench (MHz)
+     - 8.2
+     - 8.2
+     - 7.8
+   * - THD through 5 kOhm, bench (dB)
+     - -49.53
+     - -49.50
+     - -49.64
+   * - noise at ss_hot, model (uV)
+     - 275.4
+     - 275.4
+     - 275.4
+   * - worst start-up, model (us)
+     - 4.55 (ss_cold)
+     - 3.43 (ss_cold)
+     - 4.55 (ss_cold)
+   * - worst start-up, bench (us)
+     - 4.93 (ss_cold)
+     - 4.6 (fs)
+     - 4.95 (ss_cold)
+   * - worst supply current, model (mA)
+     - 1.306
+     - 1.306
+     - 1.306
+   * - rows missed, model
+     - 9
+     - 9
+     - 9
+   * - rows missed, with the benches' figures
+     - 10
+     - 10
+     - 10
+
+The model and the benches disagree most on THD. The model puts C 7.7 dB ahead of A, and the ``thd`` deck puts it 0.9 dB ahead, with all three 11.6 dB or more short of the row. On start-up the model puts B 1.1 us ahead, and the deck 0.3 us. On the decks' figures the THD step chooses C and the start-up step B. The static mismatch step also chooses C, but on the model's dynamic THD, which the thd_mismatch row adds to the static THD in quadrature, because the three share their cells and so read the same on the two-cell bench. None of the three meets every row, and each misses 10 with the benches' figures. The pick takes A, which has the largest least relative margin. That margin is on the 5 kOhm gain, the row furthest from its limit, where A and B read the same and C is 0.07 dB worse. The short runs therefore confirm the model's choice here. The static THD of the two-cell bench at 3 sigma reads 0.115 % against the solver's 0.084 %, so the static part of the thd_mismatch row is 37 % worse on the bench than in the model. The static gain error agrees to about 1 %. A's figures on the benches match those of signoff run signoff/padbuf.toml of 2026-12-24 on the same design (THD -47.5 dB at ff_cold, start-up 4.93 us at ss_cold, 5 kOhm gain -0.568 dB and bandwidth 8.16 MHz at ss_cold).
+
+Source resistance
+~~~~~~~~~~~~~~~~~
+
+As a datasheet figure we give the largest source resistance a lead at which THD holds -60 dB at ss_cold. It is found by running ``thd_rs`` at 0, 1, 2 and 5 kOhm on the chosen design and taking the largest resistance up to which every run holds the limit. In the short runs of the sizing of this design (``secda size padbuf``, candidate A) no resistance holds it, because THD misses -60 dB already from an ideal source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Source resistance a lead
+     - THD at ss_cold
+   * - 0
+     - -50.31 dB
+   * - 1 kOhm
+     - -49.02 dB
+   * - 2 kOhm
+     - -48.40 dB
+   * - 5 kOhm
+     - -49.53 dB
+
+The run at 0 ohm repeats the ``thd`` deck at ss_cold with a source of its own, and the sizing requires the two to agree within 0.1 dB (here both read -50.31 dB). THD does not fall steadily with the resistance. It is worst at 2 kOhm and is 1.1 dB better at 5 kOhm. No run has split the two sources of distortion yet, so why it turns is not known. The figure stays open until THD meets its row from an ideal source.
+
 Misses and open work
 --------------------
 

@@ -193,7 +193,7 @@ if {$largest eq ""} {
 
 # the short runs in words, and the trade table
 set short_candidates [dict get $short candidates]
-set candidate_words [join [lmap candidate $short_candidates {format "%s is %s" [dict get $candidate name] [dict get $candidate label]}] "; "]
+set candidate_words [join [lmap candidate $short_candidates {format "Candidate %s is %s" [dict get $candidate name] [dict get $candidate label]}] ". "]
 set step_words [join [lmap {step outcome} [dict get $short steps] {format "The %s step chose %s" $step [dict get $outcome reason]}] ". "]
 set settings [dict get $short settings]
 set short_words "The short decks ran on the search's [llength $short_candidates] best candidates, each on the schematic's netlist with the candidate's sizes: thd at [join [dict get $settings thd_corners] {, }], startup at every corner, ac_rs and thd_rs at $short_corner, thd_rs at [join [lmap r [dict get $settings resistances] {format %g $r}] {, }] ohm a lead, and the two-cell deck over [dict get $settings samples] mismatch samples at tt with seeds [dict get $settings seed] to [expr {[dict get $settings seed] + [dict get $settings samples] - 1}]. Their figures take the model's place in the rows where they ran, and THD through [format %g $rsource] ohm becomes a row of its own. $candidate_words. $step_words. Over all rows with the benches' figures [dict get $short pick reason]."

@@ -669,8 +669,8 @@ proc short_step {candidates rows describe} {
     set words [join [lmap candidate $candidates {format "%s %s" [dict get $candidate name] [{*}$describe $candidate]}] ", "]
     set misses [::secda::search::misses $best]
     set margin [::secda::search::least $best]
-    set reason [format "%s on %s (%s), as it %s with the least relative margin %.3g" [dict get $best name] [join $rows {, }] \
-        $words [expr {$misses ? "misses $misses of the [llength $rows] rows" : "meets every row"}] $margin]
+    set reason [format "%s on %s (%s), with %s and then the largest least relative margin, %.3g" [dict get $best name] \
+        [join $rows {, }] $words [expr {$misses ? "the fewest rows missed ($misses of [llength $rows])" : "every row met"}] $margin]
     return [dict create chosen [dict get $best name] reason $reason]
 }
 
@@ -829,11 +829,11 @@ proc short_trade {stage} {
     set rs_corner [dict get $stage rs_corner]
     set table [list [concat Figure [lmap candidate $candidates {dict get $candidate name}]]]
     set lines {
-        {worst nominal THD, model (dB)} {
+        {worst nominal THD, model at every corner (dB)} {
             set model [dict map {name values} $figures {expr {20 * log10([dict get $values thd_dynamic])}}]
             lassign [short_worst $model] corner value
             format "%.2f (%s)" $value $corner}
-        {worst nominal THD, benches (dB)} {
+        {worst nominal THD, thd deck at its corners (dB)} {
             lassign [short_worst [dict get $bench thd]] corner value
             format "%.2f (%s)" $value $corner}
         {static THD at 3 sigma at tt, solver (%)} {format %.3f [expr {100 * [dict get $figures tt thd_static]}]}
