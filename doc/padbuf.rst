@@ -647,7 +647,7 @@ Short runs on the best candidates
 
 The model alone does not pick the design, because its THD still reads several dB better than the bench. After the search, SECDA sets the sizes of its three best candidates (A, B and C, in the search's order) into the schematic's netlist of ``padbuf_core`` and runs the short bench decks on each. These are ``thd`` at ff_cold, ss_cold and ss_hot, ``startup`` at all seven corners, ``ac_rs`` at ss_cold, ``thd_rs`` at ss_cold through 0, 1, 2 and 5 kOhm a lead, and the two-cell deck of ``gm_cell`` over 30 mismatch samples at tt. Each two-cell deck sets its own seed (``.options seed=1`` to ``30``), so the draws repeat from run to run. A seed set in ``.spiceinit`` would leave them free. The benches' figures then take the model's place in the rows where they ran, THD through 5 kOhm becomes a row of its own, and the pick runs over the rows again. The *Sizing record of padbuf* says which candidate each step (THD, start-up, 5 kOhm, static mismatch) would choose and why, and which one the pick takes.
 
-Every run goes to ngspice on one thread, as many at once as ``JOBS``, and prints its figures as ``name = value`` lines. A run that prints an ngspice error, lacks a figure or prints one that is not a number fails the sizing. Each transient is stopped after 100000 accepted time points with ngspice's ``stop after``, which the parse takes as a failure, so a run that would not finish ends as an error and never as a pass. The ``thd`` deck needs about 17,300 points and the ``startup`` deck about 1,000 (counted once on candidate A at ff_cold and ss_cold). The figures are committed with the sources, one line a run, under the SHA-256 of the deck and the netlist it includes, and a sizing runs only the decks whose hash is not there. A clean clone with unchanged sizes therefore runs none, and ``make short`` drops the committed figures and runs them all. The three candidates need 75 distinct runs, because they have the same tails and so share the two-cell decks, and all 75 took 166 s with two at once on this machine.
+Every run goes to ngspice on one thread, as many at once as ``JOBS``, and prints its figures as ``name = value`` lines. A run that prints an ngspice error, lacks a figure or prints one that is not a number fails the sizing. Each transient is stopped after 100000 accepted time points with ngspice's ``stop after``, which the parse takes as a failure, so a run that would not finish ends as an error and never as a pass. The ``thd`` deck needs about 17,300 points and the ``startup`` deck about 1,000 (counted once on candidate A at ff_cold and ss_cold). The figures are committed with the sources, one line a run, under the SHA-256 of the deck and the netlist it includes, and a sizing runs only the decks whose hash is not there. A clean clone with unchanged sizes therefore runs none. A fresh clone of this design in another folder, with its tables built again, read all 75 figures and ran no deck. ``make short`` drops the committed figures and runs them all. The three candidates need 75 distinct runs, because they have the same tails and so share the two-cell decks, and all 75 took 166 s with two at once on this machine.
 
 The table gives the trade of the three candidates in the sizing of this design, as the procedure prints it. A is the chosen design. The three differ only in the feedforward ratio and the fast-path corner.
 
