@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
+export JOBS
 
 BLOCKS := cmfb_amp gm_cell padbuf
 LAYOUT_BLOCKS := cmfb_amp gm_cell
@@ -16,7 +17,7 @@ TEMPS := -40 27 125 175
 TT_TABLES := $(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_tt_$(t).tbl))
 OTHER_TABLES := $(foreach c,ss ff sf fs,$(foreach d,$(DEVICES),$(foreach t,$(TEMPS),build/tables/$(d)_$(c)_$(t).tbl)))
 
-.PHONY: all tables tables-all noise-tables noise-tables-all size schematic netlist benches layout corners check-prediction check-matching study mc test clean
+.PHONY: all tables tables-all noise-tables noise-tables-all size short schematic netlist benches layout corners check-prediction check-matching study mc test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -53,13 +54,23 @@ build/secda/%/sizes.tcl: blocks/$$*/$$*.spec blocks/$$*/size.tcl signoff/$$*.lim
 	$(SECDA) size $*
 
 # The pad buffer is sized around its error amplifier at every locked corner, and chooses its
-# cell among the transconductor's candidates. The transconductor then draws the chosen one.
-build/secda/padbuf/sizes.tcl: build/secda/cmfb_amp/sizes.tcl build/tables/others.stamp \
-	build/tables/noise-tt.stamp build/tables/noise-others.stamp blocks/gm_cell/gm_cell.spec blocks/gm_cell/cell.tcl \
-	signoff/gm_cell.limits.toml $(addprefix blocks/padbuf/,operating_point.tcl loops.tcl search.tcl record.tcl)
+# cell among the transconductor's candidates. The transconductor then draws the chosen one. The
+# short runs netlist the schematic and put each candidate's sizes, its cell's among them, in
+# place of those drawn, so they need the error amplifier's schematic and not the cell's.
+build/secda/padbuf/sizes.tcl: build/secda/cmfb_amp/sizes.tcl build/secda/cmfb_amp/schematic.stamp \
+	build/tables/others.stamp build/tables/noise-tt.stamp build/tables/noise-others.stamp \
+	blocks/gm_cell/gm_cell.spec blocks/gm_cell/cell.tcl signoff/gm_cell.limits.toml benches/netlist.sh \
+	$(addprefix blocks/padbuf/,operating_point.tcl loops.tcl search.tcl record.tcl short.tcl short_runs.txt)
 
 build/secda/gm_cell/sizes.tcl: build/secda/padbuf/sizes.tcl blocks/gm_cell/cell.tcl signoff/padbuf.limits.toml \
 	build/tables/others.stamp build/tables/noise-tt.stamp build/tables/noise-others.stamp
+
+# Every short run of the pad buffer again: the committed figures are dropped and the sizing
+# runs them all. make then builds what follows from the sizes.
+short: build/secda/cmfb_amp/sizes.tcl build/secda/cmfb_amp/schematic.stamp build/tables/others.stamp \
+	build/tables/noise-tt.stamp build/tables/noise-others.stamp
+	rm -f blocks/padbuf/short_runs.txt
+	$(SECDA) size padbuf
 
 # schematics, written in place by xschem's setprop
 schematic: $(foreach b,$(BLOCKS),build/secda/$(b)/schematic.stamp)
@@ -141,7 +152,7 @@ check-matching: $(foreach b,$(MATCHING_BLOCKS),build/layout/$(b).gds $(if $(wild
 
 # The committed schematics, decks and sizing records must be the ones just built. After a
 # retarget they differ, and the new ones are committed with the .spec that made them.
-GENERATED := xschem benches doc/sizing signoff/gm_cell.corners.toml
+GENERATED := xschem benches doc/sizing signoff/gm_cell.corners.toml blocks/padbuf/short_runs.txt
 
 test: all
 	@changed=$$(git status --porcelain -- $(GENERATED)); \

@@ -123,8 +123,30 @@ foreach cell_candidate $cell_list {
         }
     }
 }
-set chosen [::secda::search::best $tried $candidates_file [item $spec rows_last]]
+set rows_last [item $spec rows_last]
+set model_chosen [::secda::search::best $tried $candidates_file $rows_last]
+
+# Short bench runs on the best candidate of each of the best cells, in the search's order, whose
+# figures decide where they and the model disagree. Candidates of one cell share its static
+# figures, so the runs compare cells.
+source [file join blocks padbuf short.tcl]
+set ranked [short_ranked $tried $rows_last]
+if {[lindex $ranked 0] ne $model_chosen} {
+    error "short runs: the search's order does not start with its choice"
+}
+set cells_seen {}
+set distinct {}
+foreach candidate $ranked {
+    if {[dict get $candidate data cell] ni $cells_seen} {
+        lappend cells_seen [dict get $candidate data cell]
+        lappend distinct $candidate
+    }
+}
+set short [short_stage [concat $distinct [lmap candidate $ranked {expr {$candidate in $distinct ? [continue] : $candidate}}]] \
+    $rows_last]
+set chosen [dict get $short chosen candidate]
 use_cell [dict get $chosen data cell]
+puts "secda: trade of the short runs' candidates\n[short_text [short_trade $short]]"
 set design [dict get $chosen data design]
 set points [dict get $chosen data points]
 set figures [dict get $chosen data figures]
