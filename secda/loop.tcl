@@ -296,7 +296,9 @@ proc ::secda::loop::cell_common_table {results source f_end} {
 #   as {re im}) and yin (the admittance of one lead under a differential drive). It stands in for
 #   gm0 and cin, so C2 must then leave the feedback cell's gates out.
 # Returns T (loop gain, feedback cell input driven alone) or H (closed loop vout / vsource), and
-# the cells' error (vin_cell - vout) / vsource for the distortion estimate.
+# the cells' error (vin_cell - vout) / vsource for the distortion estimate. With nodes it returns
+# vin, vx and vout for 1 V at the source, and with x or out the closed loop's vout for 1 A of
+# difference current into the first-stage nodes or the outputs, the source held at zero.
 proc ::secda::loop::differential {stage what f} {
     variable pi
     dict with stage {}
@@ -316,24 +318,34 @@ proc ::secda::loop::differential {stage what f} {
     }
     set ycell [add $gm [shunt $w 0 $cff]]
     set zero {0.0 0.0}
+    if {$what ni {loop closed error nodes x out}} {
+        error "differential: '$what' is none of loop, closed, error, nodes, x and out"
+    }
     set fb [expr {$what eq "loop" ? $zero : [mul {-1.0 0.0} $gm]}]
+    set driven [expr {$what in {loop x out} ? 0.0 : 1.0}]
     # unknowns: vin (cell input), vx, vout
     if {$rs > 0} {
         set row_in [list [add [shunt $w [expr {1.0 / $rs}] $cff] $yin] [list 0.0 [expr {$w * $cff}]] $zero]
-        set source [expr {$what eq "loop" ? 0.0 : 1.0 / $rs}]
+        set source [expr {$driven / $rs}]
     } else {
         set row_in [list {1.0 0.0} $zero $zero]
-        set source [expr {$what eq "loop" ? 0.0 : 1.0}]
+        set source $driven
     }
     set row_x [list $ycell $y1 [sub $fb $yxo]]
     set row_o [list $zero [sub [list $gm2 0.0] $yxo] $y2]
-    set drive [expr {$what eq "loop" ? $gm : $zero}]
-    lassign [solve [list $row_in $row_x $row_o] [list [list $source 0.0] $drive $zero]] vin vx vout
-    if {$what eq "loop"} {
-        return [mul {-1.0 0.0} $vout]
-    }
-    if {$what eq "error"} {
-        return [sub $vin $vout]
+    set drive [expr {$what eq "loop" ? $gm : $what eq "x" ? {1.0 0.0} : $zero}]
+    set drive_out [expr {$what eq "out" ? {1.0 0.0} : $zero}]
+    lassign [solve [list $row_in $row_x $row_o] [list [list $source 0.0] $drive $drive_out]] vin vx vout
+    switch $what {
+        loop {
+            return [mul {-1.0 0.0} $vout]
+        }
+        error {
+            return [sub $vin $vout]
+        }
+        nodes {
+            return [list $vin $vx $vout]
+        }
     }
     return $vout
 }
@@ -495,6 +507,20 @@ proc ::secda::loop::output_cm {stage f at} {
     set drive [lrepeat [llength $matrix] {0.0 0.0}]
     lset drive [expr {$at eq "x" ? 0 : 1}] {1.0 0.0}
     return [lindex [solve $matrix $drive] 1]
+}
+
+# Common-mode node voltages at f, both loops closed, for complex currents into each first-stage
+# node and into each output: the first-stage node, the output, kf, then vbs where the stage has it
+proc ::secda::loop::common_nodes {stage f into_x into_out} {
+    variable pi
+    set w [expr {2.0 * $pi * $f}]
+    lassign [common_parts $stage $w] divider ix_per_volt y1 y2 yxo yfb
+    set slow [mul $ix_per_volt $divider]
+    set matrix [cm_matrix $stage $w $y1 $y2 $yxo [sub [sub $yfb $yxo] $slow]]
+    set drive [lrepeat [llength $matrix] {0.0 0.0}]
+    lset drive 0 $into_x
+    lset drive 1 $into_out
+    return [solve $matrix $drive]
 }
 
 # Two-port admittances {y11 y12 y21 y22} of a string of rppd segments of total resistance r, each

@@ -123,7 +123,9 @@ proc ::secda::pair::response {point args} {
     return [expr {$di_w - $di_n}]
 }
 
-# pair A over the differential grid: vd, IA, gA, tail node, tail vdsat and the sensitivities
+# pair A over the differential grid: vd, IA, gA, tail node, tail vdsat and the sensitivities; for
+# the common-mode path also the tail current, the share of a change of the tail node's current that
+# each device takes (fw, fn) and the node's conductance (slope)
 proc ::secda::pair::curve {cell condition} {
     variable span
     variable step
@@ -141,7 +143,7 @@ proc ::secda::pair::curve {cell condition} {
             dict set points [expr {$direction * $index}] $point
         }
     }
-    set curve [dict create vd {} ia {} ga {} vs {} vdsat {} bias $vb]
+    set curve [dict create vd {} ia {} ga {} vs {} vdsat {} tail {} fw {} fn {} slope {} bias $vb]
     foreach name $parameters {
         dict set curve s_$name {}
     }
@@ -152,6 +154,12 @@ proc ::secda::pair::curve {cell condition} {
         dict lappend curve ga [response $point dvg_w 0.5 dvg_n -0.5]
         dict lappend curve vs [dict get $point vs]
         set t [dict get $point t]
+        dict lappend curve tail [dict get $t id]
+        set slope [expr {[dict get $point w a] * [dict get $point w gs] + [dict get $point n a] * [dict get $point n gs]
+            + [dict get $t gds]}]
+        dict lappend curve fw [expr {[dict get $point w a] * [dict get $point w gs] / $slope}]
+        dict lappend curve fn [expr {[dict get $point n a] * [dict get $point n gs] / $slope}]
+        dict lappend curve slope $slope
         dict lappend curve vdsat [::secda::table::value $tail_table vdsat [dict get $cell tail_l] 0 [dict get $t vds] [dict get $t vgs]]
         foreach name $parameters {
             dict lappend curve s_$name [response $point $name 1.0]
@@ -652,4 +660,159 @@ proc ::secda::pair::rejection {figures} {
             [expr {-1e3 * $least}] $where [dict get $figures $where headroom_at]]
     }
     return ""
+}
+
+# Gate capacitances of pair A over its curve: cgs with the source overlap, and the whole gate
+# capacitance, of the wide and the narrow device at each grid point. The charge model takes no
+# degeneration, because its resistors would put the devices' sources apart from the common one.
+proc ::secda::pair::gate_caps {cell condition curve} {
+    lassign [widths $cell] ww wn rw rn
+    if {$rn != 0} {
+        error "gate_caps: the gate charge model takes no source degeneration"
+    }
+    lassign [tables $cell $condition] table
+    set l [dict get $cell l]
+    set vcm [dict get $condition vcm]
+    set drain [dict get $condition drain]
+    set result [dict create cgs_w {} cgs_n {} cgg_w {} cgg_n {}]
+    foreach vd [dict get $curve vd] vs [dict get $curve vs] {
+        foreach {key width gate} [list w $ww [expr {$vcm + $vd / 2.0}] n $wn [expr {$vcm - $vd / 2.0}]] {
+            set scale [expr {$width * 1e-6 / [dict get $table width]}]
+            set vgs [expr {$gate - $vs}]
+            set vds [expr {$drain - $vs}]
+            set cgs [expr {abs([::secda::table::value $table cgs $l $vs $vds $vgs])
+                + abs([::secda::table::value $table cgsol $l $vs $vds $vgs])}]
+            dict lappend result cgs_$key [expr {$cgs * $scale}]
+            dict lappend result cgg_$key [expr {[::secda::table::value $table cgg_total $l $vs $vds $vgs] * $scale}]
+        }
+    }
+    return $result
+}
+
+# complex phasor X of harmonic k, x(t) = Re(X exp(j k w t)), from the coefficients of fourier
+proc ::secda::pair::phasor {coefficients k} {
+    return [list [lindex $coefficients [expr {2 * $k - 2}]] [expr {-[lindex $coefficients [expr {2 * $k - 1}]]}]]
+}
+
+# The currents of one cell over a period of vd = A sin(wt), with its gates' common mode moving by
+# vc = Re(Vc exp(2jwt)) about the curve's. Each pair's common source is a node of its own: the
+# devices pull it towards the curve's level (plus the common-mode slope times vc) with the curve's
+# conductance, and the gate-source capacitances and the junctions cj load it, so it lags the curve
+# by a few nanoseconds, which the 3f gate current feels. The pair devices share the node's current
+# as they share a change of the tail current. Returns the phasors of harmonics 1 to 3 of the
+# current drawn from each drain node in common mode (cm) and in difference (diff, outp less outn),
+# and of the gate current in common mode (gate_cm, per lead) and in difference (gate_diff, inp
+# less inn). The common mode holds the tails' own current, which follows the source node through
+# their output conductance. The difference leaves out the static curve, whose distortion is the
+# loop error's.
+#   curve, caps: pair A at the cell's common mode; shifted: pair A at a common mode delta higher
+proc ::secda::pair::cell_currents {curve caps shifted delta cj amplitude frequency vc {samples 512} {periods 3}} {
+    foreach key {vd vs tail fw fn slope ia} {
+        if {![dict exists $curve $key] || ![dict exists $shifted $key]} {
+            error "cell_currents: the curve has no $key"
+        }
+    }
+    foreach key {cgs_w cgs_n cgg_w cgg_n} {
+        if {![dict exists $caps $key] || [llength [dict get $caps $key]] != [llength [dict get $curve vd]]} {
+            error "cell_currents: the gate capacitances have no $key over the curve"
+        }
+    }
+    if {$cj <= 0 || $frequency <= 0 || $amplitude <= 0} {
+        error "cell_currents: cj $cj, frequency $frequency and amplitude $amplitude must be positive"
+    }
+    set grid [dict get $curve vd]
+    set pi [expr {acos(-1)}]
+    lassign $vc vc_re vc_im
+    set w [expr {2.0 * $pi * $frequency}]
+    set dt [expr {1.0 / ($frequency * $samples)}]
+    set slope_vs [lmap a [dict get $shifted vs] b [dict get $curve vs] {expr {($a - $b) / $delta}}]
+    set slope_ia [lmap a [dict get $shifted ia] b [dict get $curve ia] {expr {($a - $b) / $delta}}]
+
+    # each pair's gate rates, the source node's pull and load, and the curve's figures; pair B sits at -vd
+    foreach pair {A B} sign {1 -1} {
+        foreach name {dgw dgn target static tail fw fn g cgs_w cgs_n cgg_w cgg_n drive load} {
+            set wave($pair,$name) {}
+        }
+        for {set index 0} {$index < $samples} {incr index} {
+            set angle [expr {2.0 * $pi * $index / $samples}]
+            set vd [expr {$sign * $amplitude * sin($angle)}]
+            set rate_d [expr {$sign * $amplitude * $w * cos($angle)}]
+            set common [expr {$vc_re * cos(2.0 * $angle) - $vc_im * sin(2.0 * $angle)}]
+            set rate_c [expr {-2.0 * $w * ($vc_re * sin(2.0 * $angle) + $vc_im * cos(2.0 * $angle))}]
+            set dgw [expr {$rate_c + $rate_d / 2.0}]
+            set dgn [expr {$rate_c - $rate_d / 2.0}]
+            set target [expr {[at $grid [dict get $curve vs] $vd] + [at $grid $slope_vs $vd] * $common}]
+            set g [at $grid [dict get $curve slope] $vd]
+            lappend wave($pair,dgw) $dgw
+            lappend wave($pair,dgn) $dgn
+            lappend wave($pair,target) $target
+            lappend wave($pair,static) [expr {[at $grid $slope_ia $vd] * $common}]
+            lappend wave($pair,g) $g
+            foreach name {tail fw fn} {
+                lappend wave($pair,$name) [at $grid [dict get $curve $name] $vd]
+            }
+            foreach name {cgs_w cgs_n cgg_w cgg_n} {
+                lappend wave($pair,$name) [at $grid [dict get $caps $name] $vd]
+            }
+            set cw [lindex $wave($pair,cgs_w) end]
+            set cn [lindex $wave($pair,cgs_n) end]
+            # C dvs/dt = drive - g vs
+            lappend wave($pair,drive) [expr {$g * $target + $cw * $dgw + $cn * $dgn}]
+            lappend wave($pair,load) [list $g [expr {$cj + $cw + $cn}]]
+        }
+    }
+
+    # The source node by the trapezoidal rule over whole periods from the curve's level, which is
+    # stable at any step, because the node's time constant can be shorter than a step.
+    foreach pair {A B} {
+        set vs [lindex $wave($pair,target) 0]
+        for {set period 0} {$period < $periods} {incr period} {
+            set trace($pair) {}
+            set rate($pair) {}
+            for {set index 0} {$index < $samples} {incr index} {
+                set next [expr {($index + 1) % $samples}]
+                lassign [lindex $wave($pair,load) $index] g0 c0
+                lassign [lindex $wave($pair,load) $next] g1 c1
+                set k0 [expr {([lindex $wave($pair,drive) $index] - $g0 * $vs) / $c0}]
+                lappend trace($pair) $vs
+                lappend rate($pair) $k0
+                set vs [expr {($vs + $dt / 2.0 * ($k0 + [lindex $wave($pair,drive) $next] / $c1)) / (1.0 + $dt / 2.0 * $g1 / $c1)}]
+            }
+        }
+    }
+
+    # drain and gate currents of each pair: w drains to outp in pair A and to outn in pair B
+    set zeros [lrepeat $samples 0.0]
+    foreach node {outp outn inp inn} {
+        set sum($node) $zeros
+    }
+    foreach pair {A B} {
+        set drain_w {}
+        set drain_n {}
+        set gate_w {}
+        set gate_n {}
+        foreach vs $trace($pair) dvs $rate($pair) target $wave($pair,target) g $wave($pair,g) fw $wave($pair,fw) \
+                fn $wave($pair,fn) tail $wave($pair,tail) static $wave($pair,static) dgw $wave($pair,dgw) \
+                dgn $wave($pair,dgn) cw $wave($pair,cgs_w) cn $wave($pair,cgs_n) gw $wave($pair,cgg_w) gn $wave($pair,cgg_n) {
+            set excess [expr {$g * ($target - $vs)}]
+            lappend drain_w [expr {$tail / 2.0 + $fw * $excess + $static / 2.0}]
+            lappend drain_n [expr {$tail / 2.0 + $fn * $excess - $static / 2.0}]
+            lappend gate_w [expr {$gw * $dgw - $cw * $dvs}]
+            lappend gate_n [expr {$gn * $dgn - $cn * $dvs}]
+        }
+        set order [expr {$pair eq "A" ? {outp outn inp inn} : {outn outp inn inp}}]
+        foreach node $order values [list $drain_w $drain_n $gate_w $gate_n] {
+            set sum($node) [lmap x $sum($node) y $values {expr {$x + $y}}]
+        }
+    }
+    set result [dict create]
+    foreach {name values} [list \
+            cm [lmap x $sum(outp) y $sum(outn) {expr {($x + $y) / 2.0}}] \
+            diff [lmap x $sum(outp) y $sum(outn) {expr {$x - $y}}] \
+            gate_cm [lmap x $sum(inp) y $sum(inn) {expr {($x + $y) / 2.0}}] \
+            gate_diff [lmap x $sum(inp) y $sum(inn) {expr {$x - $y}}]] {
+        set coefficients [fourier $values]
+        dict set result $name [lmap k {1 2 3} {phasor $coefficients $k}]
+    }
+    return $result
 }

@@ -29,6 +29,7 @@ proc ::secda::built_from_sizes {block} {
         [file join build secda $block schematic.stamp] \
         [file join build secda $block benches.stamp] \
         [file join build secda $block candidates.csv] \
+        [file join build secda $block distortion_point.tcl] \
         [file join doc sizing $block.rst] \
         [file join build xschem $block.spice] \
         [file join build layout $block.gds] \

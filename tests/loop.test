@@ -431,4 +431,31 @@ test loop-solve-2 {a singular system is an error} -body {
     ::secda::loop::solve {{{1 0} {2 0}} {{2 0} {4 0}}} {{1 0} {2 0}}
 } -returnCodes error -result {loop: singular node equations}
 
+# At DC the loop holds the output against a current into x or into the output: with
+# g1 vx - gm0 vout = ix and gm2 vx + g2 vout = iout, vout = -1 / (gm0 + g1 g2 / gm2) per ampere
+# into x and 1 / (g2 + gm2 gm0 / g1) per ampere into the output.
+test loop-differential-5 {currents into x and into the output against the closed loop's DC solution, in both senses} -body {
+    set stage [dict create gm0 200e-6 g1 2e-6 C1 1e-12 cff 0 cc 0.5e-12 rz 0 cgd 0 gm2 5e-3 g2 40e-6 C2 5e-12 rs 0 cin 0]
+    set x [::secda::loop::differential $stage x 1.0]
+    set out [::secda::loop::differential $stage out 1.0]
+    lassign [::secda::loop::differential $stage nodes 1.0] vin vx vout
+    set closed [::secda::loop::differential $stage closed 1.0]
+    list [expr {abs([lindex $x 0] * (200e-6 + 2e-6 * 40e-6 / 5e-3) + 1) < 1e-3}] \
+        [expr {abs([lindex $out 0] * (40e-6 + 5e-3 * 200e-6 / 2e-6) - 1) < 1e-3}] \
+        [lindex $vin 0] [expr {[::secda::loop::magnitude [::secda::loop::sub $vout $closed]] < 1e-12}] \
+        [catch {::secda::loop::differential $stage outputs 1.0} message] $message
+} -result {1 1 1.0 1 1 {differential: 'outputs' is none of loop, closed, error, nodes, x and out}}
+
+test loop-common-nodes-1 {common-mode node voltages for currents into x and the outputs match output_cm and add} -body {
+    set stage [dict merge [fast_alone] {gma 140e-6 cc 0.5e-12}]
+    set f 6e6
+    set x [::secda::loop::common_nodes $stage $f {1.0 0.0} {0.0 0.0}]
+    set out [::secda::loop::common_nodes $stage $f {0.0 0.0} {1.0 0.0}]
+    set both [::secda::loop::common_nodes $stage $f {0.0 2.0} {-3.0 0.0}]
+    set sum [::secda::loop::add [::secda::loop::mul {0.0 2.0} [lindex $x 1]] [::secda::loop::mul {-3.0 0.0} [lindex $out 1]]]
+    list [llength $x] [::secda::loop::magnitude [::secda::loop::sub [lindex $x 1] [::secda::loop::output_cm $stage $f x]]] \
+        [::secda::loop::magnitude [::secda::loop::sub [lindex $out 1] [::secda::loop::output_cm $stage $f out]]] \
+        [expr {[::secda::loop::magnitude [::secda::loop::sub [lindex $both 1] $sum]] < 1e-9 * [::secda::loop::magnitude $sum]}]
+} -result {3 0.0 0.0 1}
+
 cleanupTests

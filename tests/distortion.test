@@ -1,0 +1,138 @@
+source [file join [file dirname [info script]] lib.tcl]
+
+cd $::root
+set pi [expr {acos(-1)}]
+
+# A synthetic pair: the source node at 0.5 + k vd^2, tails of conductance gt on it, the node's
+# conductance g and a fixed capacitance to ground, gates of fixed capacitance and no cgs
+proc synthetic {k gt g cg} {
+    set curve [dict create vd {} vs {} tail {} fw {} fn {} slope {} ia {}]
+    set caps [dict create cgs_w {} cgs_n {} cgg_w {} cgg_n {}]
+    for {set index -120} {$index <= 120} {incr index} {
+        set vd [expr {$index * 0.01}]
+        dict lappend curve vd $vd
+        dict lappend curve vs [expr {0.5 + $k * $vd * $vd}]
+        dict lappend curve tail [expr {100e-6 + $gt * $k * $vd * $vd}]
+        dict lappend curve fw 0.5
+        dict lappend curve fn 0.5
+        dict lappend curve slope $g
+        dict lappend curve ia 0.0
+        foreach name {cgs_w cgs_n} {
+            dict lappend caps $name 0.0
+        }
+        foreach name {cgg_w cgg_n} {
+            dict lappend caps $name $cg
+        }
+    }
+    return [dict create curve $curve shifted $curve caps $caps delta 0.01]
+}
+
+proc close_to {a b tolerance} {
+    expr {[::secda::loop::magnitude [::secda::loop::sub $a $b]] <= $tolerance * [::secda::loop::magnitude $b]}
+}
+
+# With vs = 0.5 + k A^2 sin^2(wt) = const - (k A^2 / 2) cos(2wt), the node lags by C / g, so the
+# drains carry C dvs/dt = -j w C k A^2 / (1 + 2 j w C / g) at 2f in common mode, and the tails
+# gt times the node's swing. Each lead's gate current is cg A w cos(wt).
+test distortion-currents-1 {one cell's 2f common-mode current and gate current against their hand forms} -body {
+    set parts [synthetic 0.2 10e-6 1e-3 0.2e-12]
+    set amplitude 0.5
+    set f 3e6
+    set w [expr {2 * $pi * $f}]
+    set c 1e-12
+    set result [::secda::pair::cell_currents [dict get $parts curve] [dict get $parts caps] [dict get $parts shifted] \
+        0.01 $c $amplitude $f {0.0 0.0}]
+    set capacitive [::secda::loop::div [list 0.0 [expr {-$w * $c * 0.2 * $amplitude ** 2}]] \
+        [list 1.0 [expr {2 * $w * $c / 1e-3}]]]
+    set tail [list [expr {-10e-6 * 0.2 * $amplitude ** 2 / 2}] 0.0]
+    set cm [::secda::loop::add $capacitive $tail]
+    set gate [list [expr {2 * 0.2e-12 * $amplitude * $w}] 0.0]
+    list [close_to [lindex [dict get $result cm] 1] $cm 0.01] [close_to [lindex [dict get $result gate_diff] 0] $gate 0.01] \
+        [expr {[::secda::loop::magnitude [lindex [dict get $result gate_cm] 1]] < 1e-3 * [::secda::loop::magnitude $gate]}] \
+        [expr {[::secda::loop::magnitude [lindex [dict get $result diff] 2]] < 1e-3 * [::secda::loop::magnitude $cm]}]
+} -result {1 1 1 1}
+
+test distortion-currents-2 {a curve without the tail current, short gate capacitances or no source capacitance is an error} -body {
+    set parts [synthetic 0.2 10e-6 1e-3 0.2e-12]
+    dict with parts {}
+    set short [dict replace $caps cgg_n [lrange [dict get $caps cgg_n] 1 end]]
+    list [catch {::secda::pair::cell_currents [dict remove $curve tail] $caps $shifted 0.01 1e-12 0.5 3e6 {0 0}} one] $one \
+        [catch {::secda::pair::cell_currents $curve $short $shifted 0.01 1e-12 0.5 3e6 {0 0}} two] $two \
+        [catch {::secda::pair::cell_currents $curve $caps $shifted 0.01 0 0.5 3e6 {0 0}} three] $three
+} -result {1 {cell_currents: the curve has no tail} 1 {cell_currents: the gate capacitances have no cgg_n over the curve} 1 {cell_currents: cj 0, frequency 3e6 and amplitude 0.5 must be positive}}
+
+# the distortion model as the sizing sources it, in a namespace of its own
+proc model {name distortion} {
+    namespace eval ::$name {}
+    namespace eval ::$name [list source [file join $::root build secda padbuf distortion_point.tcl]]
+    namespace eval ::$name [list source [file join $::root blocks padbuf operating_point.tcl]]
+    namespace eval ::$name [list source $distortion]
+    return ::$name
+}
+
+set product [model product [file join $::root blocks padbuf distortion.tcl]]
+
+# A cosine input leads the sine by a quarter period, so the 2f common mode, -j w C k A^2 for the
+# sine, turns by a half period to +j w C k A^2, and the gate current's fundamental turns by a quarter.
+test distortion-turn-1 {a cell driven by a cosine gives the sine's harmonics turned by k quarter periods} -body {
+    set parts [synthetic 0.2 0.0 1.0 0.2e-12]
+    dict set parts cj 1e-12
+    set sine [${product}::cell_at $parts {0.0 -0.5} {0.0 0.0}]
+    set cosine [${product}::cell_at $parts {0.5 0.0} {0.0 0.0}]
+    set w [expr {2 * $pi * [set ${product}::frequency]}]
+    set hand [list 0.0 [expr {$w * 1e-12 * 0.2 * 0.25}]]
+    list [close_to [lindex [dict get $cosine cm] 1] $hand 0.01] \
+        [close_to [lindex [dict get $sine cm] 1] [::secda::loop::mul {-1.0 0.0} $hand] 0.01] \
+        [close_to [lindex [dict get $cosine gate_diff] 0] [::secda::loop::mul {0.0 1.0} [lindex [dict get $sine gate_diff] 0]] 0.01]
+} -result {1 1 1}
+
+test distortion-mix-1 {the 3f part of a 2f and an f phasor's product against the sampled product} -body {
+    set a {0.3 -0.7}
+    set b {-1.1 0.4}
+    set samples {}
+    for {set index 0} {$index < 64} {incr index} {
+        set angle [expr {2 * $pi * $index / 64}]
+        lappend samples [expr {(0.3 * cos(2 * $angle) + 0.7 * sin(2 * $angle)) * (-1.1 * cos($angle) - 0.4 * sin($angle))}]
+    }
+    close_to [${product}::mix $a $b] [::secda::pair::phasor [::secda::pair::fourier $samples] 3] 1e-9
+} -result 1
+
+# d2id/dvgs2 and d2id/dvgs dvds of the driver at tt from the table's current alone
+test distortion-curvature-1 {the driver's curvature from gm and gds against second differences of its current} -body {
+    namespace eval $product {
+        set corner [lsearch -inline -index 1 [lmap c $corners {list $c [dict get $c name]}] tt]
+        lassign [tables [lindex $corner 0]] nmos pmos
+        set op [dict get $points tt devices MD1]
+        set w [dict get $design w_driver]
+        set l [dict get $design l_driver]
+        lassign [curvature $pmos $w $l $op] a b c
+        set h 0.02
+        set current [list apply {{table w l vgs vds} {dict get [::secda::mos::op $table $w $l $vgs $vds 0] id}}]
+        set vgs [dict get $op vgs]
+        set vds [dict get $op vds]
+        set a_id [expr {([{*}$current $pmos $w $l [expr {$vgs + $h}] $vds] - 2 * [{*}$current $pmos $w $l $vgs $vds]
+            + [{*}$current $pmos $w $l [expr {$vgs - $h}] $vds]) / $h ** 2}]
+        set b_id [expr {([{*}$current $pmos $w $l [expr {$vgs + $h}] [expr {$vds + $h}]] - [{*}$current $pmos $w $l [expr {$vgs + $h}] [expr {$vds - $h}]]
+            - [{*}$current $pmos $w $l [expr {$vgs - $h}] [expr {$vds + $h}]] + [{*}$current $pmos $w $l [expr {$vgs - $h}] [expr {$vds - $h}]]) / (4 * $h ** 2)}]
+        puts "| driver curvature at tt: a [format %.4g $a] from gm, [format %.4g $a_id] from id; b [format %.4g $b], [format %.4g $b_id]"
+        list [expr {abs($a / $a_id - 1) < 0.05}] [expr {abs($b / $b_id - 1) < 0.25}]
+    }
+} -result {1 1}
+
+# At a small input the cell's gate current is that of its input capacitance, which the sizing's
+# ngspice AC run of gm_cell measures as the admittance of one lead under a differential drive.
+test distortion-gate-1 {the cells' gate current at 3 MHz within 10 % of the gm_cell AC run} -body {
+    namespace eval $product {
+        set corner [lindex [lsearch -inline -index 1 [lmap c $corners {list $c [dict get $c name]}] tt] 0]
+        set dynamics [cell_dynamics $corner [dict get $points tt]]
+        set small 0.01
+        set result [cell_at $dynamics [list 0.0 [expr {-$small}]] {0.0 0.0}]
+        set model [expr {[::secda::loop::magnitude [lindex [dict get $result gate_diff] 0]] / (2 * acos(-1) * $frequency * $small)}]
+        set measured [::secda::loop::interpolated [dict get $stages tt differential cell] yin $frequency]
+        set run [expr {[lindex $measured 1] / (2 * acos(-1) * $frequency)}]
+        puts "| input capacitance of one lead at tt: model [format %.4g $model] F, gm_cell AC run [format %.4g $run] F"
+        expr {abs($model / $run - 1) < 0.1}
+    }
+} -result 1
+
+cleanupTests
