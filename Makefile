@@ -59,7 +59,8 @@ build/secda/gm_cell/sizes.tcl: signoff/padbuf.limits.toml build/tables/others.st
 # The pad buffer is sized around its cells and error amplifier, at every locked corner
 build/secda/padbuf/sizes.tcl: build/secda/gm_cell/sizes.tcl build/secda/cmfb_amp/sizes.tcl build/tables/others.stamp \
 	build/tables/noise-tt.stamp build/tables/noise-others.stamp \
-	$(addprefix blocks/padbuf/,operating_point.tcl loops.tcl distortion.tcl search.tcl record.tcl)
+	$(addprefix blocks/padbuf/,operating_point.tcl loops.tcl distortion.tcl search.tcl record.tcl compare.tcl) \
+	tests/fixtures/padbuf_signoff_values.csv
 
 # schematics, written in place by xschem's setprop
 schematic: $(foreach b,$(BLOCKS),build/secda/$(b)/schematic.stamp)

@@ -162,10 +162,40 @@ foreach {label key unit scale} {pm pm deg 1 ugf ugf MHz 1e-6 bw bw MHz 1e-6 gain
             [expr {$scale * [dict get $figures $name $key]}] $unit
     }
 }
+
+# record: distortion, with the parts of the third harmonic in dB of the output
+proc decibels {value} {
+    return [expr {20 * log10([::secda::loop::magnitude $value])}]
+}
 foreach name $corner_names {
-    record thd_dynamic_$name "THD of the cells' error at $name: curve content x |vin_cell - vout| / vin at 3 MHz" \
+    set distortion [dict get $figures $name distortion]
+    record thd_error_$name "THD of the cells' error at $name: curve content x |vin_cell - vout| / vin at 3 MHz" \
         [list content [dict get $figures $name content] error [dict get $figures $name error]] \
-        [expr {20 * log10([dict get $figures $name thd_dynamic])}] dB
+        [expr {20 * log10([dict get $figures $name thd_error])}] dB
+    record cm_ripple_x_$name "2f common mode of xp and xn at $name, peak, from the cells' source nodes through both loops" \
+        [list I_cm [::secda::loop::magnitude [dict get $distortion drawn_cm]] I_gate [::secda::loop::magnitude [dict get $distortion gate_cm]]] \
+        [expr {1e3 * [::secda::loop::magnitude [dict get $distortion vcx]]}] mV
+    record cm_ripple_out_$name "2f common mode of the outputs at $name, peak" {} \
+        [expr {1e3 * [::secda::loop::magnitude [dict get $distortion vco]]}] mV
+    set inputs {}
+    dict for {part value} [dict get $distortion parts] {
+        lappend inputs h3_$part [format %.2f [decibels $value]]
+    }
+    record thd_dynamic_$name "THD at $name: the error's harmonics, its third added as phasors to the output stage's, the loads', the feedback cell's and its gates' (dB)" \
+        $inputs [expr {20 * log10([dict get $figures $name thd_dynamic])}] dB
+}
+
+# The model against the thd bench of the sign-off run whose values file the tests keep
+source [file join blocks padbuf compare.tcl]
+set bench_file [file join tests fixtures padbuf_signoff_values.csv]
+set channel [open $bench_file r]
+set bench_values [::padbuf::compare::values [read $channel] $bench_file]
+close $channel
+foreach name {tt ff_cold} {
+    lassign [::padbuf::compare::measurement $bench_values thd $name] - bench
+    formula thd_bench_$name {THD_bench - THD_SECDA} [list THD_bench $bench \
+        THD_SECDA [expr {20 * log10([dict get $figures $name thd_dynamic])}]] dB \
+        "the thd bench from signoff run signoff/padbuf.toml of 2026-12-24 on the schematic, against thd_dynamic_$name"
 }
 
 # record: range of the steered loads against a load step's common mode and the mirrors' mismatch
@@ -195,7 +225,7 @@ foreach {label key unit scale} {gain_3mhz gain dB 1 bw bw MHz 1e-6 pm pm deg 1} 
     }
 }
 foreach name {ss_hot ff_cold} {
-    record halved_thd_$name "THD of the cells' error at $name with driver and sink widths halved" {} \
+    record halved_thd_$name "THD at $name with driver and sink widths halved" {} \
         [expr {20 * log10([dict get $halved_figures $name thd_dynamic])}] dB
 }
 

@@ -124,8 +124,10 @@ proc figures {design points stages} {
         set loop [loop_figures $stage]
         set values [dict get $cells $name]
 
-        # distortion of the cells' error current, and the static part of mismatch apart
-        set thd_dynamic [expr {[dict get $values content] * [dict get $loop error]}]
+        # distortion of the cells' error current and of the common-mode path, mismatch apart
+        set thd_error [expr {[dict get $values content] * [dict get $loop error]}]
+        set distortion [harmonics $design $corner $point $stage]
+        set thd_dynamic [dict get $distortion thd]
 
         # noise: the two cells and the four loads, input-referred through gm0
         set gm0 [dict get $stage differential gm0]
@@ -188,7 +190,7 @@ proc figures {design points stages} {
         set load_slew [expr {[dict get $common clag] * $cmo_step / [dict get $currents amp_tail]}]
         set load_recover [expr {$load_slew + max(0.0, log($dip / 2e-3)) / (2 * acos(-1) * [dict get $loop cm_ugf])}]
 
-        dict set result $name [dict merge $loop [dict create thd_dynamic $thd_dynamic \
+        dict set result $name [dict merge $loop [dict create thd_dynamic $thd_dynamic thd_error $thd_error distortion $distortion \
             thd_static [dict get $values thd_static_3sigma] gain_sigma3 [dict get $values gain_3sigma_db] \
             noise_uv [expr {1e6 * sqrt($sum)}] cells_noise_uv [dict get $values noise_uv] idd_ma [expr {1e3 * $idd}] \
             cm_systematic_mv $systematic cm_random_mv $random settle_us $settle tail_headroom [dict get $values headroom] \
