@@ -135,4 +135,58 @@ test distortion-gate-1 {the cells' gate current at 3 MHz within 10 % of the gm_c
     }
 } -result 1
 
+# The thd bench of signoff run signoff/padbuf.toml of 2026-12-24 on the schematic, whose values
+# file is kept beside the tests, against the model at the chosen design. The stored point must be
+# the sizing's own, so its THD equals the sized figure.
+source [file join $::root blocks padbuf compare.tcl]
+set channel [open [file join $::root tests fixtures padbuf_signoff_values.csv] r]
+set bench [::padbuf::compare::values [read $channel] fixture]
+close $channel
+
+proc model_thd {space name} {
+    namespace eval $space [list set name $name]
+    namespace eval $space {
+        set corner [lindex [lsearch -inline -index 1 [lmap c $corners {list $c [dict get $c name]}] $name] 0]
+        expr {20 * log10([dict get [harmonics $design $corner [dict get $points $name] [dict get $stages $name]] thd])}
+    }
+}
+
+test distortion-bench-1 {SECDA's THD at tt within 3 dB of the thd bench, at the sized design} -body {
+    set sized [expr {20 * log10([dict get [::secda::read_sizes padbuf] figures corners tt thd_dynamic])}]
+    set result {}
+    foreach name {tt ff_cold} {
+        set model [model_thd $product $name]
+        lassign [::padbuf::compare::measurement $bench thd $name] - measured
+        puts "| THD at $name: thd bench [format %.2f $measured] dB, SECDA [format %.2f $model] dB"
+        lappend result $name [format %.2f [expr {$measured - $model}]]
+    }
+    set difference [dict get $result tt]
+    list [expr {abs([model_thd $product tt] - $sized) < 0.01}] [expr {abs($difference) < 3.0}]
+} -result {1 1}
+
+test distortion-bench-2 {without the cells' common-mode current (planted in a copy) the model reads more than 3 dB from the bench at tt} -body {
+    set folder [scratch distortion-planted]
+    file mkdir [file join $folder blocks padbuf]
+    file copy [file join $::root blocks padbuf distortion.tcl] [file join $folder blocks padbuf]
+    set saved [pwd]
+    cd $folder
+    set patched [catch {exec patch -p1 -i [file join $::root tests faults thd_no_common_mode.patch] 2>@1} output]
+    cd $saved
+    set planted [model planted [file join $folder blocks padbuf distortion.tcl]]
+    set model [model_thd $planted tt]
+    lassign [::padbuf::compare::measurement $bench thd tt] - measured
+    puts "| THD at tt without the common-mode current: SECDA [format %.2f $model] dB against the bench's [format %.2f $measured] dB"
+    list $patched [expr {abs($measured - $model) > 3.0}]
+} -result {0 1}
+
+test distortion-bench-3 {a stage without its common-mode part or an operating point without the drivers is an error} -body {
+    namespace eval $product {
+        set corner [lindex [lsearch -inline -index 1 [lmap c $corners {list $c [dict get $c name]}] tt] 0]
+        set op [dict get $points tt]
+        set stage [dict get $stages tt]
+        list [catch {harmonics $design $corner $op [dict remove $stage common]} one] $one \
+            [catch {harmonics $design $corner [dict set op devices [dict remove [dict get $op devices] MD1]] $stage} two] $two
+    }
+} -result {1 {key "common" not known in dictionary} 1 {key "MD1" not known in dictionary}}
+
 cleanupTests
