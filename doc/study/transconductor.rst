@@ -414,10 +414,58 @@ SECDA's loop error is right. The bench's error is 4.59 % at tt and 3.44 % at ff_
 
 With both removed, what is left is -59.4 dB at tt and -56.8 dB at ff_cold, against SECDA's -61.5 and -53.6 dB for the cells' error, and it follows the error. With Cff equal to Cc on top, the error falls by 9.3 dB and THD by 7.9 dB at tt and 4.6 dB at ff_cold. So the present model holds this part within about 3 dB, and the misses at both corners come from the two paths that it lacks. The output common-mode ripple and the difference in input common mode now count for less (0.9 and 1.0 dB at tt, 3.2 and 2.4 dB at ff_cold). The parts add as phasors and not as powers, so a removal can also make THD worse, as with ideal tails under the held first-stage common mode at ff_cold (-51.23 against -52.35 dB). Halving the frequency lowers THD by 12.3 dB at tt and 9.9 dB at ff_cold, while the error falls by 6.4 and 6.2 dB, which fits currents that grow with frequency (the capacitive currents of the source nodes and gates) more than a static curve.
 
-What the model must carry
-~~~~~~~~~~~~~~~~~~~~~~~~~
+What the model carries
+~~~~~~~~~~~~~~~~~~~~~~
 
-To come within 3 dB of the bench at tt and ff_cold, SECDA's THD must add three third-harmonic terms at the output as phasors. The first is today's term, D times the error, with the error's phase. The second is the first-stage common mode. The cells' common-mode current at 2f is the capacitance of each pair's source node times the rate of its swing, i_cm(t) = C_s dv_s(v_d(t))/dt. The swing v_s(v_d) is the ``vs`` list of ``::secda::pair::curve``, and C_s is the tail's drain capacitance plus the pair devices' source-side capacitance from the tables. The four pairs of the two cells add on each node. That current times the first-stage common-mode impedance at 2f gives the ripple v_cx. This impedance is the response at x of the matrix that ``::secda::loop::output_cm`` already solves from the stage's ``common`` dict (``gml``, ``gms``, ``gm2``, ``C1``, ``cc``, ``cf``, ``rf``, ``gmf``). The drivers turn it into i_3 = (dgm2/dvsg) v_cx v_xd / 2 at 3f, where v_xd is the differential swing of xp and xn (the driver's signal current over ``gm2``) and dgm2/dvsg comes from the tables at MD1's operating point. The third is the feedback cell's gate current at 3f, from the gate charge of the four pair devices over the pair curve, with ``cgg`` of the ``w`` and ``n`` devices at each grid point. The second and third terms reach the output through the closed differential loop's output impedance at 3f, which ``::secda::loop::differential`` can give with the drive on its output row. The part of the first-stage ripple that is not converted in the drivers is not located yet, so the second term will read low until a run finds that path. Until then this sketch is a plan and not a checked model.
+SECDA's dynamic THD now carries the common-mode path beside the loop error. Each pair's common source is solved as a node of its own over a period of the signal. The pair's conductance pulls it towards the solver's ``vs`` curve, and the gate-source capacitances, the source and tail junctions and the tail's gate-drain overlap load it. The node rises at both signal peaks, so each cell draws a common-mode current at 2f from xp and xn, and the tails' output conductance adds a little to it. The feedback cell also draws a 2f gate current from the outputs. Both loops' common-mode model, with the fast path, vbs and the feedback cell's measured common-mode admittance, turns these currents into the 2f ripple of xp and xn, the outputs, kf and vbs. The ripple becomes a third harmonic of the difference in four places. The drivers and sinks mix it with the signal at the outputs through their second derivatives from the tables, and the loads do the same at xp and xn. The feedback cell's gates carry the output ripple, so its 3f current no longer cancels the input cell's at x, and the same gates draw a 3f current from the outputs. Each 3f current reaches the output through the closed differential loop, and the parts add as phasors to the third harmonic of the loop error. The other harmonics come from the loop error alone. The earlier figure, the curve content times the loop error, stays in the sizing record as thd_error.
+
+At the chosen design the model reads 0.3 to 1.5 dB better than the ``thd`` bench at all seven corners, where the loop error alone read 5.9 to 10.6 dB better. The bench figures are those of signoff run signoff/padbuf.toml of 2026-12-24 on the schematic, and SECDA's come from the *Sizing record of padbuf* (thd_dynamic and thd_error).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bench (dB)
+     - SECDA (dB)
+     - Bench less SECDA (dB)
+     - Loop error alone (dB)
+   * - tt
+     - -51.20
+     - -52.36
+     - +1.16
+     - -61.46
+   * - ss_cold
+     - -50.31
+     - -50.58
+     - +0.27
+     - -56.90
+   * - ss_hot
+     - -48.30
+     - -49.00
+     - +0.70
+     - -54.15
+   * - ff_cold
+     - -47.50
+     - -49.01
+     - +1.52
+     - -53.58
+   * - ff_hot
+     - -48.92
+     - -49.64
+     - +0.72
+     - -56.93
+   * - sf
+     - -51.41
+     - -52.57
+     - +1.16
+     - -61.28
+   * - fs
+     - -50.93
+     - -52.09
+     - +1.16
+     - -61.52
+
+At tt the output stage's part of the third harmonic is the largest (-59.7 dB of the output), then the feedback cell's at x (-62.5 dB) and its gates' (-66.0 dB), while the loads convert almost nothing (-86 dB). At ff_cold the loop error's own third harmonic (-57.7 dB) joins them. The model's 2f ripple is 10.3 mV peak to peak at xp and xn and 26.8 mV at the outputs at tt, where the runs above read 13.8 and 32.7 mV with every harmonic in them. At ff_cold it is 12.1 and 33.6 mV against 15.6 and 41.9 mV. The ripple reads about 2 dB low, and where the rest of it comes from is not located. On the halved output stage of the sign-off run's fault entry the bench read -41.8 dB at ff_cold and -40.1 dB at ss_hot, and the model predicts -43.6 and -43.5 dB there, 1.8 and 3.4 dB better. ``tests/distortion.test`` holds the model within 3 dB of the bench at tt. With the cells' common-mode current taken out by a planted patch on a copy, the model reads -57.1 dB there, 5.9 dB from the bench, and the test fails.
 
 Comparison with the plan's prototype
 ------------------------------------
