@@ -60,7 +60,7 @@ build/secda/%/sizes.tcl: blocks/$$*/$$*.spec blocks/$$*/size.tcl signoff/$$*.lim
 build/secda/padbuf/sizes.tcl: build/secda/cmfb_amp/sizes.tcl build/secda/cmfb_amp/schematic.stamp \
 	build/tables/others.stamp build/tables/noise-tt.stamp build/tables/noise-others.stamp \
 	blocks/gm_cell/gm_cell.spec blocks/gm_cell/cell.tcl signoff/gm_cell.limits.toml benches/netlist.sh \
-	$(addprefix blocks/padbuf/,operating_point.tcl loops.tcl search.tcl record.tcl short.tcl short_runs.txt)
+	$(addprefix blocks/padbuf/,operating_point.tcl loops.tcl distortion.tcl search.tcl record.tcl short.tcl short_runs.txt)
 
 build/secda/gm_cell/sizes.tcl: build/secda/padbuf/sizes.tcl blocks/gm_cell/cell.tcl signoff/padbuf.limits.toml \
 	build/tables/others.stamp build/tables/noise-tt.stamp build/tables/noise-others.stamp
