@@ -647,7 +647,7 @@ Misses and open work
 
 The layout of ``padbuf`` is not built. DRC, LVS, extraction and the area row wait for it, and ``padbuf_core`` will need its own layout entry in the sign-off configuration. The open sense resistor, the second planted fault, is not built.
 
-THD misses at every corner, by 8.6 to 12.5 dB (-51.2 dB at tt, -47.5 dB at ff_cold), against -43.9 to -50.8 dB before the fast path. From the cells' loop error alone SECDA predicted -61.5 dB at tt and -53.6 dB at ff_cold, which misses most of the cause. With the common-mode path in its model it predicts -52.4 and -49.0 dB, within 1.5 dB of the bench at every corner (*Transconductor study*, What the model carries). The DC transfer is flat (dc_slope above), so the distortion is dynamic. Before the fast path the output common mode carried a 6 MHz ripple of about 136 mV peak to peak at tt. The cells' source nodes swing at the signal peaks, and their tails and source capacitance turn that swing into common-mode current at twice the signal frequency, which the slow loop could not hold. The feedback cell saw the ripple on its gates and the input cell did not, so the two cells' currents stopped cancelling. The fast path now holds the outputs at 6 MHz, and the ripple at tt is 33 mV peak to peak. ``tclsh blocks/padbuf/thd_study.tcl CORNER`` reruns the ``thd`` deck of a corner as built and with one cause taken away at a time, and the *Transconductor study* (Third attempt: the mechanism after the fast common-mode path) gives its tables at tt and ff_cold. The table below keeps the three variants that the study ran before the fast path as well, with the figures before it from the same script on the design of commit d75bfa1 (2026-12-24, on the schematic).
+THD misses at every corner, by 8.6 to 12.5 dB (-51.2 dB at tt, -47.5 dB at ff_cold), against -43.9 to -50.8 dB before the fast path. From the cells' loop error alone SECDA predicted -61.5 dB at tt and -53.6 dB at ff_cold, which misses most of the cause. With the common-mode path in its model it predicts -52.1 and -49.1 dB, within 1.6 dB of the bench at every corner (*Transconductor study*, What the model carries). The DC transfer is flat (dc_slope above), so the distortion is dynamic. Before the fast path the output common mode carried a 6 MHz ripple of about 136 mV peak to peak at tt. The cells' source nodes swing at the signal peaks, and their tails and source capacitance turn that swing into common-mode current at twice the signal frequency, which the slow loop could not hold. The feedback cell saw the ripple on its gates and the input cell did not, so the two cells' currents stopped cancelling. The fast path now holds the outputs at 6 MHz, and the ripple at tt is 33 mV peak to peak. ``tclsh blocks/padbuf/thd_study.tcl CORNER`` reruns the ``thd`` deck of a corner as built and with one cause taken away at a time, and the *Transconductor study* (Third attempt: the mechanism after the fast common-mode path) gives its tables at tt and ff_cold. The table below keeps the three variants that the study ran before the fast path as well, with the figures before it from the same script on the design of commit d75bfa1 (2026-12-24, on the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -674,7 +674,7 @@ THD misses at every corner, by 8.6 to 12.5 dB (-51.2 dB at tt, -47.5 dB at ff_co
      - -57.9 dB
      - 121 mVpp
 
-Ideal tails and a shared common mode now gain only 1.6 and 1.0 dB, where before the fast path they gained 10.4 and 9.1 dB. With both cells made linear THD falls to -79 dB at tt, so the cells are still the only source, and the output stage adds nothing of its own. The study's runs split what is left in three. The cells' common-mode current at 6 MHz ripples ``xp`` and ``xn`` by about 14 mV peak to peak, and holding that ripple gains 4.5 dB at tt and 4.9 dB at ff_cold. The feedback cell's gate current on the outputs is worth another 2 to 4 dB. What remains with both removed (-59.4 dB at tt, -56.8 dB at ff_cold) follows the loop error (-61.5 and -53.6 dB in thd_error of the *Sizing record of padbuf*). The parts add as phasors, so removing one alone can make THD worse. SECDA's THD model now carries the first two terms as well, and the next step re-sizes the cells and the compensation with it. Over mismatch THD reads 0.357 % at tt (mean plus 3 sigma), where the nominal figure is already 0.275 % and SECDA predicts 0.255 %.
+Ideal tails and a shared common mode now gain only 1.6 and 1.0 dB, where before the fast path they gained 10.4 and 9.1 dB. With both cells made linear THD falls to -79 dB at tt, so the cells are still the only source, and the output stage adds nothing of its own. The study's runs split what is left in three. The cells' common-mode current at 6 MHz ripples ``xp`` and ``xn`` by about 14 mV peak to peak, and holding that ripple gains 4.5 dB at tt and 4.9 dB at ff_cold. The feedback cell's gate current on the outputs is worth another 2 to 4 dB. What remains with both removed (-59.4 dB at tt, -56.8 dB at ff_cold) follows the loop error (-61.5 and -53.6 dB in thd_error of the *Sizing record of padbuf*). The parts add as phasors, so removing one alone can make THD worse. SECDA's THD model now carries the first two terms as well, and the next step re-sizes the cells and the compensation with it. Over mismatch THD reads 0.357 % at tt (mean plus 3 sigma), where the nominal figure is already 0.275 % and SECDA predicts 0.261 %.
 
 Both 5 kOhm rows miss because of the input pole ``Rs (Cff + Cin)``. Each input lead carries the gates of the input cell (1.56 pF at tt in the *Sizing record of padbuf*, with pair devices of L 10 um) and one ``CF`` of 1.56 pF, which puts the pole near 10 MHz. The gate area comes from the sizing of ``gm_cell``, and a smaller ``CF`` would leave more of the Miller current to the cells, which costs THD. SECDA predicted both misses (8.08 MHz and -0.58 dB at ss_cold), and the bench reads 8.16 MHz and -0.568 dB there. At tt, ss_cold and ss_hot the two agree within 0.12 MHz and 0.014 dB. THD through 5 kOhm misses as the thd row does, at -46.3 to -53.0 dB.
 
@@ -686,7 +686,7 @@ The offset stretch row misses at 40.4 mV at 3 sigma over 30 samples at tt (-36.7
 
 Two of the 175 C stretch rows now miss besides THD (-47.0 dB worst, at ss_hot). The gain at 3 MHz reaches +0.115 dB at ff_hot, and the noise reaches 301.1 uV at ss_hot, against 300.0 uV before the fast path. The bandwidth (33.6 MHz), output common mode (0.10 mV) and supply current (1.286 mA) at 175 C stay within their rows.
 
-The halved output stage is planted by ``tests/faults/output_stage_halved.patch``, which halves the drivers and all four sinks (``MK1``, ``MK2``, ``MF1``, ``MF2``) where the sizing emits them and keeps the compensation. SECDA expects the bandwidth and the phase margin to fail with it (19.7 MHz and 54.4 deg at ss_hot, 47.1 deg at ff_cold) and predicts a gain at 3 MHz of 0.416 dB at ss_hot. It does not count the gain row among the rows that the fault breaks, because the chosen design already misses SECDA's own 0.08 dB target for it. The fault entry on the gain row catches the fault. With it the ``ac`` bench reads 0.416 dB at ss_hot, and every corner lies outside the row, at 0.187 to 0.416 dB. The entry on the THD row catches nothing, because the thd row fails without the fault too (-47.5 dB at ff_cold). For the halved design SECDA predicts -43.5 dB at ss_hot and -43.6 dB at ff_cold.
+The halved output stage is planted by ``tests/faults/output_stage_halved.patch``, which halves the drivers and all four sinks (``MK1``, ``MK2``, ``MF1``, ``MF2``) where the sizing emits them and keeps the compensation. SECDA expects the bandwidth and the phase margin to fail with it (19.7 MHz and 54.4 deg at ss_hot, 47.1 deg at ff_cold) and predicts a gain at 3 MHz of 0.416 dB at ss_hot. It does not count the gain row among the rows that the fault breaks, because the chosen design already misses SECDA's own 0.08 dB target for it. The fault entry on the gain row catches the fault. With it the ``ac`` bench reads 0.416 dB at ss_hot, and every corner lies outside the row, at 0.187 to 0.416 dB. The entry on the THD row catches nothing, because the thd row fails without the fault too (-47.5 dB at ff_cold). For the halved design SECDA predicts -44.0 dB at ss_hot and -44.6 dB at ff_cold.
 
 In that run 23 operating points of the ``op`` bench converged only through the transient fallback of ngspice, all of them mismatch samples (13 at ff_cold, 4 at ff_hot, 2 at ss_cold and 4 at ss_hot), and such a solution need not be settled. The ``op``, ``dc``, ``thd`` and ``ac`` decks now seed ngspice with ``.nodeset`` at the DC levels above, with each PMOS-set level written as vdd less its VSG and ``kf`` at ``vbs``. In ``signoff run signoff/padbuf.toml --only spec`` of 2026-12-24 on the same design every operating point of the four benches converged by Newton's method alone, at the seven corners and in every mismatch sample, and against the earlier run the row figures moved by at most 0.029 mV (cm_error at 3 sigma), 0.006 MHz (bandwidth) and 0.0003 mV (offset), and the rest by less. Gmin stepping still settles the start of the ``op`` transient, with both outputs held at 0 V, in 12 of its 210 samples.
 

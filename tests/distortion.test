@@ -47,10 +47,12 @@ test distortion-currents-1 {one cell's 2f common-mode current and gate current a
     set tail [list [expr {-10e-6 * 0.2 * $amplitude ** 2 / 2}] 0.0]
     set cm [::secda::loop::add $capacitive $tail]
     set gate [list [expr {2 * 0.2e-12 * $amplitude * $w}] 0.0]
+    set source [::secda::loop::div [list [expr {-0.2 * $amplitude ** 2 / 2}] 0.0] [list 1.0 [expr {2 * $w * $c / 1e-3}]]]
     list [close_to [lindex [dict get $result cm] 1] $cm 0.01] [close_to [lindex [dict get $result gate_diff] 0] $gate 0.01] \
+        [close_to [lindex [dict get $result source] 1] $source 0.01] \
         [expr {[::secda::loop::magnitude [lindex [dict get $result gate_cm] 1]] < 1e-3 * [::secda::loop::magnitude $gate]}] \
         [expr {[::secda::loop::magnitude [lindex [dict get $result diff] 2]] < 1e-3 * [::secda::loop::magnitude $cm]}]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test distortion-currents-2 {a curve without the tail current, short gate capacitances or no source capacitance is an error} -body {
     set parts [synthetic 0.2 10e-6 1e-3 0.2e-12]
@@ -84,6 +86,27 @@ test distortion-turn-1 {a cell driven by a cosine gives the sine's harmonics tur
     list [close_to [lindex [dict get $cosine cm] 1] $hand 0.01] \
         [close_to [lindex [dict get $sine cm] 1] [::secda::loop::mul {-1.0 0.0} $hand] 0.01] \
         [close_to [lindex [dict get $cosine gate_diff] 0] [::secda::loop::mul {0.0 1.0} [lindex [dict get $sine gate_diff] 0]] 0.01]
+} -result {1 1 1}
+
+# Four source nodes of admittance y hold an open-circuit ripple S / 4 each. Each tail draws gm vbt
+# and couples its node into vbt through cgd, and vbt sees the diode and the other gates. The two
+# node equations, solved directly with the tail's cgd current into the source node kept, give vbt
+# and the drains' extra current g (vs0 - vs), which the closed form holds within 10 %.
+test distortion-tail-1 {the tails' gate ripple and extra current against the node equations, and a loop of the wrong sign} -body {
+    set tail [dict create gm 1.7e-3 cgd 0.5e-12 c_gate 8e-12 node_g 0.6e-3 node_c 3.7e-12]
+    set w [expr {2 * $pi * 6e6}]
+    set sources {0.0 -0.18}
+    lassign [${product}::tail_gate $tail $w $sources 0.35e-3 3.5e-12] vbt drawn
+    set jcgd [list 0.0 [expr {$w * 0.5e-12}]]
+    set y [::secda::loop::shunt $w 0.6e-3 3.7e-12]
+    set matrix [list [list $y [::secda::loop::sub {1.7e-3 0.0} $jcgd]] \
+        [list [::secda::loop::mul {-4.0 0.0} $jcgd] [::secda::loop::shunt $w 0.35e-3 [expr {3.5e-12 + 4 * 8.5e-12}]]]]
+    set open [::secda::loop::mul {0.25 0.0} $sources]
+    lassign [::secda::loop::solve $matrix [list [::secda::loop::mul $y $open] {0.0 0.0}]] vs node_vbt
+    set node_drawn [::secda::loop::mul {0.6e-3 0.0} [::secda::loop::sub $open $vs]]
+    lassign [${product}::tail_gate [dict replace $tail gm -1.7e-3] $w $sources 0.35e-3 3.5e-12] reversed
+    list [close_to $vbt $node_vbt 0.1] [close_to $drawn $node_drawn 0.1] \
+        [expr {[::secda::loop::magnitude $reversed] > 1.2 * [::secda::loop::magnitude $vbt]}]
 } -result {1 1 1}
 
 test distortion-mix-1 {the 3f part of a 2f and an f phasor's product against the sampled product} -body {
@@ -188,5 +211,68 @@ test distortion-bench-3 {a stage without its common-mode part or an operating po
             [catch {harmonics $design $corner [dict set op devices [dict remove [dict get $op devices] MD1]] $stage} two] $two
     }
 } -result {1 {key "common" not known in dictionary} 1 {key "MD1" not known in dictionary}}
+
+# The thd deck at tt on the schematic netlist, with the 2f part of the common mode of xp and xn
+# and of the outputs read by ngspice's fourier over the last period. The model's ripples must lie
+# within 2 dB of them.
+proc deck_ripples {} {
+    set channel [open [file join $::root benches padbuf_thd.sp] r]
+    set deck [read $channel]
+    close $channel
+    set head [string range $deck 0 [string first "\n.control" $deck]]
+    if {![regexp -line {^option .*$} $deck option] || ![regexp -line {^tran .*$} $deck tran]} {
+        error "benches/padbuf_thd.sp has no option and tran lines"
+    }
+    set folder [scratch distortion-ripple]
+    set lines [list $head ".options rshunt=1e12" ".lib cornerMOShv.lib mos_tt" ".lib cornerRES.lib res_typ" \
+        ".lib cornerCAP.lib cap_typ" ".include [file join $::root build xschem padbuf.spice]" ".param vdd=3.3" ".temp 27" \
+        ".control" "set num_threads=1" $option $tran "let cmx = (v(xdut.xcore.xp) + v(xdut.xcore.xn)) / 2" \
+        "let cmo = (v(voutp) + v(voutn)) / 2" "fourier 3e6 cmx cmo" ".endc" ".end"]
+    set channel [open [file join $folder ripple.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    file copy -force [file join [::secda::ngspice::kit_root] libs.tech ngspice .spiceinit] $folder
+    set saved [pwd]
+    cd $folder
+    set failed [catch {exec env PDK=ihp-sg13g2 ngspice -b ripple.sp >& ripple.log}]
+    cd $saved
+    set channel [open [file join $folder ripple.log] r]
+    set log [read $channel]
+    close $channel
+    # the magnitude on the line of harmonic 2 in each Fourier table
+    set result [dict create]
+    set name ""
+    foreach line [split $log \n] {
+        regexp {^Fourier analysis for (\S+):} $line -> name
+        if {$name ne "" && [regexp {^\s*2\s+6e\+06\s+(\S+)} $line -> value]} {
+            dict set result $name $value
+        }
+    }
+    foreach name {cmx cmo} {
+        if {![dict exists $result $name] || ![string is double -strict [dict get $result $name]]} {
+            error "the thd deck printed no 2f part of $name, see [file join $folder ripple.log]"
+        }
+    }
+    if {$failed || [regexp -nocase {\merror\M} $log]} {
+        error "ngspice on the thd deck failed, see [file join $folder ripple.log]"
+    }
+    return $result
+}
+
+test distortion-ripple-1 {the model's 2f ripple of xp, xn and the outputs at tt within 2 dB of the thd deck} -body {
+    set deck [deck_ripples]
+    namespace eval $product {
+        set corner [lindex [lsearch -inline -index 1 [lmap c $corners {list $c [dict get $c name]}] tt] 0]
+        set ripple [harmonics $design $corner [dict get $points tt] [dict get $stages tt]]
+    }
+    set result {}
+    foreach {name key} {cmx vcx cmo vco} {
+        set model [::secda::loop::magnitude [dict get [set ${product}::ripple] $key]]
+        set bench [dict get $deck $name]
+        puts "| 2f ripple at tt, $name: thd deck [format %.2f [expr {1e3 * $bench}]] mV, SECDA [format %.2f [expr {1e3 * $model}]] mV"
+        lappend result [expr {abs(20 * log10($model / $bench)) < 2.0}]
+    }
+    set result
+} -result {1 1}
 
 cleanupTests

@@ -25,7 +25,18 @@ proc cell_dynamics {corner op} {
     set overlap [expr {abs([::secda::table::value $tail_table cgdol [dict get $cell tail_l] 0 [dict get $t vds] [dict get $t vgs]])
         * [dict get $cell tail_w] * 1e-6 / [dict get $tail_table width]}]
     set cj [expr {[dict get $junction [dict get $cell model]] * ($ww + $wn + [dict get $cell tail_w]) + $overlap}]
-    set dynamics_cache($key) [dict create curve $curve shifted $shifted caps $caps delta $delta cj $cj]
+
+    # each tail's gate-drain and other gate capacitance, its gm, and the source node's admittance
+    # at the curve's centre, for the ripple that the source nodes couple into the tails' gates
+    set scale [expr {[dict get $cell tail_w] * 1e-6 / [dict get $tail_table width]}]
+    set at [list [dict get $cell tail_l] 0 [dict get $t vds] [dict get $t vgs]]
+    set cgd [expr {$overlap + abs([::secda::table::value $tail_table cgd {*}$at]) * $scale}]
+    set c_gate [expr {[::secda::table::value $tail_table cgg_total {*}$at] * $scale - $cgd}]
+    set node_c [expr {$cj + [lindex [dict get $caps cgs_w] [expr {[llength [dict get $curve vd]] / 2}]]
+        + [lindex [dict get $caps cgs_n] [expr {[llength [dict get $curve vd]] / 2}]]}]
+    set tail [dict create gm [dict get $t gm] cgd $cgd c_gate $c_gate node_g [::secda::pair::at [dict get $curve vd] \
+        [dict get $curve slope] 0.0] node_c $node_c]
+    set dynamics_cache($key) [dict create curve $curve shifted $shifted caps $caps delta $delta cj $cj tail $tail]
     return $dynamics_cache($key)
 }
 
@@ -65,6 +76,23 @@ proc cell_at {dynamics v vc} {
         }]
     }
     return $result
+}
+
+# The tails' gate node vbt at w for a sum of the four source nodes' phasors. Each tail's gate-drain
+# capacitance couples its source node into vbt, where the diode MB1 (g_diode) and the other gate
+# capacitances hold it. A tail current that vbt raises pulls its source node down through the
+# node's admittance, which closes a loop around the coupling. Returns vbt and the extra
+# current that each tail then draws from the drains.
+proc tail_gate {tail w sources g_diode c_other} {
+    dict with tail {}
+    set jw [list 0.0 $w]
+    set divider [::secda::loop::div [::secda::loop::mul $jw [list $cgd 0.0]] \
+        [::secda::loop::shunt $w $g_diode [expr {$c_other + 4.0 * ($cgd + $c_gate)}]]]
+    set y_node [::secda::loop::shunt $w $node_g $node_c]
+    set loop [::secda::loop::div [::secda::loop::mul $divider [list [expr {4.0 * $gm}] 0.0]] $y_node]
+    set vbt [::secda::loop::div [::secda::loop::mul $divider $sources] [::secda::loop::add {1.0 0.0} $loop]]
+    set drawn [::secda::loop::div [::secda::loop::mul [list [expr {$gm * $node_g}] 0.0] $vbt] $y_node]
+    return [list $vbt $drawn]
 }
 
 # the third-harmonic phasor of the product of a 2f phasor and an f phasor
@@ -128,6 +156,14 @@ proc harmonics {design corner op stage} {
     set still [cell_at $dynamics $vod {0.0 0.0}]
     set drawn [::secda::loop::add [lindex [dict get $input cm] 1] [lindex [dict get $still cm] 1]]
     set gate [lindex [dict get $still gate_cm] 1]
+
+    # The four source nodes' ripple lifts the tails' gates, and all four tails draw more together,
+    # each half from either node.
+    set sources [scale 2.0 [::secda::loop::add [lindex [dict get $input source] 1] [lindex [dict get $still source] 1]]]
+    set diode [dict get $op devices MB1]
+    lassign [tail_gate $tail [expr {4.0 * acos(-1) * $f}] $sources [expr {[dict get $diode gm] + [dict get $diode gds]}] \
+        [expr {[dict get $diode cgg] - [dict get $diode cgdol] + [dict get $op devices MB3 cgg]}]] vbt tail_drawn
+    set drawn [::secda::loop::add $drawn [scale 2.0 $tail_drawn]]
     set nodes [::secda::loop::common_nodes $common [expr {2.0 * $f}] [scale -1.0 $drawn] [scale -1.0 $gate]]
     lassign $nodes vcx vco vkf vbs
     if {$vbs eq ""} {
@@ -180,7 +216,7 @@ proc harmonics {design corner op stage} {
         }
     }
     return [dict create parts $parts third $third thd [expr {sqrt($rest + [::secda::loop::magnitude $third] ** 2)}] \
-        drawn_cm $drawn gate_cm $gate vcx $vcx vco $vco vkf $vkf vbs $vbs vxd $vxd vod $vod \
+        drawn_cm $drawn tail_drawn $tail_drawn vbt $vbt gate_cm $gate vcx $vcx vco $vco vkf $vkf vbs $vbs vxd $vxd vod $vod \
         into_x_cells $into_x_cells into_x_loads $into_x_loads into_out_gate $into_out_gate into_out_stage $into_out_stage \
         z_x $z_x z_out $z_out driver_curvature [list $a_d $b_d $c_d] load_curvature [list $b_l $c_l $c_s] cj $cj]
 }
