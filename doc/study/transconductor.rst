@@ -417,9 +417,9 @@ With both removed, what is left is -59.4 dB at tt and -56.8 dB at ff_cold, again
 What the model carries
 ~~~~~~~~~~~~~~~~~~~~~~
 
-SECDA's dynamic THD now carries the common-mode path beside the loop error. Each pair's common source is solved as a node of its own over a period of the signal. The pair's conductance pulls it towards the solver's ``vs`` curve, and the gate-source capacitances, the source and tail junctions and the tail's gate-drain overlap load it. The node rises at both signal peaks, so each cell draws a common-mode current at 2f from xp and xn, and the tails' output conductance adds a little to it. The feedback cell also draws a 2f gate current from the outputs. Both loops' common-mode model, with the fast path, vbs and the feedback cell's measured common-mode admittance, turns these currents into the 2f ripple of xp and xn, the outputs, kf and vbs. The ripple becomes a third harmonic of the difference in four places. The drivers and sinks mix it with the signal at the outputs through their second derivatives from the tables, and the loads do the same at xp and xn. The feedback cell's gates carry the output ripple, so its 3f current no longer cancels the input cell's at x, and the same gates draw a 3f current from the outputs. Each 3f current reaches the output through the closed differential loop, and the parts add as phasors to the third harmonic of the loop error. The other harmonics come from the loop error alone. The earlier figure, the curve content times the loop error, stays in the sizing record as thd_error.
+SECDA's dynamic THD now carries the common-mode path beside the loop error. Each pair's common source is solved as a node of its own over a period of the signal. The pair's conductance pulls it towards the solver's ``vs`` curve, and the gate-source capacitances, the source and tail junctions and the tail's gate-drain overlap load it. The node rises at both signal peaks, so each cell draws a common-mode current at 2f from xp and xn, and the tails' output conductance adds a little to it. The same ripple of the four source nodes reaches the tails' shared gate node vbt through their gate-drain capacitance, and all four tails then draw more current together. The ideal tails of the runs above take this path away as well. The feedback cell also draws a 2f gate current from the outputs. Both loops' common-mode model, with the fast path, vbs and the feedback cell's measured common-mode admittance, turns these currents into the 2f ripple of xp and xn, the outputs, kf and vbs. The ripple becomes a third harmonic of the difference in four places. The drivers and sinks mix it with the signal at the outputs through their second derivatives from the tables, and the loads do the same at xp and xn. The feedback cell's gates carry the output ripple, so its 3f current no longer cancels the input cell's at x, and the same gates draw a 3f current from the outputs. Each 3f current reaches the output through the closed differential loop, and the parts add as phasors to the third harmonic of the loop error. The other harmonics come from the loop error alone. The earlier figure, the curve content times the loop error, stays in the sizing record as thd_error.
 
-At the chosen design the model reads 0.3 to 1.5 dB better than the ``thd`` bench at all seven corners, where the loop error alone read 5.9 to 10.6 dB better. The bench figures are those of signoff run signoff/padbuf.toml of 2026-12-24 on the schematic, and SECDA's come from the *Sizing record of padbuf* (thd_dynamic and thd_error).
+At the chosen design the model reads within 1.6 dB of the ``thd`` bench at all seven corners, where the loop error alone read 5.9 to 10.6 dB better. The bench figures are those of signoff run signoff/padbuf.toml of 2026-12-24 on the schematic, and SECDA's come from the *Sizing record of padbuf* (thd_dynamic and thd_error).
 
 .. list-table::
    :header-rows: 1
@@ -431,41 +431,41 @@ At the chosen design the model reads 0.3 to 1.5 dB better than the ``thd`` bench
      - Loop error alone (dB)
    * - tt
      - -51.20
-     - -52.36
-     - +1.16
+     - -52.13
+     - +0.93
      - -61.46
    * - ss_cold
      - -50.31
-     - -50.58
-     - +0.27
+     - -50.21
+     - -0.10
      - -56.90
    * - ss_hot
      - -48.30
-     - -49.00
-     - +0.70
+     - -49.52
+     - +1.22
      - -54.15
    * - ff_cold
      - -47.50
-     - -49.01
-     - +1.52
+     - -49.06
+     - +1.56
      - -53.58
    * - ff_hot
      - -48.92
-     - -49.64
-     - +0.72
+     - -49.80
+     - +0.88
      - -56.93
    * - sf
      - -51.41
-     - -52.57
-     - +1.16
+     - -52.36
+     - +0.95
      - -61.28
    * - fs
      - -50.93
-     - -52.09
-     - +1.16
+     - -51.84
+     - +0.91
      - -61.52
 
-At tt the output stage's part of the third harmonic is the largest (-59.7 dB of the output), then the feedback cell's at x (-62.5 dB) and its gates' (-66.0 dB), while the loads convert almost nothing (-86 dB). At ff_cold the loop error's own third harmonic (-57.7 dB) joins them. The model's 2f ripple is 10.3 mV peak to peak at xp and xn and 26.8 mV at the outputs at tt, where the runs above read 13.8 and 32.7 mV with every harmonic in them. At ff_cold it is 12.1 and 33.6 mV against 15.6 and 41.9 mV. The ripple reads about 2 dB low, and where the rest of it comes from is not located. On the halved output stage of the sign-off run's fault entry the bench read -41.8 dB at ff_cold and -40.1 dB at ss_hot, and the model predicts -43.6 and -43.5 dB there, 1.8 and 3.4 dB better. ``tests/distortion.test`` holds the model within 3 dB of the bench at tt. With the cells' common-mode current taken out by a planted patch on a copy, the model reads -57.1 dB there, 5.9 dB from the bench, and the test fails.
+At tt the output stage's part of the third harmonic is the largest (-57.7 dB of the output), then the feedback cell's at x (-62.7 dB) and its gates' (-66.0 dB), while the loads convert almost nothing (-84 dB). At ff_cold the loop error's own third harmonic (-57.7 dB) is as large as the output stage's (-58.1 dB). The ripples were checked against the ``thd`` deck at tt on the schematic netlist, with ngspice's Fourier analysis of the last period. The 2f common mode of xp and xn is 6.52 mV peak in the model and 7.07 mV in the deck, and that of the outputs 16.39 mV against 17.01 mV. With vbt and the input cell's source nodes added to the same Fourier analysis, the mean of the two source nodes ripples by 44.4 mV in the model against 40.0 mV in the deck, and vbt by 1.90 mV against 1.35 mV, so the model's tail coupling reads about 3 dB high while the ripple it feeds is about right. On the halved output stage of the sign-off run's fault entry the bench read -41.8 dB at ff_cold and -40.1 dB at ss_hot, and the model predicts -44.6 and -44.0 dB there, 2.8 and 3.9 dB better. ``tests/distortion.test`` holds the model within 3 dB of the bench at tt and the two ripples within 2 dB of the deck. With the cells' common-mode current taken out by a planted patch on a copy, the model reads -57.1 dB at tt, 5.9 dB from the bench, and the test fails.
 
 Comparison with the plan's prototype
 ------------------------------------

@@ -93,7 +93,7 @@ The second state is looked for with a transient rather than `.nodeset`, because 
 
 The design procedure is split along its parts. `blocks/padbuf/size.tcl` reads the inputs and runs the search, `operating_point.tcl` holds the DC solution of every branch, `loops.tcl` the stages and loop figures, `search.tcl` a candidate's design, figures and rows, and `record.tcl` the devices and the sizing record. The common-mode model in `secda/loop.tcl` carries both loops. `common` is the slow loop with the fast path closed, `fast` the fast path broken at kf with the slow loop closed, and `band_margin` reads the margins at both crossings of its band-pass gain. The start-up estimate adds the slew of the slow loop through the 2 gm_f R_f C_f capacitance above the guard's trip level, and the common-mode range is the steered current against what the load step's common mode takes from each side plus 3 sigma of the fixed load current, at every corner. With `SECDA_TRACE` set in the environment, a failed sizing prints the Tcl error trace.
 
-The procedure takes the cells' transadmittance and gate admittance over frequency from an ngspice AC run of the sized `gm_cell` at each corner, because the pairs' 10 um devices lag by tens of degrees near the loop's crossover and the tables hold no transcapacitances. For the common-mode loops it also drives both gates of that cell together, reads the gate-drain and gate capacitance of the drawn output sinks in a second AC run, and reads the sense string's capacitance to the substrate from an AC run of one rppd segment, because the tables come from single-finger devices and hold no passives. The dynamic THD adds the common-mode path to the cells' loop error (`blocks/padbuf/distortion.tcl`): the cells' 2f common-mode and gate currents from each pair's source node, the ripple that both common-mode loops leave on xp, xn and the outputs, and the third harmonic that the output stage, the loads and the feedback cell make of it, closed through the differential loop. The sizing writes the model's inputs at the chosen design to `build/secda/padbuf/distortion_point.tcl`, from which `tests/distortion.test` evaluates it without a search and holds it within 3 dB of the `thd` bench of the last sign-off run at tt. `tclsh blocks/padbuf/compare.tcl VALUES.csv RUN` writes `doc/sizing/padbuf_benches.rst` from the `values.csv` of a signoff run, SECDA's predictions of bandwidth, gain at 3 MHz, the three phase margins, supply current, THD, noise, the start-up time and the output common mode under load against the benches at tt, ss_cold and ss_hot. The THD row over mismatch runs at tt only, where the script compares the mean plus 3 sigma of the samples with SECDA's dynamic and 3 sigma static THD added in quadrature, and the table says so at the other corners. A row or corner missing from the run or from the sizing is an error. `signoff/padbuf.toml` sets `rshunt=1e12` for every run, because without it the DC solution failed at one ss_cold mismatch sample and reached others only through ngspice's transient fallback. The `op`, `dc`, `thd` and `ac` decks also give ngspice a start point with `.nodeset`, at the levels of the DC levels table of *Pad buffer* (SECDA at tt), with each level set by a PMOS written as vdd less its VSG. Without it, Newton's method fails from 0 V at every corner, and where gmin and source stepping also failed (some mismatch samples of `op`, `thd` and `ac`, and the `dc` sweep at ss_hot) the operating point came from ngspice's transient fallback, which is not a settled solution. With the seeds, `signoff run signoff/padbuf.toml --only spec` (2026-12-24, with the fast common-mode path and kf seeded at vbs) finds every operating point of the four benches by Newton's method alone, at the seven corners and in every mismatch sample. The one exception is the start of the `op` transient, with the outputs held at 0 V, which gmin stepping settles in 12 of its 210 samples. The `op` deck seeds the outputs but not the sense node `vcm`, because its transient starts from the outputs held at 0 V by `.ic`. A seed on a node that the netlist lacks is ignored with a warning, so the seeds must follow the net names inside `padbuf_core` when they change.
+The procedure takes the cells' transadmittance and gate admittance over frequency from an ngspice AC run of the sized `gm_cell` at each corner, because the pairs' 10 um devices lag by tens of degrees near the loop's crossover and the tables hold no transcapacitances. For the common-mode loops it also drives both gates of that cell together, reads the gate-drain and gate capacitance of the drawn output sinks in a second AC run, and reads the sense string's capacitance to the substrate from an AC run of one rppd segment, because the tables come from single-finger devices and hold no passives. The dynamic THD adds the common-mode path to the cells' loop error (`blocks/padbuf/distortion.tcl`): the cells' 2f common-mode and gate currents from each pair's source node and from the tails' shared gate, which the source nodes' ripple lifts, the ripple that both common-mode loops leave on xp, xn and the outputs, and the third harmonic that the output stage, the loads and the feedback cell make of it, closed through the differential loop. The sizing writes the model's inputs at the chosen design to `build/secda/padbuf/distortion_point.tcl`, from which `tests/distortion.test` evaluates it without a search and holds it within 3 dB of the `thd` bench of the last sign-off run at tt, and its 2f ripple of xp, xn and the outputs within 2 dB of the `thd` deck, which it runs at tt on the schematic netlist. `tclsh blocks/padbuf/compare.tcl VALUES.csv RUN` writes `doc/sizing/padbuf_benches.rst` from the `values.csv` of a signoff run, SECDA's predictions of bandwidth, gain at 3 MHz, the three phase margins, supply current, THD, noise, the start-up time and the output common mode under load against the benches at tt, ss_cold and ss_hot. The THD row over mismatch runs at tt only, where the script compares the mean plus 3 sigma of the samples with SECDA's dynamic and 3 sigma static THD added in quadrature, and the table says so at the other corners. A row or corner missing from the run or from the sizing is an error. `signoff/padbuf.toml` sets `rshunt=1e12` for every run, because without it the DC solution failed at one ss_cold mismatch sample and reached others only through ngspice's transient fallback. The `op`, `dc`, `thd` and `ac` decks also give ngspice a start point with `.nodeset`, at the levels of the DC levels table of *Pad buffer* (SECDA at tt), with each level set by a PMOS written as vdd less its VSG. Without it, Newton's method fails from 0 V at every corner, and where gmin and source stepping also failed (some mismatch samples of `op`, `thd` and `ac`, and the `dc` sweep at ss_hot) the operating point came from ngspice's transient fallback, which is not a settled solution. With the seeds, `signoff run signoff/padbuf.toml --only spec` (2026-12-24, with the fast common-mode path and kf seeded at vbs) finds every operating point of the four benches by Newton's method alone, at the seven corners and in every mismatch sample. The one exception is the start of the `op` transient, with the outputs held at 0 V, which gmin stepping settles in 12 of its 210 samples. The `op` deck seeds the outputs but not the sense node `vcm`, because its transient starts from the outputs held at 0 V by `.ic`. A seed on a node that the netlist lacks is ignored with a warning, so the seeds must follow the net names inside `padbuf_core` when they change.
 
 The bias source `Iref_src` takes its current from the deck's `.param iref`, which setsizes writes from the `iref` entry of the sizes, and `ireflate` in `padbuf_startup` reads the same parameter. The source is not named `iref`, because xschem sets the first instance of a name and the `.param` would keep its old value. setsizes refuses a bench in which two instances share the name of an entry.
 
