@@ -702,9 +702,9 @@ proc ::secda::pair::phasor {coefficients k} {
 # as they share a change of the tail current. Returns the phasors of harmonics 1 to 3 of the
 # current drawn from each drain node in common mode (cm) and in difference (diff, outp less outn),
 # and of the gate current in common mode (gate_cm, per lead) and in difference (gate_diff, inp
-# less inn), and of the mean of the two source nodes (source). The common mode holds the tails' own current, which follows the source node through
-# their output conductance. The difference leaves out the static curve, whose distortion is the
-# loop error's.
+# less inn), and of the mean of the two source nodes (source). The common mode holds the tails'
+# own current, which follows the source node through their output conductance. The difference
+# leaves out the static curve, whose distortion is the loop error's.
 #   curve, caps: pair A at the cell's common mode; shifted: pair A at a common mode delta higher
 proc ::secda::pair::cell_currents {curve caps shifted delta cj amplitude frequency vc {samples 512} {periods 3}} {
     foreach key {vd vs tail fw fn slope ia} {
