@@ -243,8 +243,8 @@ C {lab_pin.sym} 420 -730 0 1 {name=p15 lab=vbt}
 C {lab_pin.sym} 400 -760 0 1 {name=p16 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -600 0 0 {name=MB1
 l=3u
-w=240u
-ng=48
+w=190u
+ng=38
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -266,8 +266,8 @@ C {lab_pin.sym} 660 -730 0 1 {name=p22 lab=nl}
 C {lab_pin.sym} 640 -760 0 1 {name=p23 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -600 0 0 {name=MB3
 l=3u
-w=240u
-ng=48
+w=190u
+ng=38
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -353,8 +353,8 @@ C {lab_pin.sym} 1080 -460 0 1 {name=p58 lab=vdd}
 C {lab_pin.sym} 1080 -300 0 1 {name=p59 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 -120 0 0 {name=ML1
 l=0.45u
-w=40.5u
-ng=9
+w=54.45u
+ng=11
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -364,8 +364,8 @@ C {lab_pin.sym} 420 -150 0 1 {name=p61 lab=vdd}
 C {lab_pin.sym} 420 -90 0 1 {name=p62 lab=xp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -120 0 0 {name=ML2
 l=0.45u
-w=40.5u
-ng=9
+w=54.45u
+ng=11
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -441,7 +441,7 @@ C {lab_pin.sym} 660 250 0 1 {name=p82 lab=voutn}
 C {lab_pin.sym} 660 310 0 1 {name=p83 lab=vss}
 C {sg13g2_pr/rppd.sym} 880 130 0 0 {name=RZ1
 w=1e-6
-l=9.81e-6
+l=12.47e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -452,15 +452,15 @@ C {lab_pin.sym} 880 80 0 1 {name=p84 lab=xp}
 C {lab_pin.sym} 880 180 0 1 {name=p85 lab=zp}
 C {sg13g2_pr/cap_cmim.sym} 880 230 0 0 {name=CC1
 model=cap_cmim
-w=34.75e-6
-l=34.75e-6
+w=31.15e-6
+l=31.15e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 880 280 0 1 {name=p86 lab=voutp}
 C {sg13g2_pr/rppd.sym} 1040 130 0 0 {name=RZ2
 w=1e-6
-l=9.81e-6
+l=12.47e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -471,16 +471,16 @@ C {lab_pin.sym} 1040 80 0 1 {name=p87 lab=xn}
 C {lab_pin.sym} 1040 180 0 1 {name=p88 lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 1040 230 0 0 {name=CC2
 model=cap_cmim
-w=34.75e-6
-l=34.75e-6
+w=31.15e-6
+l=31.15e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1040 280 0 1 {name=p89 lab=voutn}
 C {sg13g2_pr/cap_cmim.sym} 1200 180 0 0 {name=CF1
 model=cap_cmim
-w=32.05e-6
-l=32.05e-6
+w=28.7e-6
+l=28.7e-6
 m=1
 spiceprefix=X
 }
@@ -488,8 +488,8 @@ C {lab_pin.sym} 1200 130 0 1 {name=p90 lab=vinn}
 C {lab_pin.sym} 1200 230 0 1 {name=p91 lab=xp}
 C {sg13g2_pr/cap_cmim.sym} 1360 180 0 0 {name=CF2
 model=cap_cmim
-w=32.05e-6
-l=32.05e-6
+w=28.7e-6
+l=28.7e-6
 m=1
 spiceprefix=X
 }
@@ -641,8 +641,8 @@ C {lab_pin.sym} 1540 650 0 1 {name=p118 lab=xn}
 C {lab_pin.sym} 1540 710 0 1 {name=p119 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -120 0 0 {name=ML3
 l=0.45u
-w=40.5u
-ng=9
+w=54.45u
+ng=11
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -652,8 +652,8 @@ C {lab_pin.sym} 1860 -150 0 1 {name=p121 lab=vdd}
 C {lab_pin.sym} 1860 -90 0 1 {name=p122 lab=xn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -120 0 0 {name=ML4
 l=0.45u
-w=40.5u
-ng=9
+w=54.45u
+ng=11
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

@@ -148,7 +148,7 @@ foreach name {tt ff_cold} {
     if {![dict exists $short chosen bench thd $name]} {
         error "short runs: no thd run at $name to hold the model against"
     }
-    formula thd_bench_$name {THD_bench - THD_SECDA} [list THD_bench [dict get $short chosen bench thd $name] \
+    formula thd_bench_less_model_$name {THD_bench - THD_SECDA} [list THD_bench [dict get $short chosen bench thd $name] \
         THD_SECDA [expr {20 * log10([dict get $figures $name thd_dynamic])}]] dB \
         "the thd deck on this design's netlist in the short runs, against thd_dynamic_$name"
 }

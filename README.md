@@ -2,7 +2,7 @@
 
 SECDA sizes analog blocks on IHP SG13G2 from a written specification. It builds gm/ID lookup tables from ngspice sweeps of the kit's `sg13_hv_nmos` and `sg13_hv_pmos`, runs each block's design procedure on them, records every design equation beside its result, writes the sizes into the block's xschem schematic with xschem's own `setprop`, and drives the Magic layout script of the block. It is a Tcl 8.6 package with a `secda` command (`bin/secda`).
 
-The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The second is `gm_cell`, the pad buffer's transconductor, sized from the transconductor study, drawn, laid out and signed off on its own with `signoff run signoff/gm_cell.toml`. The pad buffer is sized by SECDA as a whole, drawn and run through its DC and loop benches on the schematic; its layout is not drawn yet.
+The first block is `cmfb_amp`, the common-mode error amplifier of the pad buffer `padbuf`. The second is `gm_cell`, the pad buffer's transconductor, whose pair length, narrow gate area and tail width the pad buffer's search chooses among the candidates of `blocks/gm_cell/gm_cell.spec`, drawn, laid out and signed off on its own with `signoff run signoff/gm_cell.toml`. The pad buffer is sized by SECDA as a whole, drawn and run through its DC and loop benches on the schematic; its layout is not drawn yet.
 
 ## Commands
 
@@ -29,7 +29,7 @@ The gm/ID tables hold no noise, so `char/noise.tcl` writes a second set, `build/
 
 `secda/pair.tcl` solves the buffer's transconductor, two unbalanced NMOS pairs with crossed outputs, from the tables at every locked corner: the differential current and gm over the signal range, the tail node at the signal peaks, the harmonic content of the loop error and the THD that follows from it with plain Miller compensation and with the feedforward capacitors, the static THD and gain error of the input and feedback cells under mismatch, and the input-referred noise. `make study` (after `make tables-all noise-tables-all`) runs every candidate of `blocks/gm_cell/study.tcl` and writes the generated tables of `doc/study/`; `doc/study/transconductor.rst` discusses them.
 
-The sizing of `gm_cell` runs the solver at the pad buffer's seven corners, so `make` builds the tables of every corner, where `cmfb_amp` needs only the tt ones. Its three testbenches hold the drains at vdd - 0.9 V and the inputs at 1.65 V common mode, and bias the tails from a diode of their own size fed by `itail`:
+The candidates of `gm_cell` are every pair length with every gate area of the narrow device and every tail width of its `.spec` (`blocks/gm_cell/cell.tcl`). The pad buffer's search judges each on the cell's own rows at the buffer's tail current and with the buffer's rows, and `secda size gm_cell` then draws the one it chose, so `make` sizes `padbuf` before `gm_cell`. The sizing of `gm_cell` runs the solver at the pad buffer's seven corners, so `make` builds the tables of every corner, where `cmfb_amp` needs only the tt ones. Its three testbenches hold the drains at vdd - 0.9 V and the inputs at 1.65 V common mode, and bias the tails from a diode of their own size fed by `itail`:
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -95,7 +95,7 @@ The design procedure is split along its parts. `blocks/padbuf/size.tcl` reads th
 
 The short runs (*Pad buffer*, section Short runs on the best candidates) set each candidate's sizes into the schematic's netlist, which `benches/netlist.sh` writes into `build/secda/padbuf/short` through `NETLIST_DIR`, and run every deck in a folder of its own there. Their figures are kept in `blocks/padbuf/short_runs.txt`, which `secda size padbuf` generates, one line a run under the SHA-256 of its deck and netlist, and a sizing runs only the decks whose hash is missing. A changed file must be committed with the sources, as `make test` says. `make short` drops it and runs every deck again. The runs take `JOBS` at once with one ngspice thread each, and each transient is stopped after the `time_points` of the `short` entry of `padbuf.spec`, which counts as a failed run.
 
-The procedure takes the cells' transadmittance and gate admittance over frequency from an ngspice AC run of the sized `gm_cell` at each corner, because the pairs' 10 um devices lag by tens of degrees near the loop's crossover and the tables hold no transcapacitances. For the common-mode loops it also drives both gates of that cell together, reads the gate-drain and gate capacitance of the drawn output sinks in a second AC run, and reads the sense string's capacitance to the substrate from an AC run of one rppd segment, because the tables come from single-finger devices and hold no passives. The dynamic THD adds the common-mode path to the cells' loop error (`blocks/padbuf/distortion.tcl`): the cells' 2f common-mode and gate currents from each pair's source node and from the tails' shared gate, which the source nodes' ripple lifts, the ripple that both common-mode loops leave on xp, xn and the outputs, and the third harmonic that the output stage, the loads and the feedback cell make of it, closed through the differential loop. The sizing writes the model's inputs at the chosen design to `build/secda/padbuf/distortion_point.tcl`, from which `tests/distortion.test` evaluates it without a search and holds it within 3 dB of the `thd` bench of the last sign-off run at tt, and its 2f ripple of xp, xn and the outputs within 2 dB of the `thd` deck, which it runs at tt on the schematic netlist. `tclsh blocks/padbuf/compare.tcl VALUES.csv RUN` writes `doc/sizing/padbuf_benches.rst` from the `values.csv` of a signoff run, SECDA's predictions of bandwidth, gain at 3 MHz, the three phase margins, supply current, THD, noise, the start-up time and the output common mode under load against the benches at tt, ss_cold and ss_hot. The THD row over mismatch runs at tt only, where the script compares the mean plus 3 sigma of the samples with SECDA's dynamic and 3 sigma static THD added in quadrature, and the table says so at the other corners. A row or corner missing from the run or from the sizing is an error. `signoff/padbuf.toml` sets `rshunt=1e12` for every run, because without it the DC solution failed at one ss_cold mismatch sample and reached others only through ngspice's transient fallback. The `op`, `dc`, `thd` and `ac` decks also give ngspice a start point with `.nodeset`, at the levels of the DC levels table of *Pad buffer* (SECDA at tt), with each level set by a PMOS written as vdd less its VSG. Without it, Newton's method fails from 0 V at every corner, and where gmin and source stepping also failed (some mismatch samples of `op`, `thd` and `ac`, and the `dc` sweep at ss_hot) the operating point came from ngspice's transient fallback, which is not a settled solution. With the seeds, `signoff run signoff/padbuf.toml --only spec` (2026-12-24, with the fast common-mode path and kf seeded at vbs) finds every operating point of the four benches by Newton's method alone, at the seven corners and in every mismatch sample. The one exception is the start of the `op` transient, with the outputs held at 0 V, which gmin stepping settles in 12 of its 210 samples. The `op` deck seeds the outputs but not the sense node `vcm`, because its transient starts from the outputs held at 0 V by `.ic`. A seed on a node that the netlist lacks is ignored with a warning, so the seeds must follow the net names inside `padbuf_core` when they change.
+The procedure takes the cells' transadmittance and gate admittance over frequency from an ngspice AC run of the sized `gm_cell` at each corner, because the pairs' long devices lag by tens of degrees near the loop's crossover and the tables hold no transcapacitances. For the common-mode loops it also drives both gates of that cell together, reads the gate-drain and gate capacitance of the drawn output sinks in a second AC run, and reads the sense string's capacitance to the substrate from an AC run of one rppd segment, because the tables come from single-finger devices and hold no passives. The dynamic THD adds the common-mode path to the cells' loop error (`blocks/padbuf/distortion.tcl`): the cells' 2f common-mode and gate currents from each pair's source node and from the tails' shared gate, which the source nodes' ripple lifts, the ripple that both common-mode loops leave on xp, xn and the outputs, and the third harmonic that the output stage, the loads and the feedback cell make of it, closed through the differential loop. The sizing writes the model's inputs at the chosen design to `build/secda/padbuf/distortion_point.tcl`, from which `tests/distortion.test` evaluates it without a search and holds it within 3 dB of the `thd` bench of the last sign-off run at tt, and its 2f ripple of xp, xn and the outputs within 2 dB of the `thd` deck, which it runs at tt on the schematic netlist. `tclsh blocks/padbuf/compare.tcl VALUES.csv RUN` writes `doc/sizing/padbuf_benches.rst` from the `values.csv` of a signoff run, SECDA's predictions of bandwidth, gain at 3 MHz, the three phase margins, supply current, THD, noise, the start-up time and the output common mode under load against the benches at tt, ss_cold and ss_hot. The THD row over mismatch runs at tt only, where the script compares the mean plus 3 sigma of the samples with SECDA's dynamic and 3 sigma static THD added in quadrature, and the table says so at the other corners. A row or corner missing from the run or from the sizing is an error. `signoff/padbuf.toml` sets `rshunt=1e12` for every run, because without it the DC solution failed at one ss_cold mismatch sample and reached others only through ngspice's transient fallback. The `op`, `dc`, `thd` and `ac` decks also give ngspice a start point with `.nodeset`, at the levels of the DC levels table of *Pad buffer* (SECDA at tt), with each level set by a PMOS written as vdd less its VSG. Without it, Newton's method fails from 0 V at every corner, and where gmin and source stepping also failed (some mismatch samples of `op`, `thd` and `ac`, and the `dc` sweep at ss_hot) the operating point came from ngspice's transient fallback, which is not a settled solution. With the seeds, `signoff run signoff/padbuf.toml --only spec` (2026-12-24, with the fast common-mode path and kf seeded at vbs) finds every operating point of the four benches by Newton's method alone, at the seven corners and in every mismatch sample. The one exception is the start of the `op` transient, with the outputs held at 0 V, which gmin stepping settles in 12 of its 210 samples. The `op` deck seeds the outputs but not the sense node `vcm`, because its transient starts from the outputs held at 0 V by `.ic`. A seed on a node that the netlist lacks is ignored with a warning, so the seeds must follow the net names inside `padbuf_core` when they change.
 
 The bias source `Iref_src` takes its current from the deck's `.param iref`, which setsizes writes from the `iref` entry of the sizes, and `ireflate` in `padbuf_startup` reads the same parameter. The source is not named `iref`, because xschem sets the first instance of a name and the `.param` would keep its old value. setsizes refuses a bench in which two instances share the name of an entry.
 
