@@ -94,7 +94,7 @@ test compensation-probe-10 {a log lacking a figure, or with a figure that is not
         [catch {::padbuf::probe::read_figures loop "pm_deg = nan\nugf_mhz = 14.9\n"} two] $two \
         [catch {::padbuf::probe::read_figures loop "pm_deg = 66.3\nugf_mhz = inf\n"} four] $four \
         [catch {::padbuf::probe::read_figures dc $log} three] $three
-} -result {6.631420e+01 1 {the loop run printed no ugf_mhz} 1 {pm_deg reads 'nan', not a number} 1 {ugf_mhz reads 'inf', not a number} 1 {unknown bench 'dc' (one of thd thd_rs loop ac ac_rs noise)}}
+} -result {6.631420e+01 1 {the loop run printed no ugf_mhz} 1 {pm_deg reads 'nan', not a number} 1 {ugf_mhz reads 'inf', not a number} 1 {unknown bench 'dc' (one of thd thd_rs loop cmloop fastloop ac ac_rs noise)}}
 
 test compensation-probe-11 {a thd deck without the fragment's lines fails} -body {
     set deck "let s = v(voutp) - v(voutn)\nlet thd_power = thd_power + thd_real*thd_real + thd_imaginary*thd_imaginary\n"

@@ -7,8 +7,8 @@
 # for example from
 #   signoff sim signoff/padbuf.toml thd loop ac ac_rs thd_rs --corner CORNER --schematic --samples 0
 # with build/signoff/padbuf.sim.thd+loop+ac+ac_rs+thd_rs/spec/* and spice/.spiceinit copied into
-# it, because every signoff run empties its own folder. BENCH is thd, thd_rs, loop, ac, ac_rs
-# or noise.
+# it, because every signoff run empties its own folder. BENCH is thd, thd_rs, loop, cmloop,
+# fastloop, ac, ac_rs or noise.
 # The variants resize elements of the netlist only, with the kit's devices, and never the design.
 
 package require Tcl 8.6
@@ -103,9 +103,31 @@ namespace eval ::padbuf::probe {
     foreach ratio {0.8 1.2} {
         dict set variants out_$ratio [devices width padbuf_core $output_stage $ratio]
     }
-    dict set variants pairs_area_2 [devices area gm_cell {XM1 XM2 XM3 XM4} 2.0]
-    dict set variants tails_area_2 [concat [devices area gm_cell {XM5 XM6} 2.0] \
-        [devices area padbuf_core {XMB1 XMB3} 2.0]]
+
+    # Pairs and tails drawn smaller or larger with W/L kept. The tails' mirror MB1 and MB3 go
+    # with the tails, so their current stays.
+    proc pairs_area {factor} {
+        return [devices area gm_cell {XM1 XM2 XM3 XM4} $factor]
+    }
+    proc tails_area {factor} {
+        return [concat [devices area gm_cell {XM5 XM6} $factor] [devices area padbuf_core {XMB1 XMB3} $factor]]
+    }
+    foreach factor {2 0.5 0.25 0.16} {
+        dict set variants pairs_area_$factor [pairs_area $factor]
+    }
+    foreach factor {2 0.5} {
+        dict set variants tails_area_$factor [tails_area $factor]
+    }
+    dict set variants comp_0.35 [compensation 0.35]
+    foreach rz {0.7 1.4} {
+        dict set variants comp_0.5_rz_$rz [compensation 0.5 $rz]
+    }
+    foreach {factor scale} {0.5 0.65 0.25 0.8 0.25 0.65 0.25 0.5 0.16 0.5 0.16 0.35} {
+        dict set variants pairs_area_${factor}_comp_$scale [concat [pairs_area $factor] [compensation $scale]]
+    }
+    dict set variants tails_area_0.5_comp_0.65 [concat [tails_area 0.5] [compensation 0.65]]
+    dict set variants pairs_area_0.25_tails_area_0.5_comp_0.5 [concat [pairs_area 0.25] [tails_area 0.5] \
+        [compensation 0.5]]
 }
 
 # a number with an optional SPICE scale suffix
@@ -323,6 +345,8 @@ variable ::padbuf::probe::figures {
         cm_high cm_low first_high first_low error_high error_low cmo_mean idd_mean}
     thd_rs {thd_db harmonic_2 harmonic_3 harmonic_4 harmonic_5 harmonic_6 harmonic_7 harmonic_8 harmonic_9}
     loop {pm_deg ugf_mhz}
+    cmloop {pm_deg ugf_mhz}
+    fastloop {pm_deg ugf_mhz rise_mhz}
     ac {gain_3mhz_db bw_mhz peak_db}
     ac_rs {gain_3mhz_db bw_mhz}
     noise {vin_rms_uv}
@@ -376,7 +400,8 @@ proc ::padbuf::probe::row {bench found} {
         }
         thd_rs {return [format "thd %7.2f dB  h3 %7.2f  h5 %7.2f" $thd_db $harmonic_3 $harmonic_5]}
         noise {return [format "noise %6.1f uV" $vin_rms_uv]}
-        loop {return [format "pm %6.2f deg  ugf %6.2f MHz" $pm_deg $ugf_mhz]}
+        loop - cmloop {return [format "pm %6.2f deg  ugf %6.2f MHz" $pm_deg $ugf_mhz]}
+        fastloop {return [format "pm %6.2f deg  rise %6.2f MHz  fall %6.2f MHz" $pm_deg $rise_mhz $ugf_mhz]}
         ac {return [format "gain_3mhz %+.4f dB  bw %6.2f MHz  peak %5.2f dB" $gain_3mhz_db $bw_mhz $peak_db]}
         ac_rs {return [format "gain_3mhz %+.4f dB  bw %6.2f MHz" $gain_3mhz_db $bw_mhz]}
     }
