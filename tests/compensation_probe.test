@@ -130,4 +130,22 @@ test compensation-probe-13 {harmonics that do not add up to the printed THD with
     list [dict get $near thd_db] [catch {::padbuf::probe::read_figures thd "thd_db = -50.012\n$log"} message] $message
 } -result {-50.008 1 {the harmonics add up to -50.000 dB, not to thd_db -50.012 dB}}
 
+test compensation-probe-14 {the least phase margin is found whichever corner comes first, and a later run wins} -body {
+    set one "tt\tloop\tcomp_0.8\tpm_deg=57.7\tugf_mhz=20\nff_hot\tloop\tcomp_0.8\tpm_deg=53.0\tugf_mhz=18\n"
+    set two "ff_hot\tloop\tcomp_0.8\tpm_deg=53.0\tugf_mhz=18\ntt\tloop\tcomp_0.8\tpm_deg=57.7\tugf_mhz=20\n"
+    set again "$one\nff_hot\tloop\tcomp_0.8\tpm_deg=58.1\tugf_mhz=18\n"
+    lmap text [list $one $two $again] {
+        ::padbuf::probe::least [dict get [::padbuf::probe::read_results $text] comp_0.8] loop pm_deg
+    }
+} -result {{53.0 ff_hot} {53.0 ff_hot} {57.7 tt}}
+
+test compensation-probe-15 {a garbled results line fails, and a figure not run reads as a dash} -body {
+    set good "ff_cold\tthd\tbuilt\tthd_db=-47.50\tidd_mean=-0.001312\n"
+    set text [::padbuf::probe::report [::padbuf::probe::read_results $good] {built {} comp_0.8 {{cap padbuf_core XCC1 0.8}}}]
+    set row [lrange [split [lindex [regexp -inline {\* - built\n(?:     - [^\n]*\n)+} $text] 0] \n] 1 end-1]
+    list [catch {::padbuf::probe::read_results "ff_cold\tthd\tbuilt\tthd_db=-47.5 dB\n"} one] $one \
+        [catch {::padbuf::probe::read_results "ff_cold\tthd\tbuilt\n"} two] $two \
+        [lmap cell $row {string range $cell 7 end}] [string match "*comp_0.8*" $text]
+} -result {1 {results line 1: 'thd_db=-47.5 dB' is not a figure} 1 {results line 1 has no figures: 'ff_cold	thd	built'} {-47.50 - - - - - - - - 1.312} 0}
+
 cleanupTests
