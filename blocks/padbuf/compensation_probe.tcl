@@ -129,6 +129,21 @@ namespace eval ::padbuf::probe {
     dict set variants tails_area_0.5_comp_0.65 [concat [tails_area 0.5] [compensation 0.65]]
     dict set variants pairs_area_0.25_tails_area_0.5_comp_0.5 [concat [pairs_area 0.25] [tails_area 0.5] \
         [compensation 0.5]]
+
+    # the tails' current, the pairs' area and the compensation together
+    set narrow [devices width gm_cell {XM2 XM4} 0.9]
+    foreach ratio {1.25 1.4 1.5} {
+        foreach {factor scale} {0.25 0.5 0.25 0.65 0.16 0.5} {
+            set edits [concat [pairs_area $factor] [tail_current $ratio width] [compensation $scale]]
+            dict set variants tail_${ratio}_gm_kept_pairs_area_${factor}_comp_$scale $edits
+            dict set variants tail_${ratio}_gm_kept_narrow_0.9_pairs_area_${factor}_comp_$scale [concat $edits $narrow]
+        }
+    }
+    foreach factor {0.25 0.16} {
+        set edits [concat [pairs_area $factor] [devices width gm_cell {XM1 XM2 XM3 XM4} 0.5] [compensation 0.5]]
+        dict set variants pairs_width_0.5_area_${factor}_comp_0.5 $edits
+        dict set variants pairs_width_0.5_narrow_0.9_area_${factor}_comp_0.5 [concat $edits $narrow]
+    }
 }
 
 # a number with an optional SPICE scale suffix
