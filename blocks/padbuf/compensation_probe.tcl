@@ -553,7 +553,7 @@ proc ::padbuf::probe::report {results variants} {
     append text ".. list-table::\n   :header-rows: 1\n\n   * - variant\n     - edits (kind, subcircuit, element, factor)\n"
     dict for {name edits} $variants {
         if {[dict exists $results $name]} {
-            set described [expr {[llength $edits] == 0 ? "none" : [join [lmap edit $edits {join $edit " "}] ", "]}]
+            set described [expr {[llength $edits] == 0 ? "none" : [join [lmap edit $edits {lreplace $edit 3 3 [format %.4g [lindex $edit 3]]}] ", "]}]
             append text "   * - $name\n     - $described\n"
         }
     }
