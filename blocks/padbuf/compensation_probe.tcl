@@ -139,6 +139,24 @@ namespace eval ::padbuf::probe {
             dict set variants tail_${ratio}_gm_kept_narrow_0.9_pairs_area_${factor}_comp_$scale [concat $edits $narrow]
         }
     }
+
+    # Wider or shorter tails, with their mirror alike, lower the tails' VDSAT at the same current.
+    proc tails_drawn {kind factor} {
+        return [concat [devices $kind gm_cell {XM5 XM6} $factor] [devices $kind padbuf_core {XMB1 XMB3} $factor]]
+    }
+    foreach ratio {1.25 1.5} {
+        dict set variants tail_${ratio}_gm_kept_tails_width_2 [concat [tail_current $ratio width] [tails_drawn width 2]]
+        foreach scale {0.5 0.65} {
+            dict set variants tail_${ratio}_gm_kept_tails_width_2_pairs_area_0.25_comp_$scale [concat [pairs_area 0.25] \
+                [tail_current $ratio width] [tails_drawn width 2] [compensation $scale]]
+        }
+    }
+    dict set variants tail_1.4_gm_kept_tails_width_2_pairs_area_0.25_comp_0.5 [concat [pairs_area 0.25] \
+        [tail_current 1.4 width] [tails_drawn width 2] [compensation 0.5]]
+    dict set variants tail_1.5_gm_kept_tails_width_3_pairs_area_0.25_comp_0.5 [concat [pairs_area 0.25] \
+        [tail_current 1.5 width] [tails_drawn width 3] [compensation 0.5]]
+    dict set variants tail_1.5_gm_kept_tails_length_0.67_pairs_area_0.25_comp_0.5 [concat [pairs_area 0.25] \
+        [tail_current 1.5 width] [tails_drawn length 0.67] [compensation 0.5]]
     foreach factor {0.25 0.16} {
         set edits [concat [pairs_area $factor] [devices width gm_cell {XM1 XM2 XM3 XM4} 0.5] [compensation 0.5]]
         dict set variants pairs_width_0.5_area_${factor}_comp_0.5 $edits
