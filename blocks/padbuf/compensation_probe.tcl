@@ -567,6 +567,24 @@ proc ::padbuf::probe::report {results variants} {
             append text "     - $cell\n"
         }
     }
+    append text "\nThe differential loop's phase margin (deg) and crossover (MHz) at each corner run.\n\n"
+    append text ".. list-table::\n   :header-rows: 1\n\n   * - variant\n"
+    set corners {ff_hot ff_cold tt ss_cold ss_hot}
+    foreach corner $corners {
+        append text "     - $corner\n"
+    }
+    dict for {name -} $variants {
+        if {![dict exists $results $name]} {
+            continue
+        }
+        set runs [dict get $results $name]
+        append text "   * - $name\n"
+        foreach corner $corners {
+            set margin [figure $runs loop $corner pm_deg %.1f]
+            set crossover [figure $runs loop $corner ugf_mhz %.1f]
+            append text "     - [expr {$margin eq "-" ? "-" : "$margin, $crossover"}]\n"
+        }
+    }
     append text "\nThe variants resize these elements, each in every copy of its subcircuit.\n\n"
     append text ".. list-table::\n   :header-rows: 1\n\n   * - variant\n     - edits (kind, subcircuit, element, factor)\n"
     dict for {name edits} $variants {
