@@ -157,6 +157,20 @@ namespace eval ::padbuf::probe {
         [tail_current 1.5 width] [tails_drawn width 3] [compensation 0.5]]
     dict set variants tail_1.5_gm_kept_tails_length_0.67_pairs_area_0.25_comp_0.5 [concat [pairs_area 0.25] \
         [tail_current 1.5 width] [tails_drawn length 0.67] [compensation 0.5]]
+
+    # less overdrive at ss_hot: a smaller step of the tail current, or wider narrow devices
+    foreach scale {0.5 0.65} {
+        dict set variants tail_1.1_gm_kept_pairs_area_0.25_comp_$scale [concat [pairs_area 0.25] \
+            [tail_current 1.1 width] [compensation $scale]]
+        foreach ratio {1.1 1.2} {
+            dict set variants tail_1.25_gm_kept_narrow_${ratio}_pairs_area_0.25_comp_$scale [concat [pairs_area 0.25] \
+                [tail_current 1.25 width] [compensation $scale] [devices width gm_cell {XM2 XM4} $ratio]]
+        }
+    }
+    dict set variants tail_1.1_gm_kept_narrow_1.1_pairs_area_0.25_comp_0.65 [concat [pairs_area 0.25] \
+        [tail_current 1.1 width] [compensation 0.65] [devices width gm_cell {XM2 XM4} 1.1]]
+    dict set variants tail_1.25_gm_kept_pairs_area_0.16_comp_0.65 [concat [pairs_area 0.16] \
+        [tail_current 1.25 width] [compensation 0.65]]
     foreach factor {0.25 0.16} {
         set edits [concat [pairs_area $factor] [devices width gm_cell {XM1 XM2 XM3 XM4} 0.5] [compensation 0.5]]
         dict set variants pairs_width_0.5_area_${factor}_comp_0.5 $edits
