@@ -119,6 +119,8 @@ namespace eval ::padbuf::probe {
     foreach factor {2 0.5} {
         dict set variants tails_area_$factor [tails_area $factor]
     }
+    dict set variants wide_area_0.25 [devices area gm_cell {XM1 XM3} 0.25]
+    dict set variants narrow_area_0.25 [devices area gm_cell {XM2 XM4} 0.25]
     dict set variants comp_0.35 [compensation 0.35]
     foreach rz {0.7 1.4} {
         dict set variants comp_0.5_rz_$rz [compensation 0.5 $rz]
