@@ -593,12 +593,14 @@ proc ::padbuf::probe::report {results variants} {
             append text "     - $cell\n"
         }
     }
-    append text "\nThe differential loop's phase margin (deg) and crossover (MHz) at each corner run.\n\n"
+    append text "\nThe differential loop's phase margin (deg) and crossover (MHz) at each corner run, and the least\n"
+    append text "margins of the two common-mode loops where they were run.\n\n"
     append text ".. list-table::\n   :header-rows: 1\n\n   * - variant\n"
     set corners {ff_hot ff_cold tt ss_cold ss_hot}
     foreach corner $corners {
         append text "     - $corner\n"
     }
+    append text "     - common-mode loop, least\n     - fast path, least\n"
     dict for {name -} $variants {
         if {![dict exists $results $name]} {
             continue
@@ -609,6 +611,10 @@ proc ::padbuf::probe::report {results variants} {
             set margin [figure $runs loop $corner pm_deg %.1f]
             set crossover [figure $runs loop $corner ugf_mhz %.1f]
             append text "     - [expr {$margin eq "-" ? "-" : "$margin, $crossover"}]\n"
+        }
+        foreach bench {cmloop fastloop} {
+            set margin [least $runs $bench pm_deg]
+            append text "     - [expr {$margin eq "" ? "-" : [format "%.1f (%s)" {*}$margin]}]\n"
         }
     }
     append text "\nThe variants resize these elements, each in every copy of its subcircuit.\n\n"
