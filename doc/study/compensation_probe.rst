@@ -1,0 +1,277 @@
+Compensation probe
+==================
+
+The probe asks which way the signed-off pad buffer should be resized so that THD, the 5 kOhm rows and the phase margins hold together. It takes the sign-off decks of the schematic, changes the drawn size of one part of the design (or a few parts together), runs the decks again and reads the same figures. The design is never changed, only copies of its netlist. The runs feed the sizing search of the third THD attempt, which must carry the direction found here, and SECDA's THD and loop models, which must reproduce what the runs show.
+
+The design as signed off
+------------------------
+
+The probe starts from the schematic of the sign-off run with the fast common-mode path. These are the parts that the variants resize.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Elements
+     - Drawn size
+   * - Miller capacitors Cc
+     - XCC1, XCC2
+     - cap_cmim 34.75 x 34.75 um, 1.838 pF
+   * - feedforward capacitors Cff
+     - XCF1, XCF2
+     - cap_cmim 32.05 x 32.05 um, 1.565 pF
+   * - zero resistors Rz
+     - XRZ1, XRZ2
+     - rppd 1 x 9.81 um, 2.61 kOhm
+   * - wide pair devices
+     - XM1, XM3 of gm_cell
+     - 100.8 / 10 um, 36 fingers
+   * - narrow pair devices
+     - XM2, XM4 of gm_cell
+     - 11.2 / 10 um, 4 fingers
+   * - tails
+     - XM5, XM6 of gm_cell
+     - 1200 / 3 um, 100 uA each from the mirror XMB1 (240 / 3 um)
+   * - output stage
+     - XMD1, XMD2, XMK1, XMK2, XMF1, XMF2
+     - drivers 210.7 / 0.45 um, sinks 210 / 4 um and 255 / 2 um
+
+The capacitances and resistances above are worked out from the drawn sizes with the constants of the ``cap_cmim`` and ``rppd`` sections of ``padbuf.spec``, as the probe does for every variant.
+
+How the runs were made
+----------------------
+
+The decks come from ``signoff sim signoff/padbuf.toml thd loop ac ac_rs thd_rs cmloop fastloop --corner C --schematic --samples 0 -j 2`` at tt, ss_cold, ss_hot, ff_cold and ff_hot, run on 2026-12-25 at commit 53fa2a5 after ``make``. The run folders of each corner were copied to ``build/study/padbuf_probe/decks`` with the ``.spiceinit`` of the run. Every variant was then run with
+
+::
+
+   tclsh blocks/padbuf/compensation_probe.tcl -jobs 2 CORNER BENCH [VARIANT ...]
+
+on 2026-12-25 between 02:30 and 03:40 UTC, pinned to two cores, with one thread in every ngspice run and two runs at a time. The deck of variant V at corner C for bench B is ``build/study/padbuf_probe/runs/B/C/V/run.sp``, which is the sign-off deck with the variant's element lines changed in ``cells.spice`` and in the deck's own copies of the subcircuits. A thd deck also prints each harmonic, the output and first-stage common-mode ripple, the loop error, the error amplifier's output and the mean supply current. ``tclsh blocks/padbuf/compensation_probe.tcl list`` prints every variant's edits, and ``report`` writes the tables included at the end.
+
+We checked the probe in three ways. The ``built`` variant, the deck with no edit, gives exactly the figures that ``signoff sim`` printed at every corner run (for example THD -47.50 dB at ff_cold, a phase margin of 60.77 deg at ff_hot, and -0.568 dB and 8.16 MHz through 5 kOhm at ss_cold). In every thd run the harmonics that the probe echoes add up to the bench's own ``thd_db`` within 0.01 dB, or the run fails. The thd bench's mean supply current at ff_cold, 1.312 mA, agrees with the 1.310 mA of the sign-off run's op bench. ``tests/compensation_probe.test`` holds the drawn Cc and Rz against a hand calculation and checks that a missing deck or a garbled log fails.
+
+As built the buffer misses the THD row at every corner and both 5 kOhm rows. The differential loop's margin is least at ff_hot.
+
+.. list-table:: built, from the probe's own runs of the sign-off decks
+   :header-rows: 1
+
+   * - Corner
+     - THD (dB)
+     - Phase margin (deg)
+     - Crossover (MHz)
+   * - tt
+     - -51.20
+     - 66.3
+     - 14.9
+   * - ss_cold
+     - -50.31
+     - 71.4
+     - 15.8
+   * - ss_hot
+     - -48.30
+     - 70.3
+     - 10.7
+   * - ff_cold
+     - -47.50
+     - 61.1
+     - 19.2
+   * - ff_hot
+     - -
+     - 60.8
+     - 13.3
+
+Through 5 kOhm at ss_cold the gain at 3 MHz is -0.568 dB, the bandwidth 8.16 MHz and THD -49.53 dB.
+
+Compensation alone
+------------------
+
+The first group scales Cc and Cff together and draws Rz over the same factor, so that the zero 1 / (2 pi Rz Cc) stays where it is and the loop crosses over higher. The figures are from the probe's runs. THD is in dB, and the error is the peak of vin - vout over the 1 V peak input at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - THD ff_cold
+     - THD ss_hot
+     - Error ff_cold (%)
+     - Margin, crossover at ff_cold
+     - 5 kOhm gain, bandwidth
+     - 5 kOhm THD
+   * - built
+     - -47.50
+     - -48.30
+     - 3.44
+     - 61.1 deg, 19.2 MHz
+     - -0.568 dB, 8.2 MHz
+     - -49.53
+   * - comp_0.8
+     - -48.05
+     - -49.16
+     - 2.92
+     - 51.2 deg, 24.5 MHz
+     - -0.459 dB, 9.2 MHz
+     - -48.94
+   * - comp_0.65
+     - -48.59
+     - -50.09
+     - 2.54
+     - 39.9 deg, 30.2 MHz
+     - -0.382 dB, 10.3 MHz
+     - -48.44
+   * - comp_0.5
+     - -49.28
+     - -51.35
+     - 2.17
+     - 25.0 deg, 37.5 MHz
+     - -0.310 dB, 11.6 MHz
+     - -47.89
+   * - comp_0.35
+     - -50.16
+     - -53.06
+     - 1.80
+     - 7.6 deg, 46.4 MHz
+     - -0.244 dB, 13.5 MHz
+     - -47.28
+
+Halving Cc and Cff doubles the crossover and lowers the error by 4 dB, but THD improves by only 1.8 dB at ff_cold, and the margin falls from 61 to 25 deg. The common-mode ripple of the outputs (41.9 mV peak to peak at ff_cold) and of xp and xn (15.6 mV) does not move with the compensation at all. So most of the distortion is not the loop error, which agrees with the third THD attempt in *Transconductor study*. Through 5 kOhm the gain and bandwidth improve only a little, because the pairs' gates load each lead as much as Cff does, and THD through 5 kOhm gets worse as Cff shrinks.
+
+The resistor and Cff on their own do no better. With Cc scaled by 0.8, Rz 0.7 times larger than the zero needs gives -47.14 dB and 50.4 deg, and 1.4 times larger gives -49.16 dB and 44.8 deg at ff_cold. Cff drawn equal to Cc halves the error (2.06 %) and gains 0.8 dB. A 20 % wider output stage (``out_1.2``) gains 1.1 dB and 3.7 deg of margin at ff_cold for 0.16 mA more supply current, and a 20 % narrower one loses 1.6 dB.
+
+Raising the crossover is therefore not the lever on this design by itself. The margin it costs is set by the pairs and not by the output pole, as the pairs group below shows.
+
+The pairs' overdrive
+--------------------
+
+The second group changes the current and the W/L of the pair devices. ``tail_R`` draws the tails' mirror MB1 (and MB3 with it) narrower by R, so every tail carries R times its current with its own size kept. ``_gm_kept`` also draws all four pair devices narrower by R, so that the cell's gm stays and the overdrive rises by about R. ``pairs_width_F`` draws the pair devices F times as wide at the same current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - THD ff_cold
+     - THD ss_cold
+     - THD ss_hot
+     - THD tt
+     - Output CM at ff_cold (mV)
+     - Supply at ff_cold (mA)
+   * - built
+     - -47.50
+     - -50.31
+     - -48.30
+     - -51.20
+     - 41.9
+     - 1.312
+   * - tail_1.25
+     - -52.88
+     - -54.53
+     - -50.16
+     - -53.42
+     - 32.4
+     - 1.409
+   * - tail_1.25_gm_kept
+     - -56.91
+     - -56.86
+     - -56.32
+     - -54.17
+     - 26.5
+     - 1.407
+   * - tail_1.5_gm_kept
+     - -60.62
+     - -61.34
+     - -42.36
+     - -57.89
+     - 20.2
+     - 1.500
+   * - tail_0.8_gm_kept
+     - -36.95
+     - -40.39
+     - -45.58
+     - -43.11
+     - 73.1
+     - 1.236
+   * - pairs_width_0.5
+     - -58.72
+     - -58.14
+     - -49.04
+     - -54.86
+     - 20.9
+     - 1.306
+   * - tail_1.25_gm_kept_by_length
+     - -52.34
+     - -52.35
+     - -52.09
+     - -50.38
+     - 35.8
+     - 1.407
+
+More overdrive is the strongest lever at the cold corners. With the tails at 1.5 times their current and gm kept, THD moves by 13 dB at ff_cold and 11 dB at ss_cold while the error stays near 3.2 %, and the common-mode ripple of the outputs and of xp and xn halves (20.2 and 7.2 mV). Less overdrive does the opposite (-36.95 dB at ff_cold with the tails at 0.8 times). This fits the mechanism of the third attempt: how far each pair's common source swings at the signal peaks, and so the cells' common-mode current at 2f, falls as the overdrive grows against the 1 V peak. Keeping gm through longer pairs instead of narrower ones (``_by_length``) gains much less, because the longer pairs carry more capacitance.
+
+ss_hot bounds the overdrive. With the tails at 1.5 times and gm kept, THD at ss_hot falls to -42.36 dB. We took the causes away one at a time on copies of that ss_hot deck, with the least and greatest level of the input cell's common source measured over the last 7 cycles:
+
+- As run, the common source falls to 70 mV at the signal peak (210 mV in the built design), so the tails leave saturation.
+- With both tails replaced by ideal 150 uA sources, THD is -49.09 dB and the common source falls to -27 mV. At the peak the narrow device must carry nearly all of the tail current with its gate at 2.15 V, and at ss_hot its VGS for that current is larger than the gate level allows.
+- Wider tails (twice or three times, mirror alike) and shorter tails (0.67 times) leave ss_hot at -41.9 to -43.4 dB, since they cannot restore a VDS that the narrow device takes away.
+
+With the tails at 1.25 times, the common source stays above 113 mV at ss_hot and ideal tails there make THD worse (-55.05 against -57.98 dB), so the tails are not the limit at that step. The overdrive that ff_cold wants and the one that ss_hot allows differ by about the mobility between the two corners, which is the case for a tail current that holds the overdrive, as the first THD attempt proposed.
+
+The pairs' area
+---------------
+
+The third group draws the pair devices smaller or larger with W/L kept (``pairs_area_F`` scales W and L by the square root of F), so gm and the overdrive stay and only the pairs' capacitance changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - THD ff_cold
+     - THD ss_hot
+     - THD tt
+     - Least margin
+     - 5 kOhm gain, bandwidth
+     - 5 kOhm THD
+   * - pairs_area_2
+     - -40.98
+     - -40.31
+     - -42.52
+     - 37.4 deg (ff_cold)
+     - -1.112 dB, 5.6 MHz
+     - -45.97
+   * - built
+     - -47.50
+     - -48.30
+     - -51.20
+     - 60.8 deg (ff_hot)
+     - -0.568 dB, 8.2 MHz
+     - -49.53
+   * - pairs_area_0.5
+     - -51.95
+     - -52.89
+     - -57.35
+     - 72.5 deg (ff_hot)
+     - -0.375 dB, 10.4 MHz
+     - -52.80
+   * - pairs_area_0.25
+     - -53.85
+     - -54.90
+     - -60.37
+     - 78.4 deg (ff_hot)
+     - -0.302 dB, 11.9 MHz
+     - -55.78
+   * - pairs_area_0.16
+     - -54.71
+     - -55.66
+     - -61.67
+     - 80.7 deg (ff_hot)
+     - -0.280 dB, 12.6 MHz
+     - -57.81
+
+Smaller pairs help every row. THD improves by 6 to 9 dB at a quarter of the area, and the ripple of the outputs' common mode falls from 41.9 to 23.9 mV at ff_cold, since the pairs' source and gate capacitance carry the common-mode current and the feedback cell's gate current. The margin rises from 61 to 81 deg at ff_cold at the same crossover (19.0 against 19.2 MHz), so the pairs and not the output stage decide how high the loop can cross over. Smaller pairs match worse, which the static THD and gain rows at 3 sigma must weigh, and this probe does not sample mismatch.
+
+We looked for the part of the pairs that costs the margin on copies of the ff_cold loop deck of ``pairs_area_0.25`` (81.0 deg, 19.0 MHz), adding back one capacitance at a time as a plain capacitor. 1.2 pF from each output to ground, about the feedback cell's lost gate capacitance, gives 77.4 deg. 0.7 pF from each common source to ground gives 87.0 deg at 22.2 MHz, 0.35 pF from each gate to each common source gives 84.9 deg, and 0.2 pF on each of xp and xn gives 77.4 deg. None of them takes back the 20 deg, so the margin is lost inside the cell's own transfer (its gates, common source and drains together), and these runs do not locate it further.
+
+Parts that do little
+--------------------
+
+The first-stage loads 20 % narrower or wider move THD by 0.6 dB or less, the steered loads at half their width by 0.6 dB, and the tails drawn at half or twice their area (current kept) by 0.8 dB at most. None of them moves the margin by more than 1.3 deg. They are not levers for these rows.
+
