@@ -173,9 +173,11 @@ namespace eval ::padbuf::probe {
         [tail_current 1.1 width] [compensation 0.65] [devices width gm_cell {XM2 XM4} 1.1]]
     dict set variants tail_1.25_gm_kept_pairs_area_0.16_comp_0.65 [concat [pairs_area 0.16] \
         [tail_current 1.25 width] [compensation 0.65]]
+    dict set variants tail_1.25_gm_kept_narrow_1.05_pairs_area_0.16_comp_0.45 [concat [pairs_area 0.16] \
+        [tail_current 1.25 width] [compensation 0.45] [devices width gm_cell {XM2 XM4} 1.05]]
 
     # a higher crossover for ss_hot, where the loop gain is least
-    foreach {factor scale rz} {0.16 0.5 1.0 0.16 0.4 1.0 0.1 0.4 1.0 0.16 0.5 1.4 0.1 0.5 1.0} {
+    foreach {factor scale rz} {0.16 0.5 1.0 0.16 0.4 1.0 0.1 0.4 1.0 0.16 0.5 1.4 0.1 0.5 1.0 0.16 0.45 1.0 0.1 0.45 1.0} {
         set name tail_1.25_gm_kept_narrow_1.1_pairs_area_${factor}_comp_$scale
         if {$rz != 1.0} {
             append name _rz_$rz
