@@ -148,4 +148,17 @@ test compensation-probe-15 {a garbled results line fails, and a figure not run r
         [lmap cell $row {string range $cell 7 end}] [string match "*comp_0.8*" $text]
 } -result {1 {results line 1: 'thd_db=-47.5 dB' is not a figure} 1 {results line 1 has no figures: 'ff_cold	thd	built'} {-47.50 - - - - - - - - 1.312} 0}
 
+test compensation-probe-16 {only a variant run at all seven corners gets the seven-corner table} -body {
+    set text ""
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot sf fs} {
+        append text "$corner\tthd\tbuilt\tthd_db=-50\n"
+    }
+    append text "ff_hot\tloop\tbuilt\tpm_deg=60.8\tugf_mhz=13.3\ntt\tthd\tcomp_0.8\tthd_db=-52\n"
+    set report [::padbuf::probe::report [::padbuf::probe::read_results $text] {built {} comp_0.8 {}}]
+    set table [string range $report [string first "all seven corners" $report] end]
+    list [regexp -all {\* - built\n     - (?:tt|ss_cold|ss_hot|ff_cold|ff_hot|sf|fs)\n} $table] \
+        [regexp {\* - built\n     - ff_hot\n     - -50.00\n(?:     - -\n){5}     - 60.8\n} $table] \
+        [regexp {comp_0.8\n     - tt} $table]
+} -result {7 1 0}
+
 cleanupTests

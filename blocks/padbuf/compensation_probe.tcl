@@ -619,6 +619,32 @@ proc ::padbuf::probe::report {results variants} {
             append text "     - [expr {$margin eq "" ? "-" : [format "%.1f (%s)" {*}$margin]}]\n"
         }
     }
+    set every {tt ss_cold ss_hot ff_cold ff_hot sf fs}
+    set complete [dict keys [dict filter $results script {name runs} {
+        expr {[dict exists $variants $name] && [llength [lmap corner $every {
+            if {[dict exists $runs "thd $corner"]} {set corner} else continue
+        }]] == [llength $every]}
+    }]]
+    if {[llength $complete] > 0} {
+        append text "\nThe variants run at all seven corners. THD and gains are in dB, bandwidths in MHz and margins in deg.\n\n"
+        append text ".. list-table::\n   :header-rows: 1\n\n"
+        foreach column {variant corner THD {5k THD} {gain 3 MHz} bandwidth {5k gain 3 MHz} {5k bandwidth} margin} {
+            append text [expr {$column eq "variant" ? "   * - " : "     - "}]$column\n
+        }
+        dict for {name -} $variants {
+            if {$name ni $complete} {
+                continue
+            }
+            set runs [dict get $results $name]
+            foreach corner $every {
+                append text "   * - $name\n     - $corner\n"
+                foreach {bench key format} {thd thd_db %.2f thd_rs thd_db %.2f ac gain_3mhz_db %+.3f ac bw_mhz %.1f
+                        ac_rs gain_3mhz_db %+.3f ac_rs bw_mhz %.1f loop pm_deg %.1f} {
+                    append text "     - [figure $runs $bench $corner $key $format]\n"
+                }
+            }
+        }
+    }
     append text "\nThe variants resize these elements, each in every copy of its subcircuit.\n\n"
     append text ".. list-table::\n   :header-rows: 1\n\n   * - variant\n     - edits (kind, subcircuit, element, factor)\n"
     dict for {name edits} $variants {

@@ -270,6 +270,8 @@ Smaller pairs help every row. THD improves by 6 to 9 dB at a quarter of the area
 
 We looked for the part of the pairs that costs the margin on copies of the ff_cold loop deck of ``pairs_area_0.25`` (81.0 deg, 19.0 MHz), adding back one capacitance at a time as a plain capacitor. 1.2 pF from each output to ground, about the feedback cell's lost gate capacitance, gives 77.4 deg. 0.7 pF from each common source to ground gives 87.0 deg at 22.2 MHz, 0.35 pF from each gate to each common source gives 84.9 deg, and 0.2 pF on each of xp and xn gives 77.4 deg. None of them takes back the 20 deg, so the margin is lost inside the cell's own transfer (its gates, common source and drains together), and these runs do not locate it further.
 
+The wide devices carry it. Drawing only the wide devices at a quarter of their area (``wide_area_0.25``) gives -55.04 dB at ff_cold and 79.9 deg, about what the whole pairs at a quarter give, while the narrow devices alone at a quarter (``narrow_area_0.25``) make THD 1.1 dB worse and move the margin by 3.6 deg. Through 5 kOhm, though, both one-sided variants are worse than the built design (-45.42 and -42.62 dB against -49.53 dB at ss_cold), while both together gain 6.3 dB. This fits a partial cancellation between the nonlinear gate charge of the wide device of one pair and the narrow device of the other, which share a lead and turn on at opposite peaks, and it holds only while their areas stand in the ratio of their widths. The search should therefore keep one length for both.
+
 Parts that do little
 --------------------
 
