@@ -41,13 +41,13 @@ The capacitances and resistances above are worked out from the drawn sizes with 
 How the runs were made
 ----------------------
 
-The decks come from ``signoff sim signoff/padbuf.toml thd loop ac ac_rs thd_rs cmloop fastloop --corner C --schematic --samples 0 -j 2`` at tt, ss_cold, ss_hot, ff_cold and ff_hot, run on 2026-12-25 at commit 53fa2a5 after ``make``. The run folders of each corner were copied to ``build/study/padbuf_probe/decks`` with the ``.spiceinit`` of the run. Every variant was then run with
+The decks come from ``signoff sim signoff/padbuf.toml thd loop ac ac_rs thd_rs cmloop fastloop --corner C --schematic --samples 0 -j 2`` at tt, ss_cold, ss_hot, ff_cold and ff_hot, and from the same command without ``cmloop fastloop`` at sf and fs, run on 2026-12-25 at commit 53fa2a5 after ``make``. The run folders of each corner were copied to ``build/study/padbuf_probe/decks`` with the ``.spiceinit`` of the run. Every variant was then run with
 
 ::
 
    tclsh blocks/padbuf/compensation_probe.tcl -jobs 2 CORNER BENCH [VARIANT ...]
 
-on 2026-12-25 between 02:30 and 03:40 UTC, pinned to two cores, with one thread in every ngspice run and two runs at a time. The deck of variant V at corner C for bench B is ``build/study/padbuf_probe/runs/B/C/V/run.sp``, which is the sign-off deck with the variant's element lines changed in ``cells.spice`` and in the deck's own copies of the subcircuits. A thd deck also prints each harmonic, the output and first-stage common-mode ripple, the loop error, the error amplifier's output and the mean supply current. ``tclsh blocks/padbuf/compensation_probe.tcl list`` prints every variant's edits, and ``report`` writes the tables included at the end.
+on 2026-12-25 between 02:30 and 03:55 UTC, pinned to two cores, with one thread in every ngspice run and two runs at a time. The deck of variant V at corner C for bench B is ``build/study/padbuf_probe/runs/B/C/V/run.sp``, which is the sign-off deck with the variant's element lines changed in ``cells.spice`` and in the deck's own copies of the subcircuits. A thd deck also prints each harmonic, the output and first-stage common-mode ripple, the loop error, the error amplifier's output and the mean supply current. ``tclsh blocks/padbuf/compensation_probe.tcl list`` prints every variant's edits, and ``report`` writes the tables included at the end.
 
 We checked the probe in three ways. The ``built`` variant, the deck with no edit, gives exactly the figures that ``signoff sim`` printed at every corner run (for example THD -47.50 dB at ff_cold, a phase margin of 60.77 deg at ff_hot, and -0.568 dB and 8.16 MHz through 5 kOhm at ss_cold). In every thd run the harmonics that the probe echoes add up to the bench's own ``thd_db`` within 0.01 dB, or the run fails. The thd bench's mean supply current at ff_cold, 1.312 mA, agrees with the 1.310 mA of the sign-off run's op bench. ``tests/compensation_probe.test`` holds the drawn Cc and Rz against a hand calculation and checks that a missing deck or a garbled log fails.
 
@@ -277,3 +277,167 @@ Parts that do little
 
 The first-stage loads 20 % narrower or wider move THD by 0.6 dB or less, the steered loads at half their width by 0.6 dB, and the tails drawn at half or twice their area (current kept) by 0.8 dB at most. None of them moves the margin by more than 1.3 deg. They are not levers for these rows.
 
+The three together
+------------------
+
+The combined variants take the pairs at a sixth of their area, the tails at 1.25 times their current with gm kept, and Cc and Cff at 0.4 to 0.5 times with Rz over the scale. ``narrow_R`` draws the narrow devices R times as wide on top, which lowers the width ratio of the pairs from 9 to 9 / R. These five were run at all seven corners (the generated table at the end gives every figure). THD and 5 kOhm THD are in dB, and the 5 kOhm figures are the worst over the seven corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - THD tt
+     - THD ss_cold
+     - THD ss_hot
+     - THD ff_cold
+     - THD ff_hot
+     - THD sf, fs
+     - Least margin (deg)
+     - 5 kOhm gain, bandwidth
+     - 5 kOhm THD
+   * - tail_1.25_gm_kept_pairs_area_0.16_comp_0.5
+     - -62.29
+     - -66.98
+     - -57.68
+     - -67.49
+     - -57.86
+     - -62.13, -62.64
+     - 64.1 (ff_cold)
+     - -0.093 dB, 34.3 MHz
+     - -58.29 (ss_hot)
+   * - tail_1.25_gm_kept_narrow_1.1_pairs_area_0.16_comp_0.5
+     - -59.83
+     - -62.13
+     - -59.36
+     - -61.98
+     - -56.40
+     - -59.73, -60.06
+     - 60.3 (ss_cold)
+     - -0.091 dB, 33.4 MHz
+     - -61.03 (ss_hot)
+   * - tail_1.25_gm_kept_narrow_1.05_pairs_area_0.16_comp_0.45
+     - -61.50
+     - -64.85
+     - -59.31
+     - -64.80
+     - -57.57
+     - -61.40, -61.78
+     - 57.6 (ss_cold)
+     - -0.078 dB, 53.2 MHz
+     - -60.01 (ss_hot)
+   * - tail_1.25_gm_kept_narrow_1.1_pairs_area_0.16_comp_0.45
+     - -60.31
+     - -62.56
+     - -59.71
+     - -62.29
+     - -56.88
+     - -60.21, -60.53
+     - 55.8 (ss_cold)
+     - -0.077 dB, 55.4 MHz
+     - -61.12 (ff_cold)
+   * - tail_1.25_gm_kept_narrow_1.1_pairs_area_0.16_comp_0.4
+     - -60.83
+     - -63.03
+     - -60.07
+     - -62.62
+     - -57.40
+     - -60.75, -61.05
+     - 51.2 (ss_cold)
+     - -0.064 dB, 63.0 MHz
+     - -61.16 (ff_cold)
+
+The last of them meets -60 dB at tt, ss_cold, ss_hot and ff_cold, and at sf and fs, with 0.07 dB to spare at ss_hot. It meets both 5 kOhm rows at every corner (-0.064 dB at worst, and at least 63.0 MHz) and THD through 5 kOhm by 1.2 dB. Its mean supply current at ff_cold is 1.407 mA. The common-mode loop keeps at least 102.6 deg and the fast path 87.6 deg at every corner run. The gain at 3 MHz from an ideal source stays within +0.029 dB, and its bandwidth is 67.9 MHz or more, with 4.3 dB of peaking at ss_cold. It misses two things: THD at ff_hot (-57.40 dB) and the differential loop's 60 deg, which it keeps only at ss_hot (51.2 deg at ss_cold, 52.5 deg at ff_cold). The phase margin row is a stretch row, while THD at ff_hot is binding.
+
+Each step trades one corner against another:
+
+- Cc and Cff at 0.5 instead of 0.4 keep 60 deg at every corner, and ss_hot falls to -59.36 dB. At ss_hot the fifth harmonic (-61.5 dB) exceeds the third (-63.6 dB), the loop error is the largest of the corners (3.2 %), and THD follows the crossover, which the margin caps.
+- Wider narrow devices help ss_hot and hurt everywhere else. With the width ratio kept (``tail_1.25_gm_kept_pairs_area_0.16_comp_0.5``) the cold corners gain 5 dB, and ss_hot loses 1.7 dB. Narrower ones (``narrow_0.9``) do the opposite, with -59.56 dB at ff_hot (pairs at a sixth) and -52.67 dB at ss_hot (pairs at a quarter).
+- More tail current collapses the hot corners. At ff_hot, the tails at 1.4 times give -59.78 dB and at 1.5 times -53.62 dB, and without the tail step (``pairs_area_0.16_comp_0.5``) ff_hot reads -59.47 dB. At ss_hot the step to 1.4 already costs 12 dB (-45.70 against -57.68 dB).
+
+No variant run here meets THD at all seven corners. The hot corners want a smaller overdrive than the cold corners, and ss_hot wants a smaller width ratio than ff_hot, so one fixed tail current and one ratio cannot serve all seven.
+
+What the sizing search should carry
+-----------------------------------
+
+We take these ranges from the runs above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Runs that bound it
+   * - Cc and Cff
+     - 0.4 to 0.5 times today's, 0.74 to 0.92 pF and 0.63 to 0.78 pF, scaled together
+     - 0.5 keeps 60 deg, 0.4 is needed for ss_hot, 0.35 leaves 49 deg with the smallest pairs
+   * - Rz
+     - today's over the same scale, 5.2 to 6.5 kOhm
+     - 0.7 or 1.4 times that value costs margin or THD
+   * - pair area
+     - 0.16 times today's with W/L kept, one L for the wide and narrow devices (L 4 um)
+     - 0.1 gains nothing more, and one-sided shrinking spoils THD through 5 kOhm
+   * - tail current
+     - 1.25 times (125 uA), with the pairs' W/L over 1.25 to keep gm
+     - 1.4 collapses ss_hot and 1.5 ff_hot too, 1.1 loses 6 dB at ff_cold
+   * - width ratio
+     - 8.2 to 9 (narrow devices 1.0 to 1.1 times as wide)
+     - ss_hot against ff_hot and the cold corners
+   * - tails' drawn size, loads, output stage
+     - as today
+     - none of them helped, and a wider output stage costs supply current
+
+For the last variant of the table above, the pair devices are 32.3 / 4 um (11 fingers) and 3.94 / 4 um (2 fingers), MB1 and MB3 are 192 / 3 um, Cc is 0.735 pF, Cff 0.626 pF and Rz 6.51 kOhm. These are probe edits of the built netlist and not sizes for the design, which only the sizing search may set.
+
+What the model must reproduce
+-----------------------------
+
+SECDA's THD and loop models should reproduce these runs before the search relies on them.
+
+1. THD against overdrive at fixed gm. The tails at 1.25 and 1.5 times with gm kept move THD at ff_cold from -47.50 to -56.91 and -60.62 dB with the loop error nearly unchanged (3.44, 3.30 and 3.19 %), while the output common-mode ripple falls from 41.9 to 20.2 mV. The common-mode term of the third attempt (the pairs' source swing times their source-side capacitance) must carry this.
+2. THD against the pairs' area at fixed gm and overdrive. A quarter of the area gains 6 to 9 dB at every corner, and the wide devices carry the effect.
+3. THD against Cc and Cff. Halving both gains only 1.8 dB at ff_cold while the error falls 4 dB. A model in which the error term dominates will send the search towards small Cc for nothing.
+4. The collapse at the hot corners. At ss_hot with the tails at 1.5 times and gm kept the common source falls to 70 mV and THD to -42.36 dB. The model must reject such a candidate at ss_hot and ff_hot from the narrow device's VGS at the full tail current against the gate's peak of 2.15 V, and not only from the tail's VDSAT, because ideal tails do not rescue it.
+5. The margin against the pairs' area. A quarter of the area raises the margin at ff_cold from 61.1 to 80.9 deg at the same crossover, from the wide devices. Plain capacitors for the pairs at the outputs, the common sources or the drains do not reproduce it, so the loop model needs the cell's own transfer up to a few times the crossover.
+6. The input pole through 5 kOhm. The built design's bandwidth of 8.16 MHz at ss_cold corresponds to 3.9 pF a lead, while Cff and the pairs' gates of the sizing record (1.56 and 1.56 pF) give 3.1 pF and 10.2 MHz. The model reads the pole about 25 % high, so it must add what is missing before it can place the -0.1 dB point.
+
+What stays open
+---------------
+
+- No variant met THD at ff_hot together with the other six corners. The best figure there is -59.78 dB (tails at 1.4 times, pairs at a sixth, Cc at 0.5), which fails ss_hot. A tail current that holds the pairs' overdrive over the corners, as the first THD attempt proposed, is the lever these runs point to, and it was not tried because the probe only resizes.
+- No variant met 60 deg at every corner together with THD at ss_hot.
+- Mismatch was not sampled. Pairs at a sixth of their area will match worse, and the static THD and gain rows at 3 sigma must be run (``make mc``) on any candidate before the search takes this direction.
+- Noise, start-up, offset, the line and load steps and the 175 C rows were not run on the variants.
+- Where the pairs' capacitance costs the margin inside the cell is not located.
+- All runs are on the schematic. The extracted layout will add capacitance at the nodes that these runs show to be sensitive.
+
+Runs outside the probe script
+-----------------------------
+
+Eleven runs were made by hand on copies of the probe's run folders, with ``cells.spice`` or ``run.sp`` edited as listed and run with ``ngspice -b run.sp`` on 2026-12-25. Every thd copy also measured the least and greatest level of both cells' common source and of xp over the last 7 cycles. They are the runs quoted above for the collapse at ss_hot and for the margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of
+     - Edit
+     - Result
+   * - thd, ss_hot, built and tail_1.5_gm_kept
+     - none
+     - common source down to 210 and 70 mV, THD -48.30 and -42.36 dB
+   * - thd, ss_hot, tail_1.5_gm_kept
+     - XM5 and XM6 replaced by 150 uA current sources
+     - -49.09 dB, common source down to -27 mV
+   * - thd, ss_hot, tail_1.25_gm_kept_pairs_area_0.25_comp_0.5
+     - none, and XM5 and XM6 replaced by 125 uA sources
+     - -57.98 and -55.05 dB, common source down to 113 and 86 mV
+   * - thd, ss_hot, built
+     - XM5 and XM6 replaced by 100 uA sources
+     - -48.42 dB, common source down to 207 mV
+   * - loop, ff_cold, pairs_area_0.25
+     - 0.6 or 1.2 pF from each output to ground
+     - 79.1 and 77.4 deg
+   * - loop, ff_cold, pairs_area_0.25
+     - 0.7 pF from each common source to ground, 0.35 pF from each gate to each common source, or 0.2 pF on each of xp and xn
+     - 87.0, 84.9 and 77.4 deg
+
+.. include:: compensation_probe_runs.rst
