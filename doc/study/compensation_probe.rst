@@ -136,7 +136,7 @@ The first group scales Cc and Cff together and draws Rz over the same factor, so
 
 Halving Cc and Cff doubles the crossover and lowers the error by 4 dB, but THD improves by only 1.8 dB at ff_cold, and the margin falls from 61 to 25 deg. The common-mode ripple of the outputs (41.9 mV peak to peak at ff_cold) and of xp and xn (15.6 mV) does not move with the compensation at all. So most of the distortion is not the loop error, which agrees with the third THD attempt in *Transconductor study*. Through 5 kOhm the gain and bandwidth improve only a little, because the pairs' gates load each lead as much as Cff does, and THD through 5 kOhm gets worse as Cff shrinks.
 
-The resistor and Cff on their own do no better. With Cc scaled by 0.8, Rz 0.7 times larger than the zero needs gives -47.14 dB and 50.4 deg, and 1.4 times larger gives -49.16 dB and 44.8 deg at ff_cold. Cff drawn equal to Cc halves the error (2.06 %) and gains 0.8 dB. A 20 % wider output stage (``out_1.2``) gains 1.1 dB and 3.7 deg of margin at ff_cold for 0.16 mA more supply current, and a 20 % narrower one loses 1.6 dB.
+The resistor and Cff on their own do no better. With Cc scaled by 0.8, Rz drawn at 0.7 times the value that keeps the zero gives -47.14 dB and 50.4 deg at ff_cold, and at 1.4 times it gives -49.16 dB and 44.8 deg. Cff drawn equal to Cc halves the error (2.06 %) and gains 0.8 dB. A 20 % wider output stage (``out_1.2``) gains 1.1 dB and 3.7 deg of margin at ff_cold for 0.16 mA more supply current, and a 20 % narrower one loses 1.6 dB.
 
 Raising the crossover is therefore not the lever on this design by itself. The margin it costs is set by the pairs and not by the output pole, as the pairs group below shows.
 
@@ -205,7 +205,7 @@ The second group changes the current and the W/L of the pair devices. ``tail_R``
      - 35.8
      - 1.407
 
-More overdrive is the strongest lever at the cold corners. With the tails at 1.5 times their current and gm kept, THD moves by 13 dB at ff_cold and 11 dB at ss_cold while the error stays near 3.2 %, and the common-mode ripple of the outputs and of xp and xn halves (20.2 and 7.2 mV). Less overdrive does the opposite (-36.95 dB at ff_cold with the tails at 0.8 times). This fits the mechanism of the third attempt: how far each pair's common source swings at the signal peaks, and so the cells' common-mode current at 2f, falls as the overdrive grows against the 1 V peak. Keeping gm through longer pairs instead of narrower ones (``_by_length``) gains much less, because the longer pairs carry more capacitance.
+More overdrive is the strongest lever at the cold corners. With the tails at 1.5 times their current and gm kept, THD improves by 13 dB at ff_cold and 11 dB at ss_cold while the error stays near 3.2 %, and the common-mode ripple of the outputs and of xp and xn halves (20.2 and 7.2 mV). Less overdrive does the opposite (-36.95 dB at ff_cold with the tails at 0.8 times). This fits the mechanism of the third attempt. Each pair's common source swings less at the signal peaks as the overdrive grows against the 1 V peak, and so the cells' common-mode current at 2f falls. Keeping gm through longer pairs instead of narrower ones (``_by_length``) gains much less, because the longer pairs carry more capacitance.
 
 ss_hot bounds the overdrive. With the tails at 1.5 times and gm kept, THD at ss_hot falls to -42.36 dB. We took the causes away one at a time on copies of that ss_hot deck, with the least and greatest level of the input cell's common source measured over the last 7 cycles:
 
@@ -213,7 +213,7 @@ ss_hot bounds the overdrive. With the tails at 1.5 times and gm kept, THD at ss_
 - With both tails replaced by ideal 150 uA sources, THD is -49.09 dB and the common source falls to -27 mV. At the peak the narrow device must carry nearly all of the tail current with its gate at 2.15 V, and at ss_hot its VGS for that current is larger than the gate level allows.
 - Wider tails (twice or three times, mirror alike) and shorter tails (0.67 times) leave ss_hot at -41.9 to -43.4 dB, since they cannot restore a VDS that the narrow device takes away.
 
-With the tails at 1.25 times, the common source stays above 113 mV at ss_hot and ideal tails there make THD worse (-55.05 against -57.98 dB), so the tails are not the limit at that step. The overdrive that ff_cold wants and the one that ss_hot allows differ by about the mobility between the two corners, which is the case for a tail current that holds the overdrive, as the first THD attempt proposed.
+With the tails at 1.25 times, the common source stays above 113 mV at ss_hot and ideal tails there make THD worse (-55.05 against -57.98 dB), so the tails are not the limit at that step. The cold corners want more overdrive than ss_hot allows, which is the case for a tail current that holds the overdrive over the corners, as the first THD attempt proposed.
 
 The pairs' area
 ---------------
@@ -266,7 +266,7 @@ The third group draws the pair devices smaller or larger with W/L kept (``pairs_
      - -0.280 dB, 12.6 MHz
      - -57.81
 
-Smaller pairs help every row. THD improves by 6 to 9 dB at a quarter of the area, and the ripple of the outputs' common mode falls from 41.9 to 23.9 mV at ff_cold, since the pairs' source and gate capacitance carry the common-mode current and the feedback cell's gate current. The margin rises from 61 to 81 deg at ff_cold at the same crossover (19.0 against 19.2 MHz), so the pairs and not the output stage decide how high the loop can cross over. Smaller pairs match worse, which the static THD and gain rows at 3 sigma must weigh, and this probe does not sample mismatch.
+Smaller pairs help every row. THD improves by 6 to 9 dB at a quarter of the area, and the ripple of the outputs' common mode falls from 41.9 to 23.9 mV at ff_cold, which fits the pairs' source and gate capacitance carrying the common-mode current and the feedback cell's gate current. The margin rises from 61 to 81 deg at ff_cold at the same crossover (19.0 against 19.2 MHz), so the pairs and not the output stage decide how high the loop can cross over. Smaller pairs match worse, which the static THD and gain rows at 3 sigma must weigh, and this probe does not sample mismatch.
 
 We looked for the part of the pairs that costs the margin on copies of the ff_cold loop deck of ``pairs_area_0.25`` (81.0 deg, 19.0 MHz), adding back one capacitance at a time as a plain capacitor. 1.2 pF from each output to ground, about the feedback cell's lost gate capacitance, gives 77.4 deg. 0.7 pF from each common source to ground gives 87.0 deg at 22.2 MHz, 0.35 pF from each gate to each common source gives 84.9 deg, and 0.2 pF on each of xp and xn gives 77.4 deg. None of them takes back the 20 deg, so the margin is lost inside the cell's own transfer (its gates, common source and drains together), and these runs do not locate it further.
 
@@ -346,7 +346,7 @@ The combined variants take the pairs at a sixth of their area, the tails at 1.25
      - -0.064 dB, 63.0 MHz
      - -61.16 (ff_cold)
 
-The last of them meets -60 dB at tt, ss_cold, ss_hot and ff_cold, and at sf and fs, with 0.07 dB to spare at ss_hot. It meets both 5 kOhm rows at every corner (-0.064 dB at worst, and at least 63.0 MHz) and THD through 5 kOhm by 1.2 dB. Its mean supply current at ff_cold is 1.407 mA. The common-mode loop keeps at least 102.6 deg and the fast path 87.6 deg at every corner run. The gain at 3 MHz from an ideal source stays within +0.029 dB, and its bandwidth is 67.9 MHz or more, with 4.3 dB of peaking at ss_cold. It misses two things: THD at ff_hot (-57.40 dB) and the differential loop's 60 deg, which it keeps only at ss_hot (51.2 deg at ss_cold, 52.5 deg at ff_cold). The phase margin row is a stretch row, while THD at ff_hot is binding.
+The last of them meets -60 dB at tt, ss_cold, ss_hot and ff_cold, and at sf and fs, with 0.07 dB to spare at ss_hot. It meets both 5 kOhm rows at every corner (-0.064 dB at worst, and at least 63.0 MHz) and THD through 5 kOhm by 1.2 dB. Its mean supply current at ff_cold is 1.407 mA. The common-mode loop keeps at least 102.6 deg and the fast path 87.6 deg at every corner run. The gain at 3 MHz from an ideal source stays within +0.029 dB, and its bandwidth is 67.9 MHz or more, with 4.3 dB of peaking at ss_cold. It misses THD at ff_hot (-57.40 dB) and the differential loop's 60 deg, which it keeps only at ss_hot (51.2 deg at ss_cold, 52.5 deg at ff_cold). The phase margin row is a stretch row, while THD at ff_hot is binding.
 
 Each step trades one corner against another:
 
