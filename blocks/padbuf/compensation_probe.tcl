@@ -1,16 +1,10 @@
 # Pad buffer compensation probe: sign-off decks run again with one part of the design resized
 #
 #   tclsh blocks/padbuf/compensation_probe.tcl [-decks DIR] [-out DIR] [-jobs N] CORNER BENCH [VARIANT ...]
-#   tclsh blocks/padbuf/compensation_probe.tcl list
-#   tclsh blocks/padbuf/compensation_probe.tcl report [DIR]
+#   tclsh blocks/padbuf/compensation_probe.tcl list | report [DIR]
 #
-# DIR holds copies of signoff's run folders as BENCH/CORNER/{run.sp,cells.spice} and a .spiceinit,
-# for example from
-#   signoff sim signoff/padbuf.toml thd loop ac ac_rs thd_rs --corner CORNER --schematic --samples 0
-# with build/signoff/padbuf.sim.thd+loop+ac+ac_rs+thd_rs/spec/* and spice/.spiceinit copied into
-# it, because every signoff run empties its own folder. BENCH is thd, thd_rs, loop, cmloop,
-# fastloop, ac, ac_rs or noise.
-# The variants resize elements of the netlist only, with the kit's devices, and never the design.
+# DIR holds BENCH/CORNER/{run.sp,cells.spice} and the .spiceinit copied out of a
+# signoff sim ... --schematic --samples 0 run, because every signoff run empties its own folder.
 
 package require Tcl 8.6
 
