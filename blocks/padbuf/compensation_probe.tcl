@@ -170,6 +170,22 @@ namespace eval ::padbuf::probe {
     dict set variants tail_1.25_gm_kept_narrow_1.05_pairs_area_0.16_comp_0.45 [concat [pairs_area 0.16] \
         [tail_current 1.25 width] [compensation 0.45] [devices width gm_cell {XM2 XM4} 1.05]]
 
+    # a smaller tail step between the hot and cold corners
+    dict set variants pairs_area_0.16_comp_0.4 [concat [pairs_area 0.16] [compensation 0.4]]
+    foreach ratio {1.15 1.2} {
+        foreach narrow {1.0 1.05} {
+            foreach scale {0.4 0.45} {
+                set edits [concat [pairs_area 0.16] [tail_current $ratio width] [compensation $scale]]
+                set name tail_${ratio}_gm_kept
+                if {$narrow != 1.0} {
+                    lappend edits {*}[devices width gm_cell {XM2 XM4} $narrow]
+                    append name _narrow_$narrow
+                }
+                dict set variants ${name}_pairs_area_0.16_comp_$scale $edits
+            }
+        }
+    }
+
     # a higher crossover for ss_hot, where the loop gain is least
     foreach {factor scale rz} {0.16 0.5 1.0 0.16 0.4 1.0 0.1 0.4 1.0 0.16 0.5 1.4 0.1 0.5 1.0 0.16 0.45 1.0 0.1 0.45 1.0} {
         set name tail_1.25_gm_kept_narrow_1.1_pairs_area_${factor}_comp_$scale
