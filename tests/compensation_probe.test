@@ -161,4 +161,17 @@ test compensation-probe-16 {only a variant run at all seven corners gets the sev
         [regexp {comp_0.8\n     - tt} $table]
 } -result {7 1 0}
 
+test compensation-probe-17 {every variant is a list of whole edits of a known kind} -body {
+    set bad {}
+    dict for {name edits} $::padbuf::probe::variants {
+        foreach edit $edits {
+            if {[llength $edit] ni {4 5} || [lindex $edit 0] ni {width length area cap rppd}
+                    || ![string is double -strict [lindex $edit 3]]} {
+                lappend bad "$name: $edit"
+            }
+        }
+    }
+    set bad
+} -result {}
+
 cleanupTests

@@ -173,13 +173,13 @@ namespace eval ::padbuf::probe {
     # a smaller tail step between the hot and cold corners
     dict set variants pairs_area_0.16_comp_0.4 [concat [pairs_area 0.16] [compensation 0.4]]
     foreach ratio {1.15 1.2} {
-        foreach narrow {1.0 1.05} {
+        foreach widening {1.0 1.05} {
             foreach scale {0.4 0.45} {
                 set edits [concat [pairs_area 0.16] [tail_current $ratio width] [compensation $scale]]
                 set name tail_${ratio}_gm_kept
-                if {$narrow != 1.0} {
-                    lappend edits {*}[devices width gm_cell {XM2 XM4} $narrow]
-                    append name _narrow_$narrow
+                if {$widening != 1.0} {
+                    lappend edits {*}[devices width gm_cell {XM2 XM4} $widening]
+                    append name _narrow_$widening
                 }
                 dict set variants ${name}_pairs_area_0.16_comp_$scale $edits
             }
