@@ -47,7 +47,7 @@ The decks come from ``signoff sim signoff/padbuf.toml thd loop ac ac_rs thd_rs c
 
    tclsh blocks/padbuf/compensation_probe.tcl -jobs 2 CORNER BENCH [VARIANT ...]
 
-on 2026-12-25 between 02:30 and 03:55 UTC, pinned to two cores, with one thread in every ngspice run and two runs at a time. The deck of variant V at corner C for bench B is ``build/study/padbuf_probe/runs/B/C/V/run.sp``, which is the sign-off deck with the variant's element lines changed in ``cells.spice`` and in the deck's own copies of the subcircuits. A thd deck also prints each harmonic, the output and first-stage common-mode ripple, the loop error, the error amplifier's output and the mean supply current. ``tclsh blocks/padbuf/compensation_probe.tcl list`` prints every variant's edits, and ``report`` writes the tables included at the end.
+on 2026-12-25 between 02:30 and 04:10 UTC, pinned to two cores, with one thread in every ngspice run and two runs at a time. The deck of variant V at corner C for bench B is ``build/study/padbuf_probe/runs/B/C/V/run.sp``, which is the sign-off deck with the variant's element lines changed in ``cells.spice`` and in the deck's own copies of the subcircuits. A thd deck also prints each harmonic, the output and first-stage common-mode ripple, the loop error, the error amplifier's output and the mean supply current. ``tclsh blocks/padbuf/compensation_probe.tcl list`` prints every variant's edits, and ``report`` writes the tables included at the end.
 
 We checked the probe in three ways. The ``built`` variant, the deck with no edit, gives exactly the figures that ``signoff sim`` printed at every corner run (for example THD -47.50 dB at ff_cold, a phase margin of 60.77 deg at ff_hot, and -0.568 dB and 8.16 MHz through 5 kOhm at ss_cold). In every thd run the harmonics that the probe echoes add up to the bench's own ``thd_db`` within 0.01 dB, or the run fails. The thd bench's mean supply current at ff_cold, 1.312 mA, agrees with the 1.310 mA of the sign-off run's op bench. ``tests/compensation_probe.test`` holds the drawn Cc and Rz against a hand calculation and checks that a missing deck or a garbled log fails.
 
@@ -280,7 +280,7 @@ The first-stage loads 20 % narrower or wider move THD by 0.6 dB or less, the ste
 The three together
 ------------------
 
-The combined variants take the pairs at a sixth of their area, the tails at 1.25 times their current with gm kept, and Cc and Cff at 0.4 to 0.5 times with Rz over the scale. ``narrow_R`` draws the narrow devices R times as wide on top, which lowers the width ratio of the pairs from 9 to 9 / R. These five were run at all seven corners (the generated table at the end gives every figure). THD and 5 kOhm THD are in dB, and the 5 kOhm figures are the worst over the seven corners.
+The combined variants take the pairs at a sixth of their area, the tails at 1.15 to 1.25 times their current with gm kept, and Cc and Cff at 0.4 to 0.5 times with Rz over the scale. ``narrow_R`` draws the narrow devices R times as wide on top, which lowers the width ratio of the pairs from 9 to 9 / R. All of them were run for THD and the margin at all seven corners (the generated table at the end gives every figure). The first three were also run through 5 kOhm at every corner, and the others at ss_cold and ff_hot (gain and bandwidth) and at ss_cold, ss_hot and ff_cold (THD), which were the worst corners of the first three. THD is in dB, and the 5 kOhm figures are the worst of the corners run.
 
 .. list-table::
    :header-rows: 1
@@ -315,26 +315,6 @@ The combined variants take the pairs at a sixth of their area, the tails at 1.25
      - 60.3 (ss_cold)
      - -0.091 dB, 33.4 MHz
      - -61.03 (ss_hot)
-   * - tail_1.25_gm_kept_narrow_1.05_pairs_area_0.16_comp_0.45
-     - -61.50
-     - -64.85
-     - -59.31
-     - -64.80
-     - -57.57
-     - -61.40, -61.78
-     - 57.6 (ss_cold)
-     - -0.078 dB, 53.2 MHz
-     - -60.01 (ss_hot)
-   * - tail_1.25_gm_kept_narrow_1.1_pairs_area_0.16_comp_0.45
-     - -60.31
-     - -62.56
-     - -59.71
-     - -62.29
-     - -56.88
-     - -60.21, -60.53
-     - 55.8 (ss_cold)
-     - -0.077 dB, 55.4 MHz
-     - -61.12 (ff_cold)
    * - tail_1.25_gm_kept_narrow_1.1_pairs_area_0.16_comp_0.4
      - -60.83
      - -63.03
@@ -345,16 +325,56 @@ The combined variants take the pairs at a sixth of their area, the tails at 1.25
      - 51.2 (ss_cold)
      - -0.064 dB, 63.0 MHz
      - -61.16 (ff_cold)
+   * - pairs_area_0.16_comp_0.4
+     - -63.45
+     - -60.37
+     - -58.57
+     - -56.33
+     - -60.23
+     - -63.47, -63.33
+     - 54.2 (ss_cold)
+     - -0.069 dB, 57.9 MHz
+     - -52.62 (ff_cold)
+   * - tail_1.15_gm_kept_pairs_area_0.16_comp_0.4
+     - -63.86
+     - -66.62
+     - -59.31
+     - -64.54
+     - -59.03
+     - -63.54, -64.25
+     - 54.6 (ss_cold)
+     - -0.067 dB, 59.2 MHz
+     - -60.01 (ff_cold)
+   * - tail_1.2_gm_kept_pairs_area_0.16_comp_0.4
+     - -63.49
+     - -67.32
+     - -60.09
+     - -66.43
+     - -58.79
+     - -63.22, -63.87
+     - 54.7 (ss_cold)
+     - -0.066 dB, 59.5 MHz
+     - -62.16 (ss_hot)
+   * - tail_1.2_gm_kept_pairs_area_0.16_comp_0.45
+     - -63.02
+     - -67.03
+     - -59.80
+     - -66.28
+     - -58.30
+     - -62.74, -63.42
+     - 59.5 (ss_cold)
+     - -0.080 dB, 50.9 MHz
+     - -62.05 (ss_hot)
 
-The last of them meets -60 dB at tt, ss_cold, ss_hot and ff_cold, and at sf and fs, with 0.07 dB to spare at ss_hot. It meets both 5 kOhm rows at every corner (-0.064 dB at worst, and at least 63.0 MHz) and THD through 5 kOhm by 1.2 dB. Its mean supply current at ff_cold is 1.407 mA. The common-mode loop keeps at least 102.6 deg and the fast path 87.6 deg at every corner run. The gain at 3 MHz from an ideal source stays within +0.029 dB, and its bandwidth is 67.9 MHz or more, with 4.3 dB of peaking at ss_cold. It misses THD at ff_hot (-57.40 dB) and the differential loop's 60 deg, which it keeps only at ss_hot (51.2 deg at ss_cold, 52.5 deg at ff_cold). The phase margin row is a stretch row, while THD at ff_hot is binding.
+The best of them, ``tail_1.2_gm_kept_pairs_area_0.16_comp_0.4``, meets -60 dB at six corners, with 0.09 dB to spare at ss_hot, and reads -58.79 dB at ff_hot. It meets both 5 kOhm rows where they were run (-0.066 dB at ss_cold, 59.5 MHz at ff_hot) and THD through 5 kOhm by 2.2 dB. Its mean supply current at ff_cold is 1.388 mA. The gain at 3 MHz from an ideal source stays within +0.030 dB at ss_cold and ff_hot, with 4.0 dB of peaking at ss_cold. Its differential margin is 54.7 deg at ss_cold and 55.6 deg at ff_cold, under the stretch row's 60 deg, while THD at ff_hot is binding. The common-mode loops were run on the tail step of 1.25 and not on this one. There they kept at least 102.6 deg (common-mode loop) and 87.6 deg (fast path) at every corner run with Cc at 0.4, against 96.2 and 101.1 deg as built, so the fast path lost up to 14 deg to the smaller Cc and both stay far above their 45 deg rows.
 
 Each step trades one corner against another:
 
-- Cc and Cff at 0.5 instead of 0.4 keep 60 deg at every corner, and ss_hot falls to -59.36 dB. At ss_hot the fifth harmonic (-61.5 dB) exceeds the third (-63.6 dB), the loop error is the largest of the corners (3.2 %), and THD follows the crossover, which the margin caps.
-- Wider narrow devices help ss_hot and hurt everywhere else. With the width ratio kept (``tail_1.25_gm_kept_pairs_area_0.16_comp_0.5``) the cold corners gain 5 dB, and ss_hot loses 1.7 dB. Narrower ones (``narrow_0.9``) do the opposite, with -59.56 dB at ff_hot (pairs at a sixth) and -52.67 dB at ss_hot (pairs at a quarter).
-- More tail current collapses the hot corners. At ff_hot, the tails at 1.4 times give -59.78 dB and at 1.5 times -53.62 dB, and without the tail step (``pairs_area_0.16_comp_0.5``) ff_hot reads -59.47 dB. At ss_hot the step to 1.4 already costs 12 dB (-45.70 against -57.68 dB).
+- The tail step sets ff_cold against ff_hot. At a width ratio of 9 with Cc at 0.4, the steps 1.0, 1.15 and 1.2 give -56.33, -64.54 and -66.43 dB at ff_cold and -60.23, -59.03 and -58.79 dB at ff_hot. At ss_hot 1.2 is best (-60.09 dB), while 1.25 and 1.4 with Cc at 0.5 give -57.68 and -45.70 dB.
+- Cc and Cff at 0.45 instead of 0.4 keep 59.5 deg at the least corner, and ss_hot falls to -59.80 dB. At ss_hot the fifth harmonic (-60.9 dB with Cc at 0.4) exceeds the third (-68.2 dB), the loop error is the largest of the corners (2.9 %), and THD follows the crossover, which the margin caps.
+- The width ratio moves with the tail step. At the tail step of 1.25, narrow devices 1.1 times as wide help ss_hot by 1.7 dB and cost 5 dB at the cold corners. At 1.2 and 1.15 the ratio of 9 is better at every corner than narrow devices 1.05 times as wide.
 
-No variant run here meets THD at all seven corners. The hot corners want a smaller overdrive than the cold corners, and ss_hot wants a smaller width ratio than ff_hot, so one fixed tail current and one ratio cannot serve all seven.
+No variant run here meets THD at all seven corners. Both hot corners want a smaller overdrive than the cold corners, so one fixed tail current cannot serve all seven, and the runs place a fixed current within about 1.2 dB at ff_hot.
 
 What the sizing search should carry
 -----------------------------------
@@ -368,25 +388,25 @@ We take these ranges from the runs above.
      - Range
      - Runs that bound it
    * - Cc and Cff
-     - 0.4 to 0.5 times today's, 0.74 to 0.92 pF and 0.63 to 0.78 pF, scaled together
-     - 0.5 keeps 60 deg, 0.4 is needed for ss_hot, 0.35 leaves 49 deg with the smallest pairs
+     - 0.4 to 0.45 times today's, 0.74 to 0.83 pF and 0.63 to 0.70 pF, scaled together
+     - 0.45 keeps about 60 deg, 0.4 is needed for ss_hot, 0.35 leaves 49 deg with the smallest pairs
    * - Rz
-     - today's over the same scale, 5.2 to 6.5 kOhm
+     - today's over the same scale, 5.8 to 6.5 kOhm
      - 0.7 or 1.4 times that value costs margin or THD
    * - pair area
      - 0.16 times today's with W/L kept, one L for the wide and narrow devices (L 4 um)
      - 0.1 gains nothing more, and one-sided shrinking spoils THD through 5 kOhm
    * - tail current
-     - 1.25 times (125 uA), with the pairs' W/L over 1.25 to keep gm
-     - 1.4 collapses ss_hot and 1.5 ff_hot too, 1.1 loses 6 dB at ff_cold
+     - 1.15 to 1.2 times (115 to 120 uA) with the pairs' W/L over the same factor to keep gm, or a current that falls from the cold to the hot corners
+     - 1.0 loses ff_cold, 1.25 loses ss_hot and ff_hot, 1.4 collapses ss_hot
    * - width ratio
-     - 8.2 to 9 (narrow devices 1.0 to 1.1 times as wide)
-     - ss_hot against ff_hot and the cold corners
+     - 9, as today
+     - wider narrow devices help ss_hot only at the tail step of 1.25
    * - tails' drawn size, loads, output stage
      - as today
      - none of them helped, and a wider output stage costs supply current
 
-For the last variant of the table above, the pair devices are 32.3 / 4 um (11 fingers) and 3.94 / 4 um (2 fingers), MB1 and MB3 are 192 / 3 um, Cc is 0.735 pF, Cff 0.626 pF and Rz 6.51 kOhm. These are probe edits of the built netlist and not sizes for the design, which only the sizing search may set.
+For ``tail_1.2_gm_kept_pairs_area_0.16_comp_0.4`` the pair devices are 33.6 / 4 um (12 fingers) and 3.73 / 4 um (2 fingers), MB1 and MB3 are 200 / 3 um, Cc is 0.735 pF, Cff 0.626 pF and Rz 6.51 kOhm. These are probe edits of the built netlist and not sizes for the design, which only the sizing search may set.
 
 What the model must reproduce
 -----------------------------
@@ -403,7 +423,7 @@ SECDA's THD and loop models should reproduce these runs before the search relies
 What stays open
 ---------------
 
-- No variant met THD at ff_hot together with the other six corners. The best figure there is -59.78 dB (tails at 1.4 times, pairs at a sixth, Cc at 0.5), which fails ss_hot. A tail current that holds the pairs' overdrive over the corners, as the first THD attempt proposed, is the lever these runs point to, and it was not tried because the probe only resizes.
+- No variant met THD at ff_hot together with the other six corners. The best at six corners reads -58.79 dB there, and the only one that met ff_hot (``pairs_area_0.16_comp_0.4``, -60.23 dB) fails ff_cold and ss_hot. A tail current that holds the pairs' overdrive over the corners, as the first THD attempt proposed, is the lever these runs point to, and it was not tried because the probe only resizes.
 - No variant met 60 deg at every corner together with THD at ss_hot.
 - Mismatch was not sampled. Pairs at a sixth of their area will match worse, and the static THD and gain rows at 3 sigma must be run (``make mc``) on any candidate before the search takes this direction.
 - Noise, start-up, offset, the line and load steps and the 175 C rows were not run on the variants.
