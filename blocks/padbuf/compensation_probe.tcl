@@ -172,6 +172,11 @@ namespace eval ::padbuf::probe {
 
     # a smaller tail step between the hot and cold corners
     dict set variants pairs_area_0.16_comp_0.4 [concat [pairs_area 0.16] [compensation 0.4]]
+    set best [concat [pairs_area 0.16] [tail_current 1.2 width] [compensation 0.4]]
+    dict set variants tail_1.2_gm_kept_narrow_0.95_pairs_area_0.16_comp_0.4 [concat $best \
+        [devices width gm_cell {XM2 XM4} 0.95]]
+    dict set variants tail_1.2_gm_kept_pairs_area_0.16_comp_0.4_out_1.1 [concat $best \
+        [devices width padbuf_core $output_stage 1.1]]
     foreach ratio {1.15 1.2} {
         foreach widening {1.0 1.05} {
             foreach scale {0.4 0.45} {
