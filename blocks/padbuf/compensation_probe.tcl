@@ -177,6 +177,10 @@ namespace eval ::padbuf::probe {
         [devices width gm_cell {XM2 XM4} 0.95]]
     dict set variants tail_1.2_gm_kept_pairs_area_0.16_comp_0.4_out_1.1 [concat $best \
         [devices width padbuf_core $output_stage 1.1]]
+    foreach ratio {0.95 0.975} {
+        dict set variants tail_1.2_gm_kept_narrow_${ratio}_pairs_area_0.16_comp_0.4_out_1.1 [concat $best \
+            [devices width gm_cell {XM2 XM4} $ratio] [devices width padbuf_core $output_stage 1.1]]
+    }
     foreach ratio {1.15 1.2} {
         foreach widening {1.0 1.05} {
             foreach scale {0.4 0.45} {
