@@ -47,7 +47,7 @@ The decks come from ``signoff sim signoff/padbuf.toml thd loop ac ac_rs thd_rs c
 
    tclsh blocks/padbuf/compensation_probe.tcl -jobs 2 CORNER BENCH [VARIANT ...]
 
-on 2026-12-25 between 02:30 and 04:10 UTC, pinned to two cores, with one thread in every ngspice run and two runs at a time. The deck of variant V at corner C for bench B is ``build/study/padbuf_probe/runs/B/C/V/run.sp``, which is the sign-off deck with the variant's element lines changed in ``cells.spice`` and in the deck's own copies of the subcircuits. A thd deck also prints each harmonic, the output and first-stage common-mode ripple, the loop error, the error amplifier's output and the mean supply current. ``tclsh blocks/padbuf/compensation_probe.tcl list`` prints every variant's edits, and ``report`` writes the tables included at the end.
+on 2026-12-25 between 02:30 and 04:20 UTC, pinned to two cores, with one thread in every ngspice run and two runs at a time. The deck of variant V at corner C for bench B is ``build/study/padbuf_probe/runs/B/C/V/run.sp``, which is the sign-off deck with the variant's element lines changed in ``cells.spice`` and in the deck's own copies of the subcircuits. A thd deck also prints each harmonic, the output and first-stage common-mode ripple, the loop error, the error amplifier's output and the mean supply current. ``tclsh blocks/padbuf/compensation_probe.tcl list`` prints every variant's edits, and ``report`` writes the tables included at the end.
 
 We checked the probe in three ways. The ``built`` variant, the deck with no edit, gives exactly the figures that ``signoff sim`` printed at every corner run (for example THD -47.50 dB at ff_cold, a phase margin of 60.77 deg at ff_hot, and -0.568 dB and 8.16 MHz through 5 kOhm at ss_cold). In every thd run the harmonics that the probe echoes add up to the bench's own ``thd_db`` within 0.01 dB, or the run fails. The thd bench's mean supply current at ff_cold, 1.312 mA, agrees with the 1.310 mA of the sign-off run's op bench. ``tests/compensation_probe.test`` holds the drawn Cc and Rz against a hand calculation and checks that a missing deck or a garbled log fails.
 
@@ -280,7 +280,7 @@ The first-stage loads 20 % narrower or wider move THD by 0.6 dB or less, the ste
 The three together
 ------------------
 
-The combined variants take the pairs at a sixth of their area, the tails at 1.15 to 1.25 times their current with gm kept, and Cc and Cff at 0.4 to 0.5 times with Rz over the scale. ``narrow_R`` draws the narrow devices R times as wide on top, which lowers the width ratio of the pairs from 9 to 9 / R. All of them were run for THD and the margin at all seven corners (the generated table at the end gives every figure). The first three were also run through 5 kOhm at every corner, and the others at ss_cold and ff_hot (gain and bandwidth) and at ss_cold, ss_hot and ff_cold (THD), which were the worst corners of the first three. THD is in dB, and the 5 kOhm figures are the worst of the corners run.
+The combined variants take the pairs at a sixth of their area, the tails at 1.15 to 1.25 times their current with gm kept, and Cc and Cff at 0.4 to 0.5 times with Rz over the scale. ``narrow_R`` draws the narrow devices R times as wide on top, which lowers the width ratio of the pairs from 9 to 9 / R. ``out_1.1`` draws the output stage 10 % wider. All of them were run for THD and the margin at all seven corners (the generated table at the end gives every figure). The first three were also run through 5 kOhm at every corner, and most of the others at ss_cold and ff_hot (gain and bandwidth) and at ss_cold, ss_hot and ff_cold (THD), which were the worst corners of the first three. A dash marks a figure that was not run. THD is in dB, and the 5 kOhm figures are the worst of the corners run.
 
 .. list-table::
    :header-rows: 1
@@ -365,6 +365,46 @@ The combined variants take the pairs at a sixth of their area, the tails at 1.15
      - 59.5 (ss_cold)
      - -0.080 dB, 50.9 MHz
      - -62.05 (ss_hot)
+   * - tail_1.2_gm_kept_narrow_0.95_pairs_area_0.16_comp_0.4
+     - -64.72
+     - -69.15
+     - -59.27
+     - -68.77
+     - -59.59
+     - -64.34, -65.19
+     - 56.6 (ss_cold)
+     - -
+     - -
+   * - tail_1.2_gm_kept_pairs_area_0.16_comp_0.4_out_1.1
+     - -63.56
+     - -67.32
+     - -60.31
+     - -66.45
+     - -58.91
+     - -63.28, -63.95
+     - 54.1 (ss_cold)
+     - -
+     - -
+   * - tail_1.2_gm_kept_narrow_0.975_pairs_area_0.16_comp_0.4_out_1.1
+     - -64.20
+     - -68.39
+     - -60.09
+     - -67.73
+     - -59.30
+     - -63.87, -64.64
+     - 55.0 (ss_cold)
+     - -0.071 dB, 62.0 MHz
+     - -61.70 (ss_hot)
+   * - tail_1.2_gm_kept_narrow_0.95_pairs_area_0.16_comp_0.4_out_1.1
+     - -64.77
+     - -68.94
+     - -59.50
+     - -68.62
+     - -59.71
+     - -64.37, -65.25
+     - 56.0 (ss_cold)
+     - -0.071 dB, 61.1 MHz
+     - -60.82 (ss_hot)
 
 The best of them, ``tail_1.2_gm_kept_pairs_area_0.16_comp_0.4``, meets -60 dB at six corners, with 0.09 dB to spare at ss_hot, and reads -58.79 dB at ff_hot. It meets both 5 kOhm rows where they were run (-0.066 dB at ss_cold, 59.5 MHz at ff_hot) and THD through 5 kOhm by 2.2 dB. Its mean supply current at ff_cold is 1.388 mA. The gain at 3 MHz from an ideal source stays within +0.030 dB at ss_cold and ff_hot, with 4.0 dB of peaking at ss_cold. Its differential margin is 54.7 deg at ss_cold and 55.6 deg at ff_cold, under the stretch row's 60 deg, while THD at ff_hot is binding. The common-mode loops were run on the tail step of 1.25 and not on this one. There they kept at least 102.6 deg (common-mode loop) and 87.6 deg (fast path) at every corner run with Cc at 0.4, against 96.2 and 101.1 deg as built, so the fast path lost up to 14 deg to the smaller Cc and both stay far above their 45 deg rows.
 
@@ -374,7 +414,9 @@ Each step trades one corner against another:
 - Cc and Cff at 0.45 instead of 0.4 keep 59.5 deg at the least corner, and ss_hot falls to -59.80 dB. At ss_hot the fifth harmonic (-60.9 dB with Cc at 0.4) exceeds the third (-68.2 dB), the loop error is the largest of the corners (2.9 %), and THD follows the crossover, which the margin caps.
 - The width ratio moves with the tail step. At the tail step of 1.25, narrow devices 1.1 times as wide help ss_hot by 1.7 dB and cost 5 dB at the cold corners. At 1.2 and 1.15 the ratio of 9 is better at every corner than narrow devices 1.05 times as wide.
 
-No variant run here meets THD at all seven corners. Both hot corners want a smaller overdrive than the cold corners, so one fixed tail current cannot serve all seven, and the runs place a fixed current within about 1.2 dB at ff_hot.
+- A width ratio of 9.5 (narrow devices 0.95 times as wide) helps ff_hot by 0.8 dB and costs ss_hot 0.8 dB at the tail step of 1.2, so the two hot corners pull the ratio apart. A 10 % wider output stage gains 0.1 to 0.2 dB at both hot corners for 0.08 mA (1.470 mA at ff_cold against the 1.5 mA row).
+
+No variant run here meets THD at all seven corners. The closest, ``tail_1.2_gm_kept_narrow_0.95_pairs_area_0.16_comp_0.4_out_1.1``, reads -59.50 dB at ss_hot and -59.71 dB at ff_hot and better than -64 dB elsewhere. Both hot corners want a smaller overdrive than the cold corners, and they want opposite width ratios, so one fixed tail current and one ratio fall about 0.5 dB short.
 
 What the sizing search should carry
 -----------------------------------
@@ -400,11 +442,14 @@ We take these ranges from the runs above.
      - 1.15 to 1.2 times (115 to 120 uA) with the pairs' W/L over the same factor to keep gm, or a current that falls from the cold to the hot corners
      - 1.0 loses ff_cold, 1.25 loses ss_hot and ff_hot, 1.4 collapses ss_hot
    * - width ratio
-     - 9, as today
-     - wider narrow devices help ss_hot only at the tail step of 1.25
-   * - tails' drawn size, loads, output stage
+     - 9 to 9.5 (narrow devices 1.0 to 0.95 times as wide)
+     - ff_hot against ss_hot at the tail step of 1.2
+   * - output stage
+     - as today or 10 % wider
+     - 0.1 to 0.2 dB at the hot corners for 0.08 mA, 1.470 mA at ff_cold
+   * - tails' drawn size, loads
      - as today
-     - none of them helped, and a wider output stage costs supply current
+     - none of them helped
 
 For ``tail_1.2_gm_kept_pairs_area_0.16_comp_0.4`` the pair devices are 33.6 / 4 um (12 fingers) and 3.73 / 4 um (2 fingers), MB1 and MB3 are 200 / 3 um, Cc is 0.735 pF, Cff 0.626 pF and Rz 6.51 kOhm. These are probe edits of the built netlist and not sizes for the design, which only the sizing search may set.
 
@@ -423,7 +468,7 @@ SECDA's THD and loop models should reproduce these runs before the search relies
 What stays open
 ---------------
 
-- No variant met THD at ff_hot together with the other six corners. The best at six corners reads -58.79 dB there, and the only one that met ff_hot (``pairs_area_0.16_comp_0.4``, -60.23 dB) fails ff_cold and ss_hot. A tail current that holds the pairs' overdrive over the corners, as the first THD attempt proposed, is the lever these runs point to, and it was not tried because the probe only resizes.
+- No variant met THD at all seven corners. The closest falls 0.50 dB short at ss_hot and 0.29 dB at ff_hot, and the only one that met ff_hot (``pairs_area_0.16_comp_0.4``, -60.23 dB) fails ff_cold and ss_hot. A tail current that holds the pairs' overdrive over the corners, as the first THD attempt proposed, is the lever these runs point to, and it was not tried because the probe only resizes.
 - No variant met 60 deg at every corner together with THD at ss_hot.
 - Mismatch was not sampled. Pairs at a sixth of their area will match worse, and the static THD and gain rows at 3 sigma must be run (``make mc``) on any candidate before the search takes this direction.
 - Noise, start-up, offset, the line and load steps and the 175 C rows were not run on the variants.
