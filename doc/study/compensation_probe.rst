@@ -406,14 +406,13 @@ The combined variants take the pairs at a sixth of their area, the tails at 1.15
      - -0.071 dB, 61.1 MHz
      - -60.82 (ss_hot)
 
-The best of them, ``tail_1.2_gm_kept_pairs_area_0.16_comp_0.4``, meets -60 dB at six corners, with 0.09 dB to spare at ss_hot, and reads -58.79 dB at ff_hot. It meets both 5 kOhm rows where they were run (-0.066 dB at ss_cold, 59.5 MHz at ff_hot) and THD through 5 kOhm by 2.2 dB. Its mean supply current at ff_cold is 1.388 mA. The gain at 3 MHz from an ideal source stays within +0.030 dB at ss_cold and ff_hot, with 4.0 dB of peaking at ss_cold. Its differential margin is 54.7 deg at ss_cold and 55.6 deg at ff_cold, under the stretch row's 60 deg, while THD at ff_hot is binding. The common-mode loops were run on the tail step of 1.25 and not on this one. There they kept at least 102.6 deg (common-mode loop) and 87.6 deg (fast path) at every corner run with Cc at 0.4, against 96.2 and 101.1 deg as built, so the fast path lost up to 14 deg to the smaller Cc and both stay far above their 45 deg rows.
+Among the first seven the best is ``tail_1.2_gm_kept_pairs_area_0.16_comp_0.4``. It meets -60 dB at six corners, with 0.09 dB to spare at ss_hot, and reads -58.79 dB at ff_hot. It meets both 5 kOhm rows where they were run (-0.066 dB at ss_cold, 59.5 MHz at ff_hot) and THD through 5 kOhm by 2.2 dB. Its mean supply current at ff_cold is 1.388 mA. The gain at 3 MHz from an ideal source stays within +0.030 dB at ss_cold and ff_hot, with 4.0 dB of peaking at ss_cold. Its differential margin is 54.7 deg at ss_cold and 55.6 deg at ff_cold, under the stretch row's 60 deg, while THD at ff_hot is binding. The common-mode loops were run on the tail step of 1.25 and not on this one. There they kept at least 102.6 deg (common-mode loop) and 87.6 deg (fast path) at every corner run with Cc at 0.4, against 96.2 and 101.1 deg as built, so the fast path lost up to 14 deg to the smaller Cc and both stay far above their 45 deg rows.
 
 Each step trades one corner against another:
 
 - The tail step sets ff_cold against ff_hot. At a width ratio of 9 with Cc at 0.4, the steps 1.0, 1.15 and 1.2 give -56.33, -64.54 and -66.43 dB at ff_cold and -60.23, -59.03 and -58.79 dB at ff_hot. At ss_hot 1.2 is best (-60.09 dB), while 1.25 and 1.4 with Cc at 0.5 give -57.68 and -45.70 dB.
 - Cc and Cff at 0.45 instead of 0.4 keep 59.5 deg at the least corner, and ss_hot falls to -59.80 dB. At ss_hot the fifth harmonic (-60.9 dB with Cc at 0.4) exceeds the third (-68.2 dB), the loop error is the largest of the corners (2.9 %), and THD follows the crossover, which the margin caps.
 - The width ratio moves with the tail step. At the tail step of 1.25, narrow devices 1.1 times as wide help ss_hot by 1.7 dB and cost 5 dB at the cold corners. At 1.2 and 1.15 the ratio of 9 is better at every corner than narrow devices 1.05 times as wide.
-
 - A width ratio of 9.5 (narrow devices 0.95 times as wide) helps ff_hot by 0.8 dB and costs ss_hot 0.8 dB at the tail step of 1.2, so the two hot corners pull the ratio apart. A 10 % wider output stage gains 0.1 to 0.2 dB at both hot corners for 0.08 mA (1.470 mA at ff_cold against the 1.5 mA row).
 
 No variant run here meets THD at all seven corners. The closest, ``tail_1.2_gm_kept_narrow_0.95_pairs_area_0.16_comp_0.4_out_1.1``, reads -59.50 dB at ss_hot and -59.71 dB at ff_hot and better than -64 dB elsewhere. Both hot corners want a smaller overdrive than the cold corners, and they want opposite width ratios, so one fixed tail current and one ratio fall about 0.5 dB short.
