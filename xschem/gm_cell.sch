@@ -61,15 +61,15 @@ C {lab_pin.sym} 740 -80 0 0 {name=p22 lab=vbn}
 C {lab_pin.sym} 860 -80 0 1 {name=p23 lab=vss}
 C {lab_pin.sym} 820 -20 0 0 {name=p24 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -200 0 0 {name=M1
-l=6u
-w=83.997u
+l=4u
+w=40.5u
 ng=36
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 -200 0 1 {name=M2
-l=6u
-w=9.333u
+l=4u
+w=4.5u
 ng=4
 model=sg13_hv_nmos
 spiceprefix=X
@@ -82,15 +82,15 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -200 0 0 {name=M3
-l=6u
-w=83.997u
+l=4u
+w=40.5u
 ng=36
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -200 0 1 {name=M4
-l=6u
-w=9.333u
+l=4u
+w=4.5u
 ng=4
 model=sg13_hv_nmos
 spiceprefix=X

@@ -243,8 +243,8 @@ C {lab_pin.sym} 420 -730 0 1 {name=p15 lab=vbt}
 C {lab_pin.sym} 400 -760 0 1 {name=p16 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -600 0 0 {name=MB1
 l=3u
-w=190u
-ng=38
+w=240u
+ng=48
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -266,8 +266,8 @@ C {lab_pin.sym} 660 -730 0 1 {name=p22 lab=nl}
 C {lab_pin.sym} 640 -760 0 1 {name=p23 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -600 0 0 {name=MB3
 l=3u
-w=190u
-ng=38
+w=240u
+ng=48
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -310,7 +310,7 @@ C {lab_pin.sym} 1140 -630 0 1 {name=p34 lab=vbc}
 C {lab_pin.sym} 1140 -570 0 1 {name=p35 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -760 0 0 {name=MB8
 l=2u
-w=30.8u
+w=31.15u
 ng=7
 m=1
 model=sg13_hv_pmos
@@ -353,8 +353,8 @@ C {lab_pin.sym} 1080 -460 0 1 {name=p58 lab=vdd}
 C {lab_pin.sym} 1080 -300 0 1 {name=p59 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 -120 0 0 {name=ML1
 l=0.45u
-w=54.45u
-ng=11
+w=40.5u
+ng=9
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -364,8 +364,8 @@ C {lab_pin.sym} 420 -150 0 1 {name=p61 lab=vdd}
 C {lab_pin.sym} 420 -90 0 1 {name=p62 lab=xp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -120 0 0 {name=ML2
 l=0.45u
-w=54.45u
-ng=11
+w=40.5u
+ng=9
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -397,8 +397,8 @@ C {lab_pin.sym} 1140 -150 0 1 {name=p70 lab=vdd}
 C {lab_pin.sym} 1140 -90 0 1 {name=p71 lab=xn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 120 0 0 {name=MD1
 l=0.45u
-w=210.7u
-ng=43
+w=185u
+ng=37
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -408,8 +408,8 @@ C {lab_pin.sym} 420 90 0 1 {name=p73 lab=vdd}
 C {lab_pin.sym} 420 150 0 1 {name=p74 lab=voutp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 120 0 0 {name=MD2
 l=0.45u
-w=210.7u
-ng=43
+w=185u
+ng=37
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -419,8 +419,8 @@ C {lab_pin.sym} 660 90 0 1 {name=p76 lab=vdd}
 C {lab_pin.sym} 660 150 0 1 {name=p77 lab=voutn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 280 0 0 {name=MK1
 l=4u
-w=210u
-ng=42
+w=185u
+ng=37
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -430,8 +430,8 @@ C {lab_pin.sym} 420 250 0 1 {name=p79 lab=voutp}
 C {lab_pin.sym} 420 310 0 1 {name=p80 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 280 0 0 {name=MK2
 l=4u
-w=210u
-ng=42
+w=185u
+ng=37
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -441,7 +441,7 @@ C {lab_pin.sym} 660 250 0 1 {name=p82 lab=voutn}
 C {lab_pin.sym} 660 310 0 1 {name=p83 lab=vss}
 C {sg13g2_pr/rppd.sym} 880 130 0 0 {name=RZ1
 w=1e-6
-l=12.47e-6
+l=18.13e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -452,15 +452,15 @@ C {lab_pin.sym} 880 80 0 1 {name=p84 lab=xp}
 C {lab_pin.sym} 880 180 0 1 {name=p85 lab=zp}
 C {sg13g2_pr/cap_cmim.sym} 880 230 0 0 {name=CC1
 model=cap_cmim
-w=31.15e-6
-l=31.15e-6
+w=23.4e-6
+l=23.4e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 880 280 0 1 {name=p86 lab=voutp}
 C {sg13g2_pr/rppd.sym} 1040 130 0 0 {name=RZ2
 w=1e-6
-l=12.47e-6
+l=18.13e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -471,16 +471,16 @@ C {lab_pin.sym} 1040 80 0 1 {name=p87 lab=xn}
 C {lab_pin.sym} 1040 180 0 1 {name=p88 lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 1040 230 0 0 {name=CC2
 model=cap_cmim
-w=31.15e-6
-l=31.15e-6
+w=23.4e-6
+l=23.4e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1040 280 0 1 {name=p89 lab=voutn}
 C {sg13g2_pr/cap_cmim.sym} 1200 180 0 0 {name=CF1
 model=cap_cmim
-w=28.7e-6
-l=28.7e-6
+w=21.55e-6
+l=21.55e-6
 m=1
 spiceprefix=X
 }
@@ -488,8 +488,8 @@ C {lab_pin.sym} 1200 130 0 1 {name=p90 lab=vinn}
 C {lab_pin.sym} 1200 230 0 1 {name=p91 lab=xp}
 C {sg13g2_pr/cap_cmim.sym} 1360 180 0 0 {name=CF2
 model=cap_cmim
-w=28.7e-6
-l=28.7e-6
+w=21.55e-6
+l=21.55e-6
 m=1
 spiceprefix=X
 }
@@ -498,7 +498,7 @@ C {lab_pin.sym} 1360 230 0 1 {name=p93 lab=xn}
 C {lab_pin.sym} 360 470 0 1 {name=p94 lab=voutp}
 C {sg13g2_pr/rppd.sym} 360 520 0 0 {name=RS1
 w=0.5e-6
-l=401.12e-6
+l=457.21e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -508,7 +508,7 @@ m=1
 C {lab_pin.sym} 360 560 0 1 {name=p95 lab=sp1}
 C {sg13g2_pr/rppd.sym} 360 600 0 0 {name=RS2
 w=0.5e-6
-l=401.12e-6
+l=457.21e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -518,7 +518,7 @@ m=1
 C {lab_pin.sym} 360 640 0 1 {name=p96 lab=sp2}
 C {sg13g2_pr/rppd.sym} 360 680 0 0 {name=RS3
 w=0.5e-6
-l=401.12e-6
+l=457.21e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -528,7 +528,7 @@ m=1
 C {lab_pin.sym} 360 720 0 1 {name=p97 lab=sp3}
 C {sg13g2_pr/rppd.sym} 360 760 0 0 {name=RS4
 w=0.5e-6
-l=401.12e-6
+l=457.21e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -539,7 +539,7 @@ C {lab_pin.sym} 360 810 0 1 {name=p98 lab=vcm}
 C {lab_pin.sym} 600 470 0 1 {name=p99 lab=voutn}
 C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=RS5
 w=0.5e-6
-l=401.12e-6
+l=457.21e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -549,7 +549,7 @@ m=1
 C {lab_pin.sym} 600 560 0 1 {name=p100 lab=sn1}
 C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RS6
 w=0.5e-6
-l=401.12e-6
+l=457.21e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -559,7 +559,7 @@ m=1
 C {lab_pin.sym} 600 640 0 1 {name=p101 lab=sn2}
 C {sg13g2_pr/rppd.sym} 600 680 0 0 {name=RS7
 w=0.5e-6
-l=401.12e-6
+l=457.21e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -569,7 +569,7 @@ m=1
 C {lab_pin.sym} 600 720 0 1 {name=p102 lab=sn3}
 C {sg13g2_pr/rppd.sym} 600 760 0 0 {name=RS8
 w=0.5e-6
-l=401.12e-6
+l=457.21e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -641,8 +641,8 @@ C {lab_pin.sym} 1540 650 0 1 {name=p118 lab=xn}
 C {lab_pin.sym} 1540 710 0 1 {name=p119 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -120 0 0 {name=ML3
 l=0.45u
-w=54.45u
-ng=11
+w=40.5u
+ng=9
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -652,8 +652,8 @@ C {lab_pin.sym} 1860 -150 0 1 {name=p121 lab=vdd}
 C {lab_pin.sym} 1860 -90 0 1 {name=p122 lab=xn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -120 0 0 {name=ML4
 l=0.45u
-w=54.45u
-ng=11
+w=40.5u
+ng=9
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -663,8 +663,8 @@ C {lab_pin.sym} 2100 -150 0 1 {name=p124 lab=vdd}
 C {lab_pin.sym} 2100 -90 0 1 {name=p125 lab=xn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 120 0 0 {name=MF1
 l=2u
-w=255u
-ng=51
+w=220.5u
+ng=45
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -674,8 +674,8 @@ C {lab_pin.sym} 1860 90 0 1 {name=p129 lab=voutp}
 C {lab_pin.sym} 1860 150 0 1 {name=p130 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 120 0 0 {name=MF2
 l=2u
-w=255u
-ng=51
+w=220.5u
+ng=45
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -698,7 +698,7 @@ C {lab_pin.sym} 1860 330 0 1 {name=p137 lab=vbs}
 C {lab_pin.sym} 2280 70 0 1 {name=p138 lab=vbs}
 C {sg13g2_pr/rppd.sym} 2280 120 0 0 {name=RF1
 w=0.5e-6
-l=42.8e-6
+l=45.52e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -708,7 +708,7 @@ m=1
 C {lab_pin.sym} 2280 160 0 1 {name=p139 lab=kf_mid}
 C {sg13g2_pr/rppd.sym} 2280 200 0 0 {name=RF2
 w=0.5e-6
-l=42.8e-6
+l=45.52e-6
 model=rppd
 body=vss
 spiceprefix=X

@@ -85,7 +85,7 @@ C {lab_pin.sym} 1180 120 0 1 {name=p18 lab=outp}
 C {lab_pin.sym} 1180 160 0 1 {name=p19 lab=outn}
 C {lab_pin.sym} 1260 80 0 0 {name=p20 lab=outp}
 C {lab_pin.sym} 1380 80 0 0 {name=p21 lab=outn}
-C {param.sym} 60 300 0 0 {name=itail value=itail=0.000125}
+C {param.sym} 60 300 0 0 {name=itail value=itail=0.0001}
 C {code_shown.sym} 60 360 0 0 {name=control only_toplevel=false value="
 .param vcm=1.65
 .control

@@ -95,7 +95,7 @@ C {gnd.sym} 1640 200 0 0 {name=l8 lab=GND}
 C {lab_pin.sym} 1520 80 0 0 {name=p22 lab=sense}
 C {lab_pin.sym} 1520 200 0 0 {name=p23 lab=mid}
 C {lab_pin.sym} 1640 80 0 0 {name=p24 lab=mid}
-C {param.sym} 60 300 0 0 {name=itail value=itail=0.000125}
+C {param.sym} 60 300 0 0 {name=itail value=itail=0.0001}
 C {code_shown.sym} 60 360 0 0 {name=control only_toplevel=false value="
 .param vcm=1.65
 .control

@@ -132,7 +132,7 @@ C {lab_pin.sym} 1180 380 0 1 {name=p34 lab=outp2}
 C {lab_pin.sym} 1180 420 0 1 {name=p35 lab=outn2}
 C {lab_pin.sym} 1260 340 0 0 {name=p36 lab=outp2}
 C {lab_pin.sym} 1380 340 0 0 {name=p37 lab=outn2}
-C {param.sym} 60 560 0 0 {name=itail value=itail=0.000125}
+C {param.sym} 60 560 0 0 {name=itail value=itail=0.0001}
 C {code_shown.sym} 60 620 0 0 {name=control only_toplevel=false value="
 .param vcm=1.65
 .param m2_offset=0
