@@ -158,7 +158,7 @@ test distortion-gate-1 {the cells' gate current at 3 MHz within 10 % of the gm_c
     }
 } -result 1
 
-# The thd bench of signoff run signoff/padbuf.toml of 2026-12-24 on the schematic, whose values
+# The thd bench of the last sign-off run of the design on the schematic, whose values
 # file is kept beside the tests, against the model at the chosen design. The stored point must be
 # the sizing's own, so its THD equals the sized figure.
 source [file join $::root blocks padbuf compare.tcl]
@@ -199,6 +199,27 @@ test distortion-bench-2 {without the cells' common-mode current (planted in a co
     set model [model_thd $planted tt]
     lassign [::padbuf::compare::measurement $bench thd tt] - measured
     puts "| THD at tt without the common-mode current: SECDA [format %.2f $model] dB against the bench's [format %.2f $measured] dB"
+    list $patched [expr {abs($measured - $model) > 3.0}]
+} -result {0 1}
+
+test distortion-bench-5 {SECDA's THD at ff_cold within 3 dB of the thd bench, at the sized design} -body {
+    set model [model_thd $product ff_cold]
+    lassign [::padbuf::compare::measurement $bench thd ff_cold] - measured
+    expr {abs($measured - $model) < 3.0}
+} -result 1
+
+test distortion-bench-6 {without the cells' common-mode current (planted in a copy) the model reads more than 3 dB from the bench at ff_cold} -body {
+    set folder [scratch distortion-planted-ff]
+    file mkdir [file join $folder blocks padbuf]
+    file copy [file join $::root blocks padbuf distortion.tcl] [file join $folder blocks padbuf]
+    set saved [pwd]
+    cd $folder
+    set patched [catch {exec patch -p1 -i [file join $::root tests faults thd_no_common_mode.patch] 2>@1} output]
+    cd $saved
+    set planted [model planted [file join $folder blocks padbuf distortion.tcl]]
+    set model [model_thd $planted ff_cold]
+    lassign [::padbuf::compare::measurement $bench thd ff_cold] - measured
+    puts "| THD at ff_cold without the common-mode current: SECDA [format %.2f $model] dB against the bench's [format %.2f $measured] dB"
     list $patched [expr {abs($measured - $model) > 3.0}]
 } -result {0 1}
 

@@ -467,6 +467,55 @@ At the chosen design the model reads within 1.6 dB of the ``thd`` bench at all s
 
 At tt the output stage's part of the third harmonic is the largest (-57.7 dB of the output), then the feedback cell's at x (-62.7 dB) and its gates' (-66.0 dB), while the loads convert almost nothing (-84 dB). At ff_cold the loop error's own third harmonic (-57.7 dB) is as large as the output stage's (-58.1 dB). The ripples were checked against the ``thd`` deck at tt on the schematic netlist, with ngspice's Fourier analysis of the last period. The 2f common mode of xp and xn is 6.52 mV peak in the model and 7.07 mV in the deck, and that of the outputs 16.39 mV against 17.01 mV. With vbt and the input cell's source nodes added to the same Fourier analysis, the mean of the two source nodes ripples by 44.4 mV in the model against 40.0 mV in the deck, and vbt by 1.90 mV against 1.35 mV, so the model's tail coupling reads about 3 dB high while the ripple it feeds is about right. On the halved output stage of the sign-off run's fault entry the bench read -41.8 dB at ff_cold and -40.1 dB at ss_hot, and the model predicts -44.6 and -44.0 dB there, 2.8 and 3.9 dB better. ``tests/distortion.test`` holds the model within 3 dB of the bench at tt and the two ripples within 2 dB of the deck. With the cells' common-mode current taken out by a planted patch on a copy, the model reads -57.1 dB at tt, 5.9 dB from the bench, and the test fails.
 
+Third attempt: the cells and the compensation sized for THD
+-----------------------------------------------------------
+
+With the common-mode path in SECDA's THD model, the search can see what the mechanism study found, and the third attempt lets it choose the cells again. Four things changed in the design procedure.
+
+- The pad buffer's search now chooses the transconductor among candidates of ``blocks/gm_cell/gm_cell.spec``: every pair length with every gate area of the narrow device and every tail width, the width ratio kept at 9. ``secda size gm_cell`` draws the cell that the buffer chose, so the cell and the buffer use the same sizes. The cell's own rows (gm0, ripple, noise, static THD and gain at 3 sigma, tail headroom) are judged in the buffer's search at the buffer's tail current, from the same solver figures as the buffer's rows.
+- The dynamic THD is the common-mode model of the previous section, which reads 0.9 to 1.6 dB better than the ``thd`` bench at the seven corners of the signed-off design.
+- The short decks run on the best candidate of each of the three best cells, and the pick takes their figures where they and the model disagree (*Pad buffer*, Short runs on the best candidates).
+- Cc still follows from the 61 deg target at ff_cold and Cff from the feedforward ratio. The rows of the 5 kOhm source are given up first when no candidate meets every row, so they weigh only between candidates that tie on the others. The pair solver reads a device driven below the tables' lowest VGS (0 V) at that VGS, as an off device, where it rejected the candidate before.
+
+The axes went through four sizing runs, each ``secda size padbuf`` on this checkout on 2026-12-25 with the short runs. The table gives the candidate each chose and its ``thd`` deck figures from the short runs (dB).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 10 10 10 10
+
+   * - Axes of the run
+     - Chosen
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - L 6 and 10 um, narrow area 56 and 112 um2, tails 100, 125 and 150 uA, the loop-error THD model
+     - L 6 um, narrow 9.33 um, 125 uA, 400 uA out, Cff 0.85 Cc
+     - 
+     - -55.82
+     - -55.98
+     - -51.83
+   * - the same axes, the common-mode THD model
+     - the same candidate (model -51.0 dB worst, at ff_cold)
+     - 
+     - -55.82
+     - -55.98
+     - -51.83
+   * - L 6 and 8 um, area 56 and 75 um2, tails 1200 and 1600 um wide at 140 and 150 uA, 300 and 350 uA out, Cff equal to Cc
+     - L 6 um, narrow 12.5 um, 150 uA, 350 uA out
+     - -57.10
+     - -54.64
+     - -55.46
+     - -49.07
+   * - L 4 and 6 um, area 18 and 28 um2, tails 100 and 125 uA
+     - L 4 um, narrow 4.5 um, 100 uA, 350 uA out, Cff 0.85 Cc
+     - -62.40
+     - -59.72
+     - -56.92
+     - -55.97
+
+The first run had no ``thd`` run at tt, and the second run's record at tt was not kept, so those cells are blank. The last axes are those of the committed ``.spec``. More tail current with the same cell (the third run) lifts the cold corners and costs the hot ones, as the compensation probe found (*Compensation probe*), while smaller pair devices at one length help at every corner, and the chosen cell is a sixth of the signed-off cell's gate area.
+
 Comparison with the plan's prototype
 ------------------------------------
 
