@@ -22,6 +22,10 @@ test cell-1 {every length with every area and tail, the area kept over the lengt
     lmap candidate [cell_candidates [case_spec]] {list [dict get $candidate l] [dict get $candidate narrow]}
 } -result {{4 28} {4 40} {10 11.2} {10 16}}
 
+test cell-7 {a narrow device off the generator's grid is drawn on it: 18 um2 at 4 um in four fingers} -body {
+    lmap candidate [cell_candidates [case_spec {search lengths} 4 {search narrow_areas} {18 112}]] {dict get $candidate narrow}
+} -result {4.52 28}
+
 test cell-2 {an empty axis or a garbled value fails} -body {
     list [catch {cell_candidates [case_spec {search lengths} {}]} one] [string match "*lengths is empty*" $one] \
         [catch {cell_candidates [case_spec {search tail_widths} {1200 x}]} two] [string match "*'x'*" $two] \

@@ -63,14 +63,14 @@ C {lab_pin.sym} 820 -20 0 0 {name=p24 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -200 0 0 {name=M1
 l=4u
 w=40.5u
-ng=36
+ng=18
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 -200 0 1 {name=M2
 l=4u
 w=4.5u
-ng=4
+ng=2
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -84,14 +84,14 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -200 0 0 {name=M3
 l=4u
 w=40.5u
-ng=36
+ng=18
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -200 0 1 {name=M4
 l=4u
 w=4.5u
-ng=4
+ng=2
 model=sg13_hv_nmos
 spiceprefix=X
 }

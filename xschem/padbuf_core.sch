@@ -441,7 +441,7 @@ C {lab_pin.sym} 660 250 0 1 {name=p82 lab=voutn}
 C {lab_pin.sym} 660 310 0 1 {name=p83 lab=vss}
 C {sg13g2_pr/rppd.sym} 880 130 0 0 {name=RZ1
 w=1e-6
-l=18.13e-6
+l=17.62e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -452,15 +452,15 @@ C {lab_pin.sym} 880 80 0 1 {name=p84 lab=xp}
 C {lab_pin.sym} 880 180 0 1 {name=p85 lab=zp}
 C {sg13g2_pr/cap_cmim.sym} 880 230 0 0 {name=CC1
 model=cap_cmim
-w=23.4e-6
-l=23.4e-6
+w=23.7e-6
+l=23.7e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 880 280 0 1 {name=p86 lab=voutp}
 C {sg13g2_pr/rppd.sym} 1040 130 0 0 {name=RZ2
 w=1e-6
-l=18.13e-6
+l=17.62e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -471,16 +471,16 @@ C {lab_pin.sym} 1040 80 0 1 {name=p87 lab=xn}
 C {lab_pin.sym} 1040 180 0 1 {name=p88 lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 1040 230 0 0 {name=CC2
 model=cap_cmim
-w=23.4e-6
-l=23.4e-6
+w=23.7e-6
+l=23.7e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1040 280 0 1 {name=p89 lab=voutn}
 C {sg13g2_pr/cap_cmim.sym} 1200 180 0 0 {name=CF1
 model=cap_cmim
-w=21.55e-6
-l=21.55e-6
+w=21.8e-6
+l=21.8e-6
 m=1
 spiceprefix=X
 }
@@ -488,8 +488,8 @@ C {lab_pin.sym} 1200 130 0 1 {name=p90 lab=vinn}
 C {lab_pin.sym} 1200 230 0 1 {name=p91 lab=xp}
 C {sg13g2_pr/cap_cmim.sym} 1360 180 0 0 {name=CF2
 model=cap_cmim
-w=21.55e-6
-l=21.55e-6
+w=21.8e-6
+l=21.8e-6
 m=1
 spiceprefix=X
 }

@@ -3,7 +3,8 @@
 
 # Every candidate of the cell's .spec: each pair length with each gate area of the narrow device
 # and each tail width, the width ratio whole. The area sets the pairs' matching, so a longer pair
-# gets a narrower device of the same area.
+# gets a narrower device of the same area. The narrow device is two units, and its finger width
+# is put on the grid on which the kit's generator draws it.
 proc cell_candidates {spec} {
     set model [::secda::spec::item $spec model]
     set ratio [::secda::spec::number $spec ratio]
@@ -14,6 +15,8 @@ proc cell_candidates {spec} {
     set areas [::secda::spec::item $spec search narrow_areas]
     set tails [::secda::spec::item $spec search tail_widths]
     set tail_l [::secda::spec::number $spec tail length]
+    set grid [::secda::spec::number $spec finger_grid]
+    set unit_fingers [::secda::spec::number $spec unit_fingers]
     foreach list [list $lengths $areas $tails] name {lengths narrow_areas tail_widths} {
         if {![llength $list]} {
             error "[dict get $spec _file]: search $name is empty"
@@ -28,8 +31,9 @@ proc cell_candidates {spec} {
     foreach length $lengths {
         foreach area $areas {
             foreach tail_w $tails {
+                set finger [expr {$grid * round(double($area) / $length / (2 * $unit_fingers) / $grid)}]
                 lappend candidates [dict create model $model l $length ratio [expr {int($ratio)}] \
-                    narrow [format %.4g [expr {double($area) / $length}]] tail_model $model tail_w $tail_w tail_l $tail_l \
+                    narrow [format %.4g [expr {2 * $unit_fingers * $finger}]] tail_model $model tail_w $tail_w tail_l $tail_l \
                     mismatch [::secda::spec::item $spec mismatch]]
             }
         }
