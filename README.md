@@ -91,9 +91,9 @@ The noise and dc benches take vinp and vinn from the 1.65 V common-mode source t
 
 The second state is looked for with a transient rather than `.nodeset`, because `.nodeset` only seeds the first Newton step and can let the solver fall back to the usual state. `settle_us` counts from the end of the vdd ramp to the last time the output common mode is more than 20 mV from vref, and the deck prints an `Error:` line instead when it is still outside at the end of the run. The decks hold their own copies of `padbuf_core`, `gm_cell` and `cmfb_amp`. `signoff` drops only the copy of the cell that a deck instantiates, and ngspice ignores the other copies with a redefinition warning, because the netlist of the cell comes first. The two loop benches instantiate `padbuf_core`, since a closed `padbuf` leaves no loop to break, so `signoff/padbuf.toml` lists `padbuf_core` as a second cell and takes it from the `padbuf` netlist.
 
-The design procedure is split along its parts. `blocks/padbuf/size.tcl` reads the inputs and runs the search, `operating_point.tcl` holds the DC solution of every branch, `loops.tcl` the stages and loop figures, `search.tcl` a candidate's design, figures, devices and rows, `short.tcl` the short bench runs on the best candidates and the pick on their figures, and `record.tcl` the sizing record. The common-mode model in `secda/loop.tcl` carries both loops. `common` is the slow loop with the fast path closed, `fast` the fast path broken at kf with the slow loop closed, and `band_margin` reads the margins at both crossings of its band-pass gain. The start-up estimate adds the slew of the slow loop through the 2 gm_f R_f C_f capacitance above the guard's trip level, and the common-mode range is the steered current against what the load step's common mode takes from each side plus 3 sigma of the fixed load current, at every corner. With `SECDA_TRACE` set in the environment, a failed sizing prints the Tcl error trace.
+The design procedure is split along its parts. `blocks/padbuf/size.tcl` reads the inputs and runs the search, `operating_point.tcl` holds the DC solution of every branch, `loops.tcl` the stages and loop figures, `search.tcl` a candidate's design, figures, devices and rows, `short.tcl` the short bench runs on the best candidate of each of the three best cells and the pick on their figures, and `record.tcl` the sizing record. The common-mode model in `secda/loop.tcl` carries both loops. `common` is the slow loop with the fast path closed, `fast` the fast path broken at kf with the slow loop closed, and `band_margin` reads the margins at both crossings of its band-pass gain. The start-up estimate adds the slew of the slow loop through the 2 gm_f R_f C_f capacitance above the guard's trip level, and the common-mode range is the steered current against what the load step's common mode takes from each side plus 3 sigma of the fixed load current, at every corner. With `SECDA_TRACE` set in the environment, a failed sizing prints the Tcl error trace.
 
-The short runs (*Pad buffer*, section Short runs on the best candidates) set each candidate's sizes into the schematic's netlist, which `benches/netlist.sh` writes into `build/secda/padbuf/short` through `NETLIST_DIR`, and run every deck in a folder of its own there. Their figures are kept in `blocks/padbuf/short_runs.txt`, which `secda size padbuf` generates, one line a run under the SHA-256 of its deck and netlist, and a sizing runs only the decks whose hash is missing. A changed file must be committed with the sources, as `make test` says. `make short` drops it and runs every deck again. The runs take `JOBS` at once with one ngspice thread each, and each transient is stopped after the `time_points` of the `short` entry of `padbuf.spec`, which counts as a failed run.
+The short runs (*Pad buffer*, section Short runs on the best candidates) take the best candidate of each of the three best cells, set its sizes into the schematic's netlist, which `benches/netlist.sh` writes into `build/secda/padbuf/short` through `NETLIST_DIR`, and run every deck in a folder of its own there. Their figures are kept in `blocks/padbuf/short_runs.txt`, which `secda size padbuf` generates, one line a run under the SHA-256 of its deck and netlist, and a sizing runs only the decks whose hash is missing. A changed file must be committed with the sources, as `make test` says. `make short` drops it and runs every deck again. The runs take `JOBS` at once with one ngspice thread each, and each transient is stopped after the `time_points` of the `short` entry of `padbuf.spec`, which counts as a failed run.
 
 The procedure takes the cells' transadmittance and gate admittance over frequency from an ngspice AC run of the sized `gm_cell` at each corner, because the pairs' long devices lag by tens of degrees near the loop's crossover and the tables hold no transcapacitances. For the common-mode loops it also drives both gates of that cell together, reads the gate-drain and gate capacitance of the drawn output sinks in a second AC run, and reads the sense string's capacitance to the substrate from an AC run of one rppd segment, because the tables come from single-finger devices and hold no passives. The dynamic THD adds the common-mode path to the cells' loop error (`blocks/padbuf/distortion.tcl`): the cells' 2f common-mode and gate currents from each pair's source node and from the tails' shared gate, which the source nodes' ripple lifts, the ripple that both common-mode loops leave on xp, xn and the outputs, and the third harmonic that the output stage, the loads and the feedback cell make of it, closed through the differential loop. The sizing writes the model's inputs at the chosen design to `build/secda/padbuf/distortion_point.tcl`, from which `tests/distortion.test` evaluates it without a search and holds it within 3 dB of the `thd` bench of the last sign-off run at tt, and its 2f ripple of xp, xn and the outputs within 2 dB of the `thd` deck, which it runs at tt on the schematic netlist. `tclsh blocks/padbuf/compare.tcl VALUES.csv RUN` writes `doc/sizing/padbuf_benches.rst` from the `values.csv` of a signoff run, SECDA's predictions of bandwidth, gain at 3 MHz, the three phase margins, supply current, THD, noise, the start-up time and the output common mode under load against the benches at tt, ss_cold and ss_hot. The THD row over mismatch runs at tt only, where the script compares the mean plus 3 sigma of the samples with SECDA's dynamic and 3 sigma static THD added in quadrature, and the table says so at the other corners. A row or corner missing from the run or from the sizing is an error. `signoff/padbuf.toml` sets `rshunt=1e12` for every run, because without it the DC solution failed at one ss_cold mismatch sample and reached others only through ngspice's transient fallback. The `op`, `dc`, `thd` and `ac` decks also give ngspice a start point with `.nodeset`, at the levels of the DC levels table of *Pad buffer* (SECDA at tt), with each level set by a PMOS written as vdd less its VSG. Without it, Newton's method fails from 0 V at every corner, and where gmin and source stepping also failed (some mismatch samples of `op`, `thd` and `ac`, and the `dc` sweep at ss_hot) the operating point came from ngspice's transient fallback, which is not a settled solution. With the seeds, `signoff run signoff/padbuf.toml --only spec` (2026-12-24, with the fast common-mode path and kf seeded at vbs) finds every operating point of the four benches by Newton's method alone, at the seven corners and in every mismatch sample. The one exception is the start of the `op` transient, with the outputs held at 0 V, which gmin stepping settles in 12 of its 210 samples. The `op` deck seeds the outputs but not the sense node `vcm`, because its transient starts from the outputs held at 0 V by `.ic`. A seed on a node that the netlist lacks is ignored with a warning, so the seeds must follow the net names inside `padbuf_core` when they change.
 
