@@ -812,7 +812,7 @@ Two of the 175 C stretch rows miss. THD reads -55.2 dB at ss_hot, as the thd row
 
 The halved output stage is planted by ``tests/faults/output_stage_halved.patch``, which halves the drivers and all four sinks (``MK1``, ``MK2``, ``MF1``, ``MF2``) where the sizing emits them and keeps the compensation. SECDA expects the gain at 3 MHz, the bandwidth, the phase margin and the bandwidth through 5 kOhm to fail with it (0.207 dB, 29.3 MHz and 54.2 deg at ss_hot, 49.5 deg at ff_cold), and predicts THD of -53.0 dB at ss_hot and -50.6 dB at ff_cold. In the full sign-off run of 2026-12-25 the patch did not apply to the sources of the run, so neither fault entry ran, and they were not rerun. The patch applies to the current sources. The entry on the THD row cannot catch the fault while the thd row fails without it (-56.0 dB at ff_cold).
 
-In the sign-off run no operating point of the ``op``, ``dc``, ``thd`` and ``ac`` benches needed the transient fallback of ngspice. ngspice used gmin stepping in 11 of the 210 mismatch runs of the ``op`` bench (7 at ss_cold, 2 at ff_cold, 1 at sf and 1 at tt). The four decks still seed ngspice with ``.nodeset`` at the DC levels of the earlier design, which were not written again for this one, and ngspice ignores the entry for ``kf`` with a warning that the node does not exist (``kf`` is a net of ``padbuf``, not of the core). Both need mending before the seeds fit this design.
+In the sign-off run no operating point of the ``op``, ``dc``, ``thd`` and ``ac`` benches needed the transient fallback of ngspice. ngspice used gmin stepping in 11 of the 210 mismatch runs of the ``op`` bench (7 at ss_cold, 2 at ff_cold, 1 at sf and 1 at tt). The four decks still seed ngspice with ``.nodeset`` at the DC levels of the earlier design, which were not written again for this one, and ngspice ignores the entry for ``kf`` with a warning that the node does not exist (``kf`` is a port of the core, so ngspice knows it by the net of ``padbuf``). Both need mending before the seeds fit this design.
 
 The opening paragraph of the *Sizing record of padbuf* lists the rows that SECDA itself finds missed for the chosen design. SECDA's targets sit inside the rows, so some of these rows are met on the bench.
 
