@@ -3,7 +3,7 @@ Design review findings
 
 The plan of SECDA and its two blocks was reviewed once before any design work. The table below keeps each finding with the part of the project that answers it. A finding marked "not yet covered" names the part that will cover it, and the item stands in ``signoff/pending`` until then.
 
-The failing cases and their figures are the review's own, worked by hand and with short ngspice runs on the kit's hv models. The figures quoted for ``cmfb_amp`` come from ``signoff run signoff/cmfb_amp.toml`` on the extracted layout, at the seven locked corners, in the run of 2026-12-24 with signoff 1.6c. The bench figures quoted for ``padbuf`` come from ``signoff run signoff/padbuf.toml`` of 2026-12-24 with signoff 1.6c, on the schematic netlist at the seven locked corners, with 30 mismatch samples for the CM error and offset rows. Its predicted figures come from the *Sizing record of padbuf*.
+The failing cases and their figures are the review's own, worked by hand and with short ngspice runs on the kit's hv models. The figures quoted for ``cmfb_amp`` come from ``signoff run signoff/cmfb_amp.toml`` on the extracted layout, at the seven locked corners, in the run of 2026-12-24 with signoff 1.6c. The bench figures quoted for ``padbuf`` come from ``signoff run signoff/padbuf.toml`` of 2026-12-24 with signoff 1.6c, on the schematic netlist at the seven locked corners, with 30 mismatch samples for the CM error and offset rows. Its predicted figures come from the *Sizing record of padbuf*. The rows FC2 and FC3 and the THD prediction for the halved output stage in DR4 quote the design re-sized on 2026-12-25, its sizing record and ``signoff run signoff/padbuf.toml`` of 2026-12-25 on the schematic. The other rows quote the design before that re-size and were not brought up to date.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ The failing cases and their figures are the review's own, worked by hand and wit
      - Halving the output stage fails neither bandwidth nor THD, so the planted fault would not be caught.
      - high
      - SECDA predicts the halved design and the ``ac`` and ``thd`` benches run on it. If no binding row fails, the fault stays as a listed miss with this analysis. The design is not weakened to catch it.
-     - Partly. SECDA predicts the halved design and expects the gain at 3 MHz, the bandwidth, THD and the phase margin to fail, rows that the chosen design meets (for example 0.31 dB and 28.3 MHz at ss_hot, and 49.3 deg at ff_cold). The fault is planted by ``tests/faults/output_stage_halved.patch``, with one fault entry on the THD row and one on the gain row at 3 MHz. The gain entry catches it on the schematic, where the ``ac`` bench reads 0.313 dB at ss_hot (``signoff run signoff/padbuf.toml --only faults``, 2026-12-24). On a branch with the new ``thd`` bench, the THD entry caught nothing, because the bench already reads -43.9 dB at ff_cold on the schematic without the fault, against -60 dB. With the fault it reads -42.0 dB there, where SECDA predicts -57.7 dB, so the entry stands in ``signoff/pending``.
+     - Partly. SECDA predicts the halved design and expects the gain at 3 MHz, the bandwidth, THD and the phase margin to fail, rows that the chosen design meets (for example 0.31 dB and 28.3 MHz at ss_hot, and 49.3 deg at ff_cold). The fault is planted by ``tests/faults/output_stage_halved.patch``, with one fault entry on the THD row and one on the gain row at 3 MHz. The gain entry catches it on the schematic, where the ``ac`` bench reads 0.313 dB at ss_hot (``signoff run signoff/padbuf.toml --only faults``, 2026-12-24). On a branch with the new ``thd`` bench, the THD entry caught nothing, because the bench already reads -43.9 dB at ff_cold on the schematic without the fault, against -60 dB. With the fault it read -42.0 dB there. For the re-sized design the *Sizing record of padbuf* predicts THD of -50.6 dB at ff_cold and -53.0 dB at ss_hot with the output stage halved (halved_thd_ff_cold and halved_thd_ss_hot), while the thd row already misses without the fault (-56.0 dB at ff_cold in ``signoff run signoff/padbuf.toml`` of 2026-12-25 on the schematic), so the entry stands in ``signoff/pending``.
    * - DR5
      - Sense resistors of 0.5 MOhm or more into the error amplifier's gate put a pole near 3 MHz into the CM loop.
      - high
@@ -83,12 +83,12 @@ The first build of the buffer missed THD through a 6 MHz ripple of the output co
      - Through 5 kOhm the input pole ``1 / (2 pi Rs (Cff + Cin))`` sits near the 3 MHz band, so the gain and bandwidth rows with the source resistance miss, and Cff cannot shrink alone because it carries the Miller current and costs THD.
      - high
      - The input pole with worst-case capacitors is a constraint of the search, Cc and Cff shrink together with the crossover held, and ``ac_rs`` and ``thd_rs`` run on the best candidates at ss_cold. A hand bound: -0.1 dB at 3 MHz from the input pole alone needs it above 19.6 MHz, or at most 1.6 pF a lead.
-     - Not yet covered. SECDA judges the input pole against five times the bandwidth (input_pole in the sizing record, the pole over the bandwidth, 0.17 for the chosen design), and the bench reads -0.568 dB at 3 MHz and 8.16 MHz through 5 kOhm at ss_cold. Cc and Cff do not yet shrink together in the search, and the short runs of ``ac_rs`` and ``thd_rs`` on the best candidates are not built. The rows gain_3mhz_5k and bandwidth_5k stand in ``signoff/pending``.
+     - Yes for the gain and bandwidth through 5 kOhm. The search judges the gain at 3 MHz and the bandwidth through 5 kOhm at every corner, and the input pole against five times the bandwidth (input_pole in the sizing record). ``CC`` follows the 61 deg target and ``CF`` is a ratio of it, so the two shrink together while the crossover is free to rise (0.84 and 0.71 pF for the chosen design). The short runs put ``ac_rs`` and ``thd_rs`` at ss_cold on the best candidate of each of the three best cells, and ``tests/short.test`` covers their parse, the bound on their time points, the largest source resistance that holds -60 dB and the pick on their figures, each pick in both orders. The chosen design carries 1.045 pF a lead at its worst corner, inside the hand bound. ``signoff run signoff/padbuf.toml`` of 2026-12-25 on the schematic reads -0.067 dB at 3 MHz at ss_cold and 34.0 MHz at ss_hot through 5 kOhm, so gain_3mhz_5k and bandwidth_5k left ``signoff/pending``. The model's own input_pole target still reads 0.39 against 5, and it is one of the rows given up first. THD through 5 kOhm misses at -52.9 dB at ff_cold and stays in ``signoff/pending``.
    * - FC3
      - Smaller pair devices cut the common-mode current and the input capacitance but match worse, so the static THD at 3 sigma breaks the 0.1 % row.
      - high
      - The static 3 sigma THD at tt and ss_cold is a constraint of the pair search beside the nominal THD. Degeneration sized for matching, the constant-gm bias and a smaller common-source swing are the untried levers. An own row takes the out-of-reach route only after three recorded attempts.
-     - Not yet covered. SECDA judges thd_mismatch (the dynamic and static THD at 3 sigma, from the pair solver) against 0.1 % on the buffer's search, but the pair length and the narrow devices' area are not axes of that search yet. The sign-off run reads 0.357 % at tt over 30 samples, with 0.275 % of it nominal, so the row thd_mismatch stands in ``signoff/pending``.
+     - Covered, not met. The pair length, the narrow devices' area and the tail width are axes of the buffer's search, over the candidates of ``blocks/gm_cell/gm_cell.spec``. The search judges thd_mismatch (the dynamic THD and the static THD at 3 sigma added in quadrature) and gain_mismatch at every corner, and the cell's own rows at the buffer's tail current. Its dynamic THD is the model with the cells' common-mode path, which ``tests/distortion.test`` holds within 3 dB of the ``thd`` bench at tt and ff_cold. The two cases there that plant the model without that path are listed misses at this design, because the planted model also lands within 3 dB. The short runs run the two-cell deck over 30 seeded samples at tt on each candidate, and ``tests/short.test`` checks the mean plus 3 sigma and the mismatch step's pick in both orders. The chosen cell (L 4 um, 18 um2 narrow devices) reads 0.158 % of static THD at 3 sigma at tt on that deck. ``signoff run signoff/padbuf.toml`` of 2026-12-25 on the schematic reads thd_mismatch 0.182 % and gain_mismatch 0.109 dB at tt over 30 samples, and ``signoff run signoff/gm_cell.toml`` of 2026-12-25 on the extracted layout reads the cell's thd_mismatch at 0.158 % at ss_cold. All three stand in ``signoff/pending``. Degeneration and the constant-gm bias were not tried, and no row has taken the out-of-reach route.
    * - FC4
      - 100 uA out of ``voutp`` needs the steered loads to give up about 23 uA a side, more than the first build's 15 uA, so ``cmo`` reaches its rail and the output common mode falls to about 1.3 V.
      - medium
