@@ -33,7 +33,7 @@ The failing cases and their figures are the review's own, worked by hand and wit
      - Halving the output stage fails neither bandwidth nor THD, so the planted fault would not be caught.
      - high
      - SECDA predicts the halved design and the ``ac`` and ``thd`` benches run on it. If no binding row fails, the fault stays as a listed miss with this analysis. The design is not weakened to catch it.
-     - Partly. SECDA predicts the halved design and expects the gain at 3 MHz, the bandwidth, THD and the phase margin to fail, rows that the chosen design meets (for example 0.31 dB and 28.3 MHz at ss_hot, and 49.3 deg at ff_cold). The fault is planted by ``tests/faults/output_stage_halved.patch``, with one fault entry on the THD row and one on the gain row at 3 MHz. The gain entry catches it on the schematic, where the ``ac`` bench reads 0.313 dB at ss_hot (``signoff run signoff/padbuf.toml --only faults``, 2026-12-24). On a branch with the new ``thd`` bench, the THD entry caught nothing, because the bench already reads -43.9 dB at ff_cold on the schematic without the fault, against -60 dB. With the fault it read -42.0 dB there. For the re-sized design the *Sizing record of padbuf* predicts THD of -50.6 dB at ff_cold and -53.0 dB at ss_hot with the output stage halved (halved_thd_ff_cold and halved_thd_ss_hot), while the thd row already misses without the fault (-56.0 dB at ff_cold in ``signoff run signoff/padbuf.toml`` of 2026-12-25 on the schematic), so the entry stands in ``signoff/pending``.
+     - Partly. SECDA predicts the halved design and expects the gain at 3 MHz, the bandwidth, THD and the phase margin to fail, rows that the chosen design meets (for example 0.31 dB and 28.3 MHz at ss_hot, and 49.3 deg at ff_cold). The fault is planted by ``tests/faults/output_stage_halved.patch``, with one fault entry on the THD row and one on the gain row at 3 MHz. The gain entry catches it on the schematic, where the ``ac`` bench reads 0.313 dB at ss_hot (``signoff run signoff/padbuf.toml --only faults``, 2026-12-24). On a branch with the new ``thd`` bench, the THD entry caught nothing, because the bench already reads -43.9 dB at ff_cold on the schematic without the fault, against -60 dB. With the fault it read -42.0 dB there. For the re-sized design the *Sizing record of padbuf* predicts THD of -50.6 dB at ff_cold and -53.0 dB at ss_hot with the output stage halved (halved_thd_ff_cold and halved_thd_ss_hot), while the thd row already misses without the fault (-55.0 dB at ff_cold in ``signoff run signoff/padbuf.toml`` of 2026-12-25 on the schematic), so the entry stands in ``signoff/pending``.
    * - DR5
      - Sense resistors of 0.5 MOhm or more into the error amplifier's gate put a pole near 3 MHz into the CM loop.
      - high
@@ -88,7 +88,7 @@ The first build of the buffer missed THD through a 6 MHz ripple of the output co
      - Smaller pair devices cut the common-mode current and the input capacitance but match worse, so the static THD at 3 sigma breaks the 0.1 % row.
      - high
      - The static 3 sigma THD at tt and ss_cold is a constraint of the pair search beside the nominal THD. Degeneration sized for matching, the constant-gm bias and a smaller common-source swing are the untried levers. An own row takes the out-of-reach route only after three recorded attempts.
-     - Covered, not met. The pair length, the narrow devices' area and the tail width are axes of the buffer's search, over the candidates of ``blocks/gm_cell/gm_cell.spec``. The search judges thd_mismatch (the dynamic THD and the static THD at 3 sigma added in quadrature) and gain_mismatch at every corner, and the cell's own rows at the buffer's tail current. Its dynamic THD is the model with the cells' common-mode path, which ``tests/distortion.test`` holds within 3 dB of the ``thd`` bench at tt and ff_cold. The two cases there that plant the model without that path are listed misses at this design, because the planted model also lands within 3 dB. The short runs run the two-cell deck over 30 seeded samples at tt on each candidate, and ``tests/short.test`` checks the mean plus 3 sigma and the mismatch step's pick in both orders. The chosen cell (L 4 um, 18 um2 narrow devices) reads 0.158 % of static THD at 3 sigma at tt on that deck. ``signoff run signoff/padbuf.toml`` of 2026-12-25 on the schematic reads thd_mismatch 0.182 % and gain_mismatch 0.109 dB at tt over 30 samples, and ``signoff run signoff/gm_cell.toml`` of 2026-12-25 on the extracted layout reads the cell's thd_mismatch at 0.158 % at ss_cold. All three stand in ``signoff/pending``. Degeneration and the constant-gm bias were not tried, and no row has taken the out-of-reach route.
+     - Covered, not met. The pair length, the narrow devices' area and the tail width are axes of the buffer's search, over the candidates of ``blocks/gm_cell/gm_cell.spec``. The search judges thd_mismatch (the dynamic THD and the static THD at 3 sigma added in quadrature) and gain_mismatch at every corner, and the cell's own rows at the buffer's tail current. Its dynamic THD is the model with the cells' common-mode path, which ``tests/distortion.test`` holds within 3 dB of the ``thd`` bench at tt and ff_cold. The two cases there that plant the model without that path are listed misses at this design, because the planted model also lands within 3 dB. The short runs run the two-cell deck over 30 seeded samples at tt on each candidate, and ``tests/short.test`` checks the mean plus 3 sigma and the mismatch step's pick in both orders. The chosen cell (L 4 um, 18 um2 narrow devices) reads 0.160 % of static THD at 3 sigma at tt on that deck, with its narrow devices in two fingers. ``signoff run signoff/padbuf.toml`` of 2026-12-25 on the schematic reads thd_mismatch 0.192 % and gain_mismatch 0.110 dB at tt over 30 samples, and ``signoff run signoff/gm_cell.toml`` of 2026-12-25 on the extracted layout reads the cell's thd_mismatch at 0.171 % at ss_cold. All three stand in ``signoff/pending``. Degeneration and the constant-gm bias were not tried, and no row has taken the out-of-reach route.
    * - FC4
      - 100 uA out of ``voutp`` needs the steered loads to give up about 23 uA a side, more than the first build's 15 uA, so ``cmo`` reaches its rail and the output common mode falls to about 1.3 V.
      - medium

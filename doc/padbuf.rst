@@ -67,7 +67,7 @@ The fast sinks form the fast common-mode path. Two rppd segments ``RF1`` and ``R
 
 The sense string averages the outputs. Four rppd segments ``RS1`` to ``RS4`` run from ``voutp`` to ``vcm`` and ``RS5`` to ``RS8`` from ``voutn``, and ``CS1`` and ``CS2`` bridge the two sides. The start-up guard ``MG1`` to ``MG4`` pulls ``xp`` and ``xn`` down while ``vcm`` is low, and ``MG5``, on the same gate ``gs``, holds ``kf`` at ``vbs`` meanwhile. The bias legs ``MB1`` to ``MB9`` make the bias voltages from the current into ``ibias``.
 
-The sizes below are those of the *Sizing record of padbuf* and the schematic written from it. The search tried 28 candidates over the cells of ``gm_cell`` and the buffer's own axes, and chose pairs of L 4 um with a narrow device of 4.5 um (18 um2 of gate) and a width ratio of 9, tails of 1200 / 3 um at 100 uA, an output current of 350 uA, a driver length of 0.45 um, ``CF`` at 0.85 times ``CC``, a fast share of 0.7 and a fast-path corner of 0.5 MHz.
+The sizes below are those of the *Sizing record of padbuf* and the schematic written from it. The bench figures on this page come from the sign-off run of the first version of this design, whose narrow devices had four fingers, as Results explains. The search tried 28 candidates over the cells of ``gm_cell`` and the buffer's own axes, and chose pairs of L 4 um with a narrow device of 4.5 um (18 um2 of gate) and a width ratio of 9, tails of 1200 / 3 um at 100 uA, an output current of 350 uA, a driver length of 0.45 um, ``CF`` at 0.85 times ``CC``, a fast share of 0.7 and a fast-path corner of 0.5 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ The sizes below are those of the *Sizing record of padbuf* and the schematic wri
      - Size
      - Role
    * - ``XIN``, ``XFB``
-     - ``gm_cell``, pairs 4.5 and 40.5 / 4 um, tails 1200 / 3 um
+     - ``gm_cell``, pairs 4.5 / 4 um (two fingers) and 40.5 / 4 um (18 fingers), tails 1200 / 3 um
      - input and feedback transconductors, four tails of about 100 uA
    * - ``ML1`` to ``ML4``
      - PMOS 40.5 / 0.45 um each
@@ -342,7 +342,37 @@ The bench reads from 0.36 us shorter (ss_cold) to 0.86 us longer (ff_hot) than t
 Results
 -------
 
-The figures below come from signoff run signoff/padbuf.toml of 2026-12-25 with signoff 1.6c, on the schematic. It ran on the schematic netlist at the seven locked corners, with 30 mismatch samples at tt for the thd_mismatch, gain_mismatch and offset rows and at every corner for cm_error. The binding rows are judged on the extracted layout, so a row met here is still open, and each open row stands in ``signoff/pending`` with its schematic figure. The run ended with the verdict FAIL. Besides the rows missed on the schematic, gain_mismatch had no pending row when it ran, and the pending rows of gain_3mhz_5k and bandwidth_5k held rows that the run met. ``signoff/pending`` has been brought up to date with the run's figures since. The benches run with ``rshunt`` of 1 TOhm on each node.
+The figures below come from signoff run signoff/padbuf.toml of 2026-12-25 with signoff 1.6c, on the schematic, at the first version of the re-sized design, whose narrow devices were drawn as four fingers of 1.125 um. The kit's generator draws such fingers 1.13 um wide, and at that finger width the devices' gds reads 18 % above the tables, so the cell's matching and prediction checks failed. The signed-off design draws the narrow device as two one-finger units of 2.25 um and the wide one as 18 of them, with every other size unchanged. Its own run of ``signoff run signoff/padbuf.toml --only spec`` (same day) gives the figures of *Pad buffer: predictions against the benches* and of ``signoff/pending``, and differs from the figures below by at most 0.94 dB in THD and 4.1 uV in noise. The rows that pass and fail are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD, four fingers (dB)
+     - THD, two fingers (dB)
+   * - tt
+     - -62.40
+     - -62.39
+   * - ss_cold
+     - -59.72
+     - -58.96
+   * - ss_hot
+     - -56.92
+     - -57.20
+   * - ff_cold
+     - -55.97
+     - -55.03
+   * - ff_hot
+     - -58.63
+     - -58.99
+   * - sf
+     - -62.32
+     - -62.44
+   * - fs
+     - -62.40
+     - -62.23
+
+ It ran on the schematic netlist at the seven locked corners, with 30 mismatch samples at tt for the thd_mismatch, gain_mismatch and offset rows and at every corner for cm_error. The binding rows are judged on the extracted layout, so a row met here is still open, and each open row stands in ``signoff/pending`` with its schematic figure. The run ended with the verdict FAIL. Besides the rows missed on the schematic, gain_mismatch had no pending row when it ran, and the pending rows of gain_3mhz_5k and bandwidth_5k held rows that the run met. ``signoff/pending`` has been brought up to date with the run's figures since. The benches run with ``rshunt`` of 1 TOhm on each node.
 
 .. list-table::
    :header-rows: 1
@@ -796,7 +826,7 @@ The layout of ``padbuf`` is not built. DRC, LVS, extraction and the area row wai
 
 THD misses at four corners and meets at three. It reads -56.0 dB at ff_cold, -56.9 dB at ss_hot, -58.6 dB at ff_hot and -59.7 dB at ss_cold, and -62.3 to -62.4 dB at tt, sf and fs. SECDA's THD model, which carries the cells' common-mode current at twice the signal frequency, reads pessimistic against the run at all seven corners, by 1.1 dB at ss_hot to 3.7 dB at ss_cold (for example -59.6 dB at tt and -53.3 dB at ff_cold). ``tests/distortion.test`` holds the model within 3 dB of the bench at tt and ff_cold. Its cases that plant the model without the common-mode current stay as listed misses at this design, because the planted model also lands within 3 dB of the bench (-64.3 dB at tt and -56.2 dB at ff_cold), so the common-mode path reads overstated for the small pairs. The model's 2f ripple at tt is 1.9 dB high at ``xp`` and ``xn`` and 2.5 dB high at the outputs against the ``thd`` deck, which is the same overstatement. ``tclsh blocks/padbuf/thd_study.tcl CORNER`` was not rerun on this design, so its split of THD by cause is not known here. The corners that miss are the two cold ones and the two hot ones. The *Compensation probe* found that the hot corners want less pair overdrive than the cold ones, so that one fixed tail current cannot serve all seven, and a tail current that holds the overdrive over the corners is the lever it points to. That lever was not tried.
 
-The static match of the cells now sets the mismatch rows. thd_mismatch reads 0.182 % at tt (mean plus 3 sigma of 30 samples), where the nominal figure is 0.076 %, and SECDA predicts 0.171 % at tt from the dynamic THD and the static THD at 3 sigma added in quadrature. The two-cell bench of the short runs reads 0.158 % of static THD at 3 sigma at tt on its own. gain_mismatch reads +0.109 dB at 3 sigma at tt (-0.048 to +0.109 dB) against 0.1 dB, and SECDA's own figure, worst over the corners, is 0.116 dB. The 18 um2 narrow devices that THD and the 5 kOhm rows want match worse than larger ones would, which is the conflict of review FC3 (*Design review findings*). The cell's own sign-off, signoff run signoff/gm_cell.toml of 2026-12-25 on the extracted layout, misses thd_mismatch with 0.158 % at ss_cold, gm0 with 109.3 uS at ss_hot and ripple with 16.8 % at ff_cold.
+The static match of the cells now sets the mismatch rows. thd_mismatch reads 0.182 % at tt (mean plus 3 sigma of 30 samples), where the nominal figure is 0.076 %, and SECDA predicts 0.171 % at tt from the dynamic THD and the static THD at 3 sigma added in quadrature. The two-cell bench of the short runs reads 0.158 % of static THD at 3 sigma at tt on its own. gain_mismatch reads +0.109 dB at 3 sigma at tt (-0.048 to +0.109 dB) against 0.1 dB, and SECDA's own figure, worst over the corners, is 0.116 dB. The 18 um2 narrow devices that THD and the 5 kOhm rows want match worse than larger ones would, which is the conflict of review FC3 (*Design review findings*). The cell's own sign-off of the signed-off design (narrow devices in two fingers), signoff run signoff/gm_cell.toml of 2026-12-25 on the extracted layout, misses thd_mismatch with 0.171 % at ss_cold and ripple with 18.5 % at ff_cold, and meets gm0 with 110.5 uS at ss_hot against at least 110 uS.
 
 THD through 5 kOhm misses at the two cold corners, -52.9 dB at ff_cold and -56.8 dB at ss_cold, and reads -62.3 to -64.4 dB at the other five. It carries the thd row's distortion at those corners with the source's share on top.
 

@@ -516,6 +516,61 @@ The axes went through four sizing runs, each ``secda size padbuf`` on this check
 
 The first run had no ``thd`` run at tt, and the second run's record at tt was not kept, so those cells are blank. The last axes are those of the committed ``.spec``. More tail current with the same cell (the third run) lifts the cold corners and costs the hot ones, as the compensation probe found (*Compensation probe*), while smaller pair devices at one length help at every corner, and the chosen cell is a sixth of the signed-off cell's gate area.
 
+The last axes are kept. The chosen cell then failed two checks of ``make test``: its narrow device of 4.5 um in four fingers was drawn with 1.13 um fingers by the kit's generator, so the matching check bound none of its devices, and at 1.125 um a finger its gds read 18 % above the tables' 5 um finger in the prediction check. The narrow device is now two one-finger units on the generator's 0.01 um grid (2.25 um fingers), which passes both, and the search was run again on the same axes. It chose the same candidate, and the figures below are this design's.
+
+Sign-off at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/padbuf.toml --only spec`` on the schematic (2026-12-25, signoff 1.6c) gives these figures, against the sign-off run of 2026-12-24 before the re-size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD before (dB)
+     - THD after (dB)
+     - THD through 5 kOhm after (dB)
+   * - tt
+     - -51.20
+     - -62.39
+     - -62.46
+   * - ss_cold
+     - -50.31
+     - -58.96
+     - -56.04
+   * - ss_hot
+     - -48.30
+     - -57.20
+     - -62.61
+   * - ff_cold
+     - -47.50
+     - -55.03
+     - -52.12
+   * - ff_hot
+     - -48.92
+     - -58.99
+     - -64.69
+   * - sf
+     - -51.41
+     - -62.44
+     - -63.29
+   * - fs
+     - -50.93
+     - -62.23
+     - -61.52
+
+THD meets -60 dB at tt, sf and fs and misses at the other four corners by 1.0 to 5.0 dB. Through 5 kOhm the gain at 3 MHz is -0.067 dB at worst (ss_cold) and the bandwidth at least 34.2 MHz (ss_hot), so both 5 kOhm rows now hold, where they read -0.568 dB and 8.16 MHz before. The price is matching. Over 30 samples at tt the thd_mismatch row reads 0.192 % (0.357 % before, when the nominal THD dominated it) and the gain_mismatch row 0.110 dB, just past its 0.1 dB. The cell's own sign-off (``signoff run signoff/gm_cell.toml``, same day, extracted layout) misses its static THD row at 3 sigma at ss_cold (0.171 %) and its ripple row at ff_cold (18.5 % against 15 %), and both stand in ``signoff/pending`` with their figures. Its gm0 row holds by 0.5 uS at ss_hot. Supply current fell to 1.212 mA at worst, the noise is 283.7 uV at ss_hot, the start-up 4.45 us at ss_cold and the differential margin 61.1 deg at ff_cold.
+
+What a fourth attempt would change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Four things are left, in the order we would take them.
+
+1. The model. At the re-sized design SECDA's THD reads 1.4 to 3.0 dB pessimistic at tt, ss_cold and ss_hot and its 2f ripple about 2 dB high (*Pad buffer: predictions against the benches*, and the listed misses of ``tests/distortion.test``), so the common-mode path is overstated for small pairs, and a planted model without it is no longer caught. The search cannot rank candidates near -60 dB until this is found.
+2. The bias of the tails. The worst corners are ff_cold and ss_hot, and the compensation probe found that the cold corners want more pair overdrive than the hot ones. The tails mirror the fixed ``ibias``, so one current serves all seven. A bias inside the block that holds the pairs' overdrive, as the transconductor study chose for the cell on its own, would give a tail current that falls from cold to hot.
+3. The compensation. The probe put Cc and Cff at 0.4 to 0.45 of their signed-off values, with Rz over the same scale, together with smaller pairs. The search still takes the least Cc for 61 deg at ff_cold from its loop model, which reads about 0.5 deg high, and it did not try a lower margin target.
+4. Matching against THD. The static THD of the two-cell deck at 3 sigma is 0.16 % at tt with 18 um2 narrow devices, and Pelgrom scaling puts 0.1 % near 2.5 times that area, which the THD and 5 kOhm rows do not allow at this overdrive. If the model and the bias above do not open room for it, this row will take the out-of-reach route, with this attempt as the third record.
+
 Comparison with the plan's prototype
 ------------------------------------
 
