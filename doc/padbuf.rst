@@ -519,7 +519,7 @@ The figures below come from signoff run signoff/padbuf.toml of 2026-12-25 with s
      - tt, ss_hot, ff_hot, sf, fs
      - missed
 
-The next table gives the figures of the run at every locked corner. For cm_error it gives the lower and upper 3 sigma bounds over the 30 samples. A load_step of 9 us or more means that the differential output was still outside its band at the end of the run.
+The next table gives the figures of the run at every locked corner. For cm_error it gives the lower and upper 3 sigma bounds over the 30 samples. A load_step of 9 us or more means that the differential output was still outside its band at the end of the run. These THD figures are on the schematics of the cells. With the extracted layouts of gm_cell and cmfb_amp, THD misses at every corner, tt, sf and fs included, because the drawn gm_cell adds unequal capacitance at its two common sources.
 
 .. list-table::
    :header-rows: 1
@@ -824,7 +824,7 @@ Misses and open work
 
 The layout of ``padbuf`` is not built. DRC, LVS, extraction and the area row wait for it, and ``padbuf_core`` will need its own layout entry in the sign-off configuration. The open sense resistor, the second planted fault, is not built.
 
-THD misses at four corners and meets at three. It reads -56.0 dB at ff_cold, -56.9 dB at ss_hot, -58.6 dB at ff_hot and -59.7 dB at ss_cold, and -62.3 to -62.4 dB at tt, sf and fs. SECDA's THD model, which carries the cells' common-mode current at twice the signal frequency, reads pessimistic against the run at all seven corners, by 1.1 dB at ss_hot to 3.7 dB at ss_cold (for example -59.6 dB at tt and -53.3 dB at ff_cold). ``tests/distortion.test`` holds the model within 3 dB of the bench at tt and ff_cold. Its cases that plant the model without the common-mode current stay as listed misses at this design, because the planted model also lands within 3 dB of the bench (-64.3 dB at tt and -56.2 dB at ff_cold), so the common-mode path reads overstated for the small pairs. The model's 2f ripple at tt is 1.9 dB high at ``xp`` and ``xn`` and 2.5 dB high at the outputs against the ``thd`` deck, which is the same overstatement. ``tclsh blocks/padbuf/thd_study.tcl CORNER`` was not rerun on this design, so its split of THD by cause is not known here. The corners that miss are the two cold ones and the two hot ones. The *Compensation probe* found that the hot corners want less pair overdrive than the cold ones, so that one fixed tail current cannot serve all seven, and a tail current that holds the overdrive over the corners is the lever it points to. That lever was not tried.
+THD misses at four corners and meets at three. It reads -56.0 dB at ff_cold, -56.9 dB at ss_hot, -58.6 dB at ff_hot and -59.7 dB at ss_cold, and -62.3 to -62.4 dB at tt, sf and fs. These THD figures are on the schematics of the cells. With the extracted layouts of gm_cell and cmfb_amp, THD misses at every corner, tt, sf and fs included, because the drawn gm_cell adds unequal capacitance at its two common sources. SECDA's THD model, which carries the cells' common-mode current at twice the signal frequency, reads pessimistic against the run at all seven corners, by 1.1 dB at ss_hot to 3.7 dB at ss_cold (for example -59.6 dB at tt and -53.3 dB at ff_cold). ``tests/distortion.test`` holds the model within 3 dB of the bench at tt and ff_cold. Its cases that plant the model without the common-mode current stay as listed misses at this design, because the planted model also lands within 3 dB of the bench (-64.3 dB at tt and -56.2 dB at ff_cold), so the common-mode path reads overstated for the small pairs. The model's 2f ripple at tt is 1.9 dB high at ``xp`` and ``xn`` and 2.5 dB high at the outputs against the ``thd`` deck, which is the same overstatement. ``tclsh blocks/padbuf/thd_study.tcl CORNER`` was not rerun on this design, so its split of THD by cause is not known here. On the schematics of the cells, the corners that miss are the two cold ones and the two hot ones. The *Compensation probe* found that the hot corners want less pair overdrive than the cold ones, so that one fixed tail current cannot serve all seven, and a tail current that holds the overdrive over the corners is the lever it points to. That lever was not tried.
 
 The static match of the cells now sets the mismatch rows. thd_mismatch reads 0.182 % at tt (mean plus 3 sigma of 30 samples), where the nominal figure is 0.076 %, and SECDA predicts 0.171 % at tt from the dynamic THD and the static THD at 3 sigma added in quadrature. The two-cell bench of the short runs reads 0.158 % of static THD at 3 sigma at tt on its own. gain_mismatch reads +0.109 dB at 3 sigma at tt (-0.048 to +0.109 dB) against 0.1 dB, and SECDA's own figure, worst over the corners, is 0.116 dB. The 18 um2 narrow devices that THD and the 5 kOhm rows want match worse than larger ones would, which is the conflict of review FC3 (*Design review findings*). The cell's own sign-off of the signed-off design (narrow devices in two fingers), signoff run signoff/gm_cell.toml of 2026-12-25 on the extracted layout, misses thd_mismatch with 0.171 % at ss_cold and ripple with 18.5 % at ff_cold, and meets gm0 with 110.5 uS at ss_hot against at least 110 uS.
 

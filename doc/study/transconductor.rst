@@ -559,7 +559,7 @@ Sign-off at every corner
      - -62.23
      - -61.52
 
-THD meets -60 dB at tt, sf and fs and misses at the other four corners by 1.0 to 5.0 dB. Through 5 kOhm the gain at 3 MHz is -0.067 dB at worst (ss_cold) and the bandwidth at least 34.2 MHz (ss_hot), so both 5 kOhm rows now hold, where they read -0.568 dB and 8.16 MHz before. The price is matching. Over 30 samples at tt the thd_mismatch row reads 0.192 % (0.357 % before, when the nominal THD dominated it) and the gain_mismatch row 0.110 dB, just past its 0.1 dB. The cell's own sign-off (``signoff run signoff/gm_cell.toml``, same day, extracted layout) misses its static THD row at 3 sigma at ss_cold (0.171 %) and its ripple row at ff_cold (18.5 % against 15 %), and both stand in ``signoff/pending`` with their figures. Its gm0 row holds by 0.5 uS at ss_hot. Supply current fell to 1.212 mA at worst, the noise is 283.7 uV at ss_hot, the start-up 4.45 us at ss_cold and the differential margin 61.1 deg at ff_cold.
+On the schematics of the cells, THD meets -60 dB at tt, sf and fs and misses at the other four corners by 1.0 to 5.0 dB. With the extracted layouts of gm_cell and cmfb_amp it misses at every corner (*Pad buffer*, section Misses and open work). Through 5 kOhm the gain at 3 MHz is -0.067 dB at worst (ss_cold) and the bandwidth at least 34.2 MHz (ss_hot), so both 5 kOhm rows now hold, where they read -0.568 dB and 8.16 MHz before. The price is matching. Over 30 samples at tt the thd_mismatch row reads 0.192 % (0.357 % before, when the nominal THD dominated it) and the gain_mismatch row 0.110 dB, just past its 0.1 dB. The cell's own sign-off (``signoff run signoff/gm_cell.toml``, same day, extracted layout) misses its static THD row at 3 sigma at ss_cold (0.171 %) and its ripple row at ff_cold (18.5 % against 15 %), and both stand in ``signoff/pending`` with their figures. Its gm0 row holds by 0.5 uS at ss_hot. Supply current fell to 1.212 mA at worst, the noise is 283.7 uV at ss_hot, the start-up 4.45 us at ss_cold and the differential margin 61.1 deg at ff_cold.
 
 What a fourth attempt would change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
